@@ -1,0 +1,231 @@
+"""Testbench circuits, stimuli and the scalar results of one transient run."""
+
+import hashlib
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from bistable import kit
+from bistable.measure import waveform
+
+DECKS = Path(__file__).resolve().parents[1] / "decks"
+MEASURE_SOURCE = Path(__file__).resolve().parent
+
+# The time step is bounded by tmax. Against a 1 ps step, 10 ps moves clock-to-Q
+# by well under 0.5 ps, and 20 ps by over 1 ps.
+MAX_STEP_NS = 0.01
+
+SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+class StimulusError(RuntimeError):
+    pass
+
+
+def full_ramp(slew, header):
+    """Time of a straight full-swing ramp whose thresholded slew is `slew`."""
+    share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
+    return slew * header.slew_derate / share
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """Everything one run sets: supply, load, every source and the window."""
+
+    vdd: float
+    load: float
+    waves: tuple
+    stop: float
+    measure: tuple
+    step: float = MAX_STEP_NS
+
+    def __post_init__(self):
+        waves = tuple((name, tuple((float(time), float(level)) for time, level in points))
+                      for name, points in self.waves)
+        object.__setattr__(self, "waves", waves)
+        for name in ("vdd", "load", "stop", "step"):
+            object.__setattr__(self, name, float(getattr(self, name)))
+        measure = tuple((key, float(value) if isinstance(value, (int, float)) and not isinstance(value, bool)
+                         else value) for key, value in self.measure)
+        object.__setattr__(self, "measure", measure)
+
+    def parameters(self):
+        return {
+            "vdd": self.vdd, "load": self.load,
+            "waves": {name: [list(point) for point in points] for name, points in self.waves},
+            "stop": self.stop, "step": self.step, "measure": dict(self.measure),
+        }
+
+
+def input_nets(spec):
+    return [port for port in spec.ports() if port not in SUPPLY_NETS and port != spec.output]
+
+
+def circuit_text(spec, corner):
+    ports = spec.ports()
+    instance = " ".join(SUPPLY_NETS.get(port, port.lower()) for port in ports)
+    sources = "\n".join(f"V{net.lower()} {net.lower()} 0 pwl(0 0 1n 0)" for net in input_nets(spec))
+    template = Template((DECKS / "sequential.sp").read_text())
+    return template.substitute(
+        cell=spec.name, process=corner.process, temperature=corner.temperature,
+        model_library=kit.MODEL_LIBRARY, netlist=spec.netlist.resolve(), sources=sources,
+        instance_ports=instance, subckt=spec.name, output_net=spec.output.lower())
+
+
+def _hash_files(paths):
+    digest = hashlib.sha256()
+    for path in sorted(paths):
+        digest.update(str(path.name).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def models_hash():
+    return _hash_files(Path(kit.MODEL_LIBRARY).parent.rglob("*.spice"))
+
+
+def measure_hash(settings):
+    """Hash of our measurement code and settings, so a change there misses the cache."""
+    digest = hashlib.sha256(_hash_files(MEASURE_SOURCE.glob("*.py")).encode())
+    digest.update(json.dumps(settings, sort_keys=True).encode())
+    return digest.hexdigest()
+
+
+def run_key(circuit, stimulus, analysis, version, models, measure):
+    payload = json.dumps({
+        "circuit": hashlib.sha256(circuit.encode()).hexdigest(),
+        "parameters": stimulus.parameters(), "analysis": analysis,
+        "ngspice": version, "models": models, "measure": measure,
+    }, sort_keys=True)
+    return hashlib.sha256(payload.encode()).hexdigest()
+
+
+def analysis_line(stimulus):
+    step, stop = spice_number(stimulus.step * 1e-9), spice_number(stimulus.stop * 1e-9)
+    return f"tran {step} {stop} 0 {step}"
+
+
+def spice_number(value):
+    """A plain number for an ngspice command, which reads anything else silently as zero."""
+    number = float(value)
+    if not math.isfinite(number):
+        raise StimulusError(f"non-finite value {value!r} in a stimulus")
+    return format(number, ".12g")
+
+
+def apply(session, spec, stimulus):
+    """Set every source of the circuit, so nothing carries over from the run before."""
+    waves = dict(stimulus.waves)
+    expected = set(input_nets(spec))
+    if set(waves) != expected:
+        raise StimulusError(f"stimulus sets {sorted(waves)}, the circuit has {sorted(expected)}")
+    session.command(f"alter vvpwr dc = {spice_number(stimulus.vdd)}")
+    session.command(f"alter cload = {spice_number(stimulus.load * 1e-12)}")
+    for net in sorted(waves):
+        points = waves[net]
+        times = [point[0] for point in points]
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise StimulusError(f"source {net} has non-increasing times {times}")
+        flat = " ".join(f"{spice_number(time * 1e-9)} {spice_number(level)}" for time, level in points)
+        session.command(f"alter @v{net.lower()}[pwl] = [ {flat} ]")
+
+
+class Bench:
+    """Runs stimuli for one cell and corner, through the cache rows it was given."""
+
+    def __init__(self, spec, corner, header, session=None, rows=None, settings=None):
+        self.spec = spec
+        self.corner = corner
+        self.header = header
+        self.session = session
+        self.rows = dict(rows or {})
+        self.new_rows = {}
+        self.settings = dict(settings or {})
+        self.circuit = circuit_text(spec, corner)
+        self.models = models_hash()
+        self.measure = measure_hash(self.settings)
+        self.simulated = 0
+        self.cached = 0
+
+    def key_prefix(self):
+        """Identifies the circuit, under which the cache groups its runs."""
+        return hashlib.sha256(self.circuit.encode()).hexdigest()
+
+    def side_waves(self, capture):
+        """Steady levels of the pins that are neither clock nor constrained data."""
+        return ()
+
+    def key(self, stimulus):
+        version = self.session.version if self.session else "45"
+        return run_key(self.circuit, stimulus, analysis_line(stimulus), version, self.models, self.measure)
+
+    def run(self, stimulus):
+        key = self.key(stimulus)
+        if key in self.rows:
+            self.cached += 1
+            return self.rows[key]
+        if self.session is None:
+            raise StimulusError("run not in the cache and no ngspice session to simulate it")
+        apply(self.session, self.spec, stimulus)
+        names = ["time", f"v({self.spec.output.lower()})"] + [f"v({net.lower()})" for net in input_nets(self.spec)]
+        current = dict(stimulus.measure).get("current")
+        if current:
+            names.append(f"v{current.lower()}#branch")
+        vectors = self.session.transient(analysis_line(stimulus), names)
+        result = measure(vectors, self.spec, stimulus, self.header)
+        self.simulated += 1
+        self.rows[key] = result
+        self.new_rows[key] = result
+        return result
+
+
+def measure(vectors, spec, stimulus, header):
+    settings = dict(stimulus.measure)
+    kind = settings["kind"]
+    if kind == "capture":
+        return measure_capture(vectors, spec, stimulus, header, settings)
+    if kind == "charge":
+        return measure_charge(vectors, stimulus, settings)
+    raise StimulusError(f"unknown measurement {kind}")
+
+
+def measure_capture(vectors, spec, stimulus, header, settings):
+    """Clock-to-Q of the capturing edge and the level Q settles to."""
+    time = vectors["time"] * 1e9
+    clock = vectors[f"v({spec.clock.lower()})"]
+    output = vectors[f"v({spec.output.lower()})"]
+    vdd = stimulus.vdd
+    edge = settings["clock_edge"]
+    middle = header.input_threshold_pct_rise / 100.0 * vdd
+    clock_time = capture_edge(time, clock, middle, edge, settings["ready"])
+    q_start = float(np.interp(settings["ready"], time, output))
+    q_final = float(output[-1])
+    direction = "rise" if settings["expected"] > vdd / 2 else "fall"
+    result = {"q_start": q_start, "q_final": q_final, "clock_time": clock_time,
+              "clock_to_q": None, "transition": None}
+    if clock_time is None:
+        return result
+    q_middle = header.output_threshold_pct_rise / 100.0 * vdd
+    q_time = waveform.last_crossing(time, output, q_middle, direction, after=clock_time)
+    if q_time is not None:
+        result["clock_to_q"] = q_time - clock_time
+        low = header.slew_lower_threshold_pct_rise / 100.0 * vdd
+        high = header.slew_upper_threshold_pct_rise / 100.0 * vdd
+        result["transition"] = waveform.transition_time(time, output, low, high, direction, after=clock_time)
+    return result
+
+
+def capture_edge(time, clock, middle, edge, ready):
+    """The 50% crossing of the capturing clock edge, the first one after priming."""
+    return waveform.first_crossing(time, clock, middle, edge, after=ready)
+
+
+def measure_charge(vectors, stimulus, settings):
+    time = vectors["time"] * 1e9
+    current = vectors[f"v{settings['current'].lower()}#branch"]
+    charge = waveform.integrate(time, current, settings["start"], settings["stop"]) * 1e-9
+    return {"charge": charge}

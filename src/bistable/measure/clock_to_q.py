@@ -1,0 +1,57 @@
+"""Clock-to-Q delay and output transition over clock slew and load, and input capacitance."""
+
+from bistable.measure.bench import Stimulus, full_ramp
+from bistable.measure.layout import PRIMED_TOLERANCE, Capture, capture_stimulus
+
+DATA_SLEW = 0.01
+SETTLE_TRIES = 4
+
+# Q edges at the smallest loads take about 15 ps, so the 10 ps step of the
+# constraint runs would put two samples on them; these runs take a finer one.
+FINE_STEP_LOAD = 0.01
+FINE_STEP = 0.001
+MEDIUM_STEP = 0.003
+
+
+class DelayError(RuntimeError):
+    pass
+
+
+def clock_to_q(bench, header, clock_slew, load, vdd, output_edge):
+    """Delay and transition of Q for data settled well before the clock."""
+    data_edge = output_edge
+    capture = Capture("setup", data_edge, clock_slew, DATA_SLEW, load, vdd)
+    offset = capture.relaxed_offset(header)
+
+    # Q must finish its edge inside the window, so a slow edge gets a longer one
+    settle = 0.5 + 30.0 * load / vdd
+    for _ in range(SETTLE_TRIES):
+        stimulus = capture_stimulus(capture, offset, header, settle, bench.side_waves(capture),
+                                    step=delay_step(load))
+        result = bench.run(stimulus)
+        if abs(result["q_start"] - capture.primed) > PRIMED_TOLERANCE * vdd:
+            raise DelayError(f"Q was not primed for the {output_edge} delay at {clock_slew} ns, {load} pF")
+        if result["transition"] is not None and abs(result["q_final"] - capture.expected) <= 0.01 * vdd:
+            return result["clock_to_q"], result["transition"]
+        settle *= 2
+    raise DelayError(f"Q did not complete its {output_edge} edge at {clock_slew} ns, {load} pF, {vdd} V")
+
+
+def delay_step(load):
+    return FINE_STEP if load < FINE_STEP_LOAD else MEDIUM_STEP
+
+
+def pin_capacitance(bench, header, pin, others, vdd, slew, direction):
+    """Charge drawn from the pin's source over one edge, divided by the swing, in pF."""
+    ramp = full_ramp(slew, header)
+    start = 0.5
+    stop = start + ramp + 0.5
+    low, high = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
+    waves = [(pin, ((0.0, low), (start, low), (start + ramp, high)))]
+    for name, level in others.items():
+        waves.append((name, ((0.0, level), (stop, level))))
+    stimulus = Stimulus(
+        vdd=vdd, load=0.0005, waves=tuple(sorted(waves)), stop=stop,
+        measure=(("kind", "charge"), ("current", pin), ("start", start - 0.05), ("stop", stop)))
+    charge = bench.run(stimulus)["charge"]
+    return abs(charge) / vdd * 1e12

@@ -1,0 +1,211 @@
+"""Runs OpenSTA and Yosys on one of our Liberty files and reads back their numbers."""
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from bistable import kit
+
+STA_FOLDER = Path(__file__).resolve().parents[2] / "sta"
+TWO_REGISTER_SCRIPT = STA_FOLDER / "two_register.tcl"
+TWO_REGISTER_NETLIST = STA_FOLDER / "two_register.v"
+MAP_SCRIPT = STA_FOLDER / "map.ys"
+SMALL_DESIGN = STA_FOLDER / "small.v"
+
+CELL = "bistable__dff_1"
+TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
+CONSTRAINT_KINDS = {"rise": "rise_constraint", "fall": "fall_constraint"}
+DATA_EDGES = {"rise": "^", "fall": "v"}
+
+# The reports print six decimals of a nanosecond.
+SLEW_TOLERANCE = 1e-6
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_SECTION = re.compile(r"^check (setup|hold) (rise|fall)$")
+_WARNING = re.compile(r"^\s*warning\b", re.IGNORECASE)
+_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def check_values(liberty, clock_slew, data_slew, timeout=120):
+    """Library setup and hold times OpenSTA applies at reg2 of the two-register path.
+
+    Returns {"setup_rising": {"rise_constraint": ns, "fall_constraint": ns},
+    "hold_rising": {...}}, where rise_constraint is the check for a rising D.
+    """
+    liberty = _existing(liberty, "Liberty file")
+    for path, what in ((TWO_REGISTER_SCRIPT, "OpenSTA script"), (TWO_REGISTER_NETLIST, "netlist")):
+        _existing(path, what)
+    clock_slew = _slew(clock_slew, "clock slew")
+    data_slew = _slew(data_slew, "data slew")
+
+    environment = dict(os.environ, LIBERTY=str(liberty),
+                       CLOCK_SLEW=repr(clock_slew), DATA_SLEW=repr(data_slew))
+    command = [_tool("sta"), "-no_init", "-no_splash", "-exit", str(TWO_REGISTER_SCRIPT)]
+    output = _run(command, environment, timeout, "OpenSTA")
+
+    sections = _sections(output)
+    values = {timing_type: {} for timing_type in TIMING_TYPES.values()}
+    for (check, edge), lines in sections.items():
+        value = _check_value(check, edge, lines, clock_slew, data_slew)
+        values[TIMING_TYPES[check]][CONSTRAINT_KINDS[edge]] = value
+    return values
+
+
+def map_design(liberty, gates=kit.HEADER_LIBERTY, timeout=300):
+    """Cell counts of sta/small.v mapped with our registers and the kit's gates."""
+    liberty = _existing(liberty, "Liberty file")
+    gates = _existing(gates, "gate Liberty file")
+    for path, what in ((MAP_SCRIPT, "Yosys script"), (SMALL_DESIGN, "design")):
+        _existing(path, what)
+    yosys = _tool("yosys")
+
+    with tempfile.TemporaryDirectory(prefix="bistable-map-") as folder:
+        folder = Path(folder)
+        for name, target in (("small.v", SMALL_DESIGN), ("bistable.lib", liberty), ("gates.lib", gates)):
+            (folder / name).symlink_to(target)
+
+        # abc keeps its scratch netlists under TMPDIR, which must exist
+        environment = dict(os.environ, TMPDIR="/tmp")
+        _run([yosys, "-Q", "-T", "-s", str(MAP_SCRIPT)], environment, timeout, "Yosys", cwd=folder)
+
+        report = folder / "cells.json"
+        if not report.exists():
+            raise ToolError(f"Yosys wrote no cell report ({report.name})")
+        statistics = json.loads(report.read_text(encoding="utf-8"))
+
+    try:
+        counts = statistics["modules"]["\\small"]["num_cells_by_type"]
+    except (KeyError, TypeError):
+        raise ToolError("Yosys cell report holds no cell counts for module small") from None
+    if not counts:
+        raise ToolError("Yosys mapped small to no cells")
+    for name, count in counts.items():
+        if not isinstance(count, int) or count <= 0:
+            raise ToolError(f"Yosys reports {count!r} cells of {name}")
+    unmapped = sorted(name for name in counts if name.startswith("$"))
+    if unmapped:
+        raise ToolError(f"Yosys left cells unmapped: {', '.join(unmapped)}")
+    return dict(sorted(counts.items()))
+
+
+# running the tools
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise ToolError(f"{name} is not on PATH")
+    return path
+
+
+def _existing(path, what):
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise FileNotFoundError(f"{what} {path} does not exist")
+    return path
+
+
+def _slew(value, what):
+    value = float(value)
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"{what} must be a finite, non-negative time in ns, not {value}")
+    return value
+
+
+def _run(command, environment, timeout, tool, cwd=None):
+    try:
+        run = subprocess.run(command, env=environment, cwd=cwd, timeout=timeout,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"{tool} did not finish within {timeout} s") from None
+    output = run.stdout
+    if run.returncode != 0:
+        raise ToolError(f"{tool} exited with status {run.returncode}:\n{_tail(output)}")
+
+    # Refuse every warning of OpenSTA and Yosys. ABC's own notes arrive prefixed with
+    # "ABC: " and are not matched; they are about the network, not the libraries.
+    complaints = [line for line in output.splitlines() if _WARNING.match(line) or _ERROR.match(line)]
+    if complaints:
+        raise ToolError(f"{tool} reported:\n" + "\n".join(complaints))
+    return output
+
+
+def _tail(output, count=20):
+    return "\n".join(output.splitlines()[-count:])
+
+
+# reading the OpenSTA report
+
+def _sections(output):
+    sections = {}
+    current = None
+    for line in output.splitlines():
+        match = _SECTION.match(line.strip())
+        if match:
+            current = match.groups()
+            if current in sections:
+                raise ToolError(f"OpenSTA reported the {current[0]} check for a {current[1]} twice")
+            sections[current] = []
+        elif current is not None:
+            sections[current].append(line)
+
+    expected = {(check, edge) for check in TIMING_TYPES for edge in CONSTRAINT_KINDS}
+    missing = sorted(expected - set(sections))
+    if missing:
+        names = ", ".join(f"{check} {edge}" for check, edge in missing)
+        raise ToolError(f"OpenSTA output lacks the reports for {names}:\n{_tail(output)}")
+    return sections
+
+
+def _check_value(check, edge, lines, clock_slew, data_slew):
+    where = f"{TIMING_TYPES[check]} check for a {'rising' if edge == 'rise' else 'falling'} D at reg2"
+    text = "\n".join(lines)
+    if "No paths found" in text:
+        raise ToolError(f"OpenSTA found no {where}; the library may lack its {CONSTRAINT_KINDS[edge]}")
+    if not re.search(r"^Endpoint: reg2 ", text, re.MULTILINE):
+        raise ToolError(f"the report of the {where} does not end at reg2:\n{text}")
+
+    # slews at reg2
+    data_edge, reported_data_slew = _pin_slew(lines, "reg2/D", where)
+    clock_edge, reported_clock_slew = _pin_slew(lines, "reg2/CLK", where)
+    if data_edge != DATA_EDGES[edge]:
+        raise ToolError(f"the report of the {where} has D {data_edge} at reg2/D")
+    if clock_edge != "^":
+        raise ToolError(f"the report of the {where} has a falling clock at reg2/CLK")
+    for pin, reported, assigned in (("reg2/D", reported_data_slew, data_slew),
+                                    ("reg2/CLK", reported_clock_slew, clock_slew)):
+        if abs(reported - assigned) > SLEW_TOLERANCE:
+            raise ToolError(f"the {where} used a slew of {reported} ns at {pin}, not the {assigned} ns assigned")
+
+    # check value
+    label = f"library {check} time"
+    found = [line for line in lines if line.rstrip().endswith(label)]
+    if len(found) != 1:
+        raise ToolError(f"the report of the {where} holds {len(found)} '{label}' lines")
+    match = re.fullmatch(rf"\s*({_NUMBER})\s+({_NUMBER})\s+{label}\s*", found[0])
+    if not match:
+        raise ToolError(f"cannot read the {where} from {found[0]!r}")
+    delay = float(match.group(1))
+
+    # OpenSTA subtracts the setup time from the required time and prints it negated.
+    return -delay if check == "setup" else delay
+
+
+def _pin_slew(lines, pin, where):
+    suffix = f"{pin} ({CELL})"
+    found = [line for line in lines if line.rstrip().endswith(suffix)]
+    if len(found) != 1:
+        raise ToolError(f"the report of the {where} holds {len(found)} lines for {pin}")
+    pattern = rf"\s*({_NUMBER})\s+{_NUMBER}\s+{_NUMBER}\s+([v^])\s+{re.escape(suffix)}\s*"
+    match = re.fullmatch(pattern, found[0])
+    if not match:
+        raise ToolError(f"cannot read the slew at {pin} in the {where} from {found[0]!r}")
+    return match.group(2), float(match.group(1))

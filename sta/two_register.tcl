@@ -1,0 +1,26 @@
+set sta_folder [file dirname [file normalize [info script]]]
+
+# library and netlist
+read_liberty $::env(LIBERTY)
+read_verilog [file join $sta_folder two_register.v]
+link_design two_register
+set_cmd_units -time ns
+
+# clock
+create_clock -name clk -period 10 [get_ports clk]
+# Propagate the clock so the checks use the slew assigned at reg2/CLK; an ideal
+# clock would take its slew from set_clock_transition instead.
+set_propagated_clock [all_clocks]
+
+# slews at reg2
+set_assigned_transition -rise -fall $::env(CLOCK_SLEW) [get_pins reg2/CLK]
+set_assigned_transition -rise -fall $::env(DATA_SLEW) [get_pins reg2/D]
+
+# checks
+foreach {check path_delay} {setup max hold min} {
+  foreach {edge to_option} {rise -rise_to fall -fall_to} {
+    puts "check $check $edge"
+    report_checks -path_delay $path_delay $to_option [get_pins reg2/D] \
+      -format full_clock_expanded -fields {slew} -digits 6
+  }
+}

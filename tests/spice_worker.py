@@ -1,0 +1,109 @@
+"""Simulation jobs that tests run in spawned processes, one ngspice session each."""
+
+from dataclasses import replace
+from pathlib import Path
+
+from bistable import cells, kit
+from bistable.measure.bench import Bench, StimulusError, circuit_text
+from bistable.measure.constraint import RELAXED_SETTLE, ConstraintSearch
+from bistable.measure import clock_to_q, layout
+from bistable.measure.layout import Capture, capture_stimulus
+from bistable.spice.engine import Session, SpiceError
+
+CELL = "bistable__dff_1"
+CORNER = "tt_025C_1v80"
+LOAD = 0.05
+SLEW = 0.1224745
+
+
+def open_bench(folder, corner_name=CORNER):
+    spec = cells.cell(CELL)
+    header = kit.read_header(kit.HEADER_LIBERTY, spec.counterpart)
+    corner = kit.corner(corner_name)
+    session = Session(folder)
+    deck = Path(folder) / "testbench.sp"
+    deck.write_text(circuit_text(spec, corner))
+    session.source(deck)
+    return Bench(spec, corner, header, session), header
+
+
+def session_job(folder, tasks):
+    """Run the tasks in order on one bench and return one result a task."""
+    bench, header = open_bench(folder)
+    return [perform(bench, header, *task) for task in tasks]
+
+
+def perform(bench, header, kind, *arguments):
+    if kind == "relaxed":
+        return relaxed_capture(bench, header, *arguments)
+    if kind == "setup":
+        return setup_search(bench, header, *arguments)
+    if kind == "ready_margin":
+        return ready_margin(bench, header, *arguments)
+    if kind == "unknown_source":
+        return unknown_source(bench)
+    if kind == "missing_source":
+        return missing_source(bench, header)
+    raise ValueError(f"unknown task {kind}")
+
+
+def relaxed_capture(bench, header, vdd, step, load=LOAD, clock_slew=SLEW, data_slew=SLEW):
+    # The bench answers a repeated stimulus from its rows, so clear them to make
+    # ngspice run it again.
+    bench.rows.clear()
+    simulated = bench.simulated
+    capture = Capture("setup", "rise", clock_slew, data_slew, load, vdd)
+    stimulus = capture_stimulus(capture, capture.relaxed_offset(header), header, RELAXED_SETTLE, step=step)
+    result = dict(bench.run(stimulus))
+    if bench.simulated != simulated + 1:
+        raise RuntimeError("the relaxed capture did not reach ngspice")
+    return result
+
+
+def setup_search(bench, header, data_edge, clock_slew, data_slew, vdd, load=LOAD):
+    capture = Capture("setup", data_edge, clock_slew, data_slew, load, vdd)
+    search = ConstraintSearch(bench, capture, header, header.degrade_pct)
+    search.measure_relaxed()
+    setup = search.pass_fail()
+    runs = search.runs
+    pushout = search.pushout(setup)
+    return {"setup": setup, "pushout": pushout, "runs": runs, "relaxed_clock_to_q": search.relaxed.clock_to_q}
+
+
+def ready_margin(bench, header, output_edge, vdd, load, clock_slew, extra=30.0):
+    """Clock-to-Q with the usual ready time and with `extra` ns more for Q to settle."""
+    normal = clock_to_q.clock_to_q(bench, header, clock_slew, load, vdd, output_edge)
+    layout.READY += extra
+    try:
+        late = clock_to_q.clock_to_q(bench, header, clock_slew, load, vdd, output_edge)
+    finally:
+        layout.READY -= extra
+    return {"normal": normal, "late": late}
+
+
+def unknown_source(bench):
+    try:
+        bench.session.command("alter vnothere dc = 1")
+    except SpiceError as error:
+        return error
+    return None
+
+
+def missing_source(bench, header):
+    capture = Capture("setup", "rise", SLEW, SLEW, LOAD, kit.corner(CORNER).vdd)
+    stimulus = capture_stimulus(capture, capture.relaxed_offset(header), header, RELAXED_SETTLE)
+    clock_only = replace(stimulus, waves=stimulus.waves[:1])
+    try:
+        bench.run(clock_only)
+    except StimulusError as error:
+        return error
+    return None
+
+
+def device_job(folder, deck_text, analysis, vectors):
+    """Source a deck of our own and return the named vectors of one analysis."""
+    session = Session(folder)
+    deck = Path(folder) / "devices.sp"
+    deck.write_text(deck_text)
+    session.source(deck)
+    return session.transient(analysis, vectors)

@@ -1,0 +1,31 @@
+import math
+
+import numpy as np
+import pytest
+
+from bistable.measure.bench import StimulusError, Stimulus, spice_number
+
+
+def test_numpy_values_are_written_plainly():
+    assert spice_number(np.float64(1e-9)) == "1e-09"
+    assert spice_number(np.float32(0.5)) == "0.5"
+    assert spice_number(1) == "1"
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_non_finite_values_fail(value):
+    with pytest.raises(StimulusError):
+        spice_number(value)
+
+
+def test_garbled_value_fails():
+    with pytest.raises((ValueError, TypeError)):
+        spice_number("1n")
+
+
+def test_stimulus_holds_plain_floats():
+    stimulus = Stimulus(vdd=np.float64(1.8), load=0.005, waves=(("D", ((0, 0), (np.float64(1.5), 1.8))),),
+                        stop=3, measure=(("kind", "capture"), ("ready", np.float64(1.1))))
+    assert type(stimulus.vdd) is float
+    assert all(type(value) is float for point in stimulus.waves[0][1] for value in point)
+    assert type(dict(stimulus.measure)["ready"]) is float

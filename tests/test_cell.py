@@ -1,0 +1,112 @@
+import re
+from concurrent.futures import ProcessPoolExecutor
+from multiprocessing import get_context
+
+import numpy as np
+import pytest
+
+import spice_worker
+from bistable import cells, kit
+
+JOB_SECONDS = 240
+VDD = 1.8
+GATE_STEP = 0.05
+DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_\w+)\s+(.*)$", re.IGNORECASE)
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+# peak substrate current over the sweep, and its rise over the current with the gate off
+SUBSTRATE_FLOOR = 1e-12
+SWITCHING_GAIN = 100.0
+
+
+def device_sizes(netlist):
+    """Distinct (model, w, l) of the devices in a netlist; a device line that does not parse fails."""
+    sizes = set()
+    for line in netlist.read_text().splitlines():
+        if not line.upper().startswith("X"):
+            continue
+        match = DEVICE.match(line)
+        assert match, f"unparsed device line: {line}"
+        parameters = dict(PARAMETER.findall(match.group(2)))
+        sizes.add((match.group(1).lower(), float(parameters["w"]), float(parameters["l"])))
+    return sorted(sizes)
+
+
+def vector_name(index, model):
+    return f"@m.xdevice{index}.m{model}[isub]"
+
+
+def device_deck(sizes):
+    """One device of each size, drain-source at 1.8 V, gate-source swept by vgate."""
+    lines = [
+        "* substrate current of each device size",
+        f'.lib "{kit.MODEL_LIBRARY}" tt',
+        ".temp 25",
+        f"Vsupply supply 0 {VDD}",
+        "Vgate gate 0 0",
+        "Egate_p gate_p 0 supply gate 1",
+    ]
+    for index, (model, width, length) in enumerate(sizes):
+        if "nfet" in model:
+            nodes = "supply gate 0 0"
+        else:
+            nodes = "0 gate_p supply supply"
+        lines.append(f"Xdevice{index} {nodes} {model} w={width} l={length}")
+    lines.append(".save " + " ".join(vector_name(index, model) for index, (model, _, _) in enumerate(sizes)))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return device_sizes(cells.cell(spice_worker.CELL).netlist)
+
+
+@pytest.fixture(scope="module")
+def jobs(tmp_path_factory, sizes):
+    folder = tmp_path_factory.mktemp("cell")
+    vectors = ["v-sweep"] + [vector_name(index, model) for index, (model, _, _) in enumerate(sizes)]
+    setups = [("setup", edge, 0.01, 0.5, VDD) for edge in ("rise", "fall")]
+    with ProcessPoolExecutor(max_workers=2, mp_context=get_context("spawn"), max_tasks_per_child=1) as pool:
+        yield {
+            "setup": pool.submit(spice_worker.session_job, str(folder / "setup"), setups),
+            "devices": pool.submit(spice_worker.device_job, str(folder / "devices"), device_deck(sizes),
+                                   f"dc vgate 0 {VDD} {GATE_STEP}", vectors),
+        }
+
+
+# device sizes
+
+def test_netlist_device_sizes(sizes):
+    assert sizes == [
+        ("sky130_fd_pr__nfet_01v8", 0.42, 0.15), ("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
+        ("sky130_fd_pr__pfet_01v8", 0.42, 0.15), ("sky130_fd_pr__pfet_01v8", 0.65, 0.15),
+        ("sky130_fd_pr__pfet_01v8", 1.0, 0.15)]
+
+
+def test_substrate_current_of_every_size(jobs, sizes):
+    vectors = jobs["devices"].result(timeout=JOB_SECONDS)
+    sweep = vectors["v-sweep"]
+    assert len(sweep) == round(VDD / GATE_STEP) + 1
+
+    quiet = []
+    for index, size in enumerate(sizes):
+        current = np.abs(vectors[vector_name(index, size[0])])
+        peak = current.max()
+        print(f"{size}: isub {current[0]:.3e} A off, peak {peak:.3e} A at Vgs {sweep[current.argmax()]:.2f} V")
+        if not (peak > SUBSTRATE_FLOOR and peak > SWITCHING_GAIN * current[0]):
+            quiet.append(size)
+    assert quiet == []
+
+
+# rising and falling data
+
+def test_rise_and_fall_setup_differ(jobs):
+    rise, fall = jobs["setup"].result(timeout=JOB_SECONDS)
+    print(f"setup at 0.01 ns clock, 0.5 ns data: rise {rise['setup'] * 1e3:.2f} ps in {rise['runs']} runs, "
+          f"fall {fall['setup'] * 1e3:.2f} ps in {fall['runs']} runs")
+
+    # The data inverter's nfet is the stronger device, so its switching point lies
+    # below VDD/2: a slow falling D reaches it after its 50% point and a rising D
+    # before, which makes the falling setup the longer one.
+    assert fall["setup"] - rise["setup"] > 0.02

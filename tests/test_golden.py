@@ -1,0 +1,62 @@
+import json
+
+import pytest
+
+from bistable import golden
+
+
+def point(edge, pushout, pass_fail, clock=0.01, data=0.01):
+    return {"edge": edge, "clock_slew": clock, "data_slew": data, "pushout_ns": pushout, "pass_fail_ns": pass_fail}
+
+
+def test_within_tolerance_holds():
+    expected = [point("rise", 0.050, 0.040)]
+    measured = [point("rise", 0.050 + 0.00099, 0.040 - 0.00099)]
+    assert golden.compare(expected, measured, 1.0) == []
+
+
+def test_just_past_tolerance_moves():
+    expected = [point("rise", 0.050, 0.040)]
+    measured = [point("rise", 0.050 + 0.00101, 0.040)]
+    misses = golden.compare(expected, measured, 1.0)
+    assert len(misses) == 1 and "pushout" in misses[0]
+
+
+def test_either_direction_moves():
+    expected = [point("fall", 0.050, 0.040)]
+    assert golden.compare(expected, [point("fall", 0.0489, 0.040)], 1.0)
+    assert golden.compare(expected, [point("fall", 0.0511, 0.040)], 1.0)
+
+
+def test_edges_are_kept_apart():
+    expected = [point("rise", 0.048, 0.040), point("fall", 0.072, 0.055)]
+    swapped = [point("rise", 0.072, 0.055), point("fall", 0.048, 0.040)]
+    assert len(golden.compare(expected, swapped, 1.0)) == 4
+
+
+def test_missing_point_is_a_miss():
+    expected = [point("rise", 0.050, 0.040), point("fall", 0.070, 0.055)]
+    misses = golden.compare(expected, [point("rise", 0.050, 0.040)], 1.0)
+    assert misses == ["setup fall at 0.01/0.01 ns was not measured"]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(golden.GoldenError):
+        golden.read(tmp_path / "absent.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(json.dumps({"points": [{"edge": "rise", "clock_slew": "fast"}], "tolerance_ps": 1.0}))
+    with pytest.raises(golden.GoldenError):
+        golden.read(path)
+    path.write_text("{not json")
+    with pytest.raises(golden.GoldenError):
+        golden.read(path)
+
+
+def test_committed_file_reads():
+    expected, tolerance = golden.read("tests/cases/golden_setup.json")
+    assert tolerance == 1.0
+    assert {point["edge"] for point in expected["points"]} == {"rise", "fall"}
+    assert expected["generator"] == golden.GENERATOR

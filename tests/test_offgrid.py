@@ -1,0 +1,84 @@
+import pytest
+
+from bistable import offgrid
+from bistable.liberty.tables import Table
+
+# setup = 0.1 + 0.2 * clock + 0.3 * data + 0.05 * clock * data, in ns, on a grid with unequal corners
+AXIS = [0.01, 0.5, 1.5]
+TABLE = Table(AXIS, AXIS, [[0.1 + 0.2 * c + 0.3 * d + 0.05 * c * d for d in AXIS] for c in AXIS])
+
+
+def direct(value, clock=1.0, data=1.0, edge="rise"):
+    return {"corner": "tt_025C_1v80", "timing_type": "setup_rising", "edge": edge, "where": "between",
+            "clock_slew": clock,
+            "data_slew": data, "value": value, "error": ""}
+
+
+def tables():
+    return {("setup_rising", "rise"): TABLE}
+
+
+def test_bilinear_value_in_last_interval():
+    # on this bilinear table the lookup is exact: 0.1 + 0.2 + 0.3 + 0.05 = 0.65 ns at (1, 1)
+    row = offgrid.judge([direct(0.65)], tables())[0]
+    assert row["library_ps"] == pytest.approx(650.0)
+    assert row["within"]
+
+
+def test_bound_is_five_percent_of_the_direct_value():
+    # the library gives 650 ps; a direct d is within when |650 - d| <= 0.05 d,
+    # so from 650 / 1.05 = 619.05 ps up to 650 / 0.95 = 684.21 ps
+    assert offgrid.judge([direct(0.61910)], tables())[0]["within"]
+    assert not offgrid.judge([direct(0.61900)], tables())[0]["within"]
+    assert offgrid.judge([direct(0.68420)], tables())[0]["within"]
+    assert not offgrid.judge([direct(0.68430)], tables())[0]["within"]
+
+
+def test_bound_is_two_ps_near_zero():
+    small = Table(AXIS, AXIS, [[0.001] * 3] * 3)
+    found = {("setup_rising", "rise"): small}
+    assert offgrid.allowed_ps(1.0) == 2.0
+    assert offgrid.judge([direct(0.001 + 0.00199)], found)[0]["within"]
+    assert not offgrid.judge([direct(0.001 + 0.00201)], found)[0]["within"]
+
+
+def test_missing_table_fails():
+    with pytest.raises(offgrid.OffGridError):
+        offgrid.judge([direct(0.65, edge="fall")], tables())
+
+
+def test_failed_search_fails():
+    point = direct(None)
+    point["error"] = "no failing offset"
+    with pytest.raises(offgrid.OffGridError):
+        offgrid.judge([point], tables())
+
+
+def test_points_are_off_grid_in_both_axes_and_reach_the_last_interval():
+    clock_axis, data_axis = [0.01, 0.05, 0.2, 0.5, 0.65, 1.0, 1.5], [0.01, 0.05, 0.2, 0.5, 0.65, 1.5]
+    found = [(clock, data) for where, clock, data in offgrid.points(clock_axis, data_axis, ("between",))]
+    for clock, data in found:
+        assert clock not in clock_axis and data not in data_axis
+    assert any(clock == pytest.approx(1.25) and data == pytest.approx(1.075) for clock, data in found)
+    assert any(clock == pytest.approx(0.825) and data == pytest.approx(0.125) for clock, data in found)
+
+
+def test_midpoint_of_last_and_first_intervals():
+    assert offgrid.midpoint([0.01, 0.5, 1.5], -1) == 1.0
+    assert offgrid.midpoint([0.01, 0.5, 1.5], 0) == 0.255
+
+
+def test_grid_points_lie_on_the_kit_and_our_axes():
+    from bistable import characterise, kit
+    header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+    settings = characterise.default_settings(header)
+    for where, clock, data in offgrid.points(settings.clock_slews, settings.data_slews, ("grid",)):
+        assert where == "grid"
+        assert clock in settings.clock_slews and data in settings.data_slews
+        assert clock in (0.01, 0.5, 1.5) and data in (0.01, 0.5, 1.5)
+
+
+def test_report_marks_a_miss():
+    rows = offgrid.judge([direct(0.65), direct(0.60)], tables())
+    text = offgrid.report(rows)
+    assert text.count("MISS") == 1
