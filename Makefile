@@ -12,7 +12,7 @@ CORNERS := tt_025C_1v80 tt_025C_1v40
 CELLS := bistable__dff_1
 REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: setup library test unit sample reference extract built signoff pending narrow clean
+.PHONY: setup library test unit sample reference extract built signoff pending narrow results clean
 
 setup: $(BIN)/.installed
 
@@ -81,3 +81,8 @@ narrow: setup
 	$(BISTABLE) --results build/narrow characterise --cell bistable__dff_1 --corner tt_025C_1v80 \
 	  --check setup --grid 0 5 7 --delay-grid 0 3 6 --cache build/narrow.sqlite --quiet
 	$(BISTABLE) --results build/narrow liberty --cell bistable__dff_1 --corner tt_025C_1v80
+
+# doc/results.rst from the last full run and the reference comparison
+results: setup
+	$(BISTABLE) report $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner)) \
+	  --format rst --reference-csv build/signoff/reference/models/reference.tt_025C_1v80.csv > doc/results.rst

@@ -152,16 +152,20 @@ def test_setup_against_a_plain_deck(jobs, tmp_path):
 
 
 def test_pushout_against_a_plain_deck(jobs, tmp_path):
-    # 3 ps either side of the pushout point, and a relaxed flip-flop 2 ns ahead
+    # 1 ps either side of the pushout point, and a relaxed flip-flop 2 ns ahead; 1 ps
+    # short of it the flip-flop may also miss the data, which fails pushout too
     vdd = 1.8
     search = results(jobs, "nominal")[2]
     pushout = search["pushout"]
-    leads = {"relaxed": 2.0, "longer": pushout + 0.003, "shorter": pushout - 0.003}
+    leads = {"relaxed": 2.0, "longer": pushout + 0.001, "shorter": pushout - 0.001}
     levels = run_plain_deck(tmp_path / "pushout", plain_deck(vdd, leads))
     limit = 1.1 * levels["delay_relaxed"]
+    shorter = levels.get("delay_shorter") if levels["final_shorter"] > 0.9 * vdd else None
     print(f"pushout {pushout * 1e3:.3f} ps; relaxed clock-to-Q {levels['delay_relaxed'] * 1e12:.2f} ps here, "
-          f"{search['relaxed_clock_to_q'] * 1e3:.2f} ps in the bench; at +3 ps {levels['delay_longer'] * 1e12:.2f} ps, "
-          f"at -3 ps {levels['delay_shorter'] * 1e12:.2f} ps, limit {limit * 1e12:.2f} ps")
+          f"{search['relaxed_clock_to_q'] * 1e3:.2f} ps in the bench; at +1 ps {levels['delay_longer'] * 1e12:.2f} ps, "
+          f"at -1 ps {'no capture' if shorter is None else f'{shorter * 1e12:.2f} ps'}, limit {limit * 1e12:.2f} ps")
 
     assert abs(levels["delay_relaxed"] * 1e9 - search["relaxed_clock_to_q"]) < 0.001
-    assert levels["delay_longer"] < limit < levels["delay_shorter"]
+    assert levels["final_longer"] > 0.9 * vdd
+    assert levels["delay_longer"] < limit
+    assert shorter is None or shorter > limit

@@ -70,8 +70,8 @@ class Job:
 def run_identifier():
     stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%MZ")
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                cwd=cells.ROOT, check=True).stdout.strip()
+        commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
+                                text=True, cwd=cells.ROOT, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "uncommitted"
     return f"{stamp}-{commit}"

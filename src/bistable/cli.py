@@ -105,9 +105,13 @@ def command_verilog(arguments):
 
 
 def command_report(arguments):
-    text = report.render([characterise.load(name, corner, arguments.results)
-                          for name in arguments.cell for corner in arguments.corner])
-    print(text)
+    results = [characterise.load(name, corner, arguments.results)
+               for name in arguments.cell for corner in arguments.corner]
+    if arguments.format == "rst":
+        medians = report.reference_medians(arguments.reference_csv) if arguments.reference_csv else None
+        print(report.render_rst(results, medians, arguments.results))
+    else:
+        print(report.render(results))
     return 0
 
 
@@ -141,6 +145,8 @@ def main(argv=None):
     show = commands.add_parser("report", help="print tables, criteria and run counts")
     show.add_argument("--cell", action="append", required=True)
     show.add_argument("--corner", action="append", required=True)
+    show.add_argument("--format", choices=("text", "rst"), default="text")
+    show.add_argument("--reference-csv", help="the sign-off comparison file of the reference cells")
     show.set_defaults(handler=command_report)
 
     gold = commands.add_parser("golden", help="re-search the golden setup points from an empty cache")
