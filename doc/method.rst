@@ -153,6 +153,8 @@ The library agrees with ngspice where we checked it.
      - OpenSTA within 4.4% of ngspice at both corners and clock slews of 0.1224745 and 0.5 ns
    * - ``tests/built/test_built_sta.py``
      - OpenSTA's setup and hold check values equal our lookup of the file, on and off the grid
+   * - ``tests/test_engine.py``, a plain ngspice deck without our bench
+     - at 0.1224745 ns slews, 50 fF and 1.80 V, the flip-flop captures 1 ps beyond our pass-fail setup (55.9 ps) and hold (-51.3 ps) and fails 1 ps short of them, and clock-to-Q is under the pushout limit 1 ps beyond our pushout setup (57.5 ps) and over it 1 ps short
 
 The sign-off command compares setup and hold only roughly (the cell must work at the table's value and be disturbed 30% short of it). It did not catch rise and fall data swapped in a 3 by 3 table, so that fault is caught by ``bistable offgrid --where grid``, which searches the table's own grid points again.
 

@@ -38,6 +38,8 @@ def perform(bench, header, kind, *arguments):
         return relaxed_capture(bench, header, *arguments)
     if kind == "setup":
         return setup_search(bench, header, *arguments)
+    if kind == "hold":
+        return hold_search(bench, header, *arguments)
     if kind == "ready_margin":
         return ready_margin(bench, header, *arguments)
     if kind == "unknown_source":
@@ -68,6 +70,13 @@ def setup_search(bench, header, data_edge, clock_slew, data_slew, vdd, load=LOAD
     runs = search.runs
     pushout = search.pushout(setup)
     return {"setup": setup, "pushout": pushout, "runs": runs, "relaxed_clock_to_q": search.relaxed.clock_to_q}
+
+
+def hold_search(bench, header, data_edge, clock_slew, data_slew, vdd, load=LOAD):
+    capture = Capture("hold", data_edge, clock_slew, data_slew, load, vdd)
+    search = ConstraintSearch(bench, capture, header, header.degrade_pct)
+    search.measure_relaxed()
+    return {"hold": search.pass_fail(), "runs": search.runs}
 
 
 def ready_margin(bench, header, output_edge, vdd, load, clock_slew, extra=30.0):

@@ -25,7 +25,8 @@ def jobs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("engine")
     plans = {
         "nominal": [("relaxed", 1.8, MAX_STEP_NS), ("relaxed", 1.8, FINE_STEP),
-                    ("setup", "rise", SLEW, SLEW, 1.8), ("unknown_source",), ("missing_source",)],
+                    ("setup", "rise", SLEW, SLEW, 1.8), ("unknown_source",), ("missing_source",),
+                    ("hold", "rise", SLEW, SLEW, 1.8)],
         "history": [("relaxed", 1.4, MAX_STEP_NS), ("relaxed", 1.8, MAX_STEP_NS), ("relaxed", 1.4, MAX_STEP_NS)],
         "reduced": [("relaxed", 1.4, MAX_STEP_NS), ("relaxed", 1.4, FINE_STEP),
                     ("ready_margin", "rise", 1.4, HEAVIEST_LOAD, 0.01), ("ready_margin", "fall", 1.4, HEAVIEST_LOAD, 0.01)],
@@ -169,3 +170,45 @@ def test_pushout_against_a_plain_deck(jobs, tmp_path):
     assert levels["final_longer"] > 0.9 * vdd
     assert levels["delay_longer"] < limit
     assert shorter is None or shorter > limit
+
+
+def plain_hold_deck(vdd, lags):
+    """Flip-flops primed high, D low before the capture edge and rising `lag` ns after it."""
+    clock = [(0.0, 0.0), (0.3, 0.0), (0.3 + RAMP, vdd), (1.0, vdd), (1.0 + RAMP, 0.0),
+             (CAPTURE_EDGE - RAMP / 2, 0.0), (CAPTURE_EDGE + RAMP / 2, vdd)]
+    lines = [
+        "* hold check without the bench",
+        f'.lib "{kit.MODEL_LIBRARY}" tt',
+        f'.include "{cells.cell(spice_worker.CELL).netlist}"',
+        ".temp 25",
+        f"Vpwr vpwr 0 {vdd}",
+        "Vclk clk 0 PWL(" + " ".join(f"{time:.6f}n {level}" for time, level in clock) + ")",
+    ]
+    for name, lag in lags.items():
+        start = CAPTURE_EDGE + lag - RAMP / 2
+        data = [(0.0, vdd), (2.0, vdd), (2.0 + RAMP, 0.0), (start, 0.0), (start + RAMP, vdd)]
+        lines += [
+            f"Vd_{name} d_{name} 0 PWL(" + " ".join(f"{time:.6f}n {level}" for time, level in data) + ")",
+            f"X{name} clk d_{name} 0 0 vpwr vpwr q_{name} bistable__dff_1",
+            f"C{name} q_{name} 0 {LOAD}p",
+            f".meas tran primed_{name} find v(q_{name}) at={CAPTURE_EDGE - 0.1}n",
+            f".meas tran final_{name} find v(q_{name}) at={END}n",
+        ]
+    lines += [f".tran 1p {END}n 0 1p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_hold_against_a_plain_deck(jobs, tmp_path):
+    # rising data 1 ps later than the hold time must leave the old low value captured
+    vdd = 1.8
+    search = results(jobs, "nominal")[5]
+    hold = search["hold"]
+    lags = {"later": hold + 0.001, "earlier": hold - 0.001}
+    levels = run_plain_deck(tmp_path / "hold", plain_hold_deck(vdd, lags))
+    print(f"hold {hold * 1e3:.3f} ps in {search['runs']} runs; Q at the end: later {levels.get('final_later')} V,"
+          f" earlier {levels.get('final_earlier')} V")
+
+    for name in lags:
+        assert levels[f"primed_{name}"] > 0.9 * vdd
+    assert levels["final_later"] < 0.1 * vdd
+    assert levels["final_earlier"] > 0.1 * vdd

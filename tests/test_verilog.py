@@ -24,3 +24,37 @@ def test_specify_values_are_the_table_entries():
         fall = timing.group("fall_constraint").table().values[3, 3]
         assert values[kind] == max(rise, fall)
         assert rise != fall
+
+
+def test_checks_take_the_greater_of_rise_and_fall_in_both_orders(tmp_path):
+    from test_writer import made_up_result, plane
+
+    from bistable import kit
+    from bistable.liberty import write_library
+
+    header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+    slews = list(header.slew_axis)
+    result = made_up_result(header, "tt_025C_1v80")
+    setup, hold = result["constraints"][0], result["constraints"][1]
+    setup["rise_constraint"] = plane(slews, slews, 0.20, 0.0, 0.0)
+    setup["fall_constraint"] = plane(slews, slews, 0.10, 0.0, 0.0)
+    hold["rise_constraint"] = plane(slews, slews, -0.05, 0.0, 0.0)
+    hold["fall_constraint"] = plane(slews, slews, 0.03, 0.0, 0.0)
+    path = write_library(tmp_path / "orders.lib", header, "tt_025C_1v80", [result])
+
+    values = verilog.point_values(path, "bistable__dff_1")
+    assert values["setup_rising"] == 0.20
+    assert values["hold_rising"] == 0.03
+
+
+def test_missing_table_fails(tmp_path):
+    import pytest
+    from test_writer import made_up_result
+
+    from bistable import kit
+    from bistable.liberty import write_library
+
+    header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+    path = write_library(tmp_path / "partial.lib", header, "tt_025C_1v80", [made_up_result(header, "tt_025C_1v80")])
+    with pytest.raises(KeyError):
+        verilog.point_values(path, "bistable__dff_1")

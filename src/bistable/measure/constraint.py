@@ -7,15 +7,20 @@ from scipy.optimize import toms748
 
 from bistable.measure.layout import PRIMED_TOLERANCE, capture_stimulus, load_wait
 
+# resolutions and windows, ns
 PASS_FAIL_RESOLUTION = 0.00025
 PUSHOUT_RESOLUTION = 0.0001
-RUN_LIMIT = 30
 START_WIDTH = 0.02
-SETTLE_FACTOR = 3.0
 MINIMUM_SETTLE = 0.6
 RELAXED_SETTLE = 2.5
-CAPTURE_TOLERANCE = 0.1
 SEARCH_FLOOR = 2.0
+
+# runs for each criterion of one entry
+RUN_LIMIT = 30
+
+# settle window in relaxed clock-to-Q, and the capture band in VDD
+SETTLE_FACTOR = 3.0
+CAPTURE_TOLERANCE = 0.1
 
 
 class BracketError(RuntimeError):

@@ -33,21 +33,21 @@ def crossings(time, values, level, direction="either"):
     return time[before] + fraction * (time[after] - time[before])
 
 
-def last_crossing(time, values, level, direction, after=None, before=None):
-    found = crossings(time, values, level, direction)
+def _between(found, after, before):
     if after is not None:
         found = found[found > after]
     if before is not None:
         found = found[found < before]
+    return found
+
+
+def last_crossing(time, values, level, direction, after=None, before=None):
+    found = _between(crossings(time, values, level, direction), after, before)
     return float(found[-1]) if len(found) else None
 
 
 def first_crossing(time, values, level, direction, after=None, before=None):
-    found = crossings(time, values, level, direction)
-    if after is not None:
-        found = found[found > after]
-    if before is not None:
-        found = found[found < before]
+    found = _between(crossings(time, values, level, direction), after, before)
     return float(found[0]) if len(found) else None
 
 
