@@ -120,9 +120,19 @@ def perform(task, bench, header, settings):
     raise ValueError(f"unknown task {task.kind}")
 
 
+def extrapolate(entries, key, data_slew):
+    """Guess from the row's last two entries, straight on in data slew, or the last one alone."""
+    known = [entry for entry in entries if entry[key] is not None]
+    if not known:
+        return None
+    if len(known) == 1:
+        return known[-1][key]
+    (slew_1, value_1), (slew_2, value_2) = [(entry["data_slew"], entry[key]) for entry in known[-2:]]
+    return value_2 + (value_2 - value_1) / (slew_2 - slew_1) * (data_slew - slew_2)
+
+
 def constraint_row(task, bench, header, settings, vdd):
     entries = []
-    guess = None
     for data_slew in task.data_slews:
         capture = Capture(task.check, task.edge, task.clock_slew, data_slew, settings.constraint_load, vdd)
         search = ConstraintSearch(bench, capture, header, settings.degrade_pct)
@@ -130,17 +140,18 @@ def constraint_row(task, bench, header, settings, vdd):
         try:
             search.measure_relaxed()
             entry["relaxed_clock_to_q"] = search.relaxed.clock_to_q
-            entry["pass_fail"] = search.pass_fail(guess["pass_fail"] if guess else None)
+            entry["pass_fail"] = search.pass_fail(extrapolate(entries, "pass_fail", data_slew))
             entry["runs"]["pass_fail"] = search.runs
             search.runs = 0
-            start = entry["pass_fail"] + (guess["pushout"] - guess["pass_fail"] if guess and guess["pushout"] is not None else 0.005)
-            entry["pushout"] = search.pushout(start)
+
+            # pushout starts from pass-fail plus the margin the last entry had
+            last = [previous for previous in entries if previous["pushout"] is not None]
+            margin = last[-1]["pushout"] - last[-1]["pass_fail"] if last else 0.005
+            entry["pushout"] = search.pushout(entry["pass_fail"] + margin)
             entry["runs"]["pushout"] = search.runs
         except (BracketError, SearchLimitError, PrimingError) as error:
             entry["errors"].append(str(error))
         entries.append(entry)
-        if entry["pass_fail"] is not None:
-            guess = entry
     return {"task": task, "entries": entries}
 
 
