@@ -89,12 +89,12 @@ Searches
 
 Each table entry is one search object, and its runs serve both criteria. It first runs the relaxed point, then bisects for pass-fail to 0.25 ps, then finds the pushout point with a TOMS 748 root finder on clock-to-Q minus its limit to 0.1 ps. Both ends of the pushout bracket are captures, one over and one under the limit, because a failed capture has no clock-to-Q. A bracket starts 10 ps either side of a guess, which is the neighbouring entry of the same row, and widens by doubling. Each criterion may use at most 30 runs. A search that cannot bracket, or runs out of runs, is listed as a bracket error, and its table is left out of the library.
 
-The Q load of every setup and hold search is 5 fF. We chose it on the kit's nine constraint points of ``dfxtp_1`` at ``tt_025C_1v80``, characterised on the kit's extracted layout at 1.7, 5, 15 and 50 fF. The median error against the kit's tables was 10.8%, 10.7%, 11.1% and 11.6%, so the choice hardly matters there, and 5 fF (about three D inputs) also keeps the priming wait short.
+The Q load of every setup and hold search is 5 fF. We chose it on the kit's nine constraint points of ``dfxtp_1`` at ``tt_025C_1v80``, characterised on the kit's extracted layout at 1.7, 5, 15 and 50 fF in four runs made between 20:26 and 20:38 UTC on 2026-12-19, before the first commit and with a shorter priming wait than today's. The median error against the kit's tables was 10.8%, 10.7%, 11.1% and 11.6%, so the choice hardly matters there, and 5 fF (about three D inputs) also keeps the priming wait short.
 
 Results of the last full run
 ----------------------------
 
-The run ``20261219T2104Z-f1718b4`` measured ``bistable__dff_1`` at both corners on the full grid, with no bracket error. ``doc/results.rst`` holds every table of it under both criteria, and ``bistable report`` prints them from ``build/results``. Three entries of each table give its shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
+The run ``20261219T2141Z-850bc16`` measured ``bistable__dff_1`` at both corners on the full grid, with no bracket error. ``doc/results.rst`` holds every table of it under both criteria, and ``bistable report`` prints them from ``build/results``. Three entries of each table give its shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
 
 .. list-table::
    :header-rows: 1
@@ -106,37 +106,37 @@ The run ``20261219T2104Z-f1718b4`` measured ``bistable__dff_1`` at both corners 
    * - ``tt_025C_1v80``
      - setup, rising data
      - 48.2, 60.2, 149.5
-     - 40.0, 55.9, 147.8
+     - 40.0, 56.0, 147.8
    * - ``tt_025C_1v80``
      - setup, falling data
      - 71.9, 78.3, 210.1
-     - 55.5, 65.8, 199.7
+     - 55.5, 65.9, 199.7
    * - ``tt_025C_1v80``
      - hold, rising data
      - -28.9, -46.9, -142.0
-     - -33.8, -51.2, -144.5
+     - -33.8, -51.3, -144.4
    * - ``tt_025C_1v80``
      - hold, falling data
      - -21.6, -34.5, -165.5
-     - -38.1, -50.6, -179.4
+     - -38.1, -50.7, -179.4
    * - ``tt_025C_1v40``
      - setup, rising data
      - 91.7, 96.1, 257.5
-     - 70.9, 85.0, 250.9
+     - 70.9, 85.1, 250.9
    * - ``tt_025C_1v40``
      - setup, falling data
      - 156.1, 148.9, 244.1
-     - 118.0, 110.2, 221.2
+     - 118.0, 110.1, 221.3
    * - ``tt_025C_1v40``
      - hold, rising data
      - -45.2, -62.9, -228.3
-     - -58.8, -76.1, -243.1
+     - -58.8, -76.0, -243.0
    * - ``tt_025C_1v40``
      - hold, falling data
      - -28.5, -37.8, -151.4
-     - -83.8, -84.1, -189.8
+     - -83.8, -84.1, -190.0
 
-Pass-fail took 11.0 runs an entry on average at 1.80 V and 12.8 at 1.40 V (14 and 18 at most), and pushout 5.6 and 5.7 more (12 at most). The 11,626 runs of both corners took 0.172 s each on average, with eight workers on eight cores. Falling data needs more setup than rising data at every point, because the data inverter switches at 0.865 V, below half the supply.
+Pass-fail took 10.3 runs an entry on average at 1.80 V and 10.6 at 1.40 V (14 and 18 at most), and pushout 5.5 and 5.9 more (12 at most). The 10,707 runs of both corners took 0.149 s each on average, with eight workers on eight cores. Falling data needs more setup than rising data at every point, because the data inverter switches at 0.865 V, below half the supply.
 
 The library agrees with ngspice where we checked it.
 
@@ -148,7 +148,7 @@ The library agrees with ngspice where we checked it.
    * - ``signoff run signoff/bistable.toml`` (logic, liberty, arcs, rebuilt, faults)
      - SIGNOFF PASS, with delays and slews on and between grid points within 5% or 2 ps
    * - ``bistable offgrid``, 72 direct searches at both corners
-     - every point within 5% or 2 ps of the library's lookup; the worst used 1.21 of 2.18 ps allowed
+     - every point within 5% or 2 ps of the library's lookup; the worst used 1.22 of 2.18 ps allowed
    * - ``tests/built/test_timed_path.py``, two-register minimum period
      - OpenSTA within 4.4% of ngspice at both corners and clock slews of 0.1224745 and 0.5 ns
    * - ``tests/built/test_built_sta.py``
@@ -161,7 +161,7 @@ The sign-off command compares setup and hold only roughly (the cell must work at
 Reference cell
 --------------
 
-The kit's ``sky130_fd_sc_hd__dfxtp_1`` is characterised by the same code on the netlist that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances. Its constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and its clock-to-Q on the full seven by seven grid. In the run ``20261219T2105Z-f1718b4`` the median errors against the kit's tables were as follows.
+The kit's ``sky130_fd_sc_hd__dfxtp_1`` is characterised by the same code on the netlist that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances. Its constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and its clock-to-Q on the full seven by seven grid. In the run ``20261219T2142Z-850bc16`` the median errors against the kit's tables were as follows.
 
 .. list-table::
    :header-rows: 1
@@ -183,4 +183,4 @@ The kit's ``sky130_fd_sc_hd__dfxtp_1`` is characterised by the same code on the 
      - 10.7%
      - 20% for the class, see below
 
-The constraint median misses 10%, and the reason is measured. From a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grows 28.7 ps more than ngspice gives on the kit's own extracted layout (mean of rise and fall at the smallest load), as if the kit's cell saw the clock later on a slow ramp. The same lateness moves the kit's setup down and its hold up as the clock slows. At a 0.01 ns clock slew our pushout setup is 7 to 46 ps above the kit's and our hold 2 ps below to 20 ps above it; at 1.5 ns our setup is 22 to 71 ps above and our hold 10 to 33 ps below. Taking that drift out of our entries (setup minus, hold plus the drift at each clock slew) brings the median to 7.7%. The Q load of the searches does not explain it, since 1.7 to 50 fF gave 10.7% to 11.6%. The constraint class therefore has a median bound of 20%, twice the 10% for extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml``.
+The constraint median misses 10%, and the reason is measured. From a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grows 28.7 ps more than ngspice gives on the kit's own extracted layout (mean of rise and fall at the smallest load), as if the kit's cell saw the clock later on a slow ramp. The same lateness moves the kit's setup down and its hold up as the clock slows. At a 0.01 ns clock slew our pushout setup is 7 to 46 ps above the kit's and our hold 2 ps below to 20 ps above it; at 1.5 ns our setup is 22 to 71 ps above and our hold 10 to 33 ps below. Taking that drift out of our entries (setup minus, hold plus the drift at each clock slew) brings the median to 7.7%. ``make results`` computes both figures from the sign-off command's comparison file into ``doc/results.rst``. The Q load of the searches does not explain it, since 1.7 to 50 fF gave 10.7% to 11.6%. The constraint class therefore has a median bound of 20%, twice the 10% for extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml``.

@@ -88,28 +88,28 @@ library ("bistable__tt_025C_1v40") {
                 rise_constraint ("constraint_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
                     index_2 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
-                    values ("0.09173282238, 0.09841480434, 0.1127099352, 0.1446639043, 0.2109543807, 0.2867339292, 0.3330632369, 0.4276527306, 0.5430786114", \
-                        "0.08436737556, 0.09093920783, 0.1052363123, 0.1371331479, 0.2035828826, 0.2795844543, 0.3259008449, 0.4205817719, 0.5359422988", \
-                        "0.06844174328, 0.074909788, 0.08926874584, 0.1211888039, 0.187746938, 0.2639883141, 0.310340139, 0.4050112469, 0.5202340509", \
-                        "0.04344951712, 0.05004025861, 0.0643800801, 0.09614822522, 0.1614611441, 0.2354675063, 0.2807103325, 0.3734968234, 0.487106109", \
-                        "0.004711263389, 0.01132881507, 0.02571939132, 0.05767746725, 0.121874729, 0.1934626869, 0.2370415463, 0.326576328, 0.4366234356", \
-                        "-0.03389180194, -0.02729487262, -0.01306237449, 0.01873324493, 0.08225118046, 0.152758598, 0.1954956516, 0.2832187399, 0.3911962593", \
-                        "-0.05660701336, -0.05001482476, -0.03583559067, -0.004221455044, 0.05892086318, 0.1290287301, 0.1714293218, 0.2583682649, 0.3654491449", \
-                        "-0.1017821296, -0.09532786345, -0.08123193099, -0.04999853648, 0.01246292157, 0.08198090103, 0.1238844656, 0.2097806986, 0.3153790549", \
-                        "-0.1552660396, -0.1488655708, -0.1349019856, -0.1041023851, -0.04240167226, 0.02662496834, 0.06813223193, 0.1530679822, 0.2574953112");
+                    values ("0.09173282238, 0.09841480434, 0.1127099089, 0.1446678337, 0.2109522868, 0.2867388001, 0.3330630371, 0.4276527579, 0.5430786336", \
+                        "0.08436737556, 0.09093920783, 0.105241878, 0.1371361212, 0.2035775253, 0.2795842391, 0.3259007736, 0.4205816244, 0.5359610855", \
+                        "0.06844174328, 0.074909788, 0.08927118944, 0.1211897393, 0.1877469465, 0.2639686608, 0.3103400867, 0.4050111919, 0.5202340356", \
+                        "0.04344951712, 0.05004025861, 0.06437995189, 0.09614802602, 0.1614616107, 0.235466958, 0.2807103369, 0.3734996648, 0.4871076931", \
+                        "0.004711263389, 0.01132881507, 0.02570778422, 0.05767745197, 0.1218751008, 0.1934683516, 0.2370414262, 0.3265763053, 0.4366249913", \
+                        "-0.03389180194, -0.02729487262, -0.01306240079, 0.01873861883, 0.08225095753, 0.1527591466, 0.1954989948, 0.2832187369, 0.3911966854", \
+                        "-0.05660701336, -0.05001482476, -0.03583664635, -0.004221485156, 0.05892083494, 0.1290287741, 0.1714292152, 0.2583682505, 0.3654526183", \
+                        "-0.1017821296, -0.09532786345, -0.08123822292, -0.05000912063, 0.01245392946, 0.08198083339, 0.1238851891, 0.2097542984, 0.3153790034", \
+                        "-0.1552660396, -0.1488655708, -0.1349031648, -0.1041024202, -0.04240156516, 0.0266251735, 0.06813213999, 0.1530679105, 0.2574969536");
                 }
                 fall_constraint ("constraint_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
                     index_2 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
-                    values ("0.156129577, 0.162432336, 0.1769746772, 0.210400309, 0.2854727441, 0.3751864915, 0.4296309626, 0.5377109831, 0.666451768", \
-                        "0.1493328466, 0.1556302056, 0.1701724825, 0.2036059157, 0.278684966, 0.3683936731, 0.4228343614, 0.5308708787, 0.6596415642", \
-                        "0.1338425455, 0.1401273219, 0.1546675056, 0.188112558, 0.2632024566, 0.3530456368, 0.4075501414, 0.5156572146, 0.6444253663", \
-                        "0.09488753497, 0.1011498569, 0.1152907933, 0.1489215855, 0.225145583, 0.3164866221, 0.3716528939, 0.480733552, 0.6101835635", \
-                        "0.02602669672, 0.03227819152, 0.04673376828, 0.08019641777, 0.1558511975, 0.2467514445, 0.3018643922, 0.4115245343, 0.5420495349", \
-                        "-0.04010729219, -0.03375839006, -0.01919368898, 0.01404683774, 0.0878472628, 0.1767276498, 0.2310910802, 0.3398070576, 0.4702399068", \
-                        "-0.07930661083, -0.07288790042, -0.05821757142, -0.024960196, 0.04802246238, 0.1357907424, 0.1897227031, 0.2979249332, 0.4280144391", \
-                        "-0.1586450444, -0.1521025294, -0.1373276726, -0.10402129, -0.03185625548, 0.05431100697, 0.1073497569, 0.214329959, 0.3438027304", \
-                        "-0.2528781794, -0.2464241484, -0.231650349, -0.1983325133, -0.1268435958, -0.04194425342, 0.01028843957, 0.1157475017, 0.2440552299");
+                    values ("0.156129577, 0.162432336, 0.1769746697, 0.210400763, 0.285473694, 0.3751864586, 0.4296309687, 0.5377099516, 0.6664510818", \
+                        "0.1493328466, 0.1556302056, 0.1701724967, 0.2036060577, 0.2786826632, 0.3683936992, 0.4228343721, 0.5308623751, 0.6596409271", \
+                        "0.1338425455, 0.1401273219, 0.154667578, 0.1881127422, 0.2632025213, 0.3530453378, 0.4075501083, 0.5156574665, 0.6444225691", \
+                        "0.09488753497, 0.1011498569, 0.1152907533, 0.1489222528, 0.2251455071, 0.3164865129, 0.3716529789, 0.4807338653, 0.6101832308", \
+                        "0.02602669672, 0.03227819152, 0.04673368717, 0.08019717034, 0.1558512832, 0.2467514861, 0.3018643833, 0.4115244773, 0.5420493311", \
+                        "-0.04010729219, -0.03375839006, -0.01919380041, 0.0140476196, 0.08784719234, 0.1767276494, 0.2310910562, 0.3398068256, 0.4702493968", \
+                        "-0.07930661083, -0.07288790042, -0.05821573518, -0.02495696884, 0.04803122923, 0.1357907992, 0.189722694, 0.2979248523, 0.428015275", \
+                        "-0.1586450444, -0.1521025294, -0.1373290551, -0.1039852469, -0.03185382657, 0.05431086555, 0.1073502091, 0.2143260417, 0.3438028024", \
+                        "-0.2528781794, -0.2464241484, -0.2316336416, -0.1983115757, -0.1268436969, -0.0419442619, 0.01028849338, 0.1157459106, 0.2440551368");
                 }
             }
             timing () {
@@ -118,28 +118,28 @@ library ("bistable__tt_025C_1v40") {
                 rise_constraint ("constraint_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
                     index_2 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
-                    values ("-0.04521437875, -0.05178663876, -0.06543746928, -0.0971553454, -0.1602184787, -0.2276745072, -0.2677955369, -0.3480892643, -0.4433595739", \
-                        "-0.03947229799, -0.04613075404, -0.0605482741, -0.09208506522, -0.1545657418, -0.221840059, -0.2619236527, -0.3422868506, -0.4378055275", \
-                        "-0.02928929442, -0.0360395142, -0.05013845186, -0.08183635275, -0.1437591075, -0.2107892771, -0.2508833885, -0.3314924878, -0.4276300365", \
-                        "-0.01004462217, -0.01665393055, -0.03103394884, -0.062923745, -0.1243969658, -0.1909993122, -0.2310777924, -0.3123255222, -0.4099952865", \
-                        "0.02243376673, 0.0158698099, 0.001602325719, -0.03012004704, -0.09142783584, -0.157800163, -0.1977631499, -0.2790889209, -0.3779050315", \
-                        "0.05744305603, 0.0509129212, 0.03679424441, 0.005427795602, -0.05581664564, -0.1221018916, -0.1620223253, -0.243313101, -0.3424563338", \
-                        "0.07832130686, 0.07182964463, 0.05777071241, 0.02663454651, -0.03450425226, -0.1007961803, -0.1407018682, -0.2219775712, -0.3211849107", \
-                        "0.1199809579, 0.1135831688, 0.09964185138, 0.06891532561, 0.008134020968, -0.05821776744, -0.09812272732, -0.1794000927, -0.2786620469", \
-                        "0.169257465, 0.1629056721, 0.1490759428, 0.1187621139, 0.05850203447, -0.007883525196, -0.04775196746, -0.1290266505, -0.2283464842");
+                    values ("-0.04521437875, -0.05178663876, -0.0654343889, -0.09715536679, -0.160218493, -0.2276754903, -0.2677950366, -0.3480892407, -0.4433528914", \
+                        "-0.03947229799, -0.04613075404, -0.06054815132, -0.09206815095, -0.1545658014, -0.221840857, -0.2619313999, -0.3422870056, -0.4378055575", \
+                        "-0.02928929442, -0.0360395142, -0.05013764653, -0.08182812206, -0.1437591227, -0.2107907042, -0.2508857445, -0.3314925397, -0.427629999", \
+                        "-0.01004462217, -0.01665393055, -0.03102498482, -0.06290669794, -0.1243971439, -0.1909990166, -0.2310778407, -0.3123255163, -0.4099952158", \
+                        "0.02243376673, 0.0158698099, 0.001605263288, -0.03011489306, -0.09142785465, -0.15779969, -0.1977638394, -0.2790889253, -0.3779050427", \
+                        "0.05744305603, 0.0509129212, 0.0367953638, 0.005429588444, -0.0558162669, -0.122101953, -0.1620237444, -0.2433131288, -0.3424566413", \
+                        "0.07832130686, 0.07182964463, 0.057771429, 0.02663607045, -0.03450407088, -0.1007962088, -0.1407026512, -0.2219775865, -0.3211852726", \
+                        "0.1199809579, 0.1135831688, 0.09964184721, 0.068915299, 0.008132907443, -0.05821788395, -0.09812286163, -0.1794001081, -0.2786637225", \
+                        "0.169257465, 0.1629056721, 0.1490755984, 0.1187620891, 0.05850117057, -0.007885854116, -0.0477519173, -0.1290266529, -0.22834633");
                 }
                 fall_constraint ("constraint_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
                     index_2 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
-                    values ("-0.02852551529, -0.03491306422, -0.04891267784, -0.08386148382, -0.1520760003, -0.2238903931, -0.2644830025, -0.3397600066, -0.4182831316", \
-                        "-0.02355409072, -0.02945855405, -0.04306069104, -0.07748547808, -0.1459639875, -0.217874693, -0.258866134, -0.3344178445, -0.4136255817", \
-                        "-0.010656907, -0.01682497275, -0.03107747979, -0.06431152523, -0.1331231905, -0.2060741464, -0.2475475326, -0.3256177191, -0.4084181469", \
-                        "0.0153937686, 0.009142759549, -0.005159104542, -0.0378102088, -0.1065936957, -0.180919824, -0.2240804481, -0.3072633496, -0.3993314744", \
-                        "0.06690685288, 0.06038628714, 0.04568615512, 0.01307162974, -0.0555488284, -0.1310114072, -0.1756910213, -0.2640104486, -0.3658203505", \
-                        "0.1232028739, 0.1165423575, 0.1016367371, 0.06864416308, 3.657034575e-05, -0.07662271046, -0.1219563445, -0.2130388616, -0.3202702641", \
-                        "0.1568691798, 0.1502728509, 0.1353356957, 0.1022040247, 0.03338849008, -0.04384114476, -0.08953959327, -0.1816474536, -0.2911813375", \
-                        "0.2249049497, 0.2183675308, 0.2034788006, 0.1702921265, 0.1012396935, 0.02283142593, -0.02352620758, -0.1172112852, -0.2299142675", \
-                        "0.3074763633, 0.3010211721, 0.2862341515, 0.2532532678, 0.1845583546, 0.1054991126, 0.05835446082, -0.03667451646, -0.1514483677");
+                    values ("-0.02852551529, -0.03491306422, -0.04891275778, -0.08386147785, -0.1520759558, -0.2239100519, -0.2644830345, -0.3397599534, -0.4182831953", \
+                        "-0.02355409072, -0.02945855405, -0.04306066618, -0.07748515341, -0.1459639438, -0.2180442495, -0.258866106, -0.334405396, -0.413625564", \
+                        "-0.010656907, -0.01682497275, -0.03107748342, -0.06431162061, -0.1331231752, -0.2060740216, -0.2475475899, -0.3256177589, -0.4084181552", \
+                        "0.0153937686, 0.009142759549, -0.005159083824, -0.03781020569, -0.1065936978, -0.1809205563, -0.2240804522, -0.3072430533, -0.3993269574", \
+                        "0.06690685288, 0.06038628714, 0.04568651891, 0.0130716419, -0.05554875121, -0.1310105921, -0.1756909492, -0.2640104532, -0.365820336", \
+                        "0.1232028739, 0.1165423575, 0.1016367549, 0.06864410821, 3.657443675e-05, -0.07662265743, -0.1219565672, -0.2130388157, -0.3202701847", \
+                        "0.1568691798, 0.1502728509, 0.1353356981, 0.1022355361, 0.03338875087, -0.04384118675, -0.08954149744, -0.1816474833, -0.2911440373", \
+                        "0.2249049497, 0.2183675308, 0.2034787083, 0.1702943587, 0.1012396555, 0.02283141852, -0.02352638186, -0.117210943, -0.229914282", \
+                        "0.3074763633, 0.3010211721, 0.2862341484, 0.2532534137, 0.1845576598, 0.1054995415, 0.05835526898, -0.03667448289, -0.1514483221");
                 }
             }
         }

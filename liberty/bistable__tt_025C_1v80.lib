@@ -88,28 +88,28 @@ library ("bistable__tt_025C_1v80") {
                 rise_constraint ("constraint_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
                     index_2 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
-                    values ("0.04816652027, 0.05280322247, 0.06363641612, 0.08532854649, 0.1198055183, 0.1508801206, 0.1670110614, 0.1950987673, 0.2222424237", \
-                        "0.04313356091, 0.04792107015, 0.05865556754, 0.08052835364, 0.1151117865, 0.1461361725, 0.1622702176, 0.1902720677, 0.2173837787", \
-                        "0.03501830295, 0.03972812387, 0.05030841619, 0.07176687011, 0.105214684, 0.1353321419, 0.1510768131, 0.1785944671, 0.2052667507", \
-                        "0.023940332, 0.02864677271, 0.0393828984, 0.06019712705, 0.09154286952, 0.1199125463, 0.1349326822, 0.1610415376, 0.1865052656", \
-                        "0.01190069126, 0.01662763375, 0.02722406627, 0.04738146229, 0.07741736791, 0.1044752258, 0.1187950521, 0.1440515401, 0.1685274444", \
-                        "0.003695123091, 0.008298937605, 0.01878581835, 0.03853415417, 0.06787615154, 0.09416795931, 0.1081577867, 0.1330883471, 0.1576598878", \
-                        "0.0005085393486, 0.005095859236, 0.01548516229, 0.03507875538, 0.06413170409, 0.09010230248, 0.1039946525, 0.1287536652, 0.1534441523", \
-                        "-0.002539316806, 0.001925905525, 0.01226302672, 0.03145281529, 0.06029842923, 0.08578839243, 0.09943172662, 0.1240237335, 0.1489746753", \
-                        "-0.0008367089117, 0.003527683168, 0.01376074347, 0.03263367145, 0.06117749868, 0.08644484206, 0.0999236398, 0.1243655244, 0.1495272687");
+                    values ("0.04816652027, 0.05280322247, 0.06363715634, 0.08537033898, 0.1198054992, 0.1508828823, 0.1670109797, 0.1950983957, 0.2222429984", \
+                        "0.04313356091, 0.04792107015, 0.058655655, 0.08052835275, 0.1151117384, 0.1461373061, 0.1622701778, 0.1902721455, 0.2173837392", \
+                        "0.03501830295, 0.03972812387, 0.05030831881, 0.07177417709, 0.1052146614, 0.1353410102, 0.1510769023, 0.1785953524, 0.2052667617", \
+                        "0.023940332, 0.02864677271, 0.03938291135, 0.06019712698, 0.09154197013, 0.1199345965, 0.134959516, 0.1610358324, 0.1864847274", \
+                        "0.01190069126, 0.01662763375, 0.02722409352, 0.04738136747, 0.07742715699, 0.1044743167, 0.1187949195, 0.1440515512, 0.1685274579", \
+                        "0.003695123091, 0.008298937605, 0.0187858516, 0.03853422819, 0.06789072626, 0.09416797571, 0.1081452009, 0.1330885731, 0.1576598425", \
+                        "0.0005085393486, 0.005095859236, 0.01548517799, 0.03507081699, 0.06413174381, 0.09010261444, 0.1039571951, 0.1287597969, 0.1534441461", \
+                        "-0.002539316806, 0.001925905525, 0.01226295127, 0.03145285348, 0.06030096506, 0.08579121408, 0.09942630651, 0.1240247085, 0.1489746442", \
+                        "-0.0008367089117, 0.003527683168, 0.01375913916, 0.03263573154, 0.06117748688, 0.08644489316, 0.09992360661, 0.1243656392, 0.1495276919");
                 }
                 fall_constraint ("constraint_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
                     index_2 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
-                    values ("0.07190890992, 0.07724580565, 0.08927166131, 0.1164692782, 0.1658383128, 0.2129166871, 0.2389769539, 0.2887573289, 0.3461858989", \
-                        "0.06583572021, 0.07113464088, 0.08319156587, 0.1102106063, 0.1601659273, 0.2074981928, 0.233634704, 0.2835059131, 0.3410054134", \
-                        "0.05296645582, 0.05832224931, 0.07041041904, 0.09792464911, 0.1476077114, 0.1950696417, 0.2213531582, 0.2715092346, 0.3291848001", \
-                        "0.03342272583, 0.03874494889, 0.05084164696, 0.07830855509, 0.1273039658, 0.1743125318, 0.2003875555, 0.2502070195, 0.3077067687", \
-                        "0.00681986423, 0.01209295297, 0.02420079377, 0.05115534035, 0.09960315698, 0.1464932638, 0.172700812, 0.2228228191, 0.2807783184", \
-                        "-0.0159507938, -0.01052515064, 0.00157620307, 0.02793410061, 0.0756474262, 0.1223520488, 0.1486843633, 0.1992730368, 0.2580773777", \
-                        "-0.02736488216, -0.02197285895, -0.009854013835, 0.01626252338, 0.06357913644, 0.1101801604, 0.136460819, 0.1872298441, 0.2463544124", \
-                        "-0.04608763983, -0.04068782476, -0.02864582308, -0.002887677863, 0.04378980263, 0.08996765283, 0.1162505817, 0.1672186897, 0.2268117477", \
-                        "-0.06141175605, -0.05605479776, -0.04412013425, -0.01872877763, 0.02715316668, 0.0728306736, 0.09895105236, 0.1500010098, 0.2101383418");
+                    values ("0.07190890992, 0.07724580565, 0.0892717638, 0.1164684812, 0.1658383846, 0.212916076, 0.2389744649, 0.2887572949, 0.3461863917", \
+                        "0.06583572021, 0.07113464088, 0.08319289542, 0.1102027076, 0.160165921, 0.2074978073, 0.233634431, 0.2835058792, 0.3410056709", \
+                        "0.05296645582, 0.05832224931, 0.07037701077, 0.09793456841, 0.1476138424, 0.1950681644, 0.221351482, 0.2715091759, 0.3291849351", \
+                        "0.03342272583, 0.03874494889, 0.05084158836, 0.07830852135, 0.1273185314, 0.1742807601, 0.2003712267, 0.2502072797, 0.3077077611", \
+                        "0.00681986423, 0.01209295297, 0.02419586412, 0.05115534682, 0.09960314682, 0.1464934755, 0.1726767715, 0.2228272185, 0.2807835806", \
+                        "-0.0159507938, -0.01052515064, 0.001575756627, 0.0279037504, 0.07564744721, 0.1223554036, 0.1486453495, 0.1992729846, 0.2580945636", \
+                        "-0.02736488216, -0.02197285895, -0.009854099282, 0.01626278955, 0.06357914456, 0.110168643, 0.1364611139, 0.1872298525, 0.2463576395", \
+                        "-0.04608763983, -0.04068782476, -0.02864282345, -0.002887239131, 0.0437898286, 0.0899688737, 0.1162517172, 0.1672186887, 0.2268117493", \
+                        "-0.06141175605, -0.05605479776, -0.04411431702, -0.01872893563, 0.02715323585, 0.07283725232, 0.09895416111, 0.1500009479, 0.2101031075");
                 }
             }
             timing () {
@@ -118,28 +118,28 @@ library ("bistable__tt_025C_1v80") {
                 rise_constraint ("constraint_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
                     index_2 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
-                    values ("-0.02889851417, -0.03354566153, -0.04391663045, -0.06509715284, -0.09460442421, -0.11960697, -0.1319212743, -0.15193393, -0.1689929008", \
-                        "-0.02581653412, -0.03025043877, -0.04092914229, -0.06179937753, -0.09085295993, -0.1158091759, -0.1282348409, -0.1485164389, -0.1657973492", \
-                        "-0.01943826021, -0.02424528485, -0.03513368417, -0.05523619437, -0.08405626945, -0.1089936685, -0.1215488733, -0.1423572201, -0.1602742767", \
-                        "-0.01159583529, -0.01629610812, -0.02696054983, -0.04689545906, -0.07518291381, -0.1000340818, -0.11282445, -0.1345745878, -0.1541136505", \
-                        "-0.002425824009, -0.007058454898, -0.01755624409, -0.03712826672, -0.06508177595, -0.08982237315, -0.1027598016, -0.1252969116, -0.146563548", \
-                        "0.003503086239, -0.001067554472, -0.01143445981, -0.03069344106, -0.0585746519, -0.08316821561, -0.09615221656, -0.1191353381, -0.141518042", \
-                        "0.005524524805, 0.001019983427, -0.009309261453, -0.02840605783, -0.05625707471, -0.08078072033, -0.09376603675, -0.1169031142, -0.1397643434", \
-                        "0.006671457509, 0.00227939131, -0.007968747081, -0.02677190245, -0.05459174635, -0.07901145445, -0.09197679474, -0.1152746618, -0.1387854665", \
-                        "0.003333542573, -0.0009626537164, -0.01108615338, -0.02954000423, -0.05733465488, -0.0816845004, -0.09463094478, -0.1180462945, -0.1420074022");
+                    values ("-0.02889851417, -0.03354566153, -0.04391664298, -0.06509707232, -0.09460445486, -0.1196026798, -0.1319211847, -0.1519339682, -0.1689885919", \
+                        "-0.02581653412, -0.03025043877, -0.04093721782, -0.06179934179, -0.09085641754, -0.115808584, -0.1282298418, -0.1485164281, -0.165797361", \
+                        "-0.01943826021, -0.02424528485, -0.03509520798, -0.05523615686, -0.08406440367, -0.1089935093, -0.1215435931, -0.1423573527, -0.1602742444", \
+                        "-0.01159583529, -0.01629610812, -0.02696049197, -0.04689464902, -0.07517144039, -0.1000341393, -0.1128321071, -0.1345819993, -0.1541146054", \
+                        "-0.002425824009, -0.007058454898, -0.01755629467, -0.03712823935, -0.0650817933, -0.08982336199, -0.1027604155, -0.1252942539, -0.1465635417", \
+                        "0.003503086239, -0.001067554472, -0.01143429927, -0.03069353849, -0.05857455524, -0.08316578204, -0.09615214402, -0.1191320738, -0.1415216875", \
+                        "0.005524524805, 0.001019983427, -0.009309242115, -0.02839187121, -0.05625702211, -0.08077058775, -0.09376604105, -0.1169031004, -0.1397646321", \
+                        "0.006671457509, 0.00227939131, -0.007968744414, -0.02677211869, -0.05459175476, -0.07899780338, -0.09197677045, -0.1152750357, -0.138785465", \
+                        "0.003333542573, -0.0009626537164, -0.01108613289, -0.02954103809, -0.05733664533, -0.08168111159, -0.09463107775, -0.1180461354, -0.1420080352");
                 }
                 fall_constraint ("constraint_9x9") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
                     index_2 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1, 1.5");
-                    values ("-0.02160172945, -0.02678553602, -0.03917221638, -0.066097714, -0.1080641171, -0.1468940549, -0.1678908461, -0.206534718, -0.2499142113", \
-                        "-0.01796622601, -0.0226471322, -0.03498933653, -0.06155725006, -0.1040658326, -0.1429471306, -0.1638538396, -0.2026590641, -0.2461943555", \
-                        "-0.008021333427, -0.013240591, -0.0252782199, -0.05156529247, -0.0943219749, -0.1340794197, -0.155555222, -0.1955207525, -0.2404286625", \
-                        "0.008319513832, 0.003117336792, -0.009000169136, -0.03448960823, -0.07773559096, -0.1183534393, -0.1407133008, -0.1828059257, -0.2304275662", \
-                        "0.03264434062, 0.02714598564, 0.01500854582, -0.01037010387, -0.05352976649, -0.0949797788, -0.1180435898, -0.1621952551, -0.2126824655", \
-                        "0.05257120312, 0.04711091622, 0.03497646805, 0.009539323973, -0.03360470128, -0.07535806804, -0.09899158863, -0.1444218382, -0.1970487588", \
-                        "0.06228920929, 0.0568450745, 0.04473707961, 0.01943797388, -0.02366217879, -0.06568435858, -0.08943955535, -0.1354549487, -0.1890467269", \
-                        "0.07757067059, 0.0722296911, 0.06018964374, 0.03511219499, -0.007820482362, -0.04994778445, -0.0739323487, -0.1209301498, -0.1761298374", \
-                        "0.08981731279, 0.08440230269, 0.0725318541, 0.04784856784, 0.005246704384, -0.03689476955, -0.06112449109, -0.1088300059, -0.1654698877");
+                    values ("-0.02160172945, -0.02678553602, -0.03909732245, -0.06609092944, -0.1081002237, -0.1469344423, -0.1678908575, -0.2065346253, -0.2499141886", \
+                        "-0.01796622601, -0.0226471322, -0.03498135582, -0.06155518098, -0.1040657469, -0.1429459167, -0.1638533619, -0.2026589732, -0.2461942717", \
+                        "-0.008021333427, -0.013240591, -0.0254483352, -0.0515653006, -0.09433179204, -0.1340793262, -0.155555269, -0.1955207251, -0.2404289994", \
+                        "0.008319513832, 0.003117336792, -0.009001186373, -0.03448746562, -0.07773825661, -0.118351185, -0.1407132635, -0.1828059807, -0.2304276097", \
+                        "0.03264434062, 0.02714598564, 0.014982036, -0.01036941867, -0.05352971635, -0.09497984445, -0.1180146699, -0.1621952597, -0.2126951628", \
+                        "0.05257120312, 0.04711091622, 0.03497625471, 0.009539459641, -0.0336048761, -0.07532216911, -0.09899140978, -0.1444215098, -0.1970487579", \
+                        "0.06228920929, 0.0568450745, 0.04473707044, 0.0194381068, -0.02366217627, -0.06568432971, -0.0894386482, -0.1354547289, -0.1890467633", \
+                        "0.07757067059, 0.0722296911, 0.06018744074, 0.03511219443, -0.007820537596, -0.04994889409, -0.07393231914, -0.1209299971, -0.1761299468", \
+                        "0.08981731279, 0.08440230269, 0.0725318807, 0.04784800788, 0.005247343649, -0.03689474475, -0.06110506743, -0.1088304512, -0.1654698579");
                 }
             }
         }

@@ -14,6 +14,9 @@ from bistable.liberty import write_library
 from bistable.spice.cache import Cache
 
 LIBRARY_FOLDER = Path("build/lib")
+
+# the kit's own constraint slews, on which the reference cells are measured
+REFERENCE_CONSTRAINT_SLEWS = (0.01, 0.5, 1.5)
 RESULT_FOLDER = Path("build/results")
 
 
@@ -108,8 +111,14 @@ def command_report(arguments):
     results = [characterise.load(name, corner, arguments.results)
                for name in arguments.cell for corner in arguments.corner]
     if arguments.format == "rst":
-        medians = report.reference_medians(arguments.reference_csv) if arguments.reference_csv else None
-        print(report.render_rst(results, medians, arguments.results))
+        medians = drift = None
+        if arguments.reference_csv:
+            medians = report.reference_medians(arguments.reference_csv)
+            header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+            slews = REFERENCE_CONSTRAINT_SLEWS
+            drift = (slews, report.clock_drift(arguments.reference_csv, header.delay_index_1, slews),
+                     report.constraint_median_without_drift(arguments.reference_csv, header.delay_index_1, slews))
+        print(report.render_rst(results, medians, arguments.results, drift))
     else:
         print(report.render(results))
     return 0
