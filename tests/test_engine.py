@@ -97,18 +97,23 @@ CAPTURE_EDGE = 4.0
 END = 8.0
 
 
-def plain_deck(vdd, leads):
-    """Two flip-flops on one clock, each with its own data edge `lead` ns before the clock."""
+def deck_head(title, vdd):
+    """Title, models, cell, supply and a clock with a priming pulse and the capture edge."""
     clock = [(0.0, 0.0), (0.3, 0.0), (0.3 + RAMP, vdd), (1.0, vdd), (1.0 + RAMP, 0.0),
              (CAPTURE_EDGE - RAMP / 2, 0.0), (CAPTURE_EDGE + RAMP / 2, vdd)]
-    lines = [
-        "* setup check without the bench",
+    return [
+        f"* {title}",
         f'.lib "{kit.MODEL_LIBRARY}" tt',
         f'.include "{cells.cell(spice_worker.CELL).netlist}"',
         ".temp 25",
         f"Vpwr vpwr 0 {vdd}",
         "Vclk clk 0 PWL(" + " ".join(f"{time:.6f}n {level}" for time, level in clock) + ")",
     ]
+
+
+def plain_deck(vdd, leads):
+    """Two flip-flops on one clock, each with its own data edge `lead` ns before the clock."""
+    lines = deck_head("setup check without the bench", vdd)
     for name, lead in leads.items():
         start = CAPTURE_EDGE - lead - RAMP / 2
         lines += [
@@ -174,16 +179,7 @@ def test_pushout_against_a_plain_deck(jobs, tmp_path):
 
 def plain_hold_deck(vdd, lags):
     """Flip-flops primed high, D low before the capture edge and rising `lag` ns after it."""
-    clock = [(0.0, 0.0), (0.3, 0.0), (0.3 + RAMP, vdd), (1.0, vdd), (1.0 + RAMP, 0.0),
-             (CAPTURE_EDGE - RAMP / 2, 0.0), (CAPTURE_EDGE + RAMP / 2, vdd)]
-    lines = [
-        "* hold check without the bench",
-        f'.lib "{kit.MODEL_LIBRARY}" tt',
-        f'.include "{cells.cell(spice_worker.CELL).netlist}"',
-        ".temp 25",
-        f"Vpwr vpwr 0 {vdd}",
-        "Vclk clk 0 PWL(" + " ".join(f"{time:.6f}n {level}" for time, level in clock) + ")",
-    ]
+    lines = deck_head("hold check without the bench", vdd)
     for name, lag in lags.items():
         start = CAPTURE_EDGE + lag - RAMP / 2
         data = [(0.0, vdd), (2.0, vdd), (2.0 + RAMP, 0.0), (start, 0.0), (start + RAMP, vdd)]

@@ -211,7 +211,7 @@ def run_ngspice(text, names, folder, timeout=RUN_TIMEOUT):
     deck = folder / "path.sp"
     deck.write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    command = [sta._tool("ngspice"), "-b", deck.name]
+    command = [sta.find_tool("ngspice"), "-b", deck.name]
     try:
         run = subprocess.run(command, cwd=folder, env=environment, timeout=timeout,
                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
@@ -222,7 +222,7 @@ def run_ngspice(text, names, folder, timeout=RUN_TIMEOUT):
         raise TimestepError("ngspice reported:\n" + "\n".join(complaints))
     if run.returncode != 0:
         raise SimulationError(f"ngspice exited with status {run.returncode}:\n"
-                              + "\n".join(complaints or sta._tail(run.stdout).splitlines()))
+                              + "\n".join(complaints or sta.output_tail(run.stdout).splitlines()))
     if complaints:
         raise SimulationError("ngspice reported:\n" + "\n".join(complaints))
     return read_measurements(run.stdout, names)
@@ -233,7 +233,7 @@ def read_measurements(output, names):
     lines = output.splitlines()
     starts = [number for number, line in enumerate(lines) if line.strip() == "Measurements for Transient Analysis"]
     if len(starts) != 1:
-        raise SimulationError(f"ngspice output holds {len(starts)} measurement blocks:\n{sta._tail(output)}")
+        raise SimulationError(f"ngspice output holds {len(starts)} measurement blocks:\n{sta.output_tail(output)}")
 
     block = []
     for line in lines[starts[0] + 1:]:
@@ -269,7 +269,7 @@ def ngspice_min_period(corner, clock_slew, wire_load=WIRE_LOAD, low=LOW_PERIOD, 
                        resolution=RESOLUTION, run_limit=RUN_LIMIT, timeout=RUN_TIMEOUT):
     """Shortest period, in ns, at which reg2 captures every value reg1 launches."""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
-    clock_slew = sta._slew(clock_slew, "clock slew")
+    clock_slew = sta.checked_slew(clock_slew, "clock slew")
     spec = cells.cell(CELL)
     header = kit.read_header(kit.HEADER_LIBERTY, spec.counterpart)
     clock_ramp = full_ramp(clock_slew, header)
@@ -340,10 +340,10 @@ def liberty_min_period(liberty, clock_slew, wire_load=WIRE_LOAD, timeout=STA_TIM
 
 def liberty_path(liberty, clock_slew, wire_load=WIRE_LOAD, timeout=STA_TIMEOUT):
     """OpenSTA's timing of the path for a rising and a falling launched value."""
-    liberty = sta._existing(liberty, "Liberty file")
+    liberty = sta.existing_file(liberty, "Liberty file")
     for path, what in ((MIN_PERIOD_SCRIPT, "OpenSTA script"), (MIN_PERIOD_NETLIST, "netlist")):
-        sta._existing(path, what)
-    clock_slew = sta._slew(clock_slew, "clock slew")
+        sta.existing_file(path, what)
+    clock_slew = sta.checked_slew(clock_slew, "clock slew")
     wire_load = float(wire_load)
     if not math.isfinite(wire_load) or wire_load < 0:
         raise ValueError(f"wire load must be a finite, non-negative capacitance in pF, not {wire_load}")
@@ -355,8 +355,8 @@ def liberty_path(liberty, clock_slew, wire_load=WIRE_LOAD, timeout=STA_TIMEOUT):
 
     environment = dict(os.environ, LIBERTY=str(liberty), CLOCK_SLEW=repr(clock_slew),
                        WIRE_LOAD=repr(wire_load), PERIOD=repr(STA_PERIOD))
-    command = [sta._tool("sta"), "-no_init", "-no_splash", "-exit", str(MIN_PERIOD_SCRIPT)]
-    output = sta._run(command, environment, timeout, "OpenSTA")
+    command = [sta.find_tool("sta"), "-no_init", "-no_splash", "-exit", str(MIN_PERIOD_SCRIPT)]
+    output = sta.run_tool(command, environment, timeout, "OpenSTA")
     loads = {edge: wire_load + capacitance[edge] for edge in EDGES}
     return read_path_report(output, clock_slew, loads, STA_PERIOD)
 
@@ -380,7 +380,7 @@ def read_path_report(output, clock_slew, loads, period):
 
     missing = sorted(set(EDGES) - set(sections))
     if missing:
-        raise sta.ToolError(f"OpenSTA output lacks the paths for a launched {', '.join(missing)}:\n{sta._tail(output)}")
+        raise sta.ToolError(f"OpenSTA output lacks the paths for a launched {', '.join(missing)}:\n{sta.output_tail(output)}")
     return {edge: _edge_timing(edge, rows, clock_slew, loads[edge], period) for edge, rows in sections.items()}
 
 

@@ -41,16 +41,16 @@ def check_values(liberty, clock_slew, data_slew, timeout=120):
     Returns {"setup_rising": {"rise_constraint": ns, "fall_constraint": ns},
     "hold_rising": {...}}, where rise_constraint is the check for a rising D.
     """
-    liberty = _existing(liberty, "Liberty file")
+    liberty = existing_file(liberty, "Liberty file")
     for path, what in ((TWO_REGISTER_SCRIPT, "OpenSTA script"), (TWO_REGISTER_NETLIST, "netlist")):
-        _existing(path, what)
-    clock_slew = _slew(clock_slew, "clock slew")
-    data_slew = _slew(data_slew, "data slew")
+        existing_file(path, what)
+    clock_slew = checked_slew(clock_slew, "clock slew")
+    data_slew = checked_slew(data_slew, "data slew")
 
     environment = dict(os.environ, LIBERTY=str(liberty),
                        CLOCK_SLEW=repr(clock_slew), DATA_SLEW=repr(data_slew))
-    command = [_tool("sta"), "-no_init", "-no_splash", "-exit", str(TWO_REGISTER_SCRIPT)]
-    output = _run(command, environment, timeout, "OpenSTA")
+    command = [find_tool("sta"), "-no_init", "-no_splash", "-exit", str(TWO_REGISTER_SCRIPT)]
+    output = run_tool(command, environment, timeout, "OpenSTA")
 
     sections = _sections(output)
     values = {timing_type: {} for timing_type in TIMING_TYPES.values()}
@@ -62,11 +62,11 @@ def check_values(liberty, clock_slew, data_slew, timeout=120):
 
 def map_design(liberty, gates=kit.HEADER_LIBERTY, timeout=300):
     """Cell counts of sta/small.v mapped with our registers and the kit's gates."""
-    liberty = _existing(liberty, "Liberty file")
-    gates = _existing(gates, "gate Liberty file")
+    liberty = existing_file(liberty, "Liberty file")
+    gates = existing_file(gates, "gate Liberty file")
     for path, what in ((MAP_SCRIPT, "Yosys script"), (SMALL_DESIGN, "design")):
-        _existing(path, what)
-    yosys = _tool("yosys")
+        existing_file(path, what)
+    yosys = find_tool("yosys")
 
     with tempfile.TemporaryDirectory(prefix="bistable-map-") as folder:
         folder = Path(folder)
@@ -75,7 +75,7 @@ def map_design(liberty, gates=kit.HEADER_LIBERTY, timeout=300):
 
         # abc keeps its scratch netlists under TMPDIR, which must exist
         environment = dict(os.environ, TMPDIR="/tmp")
-        _run([yosys, "-Q", "-T", "-s", str(MAP_SCRIPT)], environment, timeout, "Yosys", cwd=folder)
+        run_tool([yosys, "-Q", "-T", "-s", str(MAP_SCRIPT)], environment, timeout, "Yosys", cwd=folder)
 
         report = folder / "cells.json"
         if not report.exists():
@@ -99,28 +99,28 @@ def map_design(liberty, gates=kit.HEADER_LIBERTY, timeout=300):
 
 # running the tools
 
-def _tool(name):
+def find_tool(name):
     path = shutil.which(name)
     if path is None:
         raise ToolError(f"{name} is not on PATH")
     return path
 
 
-def _existing(path, what):
+def existing_file(path, what):
     path = Path(path).resolve()
     if not path.is_file():
         raise FileNotFoundError(f"{what} {path} does not exist")
     return path
 
 
-def _slew(value, what):
+def checked_slew(value, what):
     value = float(value)
     if not math.isfinite(value) or value < 0:
         raise ValueError(f"{what} must be a finite, non-negative time in ns, not {value}")
     return value
 
 
-def _run(command, environment, timeout, tool, cwd=None):
+def run_tool(command, environment, timeout, tool, cwd=None):
     try:
         run = subprocess.run(command, env=environment, cwd=cwd, timeout=timeout,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -128,7 +128,7 @@ def _run(command, environment, timeout, tool, cwd=None):
         raise ToolError(f"{tool} did not finish within {timeout} s") from None
     output = run.stdout
     if run.returncode != 0:
-        raise ToolError(f"{tool} exited with status {run.returncode}:\n{_tail(output)}")
+        raise ToolError(f"{tool} exited with status {run.returncode}:\n{output_tail(output)}")
 
     # Refuse every warning of OpenSTA and Yosys. ABC's own notes arrive prefixed with
     # "ABC: " and are not matched; they are about the network, not the libraries.
@@ -138,7 +138,7 @@ def _run(command, environment, timeout, tool, cwd=None):
     return output
 
 
-def _tail(output, count=20):
+def output_tail(output, count=20):
     return "\n".join(output.splitlines()[-count:])
 
 
@@ -161,7 +161,7 @@ def _sections(output):
     missing = sorted(expected - set(sections))
     if missing:
         names = ", ".join(f"{check} {edge}" for check, edge in missing)
-        raise ToolError(f"OpenSTA output lacks the reports for {names}:\n{_tail(output)}")
+        raise ToolError(f"OpenSTA output lacks the reports for {names}:\n{output_tail(output)}")
     return sections
 
 
