@@ -97,8 +97,10 @@ def run_job(job):
     bench = Bench(spec, corner, header, session, job.rows, job.settings.key())
     started = time.perf_counter()
     results = [perform(task, bench, header, job.settings) for task in job.tasks]
+    failed = sum(1 for result in results if result["task"].kind == "constraint"
+                 for entry in result["entries"] if entry["errors"])
     return {"results": results, "rows": bench.new_rows, "simulated": bench.simulated,
-            "cached": bench.cached, "seconds": time.perf_counter() - started}
+            "cached": bench.cached, "failed": failed, "seconds": time.perf_counter() - started}
 
 
 def perform(task, bench, header, settings):

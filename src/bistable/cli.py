@@ -34,10 +34,13 @@ def command_characterise(arguments):
     if arguments.check:
         settings.checks = tuple(arguments.check)
     bar = tqdm(desc=f"{spec.name} jobs", unit="job", disable=arguments.quiet)
+    totals = {"simulated": 0, "cached": 0, "failed": 0}
 
     def progress(outcome):
+        for key in totals:
+            totals[key] += outcome[key]
         bar.update(1)
-        bar.set_postfix(simulated=outcome["simulated"], cached=outcome["cached"])
+        bar.set_postfix(runs=totals["simulated"], cached=totals["cached"], failed=totals["failed"])
 
     results = characterise.characterise(spec.name, arguments.corner, cache, arguments.workers, progress,
                                         settings, folder=arguments.run_folder)

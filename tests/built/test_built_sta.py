@@ -70,3 +70,10 @@ def test_opensta_applies_the_built_checks(corner, point):
 def test_yosys_maps_with_the_built_library(corner):
     counts = sta.map_design(built_library(corner))
     assert counts.get("bistable__dff_1") == 4, counts
+
+
+def test_yosys_maps_with_the_reference_library():
+    path = Path("build/lib/reference__tt_025C_1v80.lib")
+    assert path.exists(), f"{path} is missing: make reference writes it"
+    counts = sta.map_design(path)
+    assert counts.get("sky130_fd_sc_hd__dfxtp_1") == 4, counts
