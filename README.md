@@ -19,9 +19,9 @@ Both commands set up `.venv` on a fresh machine first.
 | command | what it does |
 |---|---|
 | `make library` | characterises every built cell at both corners on the full grid, with the run cache in `build/cache.sqlite`, and writes `build/lib/bistable__tt_025C_1v80.lib` and `bistable__tt_025C_1v40.lib` |
-| `make test` | unit tests, the CI sample (`bistable__dff_1` at both corners on the full grid, and the kit's `dfxtp_1` at `tt_025C_1v80` on its extracted layout), the checks on the built libraries (OpenSTA, Yosys, timed path), `signoff run` of both configurations, and a print of `signoff/pending` |
+| `make test` | unit tests, the CI sample (`bistable__dff_1` at both corners on the full grid, and the kit's `dfxtp_1` at `tt_025C_1v80` on its extracted layout), the checks on the built libraries (direct setup and hold searches on and between grid points, OpenSTA check values, Yosys mapping, a timed two-register path), `signoff run` of both configurations, and a print of `signoff/pending` |
 
-`WORKERS=N` sets the number of worker processes (default: the number of cores). The `bistable` command (`characterise`, `liberty`, `report`, `golden`) is installed in `.venv/bin`.
+`WORKERS=N` sets the number of worker processes (default: the number of cores). The `bistable` command (`characterise`, `liberty`, `report`, `offgrid`, `golden`, `verilog`) is installed in `.venv/bin`. `make results` writes `doc/results.rst` from the last full run.
 
 ## Tools it needs
 
