@@ -67,6 +67,11 @@ class Job:
     folder: str = "build/run"
 
 
+def usable_cores():
+    """Cores this process may run on, which a CPU mask can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
 def run_identifier():
     stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%MZ")
     try:
@@ -180,7 +185,7 @@ def characterise(cell_name, corner_names, cache, workers=None, progress=None, se
     spec = cells.cell(cell_name)
     header = header_for(spec)
     settings = settings or default_settings(header)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or usable_cores()
     corner = kit.corner(corner_names[0])
     circuit_id = Bench(spec, corner, header).key_prefix()
     rows = cache.rows(circuit_id)

@@ -1,7 +1,6 @@
 """The bistable command."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -170,7 +169,7 @@ def main(argv=None):
     between = commands.add_parser("offgrid", help="search constraints between grid points and judge the library")
     between.add_argument("--cell", required=True)
     between.add_argument("--corner", action="append", required=True)
-    between.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    between.add_argument("--workers", type=int, default=characterise.usable_cores())
     between.add_argument("--check", action="append", choices=sorted(offgrid.TIMING_TYPES))
     between.add_argument("--where", action="append", choices=("grid", "between"),
                          help="grid points, points between them, or both (default)")
