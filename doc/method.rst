@@ -136,7 +136,7 @@ The run ``20261219T2141Z-850bc16`` measured ``bistable__dff_1`` at both corners 
      - -28.5, -37.8, -151.4
      - -83.8, -84.1, -190.0
 
-Pass-fail took 10.3 runs an entry on average at 1.80 V and 10.6 at 1.40 V (14 and 18 at most), and pushout 5.5 and 5.9 more (12 at most). The 10,707 runs of both corners took 0.149 s each on average, with eight workers on eight cores. Falling data needs more setup than rising data at every point, because the data inverter switches at 0.865 V, below half the supply.
+A clean clone's ``.ci/run`` of commit ``30c4b69`` took 38 minutes when held to two cores, of which the sample characterisation took 14, and 11.7 minutes of commit ``d37bec6`` on eight cores. Pass-fail took 10.3 runs an entry on average at 1.80 V and 10.6 at 1.40 V (14 and 18 at most), and pushout 5.5 and 5.9 more (12 at most). The 10,707 runs of both corners took 0.149 s each on average, with eight workers on eight cores. Falling data needs more setup than rising data at every point, because the data inverter switches at 0.865 V, below half the supply.
 
 The library agrees with ngspice where we checked it.
 
