@@ -29,3 +29,19 @@ def test_stimulus_holds_plain_floats():
     assert type(stimulus.vdd) is float
     assert all(type(value) is float for point in stimulus.waves[0][1] for value in point)
     assert type(dict(stimulus.measure)["ready"]) is float
+
+
+def test_thresholds_other_than_the_midpoint_fail():
+    from dataclasses import replace
+
+    from bistable import kit
+    from bistable.measure.bench import check_thresholds
+
+    header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+    check_thresholds(header)
+    with pytest.raises(StimulusError):
+        check_thresholds(replace(header, input_threshold_pct_fall=40.0))
+    with pytest.raises(StimulusError):
+        check_thresholds(replace(header, output_threshold_pct_rise=60.0))
+    with pytest.raises(StimulusError):
+        check_thresholds(replace(header, slew_upper_threshold_pct_fall=70.0))

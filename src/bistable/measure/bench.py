@@ -26,6 +26,17 @@ class StimulusError(RuntimeError):
     pass
 
 
+def check_thresholds(header):
+    """The testbench places ramps by their midpoints and reads one set of thresholds for both edges."""
+    for kind in ("input_threshold_pct", "output_threshold_pct"):
+        for direction in ("rise", "fall"):
+            if getattr(header, f"{kind}_{direction}") != 50.0:
+                raise StimulusError(f"header {kind}_{direction} is not 50; edges are placed by their midpoints")
+    for kind in ("slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+        if getattr(header, f"{kind}_rise") != getattr(header, f"{kind}_fall"):
+            raise StimulusError(f"header {kind} differs between rise and fall")
+
+
 def full_ramp(slew, header):
     """Time of a straight full-swing ramp whose thresholded slew is `slew`."""
     share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
@@ -138,6 +149,7 @@ class Bench:
     """Runs stimuli for one cell and corner, through the cache rows it was given."""
 
     def __init__(self, spec, corner, header, session=None, rows=None, settings=None):
+        check_thresholds(header)
         self.spec = spec
         self.corner = corner
         self.header = header
