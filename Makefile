@@ -51,10 +51,10 @@ extract:
 	signoff extract signoff/reference.toml
 
 # kit counterparts on their extracted layout, at the nominal corner; constraints
-# on the kit's own three slews (indices 0, 5 and 7 of the header's slew axis)
+# on the kit's own three slews
 reference: setup extract
 	for cell in $(REFERENCE_CELLS); do \
-	  $(BISTABLE) characterise --cell $$cell --corner tt_025C_1v80 --grid 0 5 7 \
+	  $(BISTABLE) characterise --cell $$cell --corner tt_025C_1v80 --kit-points \
 	    --cache $(CACHE) $(WORKER_FLAG) || exit 1; \
 	done
 	$(BISTABLE) liberty $(foreach cell,$(REFERENCE_CELLS),--cell $(cell)) --corner tt_025C_1v80
@@ -79,7 +79,7 @@ clean:
 narrow: setup
 	rm -f build/narrow.sqlite
 	$(BISTABLE) --results build/narrow characterise --cell bistable__dff_1 --corner tt_025C_1v80 \
-	  --check setup --grid 0 5 7 --delay-grid 0 3 6 --cache build/narrow.sqlite --quiet
+	  --check setup --kit-points --delay-grid 0 3 6 --cache build/narrow.sqlite --quiet
 	$(BISTABLE) --results build/narrow liberty --cell bistable__dff_1 --corner tt_025C_1v80
 
 # doc/results.rst from the last full run and the reference comparison

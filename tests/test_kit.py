@@ -115,3 +115,14 @@ def test_missing_counterpart():
 def test_counterpart_without_delay_table():
     with pytest.raises(kit.HeaderError, match="cell_rise"):
         kit.read_header(CASES / "small_header.lib", "small__inv_1")
+
+
+def test_constraint_slews_are_the_counterparts_index():
+    # only the index_1 line of the counterpart's setup table is read, never its values
+    import re
+
+    text = kit.HEADER_LIBERTY.read_text()
+    cell = text[text.index('cell ("sky130_fd_sc_hd__dfxtp_1")'):]
+    setup = cell[:cell.index('timing_type : "setup_rising"')]
+    index = re.findall(r'index_1\("([^"]+)"\)', setup)[-1]
+    assert tuple(float(value) for value in index.split(",")) == kit.CONSTRAINT_SLEWS

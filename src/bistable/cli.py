@@ -14,8 +14,6 @@ from bistable.spice.cache import Cache
 
 LIBRARY_FOLDER = Path("build/lib")
 
-# the kit's own constraint slews, on which the reference cells are measured
-REFERENCE_CONSTRAINT_SLEWS = (0.01, 0.5, 1.5)
 RESULT_FOLDER = Path("build/results")
 
 
@@ -24,7 +22,9 @@ def command_characterise(arguments):
     spec = cells.cell(arguments.cell)
     header = characterise.header_for(spec)
     settings = characterise.default_settings(header, arguments.constraint_load)
-    if arguments.grid:
+    if arguments.kit_points:
+        settings.clock_slews = settings.data_slews = kit.CONSTRAINT_SLEWS
+    elif arguments.grid:
         settings.clock_slews = tuple(header.slew_axis[index] for index in arguments.grid)
         settings.data_slews = settings.clock_slews
     if arguments.delay_grid:
@@ -116,8 +116,8 @@ def command_report(arguments):
         medians = drift = None
         if arguments.reference_csv:
             medians = report.reference_medians(arguments.reference_csv)
-            header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
-            slews = REFERENCE_CONSTRAINT_SLEWS
+            header = kit.read_header(kit.HEADER_LIBERTY, cells.cell(arguments.cell[0]).counterpart)
+            slews = kit.CONSTRAINT_SLEWS
             drift = (slews, report.clock_drift(arguments.reference_csv, header.delay_index_1, slews),
                      report.constraint_median_without_drift(arguments.reference_csv, header.delay_index_1, slews))
         print(report.render_rst(results, medians, arguments.results, drift))
@@ -138,6 +138,8 @@ def main(argv=None):
     run.add_argument("--workers", type=int, default=None)
     run.add_argument("--run-folder", default="build/run")
     run.add_argument("--grid", type=int, nargs="*", help="indices of the slew axis to measure (default all)")
+    run.add_argument("--kit-points", action="store_true",
+                     help="measure constraints on the counterpart's own three slews only")
     run.add_argument("--delay-grid", type=int, nargs="*", help="indices of the delay axes (default all)")
     run.add_argument("--constraint-load", type=float, default=None,
                      help="Q load of the setup and hold searches, pF")

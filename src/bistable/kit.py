@@ -6,6 +6,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+# The index of the counterparts' own 3 by 3 constraint tables, where the kit's
+# tables are compared with ours; tests/test_kit.py reads it back from the header file.
+CONSTRAINT_SLEWS = (0.01, 0.5, 1.5)
 MODEL_LIBRARY = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 HEADER_LIBERTY = (PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
                   / "sky130_fd_sc_hd__tt_025C_1v80.lib")

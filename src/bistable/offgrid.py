@@ -5,7 +5,7 @@ from concurrent.futures import ProcessPoolExecutor
 from multiprocessing import get_context
 from pathlib import Path
 
-from bistable import cells, characterise
+from bistable import cells, characterise, kit
 from bistable.liberty import read_library
 from bistable.liberty.tables import Table
 
@@ -16,7 +16,8 @@ INTERVALS = ((1, 2), (4, 4), (-1, -1), (1, -1), (-1, 1), (-2, 1))
 
 # Grid points shared by the kit's 3 by 3 constraint tables and ours, where the
 # table entry is itself a search, so a table written under the wrong edge shows.
-GRID_POINTS = ((0.01, 0.5), (0.5, 0.01), (0.5, 1.5))
+GRID_POINTS = ((kit.CONSTRAINT_SLEWS[0], kit.CONSTRAINT_SLEWS[1]), (kit.CONSTRAINT_SLEWS[1], kit.CONSTRAINT_SLEWS[0]),
+               (kit.CONSTRAINT_SLEWS[1], kit.CONSTRAINT_SLEWS[2]))
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}

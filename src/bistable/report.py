@@ -1,5 +1,8 @@
 """Text report of a characterisation: tables, pass-fail values, bracket errors and run counts."""
 
+import csv
+from pathlib import Path
+
 import numpy as np
 
 
@@ -90,56 +93,53 @@ def render_rst(results, medians=None, source=None, drift=None):
 
 KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew",
          "rise_constraint": "constraint", "fall_constraint": "constraint"}
+DELAY_TABLES = ("cell_rise", "cell_fall")
+
+
+def _rows(path):
+    """Rows of the sign-off command's comparison file, each with its line number."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run signoff on the reference configuration first")
+    with path.open() as handle:
+        rows = [(number, row) for number, row in enumerate(csv.DictReader(handle), start=2)]
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return path, rows
+
+
+def _relative_error(path, number, row, shift=0.0):
+    try:
+        own, kit = float(row["own_ps"]) + shift, float(row["kit_ps"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}:{number}: unreadable row {row}") from error
+    if kit == 0:
+        raise ValueError(f"{path}:{number}: a kit value of zero has no relative error")
+    return abs(own - kit) / abs(kit) * 100.0
 
 
 def reference_medians(path):
     """Median relative error of our tables against the kit's, by kind, from the comparison file."""
-    import csv
-    from pathlib import Path
-
-    path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing: run signoff on the reference configuration first")
+    path, rows = _rows(path)
     errors = {}
-    with path.open() as handle:
-        for number, row in enumerate(csv.DictReader(handle), start=2):
-            try:
-                kind = KINDS[row["table"]]
-                own, kit = float(row["own_ps"]), float(row["kit_ps"])
-            except (KeyError, TypeError, ValueError) as error:
-                raise ValueError(f"{path}:{number}: unreadable row {row}") from error
-            if kit == 0:
-                raise ValueError(f"{path}:{number}: a kit value of zero has no relative error")
-            errors.setdefault(kind, []).append(abs(own - kit) / abs(kit) * 100.0)
-    if not errors:
-        raise ValueError(f"{path} holds no rows")
+    for number, row in rows:
+        if row.get("table") not in KINDS:
+            raise ValueError(f"{path}:{number}: unreadable row {row}")
+        errors.setdefault(KINDS[row["table"]], []).append(_relative_error(path, number, row))
     return {kind: (len(values), float(np.median(values))) for kind, values in sorted(errors.items())}
 
 
 # The kit's clock-to-Q grows with clock slew faster than ngspice gives on the kit's own
 # layout; this measures that drift and what it does to the constraint median.
-DELAY_TABLES = ("cell_rise", "cell_fall")
-
-
-def _rows(path):
-    import csv
-    from pathlib import Path
-
-    path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing: run signoff on the reference configuration first")
-    with path.open() as handle:
-        return list(csv.DictReader(handle))
-
 
 def clock_drift(path, delay_slews, constraint_slews):
     """Kit minus own clock-to-Q at the smallest load, relative to the fastest clock, mean of rise and fall (ps).
 
     Returns the drift at each constraint clock slew, interpolated on the delay axis.
     """
-    rows = _rows(path)
+    path, rows = _rows(path)
     differences = {}
-    for row in rows:
+    for number, row in rows:
         if row.get("table") in DELAY_TABLES:
             first, second = (int(value) for value in row["index"].split())
             if second == 0:
@@ -155,14 +155,13 @@ def clock_drift(path, delay_slews, constraint_slews):
 def constraint_median_without_drift(path, delay_slews, constraint_slews):
     """Median constraint error after moving our setup down and hold up by the kit's drift."""
     drift = clock_drift(path, delay_slews, constraint_slews)
+    path, rows = _rows(path)
     errors = []
-    for row in _rows(path):
+    for number, row in rows:
         if row.get("timing_type") not in ("setup_rising", "hold_rising"):
             continue
-        clock_index = int(row["index"].split()[0])
-        own, kit = float(row["own_ps"]), float(row["kit_ps"])
-        moved = own - drift[clock_index] if row["timing_type"] == "setup_rising" else own + drift[clock_index]
-        errors.append(abs(moved - kit) / abs(kit) * 100.0)
+        shift = drift[int(row["index"].split()[0])]
+        errors.append(_relative_error(path, number, row, -shift if row["timing_type"] == "setup_rising" else shift))
     if not errors:
         raise ValueError(f"{path} holds no setup or hold rows")
     return float(np.median(errors))
