@@ -6,12 +6,17 @@ import pytest
 from bistable import cells, kit
 from bistable.characterise import Settings
 from bistable.measure import bench
-from bistable.measure.bench import Bench
+from bistable.measure.bench import Bench, StimulusError
 from bistable.measure.layout import Capture, capture_stimulus
-from bistable.spice.cache import Cache
+from bistable.spice import engine
+from bistable.spice.cache import Cache, CacheError
 
 CELL = "bistable__dff_1"
 CORNER = "tt_025C_1v80"
+
+# what Session.identity gives, written out for benches without a session
+ENGINE = {"version": "** ngspice-45 shared library\n** Creation Date: Thu Jan  1 00:00:01 UTC 1970",
+          "options": list(engine.OPTIONS)}
 
 
 @pytest.fixture(scope="module")
@@ -24,8 +29,8 @@ def header(spec):
     return kit.read_header(kit.HEADER_LIBERTY, spec.counterpart)
 
 
-def make_bench(spec, header, settings=None):
-    return Bench(spec, kit.corner(CORNER), header, settings=(settings or Settings()).key())
+def make_bench(spec, header, settings=None, identity=ENGINE):
+    return Bench(spec, kit.corner(CORNER), header, settings=(settings or Settings()).key(), engine=identity)
 
 
 def make_stimulus(header, offset=0.1):
@@ -56,6 +61,55 @@ def test_cache_rows_by_circuit(tmp_path):
     assert reopened.rows("circuit_b") == {"key3": {"charge": 1e-15}}
     assert len(reopened) == 3
     reopened.close()
+
+
+def test_a_file_that_is_no_cache_is_named(tmp_path):
+    path = tmp_path / "notes.sqlite"
+    path.write_text("these are notes, not a database\n" * 200)
+    with pytest.raises(CacheError, match="notes.sqlite"):
+        Cache(path)
+
+
+# netlist and simulator
+
+def test_key_follows_netlist_bytes(spec, header, tmp_path):
+    # The deck names the netlist by its path, so the copy stays at one path and only its bytes change.
+    stimulus = make_stimulus(header)
+    copy = tmp_path / "copy.spice"
+    copy.write_bytes(spec.netlist.read_bytes())
+    copied = replace(spec, netlist=copy)
+    nominal = Bench(copied, kit.corner(CORNER), header, settings=Settings().key(), engine=ENGINE)
+
+    # one byte changed inside a device line, as an edited width would be
+    text = bytearray(copy.read_bytes())
+    position = text.index(b"w=0.42")
+    text[position + 5] = ord("3")
+    copy.write_bytes(bytes(text))
+    edited = Bench(copied, kit.corner(CORNER), header, settings=Settings().key(), engine=ENGINE)
+    assert edited.circuit == nominal.circuit
+    assert edited.key(stimulus) != nominal.key(stimulus)
+    assert edited.key_prefix() != nominal.key_prefix()
+
+
+def test_missing_netlist_is_named(spec, header, tmp_path):
+    with pytest.raises(cells.CellError, match="absent.spice"):
+        Bench(replace(spec, netlist=tmp_path / "absent.spice"), kit.corner(CORNER), header, engine=ENGINE)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("options", [*engine.OPTIONS[:-1], "set ngbehavior=ps"]),
+    ("options", list(engine.OPTIONS[:-1])),
+    ("version", ENGINE["version"].replace("ngspice-45", "ngspice-45+")),
+])
+def test_key_follows_simulator(spec, header, field, value):
+    stimulus = make_stimulus(header)
+    changed = make_bench(spec, header, identity={**ENGINE, field: value})
+    assert changed.key(stimulus) != make_bench(spec, header).key(stimulus)
+
+
+def test_bench_without_simulator_refuses_to_key(spec, header):
+    with pytest.raises(StimulusError):
+        make_bench(spec, header, identity=None).key(make_stimulus(header))
 
 
 # measurement settings and source

@@ -46,6 +46,18 @@ class HeaderError(ValueError):
     pass
 
 
+class KitError(RuntimeError):
+    pass
+
+
+def check_installed():
+    """The model library and the kit header must be where PDK_ROOT says, before any run starts."""
+    for path, what in ((MODEL_LIBRARY, "sky130 combined model library"), (HEADER_LIBERTY, "sky130_fd_sc_hd header")):
+        if not Path(path).is_file():
+            raise KitError(f"{what} {path} is missing; set PDK_ROOT to the folder that holds sky130A "
+                           f"(now {PDK_ROOT})")
+
+
 @dataclass(frozen=True)
 class Header:
     path: str
@@ -157,7 +169,7 @@ def _scan(path, counterpart):
                 if depth is not None:
                     raise HeaderError(f"{path}: cell {counterpart} is not closed")
     except OSError as error:
-        raise HeaderError(f"cannot read kit header {path}: {error.strerror}") from None
+        raise HeaderError(f"cannot read kit header {path}: {error.strerror}; check PDK_ROOT (now {PDK_ROOT})") from None
 
     if in_header:
         raise HeaderError(f"{path}: no cell group found after the library header")

@@ -96,7 +96,19 @@ def _hash_files(paths):
 
 
 def models_hash():
-    return _hash_files(Path(kit.MODEL_LIBRARY).parent.rglob("*.spice"))
+    folder = Path(kit.MODEL_LIBRARY).parent
+    files = list(folder.rglob("*.spice"))
+    if not files:
+        raise kit.KitError(f"no sky130 model files under {folder}; set PDK_ROOT to the folder that holds sky130A")
+    return _hash_files(files)
+
+
+def netlist_hash(spec):
+    """Hash of the netlist's bytes, so an edited netlist misses the cache under an unchanged path."""
+    try:
+        return hashlib.sha256(spec.netlist.read_bytes()).hexdigest()
+    except OSError as error:
+        raise StimulusError(f"cannot read the netlist of {spec.name}, {spec.netlist}: {error.strerror}") from None
 
 
 def measure_hash(settings):
@@ -106,11 +118,11 @@ def measure_hash(settings):
     return digest.hexdigest()
 
 
-def run_key(circuit, stimulus, analysis, version, models, measure):
+def run_key(circuit, netlist, stimulus, analysis, engine, models, measure):
     payload = json.dumps({
-        "circuit": hashlib.sha256(circuit.encode()).hexdigest(),
+        "circuit": hashlib.sha256(circuit.encode()).hexdigest(), "netlist": netlist,
         "parameters": stimulus.parameters(), "analysis": analysis,
-        "ngspice": version, "models": models, "measure": measure,
+        "ngspice": engine, "models": models, "measure": measure,
     }, sort_keys=True)
     return hashlib.sha256(payload.encode()).hexdigest()
 
@@ -146,9 +158,13 @@ def apply(session, spec, stimulus):
 
 
 class Bench:
-    """Runs stimuli for one cell and corner, through the cache rows it was given."""
+    """Runs stimuli for one cell and corner, through the cache rows it was given.
 
-    def __init__(self, spec, corner, header, session=None, rows=None, settings=None):
+    A bench without a session can only answer from its rows. Its keys then need the
+    simulator's identity (`engine`, as Session.identity gives it) from the caller.
+    """
+
+    def __init__(self, spec, corner, header, session=None, rows=None, settings=None, engine=None):
         check_thresholds(header)
         self.spec = spec
         self.corner = corner
@@ -158,22 +174,31 @@ class Bench:
         self.new_rows = {}
         self.settings = dict(settings or {})
         self.circuit = circuit_text(spec, corner)
+        self.netlist = netlist_hash(spec)
+        self.engine = session.identity() if session is not None else engine
         self.models = models_hash()
         self.measure = measure_hash(self.settings)
         self.simulated = 0
         self.cached = 0
 
     def key_prefix(self):
-        """Identifies the circuit, under which the cache groups its runs."""
-        return hashlib.sha256(self.circuit.encode()).hexdigest()
+        """Identifies the circuit and netlist, under which the cache groups its runs."""
+        return hashlib.sha256((self.circuit + self.netlist).encode()).hexdigest()
+
+    def take_rows(self):
+        """Rows simulated since the last call, for the cache."""
+        rows, self.new_rows = self.new_rows, {}
+        return rows
 
     def side_waves(self, capture):
         """Steady levels of the pins that are neither clock nor constrained data."""
         return ()
 
     def key(self, stimulus):
-        version = self.session.version if self.session else "45"
-        return run_key(self.circuit, stimulus, analysis_line(stimulus), version, self.models, self.measure)
+        if self.engine is None:
+            raise StimulusError("a bench without a session needs the simulator's identity to key its runs")
+        return run_key(self.circuit, self.netlist, stimulus, analysis_line(stimulus), self.engine, self.models,
+                       self.measure)
 
     def run(self, stimulus):
         key = self.key(stimulus)

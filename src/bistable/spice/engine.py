@@ -46,6 +46,13 @@ _ERROR = re.compile(r"error|fatal|singular|timestep too small|aborted|cannot|can
 
 LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
 
+# Every session runs with these, and the cache key holds them.
+OPTIONS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+
+# long numbers in ngspice's echo of a device line
+_LONG_NUMBER = re.compile(r"[-+]?\d\.\d{6,}e[-+]\d+")
+_REASON_LENGTH = 400
+
 
 def _load_library():
     override = os.environ.get("BISTABLE_LIBNGSPICE")
@@ -60,6 +67,33 @@ def _load_library():
         except OSError:
             continue
     raise SpiceError("libngspice not found (set BISTABLE_LIBNGSPICE)")
+
+
+def _text(line):
+    """A callback line without its stdout or stderr tag."""
+    return line.split(None, 1)[1] if len(line.split(None, 1)) == 2 else ""
+
+
+def is_error(line):
+    if not line.startswith("stderr"):
+        return False
+    if any(pattern.search(line) for pattern in _HARMLESS):
+        return False
+    return bool(_ERROR.search(line))
+
+
+def reason(lines):
+    """ngspice's own words on a failure, on one line: every complaint on stderr, numbers shortened.
+
+    ngspice names the cause on the lines after its "Error on line" header (the device
+    it echoes, then "could not find a valid modelname"), so those lines are kept too.
+    """
+    complaints = [_text(line) for line in lines
+                  if line.startswith("stderr") and not any(pattern.search(line) for pattern in _HARMLESS)]
+    complaints = [" ".join(_LONG_NUMBER.sub(lambda match: f"{float(match.group()):.6g}", text).split())
+                  for text in complaints if text.strip()]
+    text = " | ".join(complaints) or " | ".join(_text(line) for line in lines[-3:]) or "no message"
+    return text if len(text) <= _REASON_LENGTH else text[:_REASON_LENGTH] + " ..."
 
 
 class Session:
@@ -93,16 +127,20 @@ class Session:
         self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.version = None
-        self.command("version -s")
-        for line in self.lines:
+        banner = self.command("version -s")
+        for line in banner:
             match = re.search(r"ngspice-(\d+)", line)
             if match:
                 self.version = match.group(1)
         if self.version != "45":
             raise SpiceError(f"libngspice 45 is required, found {self.version}")
-        self.command("set num_threads=1")
-        self.command("set ngbehavior=hsa")
-        self.command("set ng_nomodcheck")
+        self.version_text = "\n".join(_text(line) for line in banner if _text(line).strip("* "))
+        for option in OPTIONS:
+            self.command(option)
+
+    def identity(self):
+        """What the cache key needs of the simulator: its full version text and our option lines."""
+        return {"version": self.version_text, "options": list(OPTIONS)}
 
     # callbacks
     def _on_char(self, text, ident, user):
@@ -123,18 +161,10 @@ class Session:
         start = len(self.lines)
         status = self._library.ngSpice_Command(text.encode())
         new = self.lines[start:]
-        errors = [line for line in new if self._is_error(line)]
+        errors = [line for line in new if is_error(line)]
         if status != 0 or errors or self.dead:
-            raise SpiceError(f"ngspice '{text}' failed: " + " | ".join(errors[-5:] or new[-5:]))
+            raise SpiceError(f"ngspice '{text}' failed: {reason(new)}")
         return new
-
-    @staticmethod
-    def _is_error(line):
-        if not line.startswith("stderr"):
-            return False
-        if any(pattern.search(line) for pattern in _HARMLESS):
-            return False
-        return bool(_ERROR.search(line))
 
     def source(self, deck_path):
         if self.circuit is not None:
