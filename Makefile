@@ -14,6 +14,9 @@ REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1
 
 .PHONY: setup library test unit sample reference extract built signoff pending narrow results clean
 
+# each step of the CI log starts with its name and the UTC time
+STEP = @echo "== $@ started $$(date -u +%H:%M:%S)"
+
 setup: $(BIN)/.installed
 
 $(BIN)/.installed: pyproject.toml
@@ -24,6 +27,7 @@ $(BIN)/.installed: pyproject.toml
 
 # the main job: every cell at both corners
 library: setup
+	$(STEP)
 	for cell in $(CELLS); do \
 	  $(BISTABLE) characterise --cell $$cell $(foreach corner,$(CORNERS),--corner $(corner)) \
 	    --cache $(CACHE) $(WORKER_FLAG) || exit 1; \
@@ -39,12 +43,15 @@ test: setup
 	$(MAKE) built
 	$(MAKE) signoff
 	$(MAKE) pending
+	@echo "== test ended $$(date -u +%H:%M:%S)"
 
 unit: setup
+	$(STEP)
 	$(BIN)/python -m pytest -q tests --ignore=tests/built
 
 # CI sample: the full grid of every sample cell at both corners
 sample: library
+	$(STEP)
 	$(BISTABLE) report $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner))
 
 extract:
@@ -53,6 +60,7 @@ extract:
 # kit counterparts on their extracted layout, at the nominal corner; constraints
 # on the kit's own three slews
 reference: setup extract
+	$(STEP)
 	for cell in $(REFERENCE_CELLS); do \
 	  $(BISTABLE) characterise --cell $$cell --corner tt_025C_1v80 --kit-points \
 	    --cache $(CACHE) $(WORKER_FLAG) || exit 1; \
@@ -61,10 +69,12 @@ reference: setup extract
 	$(BISTABLE) report $(foreach cell,$(REFERENCE_CELLS),--cell $(cell)) --corner tt_025C_1v80
 
 built: setup
+	$(STEP)
 	$(BISTABLE) offgrid --cell bistable__dff_1 --corner tt_025C_1v80 --corner tt_025C_1v40 $(WORKER_FLAG)
 	$(BIN)/python -m pytest -q tests/built
 
 signoff:
+	$(STEP)
 	signoff run signoff/bistable.toml
 	signoff run signoff/reference.toml
 
@@ -80,9 +90,9 @@ narrow: setup
 	rm -f build/narrow.sqlite
 	$(BISTABLE) --results build/narrow characterise --cell bistable__dff_1 --corner tt_025C_1v80 \
 	  --check setup --kit-points --delay-grid 0 3 6 --cache build/narrow.sqlite --quiet
-	$(BISTABLE) --results build/narrow liberty --cell bistable__dff_1 --corner tt_025C_1v80
+	$(BISTABLE) --results build/narrow liberty --cell bistable__dff_1 --corner tt_025C_1v80 --partial
 
 # doc/results.rst from the last full run and the reference comparison
 results: setup
 	$(BISTABLE) report $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner)) \
-	  --format rst --reference-csv build/signoff/reference/models/reference.tt_025C_1v80.csv > doc/results.rst
+	  --format rst --reference-csv build/signoff/reference/models/reference.tt_025C_1v80.csv --output doc/results.rst

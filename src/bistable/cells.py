@@ -25,6 +25,7 @@ class CellSpec:
     area: float | None = None
     library: str = "bistable"
     side_pins: dict = field(default_factory=dict)
+    constraint_grid: str = "full"
 
     def cell_area(self):
         """Our own cells carry an estimate; a kit cell's area comes from the kit's LEF."""
@@ -54,7 +55,7 @@ CELLS = {
 REFERENCE_CELLS = {
     "sky130_fd_sc_hd__dfxtp_1": CellSpec(
         name="sky130_fd_sc_hd__dfxtp_1", netlist=ROOT / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice",
-        counterpart="sky130_fd_sc_hd__dfxtp_1", library="reference"),
+        counterpart="sky130_fd_sc_hd__dfxtp_1", library="reference", constraint_grid="kit"),
 }
 
 
@@ -63,4 +64,5 @@ def cell(name):
         return CELLS[name]
     if name in REFERENCE_CELLS:
         return REFERENCE_CELLS[name]
-    raise CellError(f"unknown cell {name}")
+    known = ", ".join(sorted(CELLS) + sorted(REFERENCE_CELLS))
+    raise CellError(f"unknown cell {name!r}; known cells: {known}")

@@ -1,23 +1,22 @@
-"""Characterisation of one cell at its corners: jobs for the worker pool and their tables."""
+"""Characterisation of one cell at its corners: tasks for the worker pool and their tables."""
 
+import fcntl
 import json
 import os
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from datetime import datetime, timezone
-from multiprocessing import get_context
 from pathlib import Path
 
-import numpy as np
-
 from bistable import cells, kit
-from bistable.measure.bench import Bench, circuit_text
-from bistable.measure.clock_to_q import clock_to_q, pin_capacitance
+from bistable.measure.bench import Bench, StimulusError, circuit_text
+from bistable.measure.clock_to_q import DelayError, clock_to_q, pin_capacitance
 from bistable.measure.constraint import (BracketError, ConstraintSearch, PrimingError,
                                          SearchLimitError)
 from bistable.measure.layout import Capture
+from bistable.spice import pool
+from bistable.spice.engine import SpiceError
 
 CHECKS = {"setup": "setup_rising", "hold": "hold_rising"}
 EDGES = ("rise", "fall")
@@ -27,6 +26,13 @@ CAPACITANCE_SLEW = 0.1224745
 # The kit's last slew interval, 0.65 to 1.5 ns, is too wide for 5% or 2 ps between
 # points, so both constraint axes gain 1.0 ns.
 EXTRA_SLEWS = (1.0,)
+
+# errors that fail one entry and leave the rest of the run going
+ENTRY_ERRORS = (BracketError, SearchLimitError, PrimingError, DelayError, StimulusError, SpiceError)
+
+
+class ResultsError(RuntimeError):
+    pass
 
 
 @dataclass
@@ -44,6 +50,24 @@ class Settings:
     def key(self):
         return {"constraint_load": self.constraint_load, "degrade_pct": self.degrade_pct}
 
+    def grids(self):
+        return {"checks": list(self.checks), "constraint_slews": list(self.clock_slews),
+                "data_slews": list(self.data_slews), "delay_slews": list(self.delay_slews),
+                "delay_loads": list(self.delay_loads)}
+
+
+def scope(settings, planned):
+    """The grids and checks of a run, and whether they cover the cell's planned ones."""
+    grids, whole = settings.grids(), planned.grids()
+    complete = all(_same(grids[name], whole[name]) for name in whole)
+    return {"complete": complete, **grids}
+
+
+def _same(values, others):
+    return len(values) == len(others) and all(
+        value == other if isinstance(value, str) else abs(value - other) <= 1e-12 * max(1.0, abs(other))
+        for value, other in zip(values, others))
+
 
 @dataclass
 class Task:
@@ -56,15 +80,13 @@ class Task:
     loads: tuple = ()
     pin: str = ""
 
-
-@dataclass
-class Job:
-    cell: str
-    corners: tuple
-    tasks: list
-    settings: Settings
-    rows: dict = field(default_factory=dict)
-    folder: str = "build/run"
+    def labels(self):
+        """The entries the task measures, each reported as it finishes."""
+        if self.kind == "constraint":
+            return list(self.data_slews)
+        if self.kind == "delay":
+            return [(edge, load) for edge in EDGES for load in self.loads]
+        return list(EDGES)
 
 
 def usable_cores():
@@ -87,44 +109,69 @@ def header_for(spec):
 
 
 # worker side
-def run_job(job):
-    from bistable.spice.engine import Session
+class Worker:
+    """One ngspice session holding the cell's testbench, measuring tasks that the pool hands it."""
 
-    os.environ["OMP_NUM_THREADS"] = "1"
-    spec = cells.cell(job.cell)
-    header = header_for(spec)
-    corner = kit.corner(job.corners[0])
-    folder = (Path(job.folder) / f"{job.cell}-{os.getpid()}").resolve()
-    session = Session(folder)
-    deck = folder / "testbench.sp"
-    deck.write_text(circuit_text(spec, corner))
-    session.source(deck)
-    bench = Bench(spec, corner, header, session, job.rows, job.settings.key())
-    started = time.perf_counter()
-    results = [perform(task, bench, header, job.settings) for task in job.tasks]
-    failed = sum(1 for result in results if result["task"].kind == "constraint"
-                 for entry in result["entries"] if entry["errors"])
-    return {"results": results, "rows": bench.new_rows, "simulated": bench.simulated,
-            "cached": bench.cached, "failed": failed, "seconds": time.perf_counter() - started}
+    def __init__(self, cell_name, corner_name, settings, rows, folder):
+        from bistable.spice.engine import Session
 
+        os.environ["OMP_NUM_THREADS"] = "1"
+        spec = cells.cell(cell_name)
+        self.header = header_for(spec)
+        self.settings = settings
+        corner = kit.corner(corner_name)
+        folder = (Path(folder) / f"{cell_name}-{os.getpid()}").resolve()
+        session = Session(folder)
+        deck = folder / "testbench.sp"
+        deck.write_text(circuit_text(spec, corner))
+        try:
+            session.source(deck)
+        except SpiceError as error:
+            raise SpiceError(f"the testbench of {cell_name} does not load with netlist {spec.netlist}: "
+                             f"{str(error).split(' failed: ', 1)[-1]}") from None
+        self.bench = Bench(spec, corner, self.header, session, rows, settings.key())
+        self.counted = (0, 0, time.perf_counter())
 
-def perform(task, bench, header, settings):
-    vdd = kit.corner(task.corner).vdd
-    if task.kind == "delay":
-        entries = {}
-        for edge in EDGES:
-            for load in task.loads:
-                entries[(edge, load)] = clock_to_q(bench, header, task.clock_slew, load, vdd, edge)
-        return {"task": task, "entries": entries}
-    if task.kind == "capacitance":
-        spec = bench.spec
-        others = {pin: 0.0 for pin in ("CLK", "D") if pin != task.pin}
-        values = {edge: pin_capacitance(bench, header, task.pin, others, vdd, CAPACITANCE_SLEW, edge)
-                  for edge in EDGES}
-        return {"task": task, "values": values, "cell": spec.name}
-    if task.kind == "constraint":
-        return constraint_row(task, bench, header, settings, vdd)
-    raise ValueError(f"unknown task {task.kind}")
+    def add_rows(self, rows):
+        self.bench.rows.update(rows)
+
+    def take_rows(self):
+        return self.bench.take_rows()
+
+    def take_counts(self):
+        simulated, cached, clock = self.counted
+        now = time.perf_counter()
+        self.counted = (self.bench.simulated, self.bench.cached, now)
+        return self.bench.simulated - simulated, self.bench.cached - cached, now - clock
+
+    def perform(self, task, report):
+        self.take_counts()
+        vdd = kit.corner(task.corner).vdd
+        if task.kind == "constraint":
+            constraint_row(task, self.bench, self.header, self.settings, vdd, report)
+        elif task.kind == "delay":
+            for edge, load in task.labels():
+                entry = self.attempt(clock_to_q, self.bench, self.header, task.clock_slew, load, vdd, edge)
+                report((edge, load), entry, bool(entry["errors"]))
+        elif task.kind == "capacitance":
+            others = {pin: 0.0 for pin in (self.bench.spec.clock, self.bench.spec.data) if pin != task.pin}
+            for edge in EDGES:
+                entry = self.attempt(pin_capacitance, self.bench, self.header, task.pin, others, vdd,
+                                     CAPACITANCE_SLEW, edge)
+                report(edge, entry, bool(entry["errors"]))
+        else:
+            raise ValueError(f"unknown task {task.kind}")
+
+    def attempt(self, function, *arguments):
+        try:
+            return {"value": function(*arguments), "errors": []}
+        except ENTRY_ERRORS as error:
+            self.check_session()
+            return {"value": None, "errors": [str(error)]}
+
+    def check_session(self):
+        if self.bench.session.dead:
+            raise pool.SessionLost("ngspice exited")
 
 
 def extrapolate(entries, key, data_slew):
@@ -138,7 +185,7 @@ def extrapolate(entries, key, data_slew):
     return value_2 + (value_2 - value_1) / (slew_2 - slew_1) * (data_slew - slew_2)
 
 
-def constraint_row(task, bench, header, settings, vdd):
+def constraint_row(task, bench, header, settings, vdd, report=None):
     entries = []
     for data_slew in task.data_slews:
         capture = Capture(task.check, task.edge, task.clock_slew, data_slew, settings.constraint_load, vdd)
@@ -156,56 +203,89 @@ def constraint_row(task, bench, header, settings, vdd):
             margin = last[-1]["pushout"] - last[-1]["pass_fail"] if last else 0.005
             entry["pushout"] = search.pushout(entry["pass_fail"] + margin)
             entry["runs"]["pushout"] = search.runs
-        except (BracketError, SearchLimitError, PrimingError) as error:
+        except ENTRY_ERRORS as error:
+            if bench.session is not None and bench.session.dead:
+                raise pool.SessionLost("ngspice exited") from None
             entry["errors"].append(str(error))
         entries.append(entry)
-    return {"task": task, "entries": entries}
+        if report:
+            report(data_slew, entry, bool(entry["errors"]))
+    return entries
 
 
 # parent side
-def plan(spec, corners, settings, workers):
-    """Split a cell's work into one job a worker, each a share of every kind of task."""
-    tasks = []
+def plan(corners, settings):
+    """Every task of a cell, the long constraint rows first so that the pool ends evenly."""
+    constraints, delays, capacitances = [], [], []
     for corner in corners:
         for check in settings.checks:
             for edge in EDGES:
                 for clock_slew in settings.clock_slews:
-                    tasks.append(Task("constraint", corner, check, edge, clock_slew, tuple(settings.data_slews)))
+                    constraints.append(Task("constraint", corner, check, edge, clock_slew,
+                                            tuple(settings.data_slews)))
         for clock_slew in settings.delay_slews:
-            tasks.append(Task("delay", corner, clock_slew=clock_slew, loads=tuple(settings.delay_loads)))
+            delays.append(Task("delay", corner, clock_slew=clock_slew, loads=tuple(settings.delay_loads)))
         for pin in ("CLK", "D"):
-            tasks.append(Task("capacitance", corner, pin=pin))
-    shares = [[] for _ in range(max(1, min(workers, len(tasks))))]
-    for index, task in enumerate(tasks):
-        shares[index % len(shares)].append(task)
-    return [share for share in shares if share]
+            capacitances.append(Task("capacitance", corner, pin=pin))
+    return constraints + delays + capacitances
+
+
+def check_corners(corner_names):
+    """Every name must be known and the corners must share one circuit, before anything runs."""
+    if not corner_names:
+        raise ResultsError("no corner given")
+    corners = [kit.corner(name) for name in corner_names]
+    repeated = sorted({name for name in corner_names if corner_names.count(name) > 1})
+    if repeated:
+        raise ResultsError(f"corner {repeated[0]} is given twice")
+    circuits = {(corner.process, corner.temperature) for corner in corners}
+    if len(circuits) > 1:
+        raise ResultsError(f"corners {', '.join(corner_names)} differ in process or temperature, "
+                           "so they need separate circuits: characterise them in separate runs")
+    return corners
 
 
 def characterise(cell_name, corner_names, cache, workers=None, progress=None, settings=None, folder="build/run"):
     spec = cells.cell(cell_name)
+    corners = check_corners(list(corner_names))
     header = header_for(spec)
-    settings = settings or default_settings(header)
-    workers = workers or usable_cores()
-    corner = kit.corner(corner_names[0])
-    circuit_id = Bench(spec, corner, header).key_prefix()
-    rows = cache.rows(circuit_id)
-    jobs = [Job(cell_name, tuple(corner_names), share, settings, rows, folder)
-            for share in plan(spec, corner_names, settings, workers)]
-    context = get_context("spawn")
-    outcomes = []
-    with ProcessPoolExecutor(max_workers=len(jobs), mp_context=context, max_tasks_per_child=1) as pool:
-        futures = [pool.submit(run_job, job) for job in jobs]
-        for future in as_completed(futures):
-            outcome = future.result()
-            cache.store(circuit_id, outcome["rows"])
-            outcomes.append(outcome)
-            if progress:
-                progress(outcome)
-    return assemble(spec, corner_names, header, settings, outcomes)
+    settings = settings or default_settings(header, spec=spec)
+    tasks = plan(corner_names, settings)
+    outcome = measure(spec, corners[0], tasks, settings, cache, workers or usable_cores(), progress, folder)
+    return assemble(spec, corner_names, header, settings, tasks, outcome, default_settings(header, spec=spec))
 
 
-def default_settings(header, constraint_load=None):
-    axis = tuple(sorted(set(header.slew_axis) | set(EXTRA_SLEWS)))
+def measure(spec, corner, tasks, settings, cache, workers, progress=None, folder="build/run"):
+    """Run the tasks on the pool; new rows reach the cache as each entry finishes."""
+    prefix = Bench(spec, corner, header_for(spec)).key_prefix()
+    rows = cache.rows(prefix) if cache is not None else {}
+    counts = {}
+
+    def note(event):
+        if event.kind == "entry":
+            corner_counts = counts.setdefault(tasks[event.task].corner, {"simulated": 0, "cached": 0, "seconds": 0.0})
+            corner_counts["simulated"] += event.simulated
+            corner_counts["cached"] += event.cached
+            corner_counts["seconds"] += event.seconds
+        if progress:
+            progress(event)
+
+    store = (lambda new_rows: cache.store(prefix, new_rows)) if cache is not None else None
+    entries, failures = pool.run(tasks, Worker, (spec.name, corner.name, settings, rows, folder), workers,
+                                 note, store)
+    return {"entries": entries, "failures": failures, "counts": counts}
+
+
+def entry_count(tasks):
+    return sum(len(task.labels()) for task in tasks)
+
+
+def default_settings(header, constraint_load=None, spec=None):
+    """The planned grids of a cell: the kit's slews plus 1.0 ns, or the kit's own three for a kit cell."""
+    if spec is not None and spec.constraint_grid == "kit":
+        axis = tuple(kit.CONSTRAINT_SLEWS)
+    else:
+        axis = tuple(sorted(set(header.slew_axis) | set(EXTRA_SLEWS)))
     settings = Settings(clock_slews=axis, data_slews=axis,
                         delay_slews=tuple(header.delay_index_1), delay_loads=tuple(header.delay_index_2),
                         degrade_pct=header.degrade_pct)
@@ -214,36 +294,51 @@ def default_settings(header, constraint_load=None):
     return settings
 
 
-def assemble(spec, corner_names, header, settings, outcomes):
-    """Turn the workers' task results into one result dict a corner, in the writer's schema."""
+def assemble(spec, corner_names, header, settings, tasks, outcome, planned):
+    """Turn the entries the pool sent back into one result dict a corner, in the writer's schema."""
     run_id = run_identifier()
+    entries = outcome["entries"]
     by_corner = {}
-    simulated = sum(outcome["simulated"] for outcome in outcomes)
-    cached = sum(outcome["cached"] for outcome in outcomes)
-    seconds = sum(outcome["seconds"] for outcome in outcomes)
     for name in corner_names:
+        counts = outcome["counts"].get(name, {"simulated": 0, "cached": 0, "seconds": 0.0})
         by_corner[name] = {
             "cell": spec.name, "corner": name, "run_id": run_id, "area": spec.cell_area(),
             "pins": {spec.clock: {"direction": "input", "clock": True, "capacitance": {}},
                      spec.data: {"direction": "input", "capacitance": {}},
                      spec.output: {"direction": "output", "function": "IQ"}},
             "ff": {"clocked_on": spec.clock, "next_state": spec.data},
-            "clock_to_q": [], "constraints": [], "bracket_errors": [],
+            "clock_to_q": [], "constraints": [], "bracket_errors": [], "errors": [],
             "pass_fail": [], "runs_per_entry": {}, "settings": settings.key(),
-            "runs": {"simulated": simulated, "cached": cached, "seconds": seconds},
+            "scope": scope(settings, planned), "runs": dict(counts),
         }
+
+    # a task whose worker died twice: its unfinished entries fail with the reason
+    for number, reason in outcome["failures"].items():
+        task = tasks[number]
+        for label in task.labels():
+            if label not in entries[number]:
+                entries[number][label] = ({"data_slew": label, "pass_fail": None, "pushout": None, "errors": [reason],
+                                           "runs": {}} if task.kind == "constraint"
+                                          else {"value": None, "errors": [reason]})
+
     delays = {}
     constraint_entries = {}
-    for outcome in outcomes:
-        for result in outcome["results"]:
-            task = result["task"]
-            target = by_corner[task.corner]
-            if task.kind == "capacitance":
-                target["pins"][task.pin]["capacitance"] = result["values"]
-            elif task.kind == "delay":
-                delays.setdefault(task.corner, {})[task.clock_slew] = result["entries"]
-            else:
-                constraint_entries[(task.corner, task.check, task.edge, task.clock_slew)] = result["entries"]
+    for number, task in enumerate(tasks):
+        target = by_corner[task.corner]
+        found = entries.get(number, {})
+        if task.kind == "capacitance":
+            for edge in EDGES:
+                entry = found.get(edge)
+                if entry is None or entry["errors"]:
+                    target["errors"].append({"measurement": "capacitance", "pin": task.pin, "edge": edge,
+                                             "reason": "; ".join(entry["errors"]) if entry else "not measured"})
+                else:
+                    target["pins"][task.pin]["capacitance"][edge] = entry["value"]
+        elif task.kind == "delay":
+            delays.setdefault(task.corner, {})[task.clock_slew] = found
+        else:
+            constraint_entries[(task.corner, task.check, task.edge, task.clock_slew)] = [
+                found.get(label) for label in task.labels()]
 
     for name in corner_names:
         target = by_corner[name]
@@ -253,8 +348,23 @@ def assemble(spec, corner_names, header, settings, outcomes):
                "index_1": slews, "index_2": loads}
         for edge, delay_name, transition_name in (("rise", "cell_rise", "rise_transition"),
                                                   ("fall", "cell_fall", "fall_transition")):
-            arc[delay_name] = [[table[slew][(edge, load)][0] for load in loads] for slew in slews]
-            arc[transition_name] = [[table[slew][(edge, load)][1] for load in loads] for slew in slews]
+            delay_rows, transition_rows, complete = [], [], True
+            for slew in slews:
+                delay_row, transition_row = [], []
+                for load in loads:
+                    entry = table.get(slew, {}).get((edge, load))
+                    if entry is None or entry["errors"]:
+                        complete = False
+                        target["errors"].append({"measurement": "clock_to_q", "edge": edge, "clock_slew": slew,
+                                                 "load": load, "reason": "; ".join(entry["errors"]) if entry
+                                                 else "not measured"})
+                        continue
+                    delay_row.append(entry["value"][0])
+                    transition_row.append(entry["value"][1])
+                delay_rows.append(delay_row)
+                transition_rows.append(transition_row)
+            arc[delay_name] = delay_rows if complete else None
+            arc[transition_name] = transition_rows if complete else None
         target["clock_to_q"].append(arc)
 
         for check, timing_type in CHECKS.items():
@@ -268,14 +378,15 @@ def assemble(spec, corner_names, header, settings, outcomes):
                     rows, complete = [], True
                     for clock_slew in settings.clock_slews:
                         row = []
-                        for entry in constraint_entries[(name, check, edge, clock_slew)]:
-                            value = entry[criterion]
+                        for data_slew, entry in zip(settings.data_slews,
+                                                    constraint_entries[(name, check, edge, clock_slew)]):
+                            value = entry[criterion] if entry is not None else None
                             if value is None:
                                 complete = False
                                 target["bracket_errors"].append({
                                     "pin": spec.data, "timing_type": timing_type, "edge": edge,
-                                    "criterion": criterion, "clock_slew": clock_slew,
-                                    "data_slew": entry["data_slew"], "reason": "; ".join(entry["errors"])})
+                                    "criterion": criterion, "clock_slew": clock_slew, "data_slew": data_slew,
+                                    "reason": "; ".join(entry["errors"]) if entry is not None else "not measured"})
                             else:
                                 target["runs_per_entry"].setdefault(criterion, []).append(entry["runs"].get(criterion, 0))
                             row.append(value)
@@ -288,19 +399,71 @@ def assemble(spec, corner_names, header, settings, outcomes):
     return by_corner
 
 
+# results files
+def result_path(cell_name, corner_name, folder="build/results"):
+    return Path(folder) / f"{cell_name}__{corner_name}.json"
+
+
+class Claim:
+    """Holds the results files of one run: a lock on each, taken before any simulation.
+
+    A second run that would write the same files stops at once, and a partial run
+    never replaces the result of a complete one.
+    """
+
+    def __init__(self, cell_name, corner_names, folder, complete):
+        self.handles = []
+        try:
+            for corner_name in corner_names:
+                path = result_path(cell_name, corner_name, folder)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                lock = path.with_name(path.name + ".lock")
+                handle = open(lock, "w")
+                self.handles.append(handle)
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    raise ResultsError(f"another run is writing {path} (it holds {lock})") from None
+                if not complete and path.exists() and _complete(path):
+                    raise ResultsError(f"{path} holds a complete run and this run is partial; "
+                                       "give it another folder with --results")
+        except BaseException:
+            self.release()
+            raise
+
+    def release(self):
+        for handle in self.handles:
+            handle.close()
+        self.handles = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.release()
+
+
+def _complete(path):
+    try:
+        return bool(json.loads(path.read_text()).get("scope", {}).get("complete"))
+    except (OSError, ValueError, AttributeError):
+        return False
+
+
 def save(result, folder="build/results"):
-    path = Path(folder) / f"{result['cell']}__{result['corner']}.json"
+    path = result_path(result["cell"], result["corner"], folder)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1, default=float))
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(result, indent=1, default=float))
+    os.replace(partial, path)
     return path
 
 
 def load(cell_name, corner_name, folder="build/results"):
-    path = Path(folder) / f"{cell_name}__{corner_name}.json"
+    path = result_path(cell_name, corner_name, folder)
     if not path.exists():
-        raise FileNotFoundError(f"{path} is missing: characterise {cell_name} at {corner_name} first")
-    return json.loads(path.read_text())
-
-
-def as_array(rows):
-    return np.array(rows, dtype=float)
+        raise ResultsError(f"{path} is missing: characterise {cell_name} at {corner_name} first")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise ResultsError(f"{path} is not a results file: {error}") from None

@@ -1,63 +1,128 @@
 """The bistable command."""
 
 import argparse
+import json
+import os
+import sqlite3
 import sys
 from pathlib import Path
 
 from tqdm import tqdm
 
-import json
-
 from bistable import cells, characterise, golden, kit, offgrid, report, verilog
 from bistable.liberty import write_library
+from bistable.spice import pool
 from bistable.spice.cache import Cache
 
 LIBRARY_FOLDER = Path("build/lib")
-
 RESULT_FOLDER = Path("build/results")
 
 
+class UsageError(ValueError):
+    pass
+
+
+class Interrupted(RuntimeError):
+    pass
+
+
+# progress
+
+class Progress:
+    """A bar of table entries against their total, with runs, cached runs and failed entries beside it."""
+
+    def __init__(self, total, label, quiet=False):
+        self.bar = tqdm(total=total, desc=label, unit="entry", disable=quiet)
+        self.totals = {"runs": 0, "cached": 0, "failed": 0}
+        self.done = 0
+
+    def __call__(self, event):
+        if event.kind == "entry":
+            self.totals["runs"] += event.simulated
+            self.totals["cached"] += event.cached
+            if event.new:
+                self.done += 1
+                self.totals["failed"] += event.failed
+                self.bar.update(1)
+            self.bar.set_postfix(self.totals)
+        elif event.kind == "lost":
+            self.bar.write(f"worker {event.pid} died ({event.reason}); its task is handed out again")
+        elif event.kind == "failed":
+            self.bar.write(f"worker {event.pid} died again; the task's unfinished entries fail: {event.reason}")
+
+    def close(self):
+        self.bar.close()
+
+
+def pick(axis, indices, option, what):
+    """Points of an axis by index; an index off the axis is refused."""
+    found = []
+    for index in indices:
+        if not 0 <= index < len(axis):
+            raise UsageError(f"{option} {index} is off the {what}, whose {len(axis)} points are "
+                             f"indices 0 to {len(axis) - 1}")
+        found.append(axis[index])
+    if len(set(found)) != len(found):
+        raise UsageError(f"{option} names one point twice")
+    return tuple(sorted(found))
+
+
+# commands
+
 def command_characterise(arguments):
-    cache = Cache(arguments.cache)
+    kit.check_installed()
     spec = cells.cell(arguments.cell)
+    characterise.check_corners(arguments.corner)
+    if arguments.workers is not None and arguments.workers < 1:
+        raise UsageError(f"--workers {arguments.workers} must be 1 or more")
+    if arguments.constraint_load is not None and not arguments.constraint_load > 0:
+        raise UsageError(f"--constraint-load {arguments.constraint_load} must be a positive capacitance in pF")
+
+    # grids
     header = characterise.header_for(spec)
-    settings = characterise.default_settings(header, arguments.constraint_load)
+    planned = characterise.default_settings(header, spec=spec)
+    settings = characterise.default_settings(header, arguments.constraint_load, spec=spec)
     if arguments.kit_points:
-        settings.clock_slews = settings.data_slews = kit.CONSTRAINT_SLEWS
-    elif arguments.grid:
-        settings.clock_slews = tuple(header.slew_axis[index] for index in arguments.grid)
-        settings.data_slews = settings.clock_slews
-    if arguments.delay_grid:
-        settings.delay_slews = tuple(header.delay_index_1[index] for index in arguments.delay_grid)
-        settings.delay_loads = tuple(header.delay_index_2[index] for index in arguments.delay_grid)
+        settings.clock_slews = settings.data_slews = tuple(kit.CONSTRAINT_SLEWS)
+    elif arguments.grid is not None:
+        settings.clock_slews = settings.data_slews = pick(planned.clock_slews, arguments.grid, "--grid",
+                                                          "constraint slew axis")
+    if arguments.delay_grid is not None:
+        settings.delay_slews = pick(header.delay_index_1, arguments.delay_grid, "--delay-grid", "clock slew axis")
+        settings.delay_loads = pick(header.delay_index_2, arguments.delay_grid, "--delay-grid", "load axis")
     if arguments.check:
-        settings.checks = tuple(arguments.check)
-    bar = tqdm(desc=f"{spec.name} jobs", unit="job", disable=arguments.quiet)
-    totals = {"simulated": 0, "cached": 0, "failed": 0}
+        settings.checks = tuple(dict.fromkeys(arguments.check))
+    complete = characterise.scope(settings, planned)["complete"]
 
-    def progress(outcome):
-        for key in totals:
-            totals[key] += outcome[key]
-        bar.update(1)
-        bar.set_postfix(runs=totals["simulated"], cached=totals["cached"], failed=totals["failed"])
-
-    results = characterise.characterise(spec.name, arguments.corner, cache, arguments.workers, progress,
-                                        settings, folder=arguments.run_folder)
-    bar.close()
-    for result in results.values():
-        path = characterise.save(result, arguments.results)
-        print(f"wrote {path}: {len(result['bracket_errors'])} bracket errors, "
-              f"{result['runs']['simulated']} runs simulated, {result['runs']['cached']} cached")
+    cache = Cache(arguments.cache)
+    with characterise.Claim(spec.name, arguments.corner, arguments.results, complete):
+        total = characterise.entry_count(characterise.plan(arguments.corner, settings))
+        progress = Progress(total, spec.name, arguments.quiet)
+        try:
+            results = characterise.characterise(spec.name, arguments.corner, cache, arguments.workers, progress,
+                                                settings, folder=arguments.run_folder)
+        except KeyboardInterrupt:
+            progress.close()
+            raise Interrupted(f"interrupted after {progress.done} of {total} entries; their runs are in "
+                              f"{cache.path}, so a rerun simulates only the rest") from None
+        progress.close()
+        for result in results.values():
+            path = characterise.save(result, arguments.results)
+            runs = result["runs"]
+            print(f"wrote {path}{'' if complete else ' (partial)'}: {len(result['bracket_errors'])} bracket errors, "
+                  f"{len(result['errors'])} failed delay or capacitance entries, {runs['simulated']} runs "
+                  f"simulated, {runs['cached']} cached")
     return 0
 
 
 def command_liberty(arguments):
     corner = kit.corner(arguments.corner)
-    results = [characterise.load(name, corner.name, arguments.results) for name in arguments.cell]
-    header = kit.read_header(kit.HEADER_LIBERTY, cells.cell(arguments.cell[0]).counterpart)
-    name = arguments.library or f"{cells.cell(arguments.cell[0]).library}__{corner.name}"
+    specs = [cells.cell(name) for name in arguments.cell]
+    results = [characterise.load(spec.name, corner.name, arguments.results) for spec in specs]
+    header = kit.read_header(kit.HEADER_LIBERTY, specs[0].counterpart)
+    name = arguments.library or f"{specs[0].library}__{corner.name}"
     path = Path(arguments.output or LIBRARY_FOLDER / f"{name}.lib")
-    write_library(path, header, corner, results, library_name=name)
+    write_library(path, header, corner, results, library_name=name, partial=arguments.partial)
     print(f"wrote {path}")
     return 0
 
@@ -80,16 +145,28 @@ def command_golden(arguments):
 
 
 def command_offgrid(arguments):
+    kit.check_installed()
     spec = cells.cell(arguments.cell)
-    direct = offgrid.measure(spec.name, arguments.corner, arguments.workers,
-                             checks=tuple(arguments.check or offgrid.TIMING_TYPES),
-                             where=tuple(arguments.where or ("grid", "between")))
+    characterise.check_corners(arguments.corner)
+    if arguments.workers < 1:
+        raise UsageError(f"--workers {arguments.workers} must be 1 or more")
+    libraries = {}
+    for corner in arguments.corner:
+        libraries[corner] = LIBRARY_FOLDER / f"{spec.library}__{corner}.lib"
+        if not libraries[corner].exists():
+            raise FileNotFoundError(f"{libraries[corner]} is missing: write the library first")
+
+    checks = tuple(dict.fromkeys(arguments.check or offgrid.TIMING_TYPES))
+    where = tuple(dict.fromkeys(arguments.where or ("grid", "between")))
+    progress = Progress(None, f"{spec.name} direct searches", arguments.quiet)
+    try:
+        direct = offgrid.measure(spec.name, arguments.corner, arguments.workers, checks=checks, where=where,
+                                 progress=progress)
+    finally:
+        progress.close()
     rows = []
     for corner in arguments.corner:
-        liberty = LIBRARY_FOLDER / f"{spec.library}__{corner}.lib"
-        if not liberty.exists():
-            raise FileNotFoundError(f"{liberty} is missing: write the library first")
-        tables = offgrid.library_tables(liberty, spec.name)
+        tables = offgrid.library_tables(libraries[corner], spec.name)
         rows += offgrid.judge([point for point in direct if point["corner"] == corner], tables)
     offgrid.save(rows, Path(arguments.results) / f"{spec.name}.offgrid.json")
     print(offgrid.report(rows))
@@ -103,6 +180,7 @@ def command_offgrid(arguments):
 
 def command_verilog(arguments):
     for name in arguments.cell:
+        cells.cell(name)
         path = Path("verilog") / f"{name}.v"
         path.write_text(verilog.render(arguments.liberty, name))
         print(f"wrote {path}")
@@ -110,7 +188,9 @@ def command_verilog(arguments):
 
 
 def command_report(arguments):
-    results = [characterise.load(name, corner, arguments.results)
+    for name in arguments.corner:
+        kit.corner(name)
+    results = [characterise.load(cells.cell(name).name, corner, arguments.results)
                for name in arguments.cell for corner in arguments.corner]
     if arguments.format == "rst":
         medians = drift = None
@@ -120,46 +200,81 @@ def command_report(arguments):
             slews = kit.CONSTRAINT_SLEWS
             drift = (slews, report.clock_drift(arguments.reference_csv, header.delay_index_1, slews),
                      report.constraint_median_without_drift(arguments.reference_csv, header.delay_index_1, slews))
-        print(report.render_rst(results, medians, arguments.results, drift))
+        text = report.render_rst(results, medians, arguments.results, drift)
     else:
-        print(report.render(results))
+        text = report.render(results)
+    if arguments.output:
+        # the old file stays until the new one is whole
+        output = Path(arguments.output)
+        partial = output.with_name(output.name + ".partial")
+        partial.write_text(text + "\n")
+        os.replace(partial, output)
+        print(f"wrote {output}")
+    else:
+        print(text)
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bistable")
-    parser.add_argument("--results", default=str(RESULT_FOLDER))
-    commands = parser.add_subparsers(dest="command", required=True)
+# errors
+
+def expected(error):
+    """Errors of our own, of files and of the cache, which a user can act on from their message."""
+    module = type(error).__module__
+    return isinstance(error, (OSError, sqlite3.Error)) or module.startswith("bistable.") or module == __name__
+
+
+def message(error):
+    lines = str(error).strip().splitlines() or [type(error).__name__]
+    more = f" ({len(lines) - 1} more lines with --debug)" if len(lines) > 1 else ""
+    return f"bistable: {lines[0]}{more}"
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="bistable", description="Characterise our sky130 flip-flops and write Liberty.")
+    top.add_argument("--results", default=str(RESULT_FOLDER),
+                     help=f"folder of the results files, one a cell and corner (default {RESULT_FOLDER})")
+    top.add_argument("--debug", action="store_true", help="print the traceback of an error, and a worker's own")
+    commands = top.add_subparsers(dest="command", required=True)
+    corners = ", ".join(sorted(kit.CORNERS))
+    names = ", ".join(sorted(cells.CELLS) + sorted(cells.REFERENCE_CELLS))
 
     run = commands.add_parser("characterise", help="measure one cell at one or more corners")
-    run.add_argument("--cell", required=True)
-    run.add_argument("--corner", action="append", required=True)
-    run.add_argument("--cache", default="build/cache.sqlite")
-    run.add_argument("--workers", type=int, default=None)
-    run.add_argument("--run-folder", default="build/run")
-    run.add_argument("--grid", type=int, nargs="*", help="indices of the slew axis to measure (default all)")
+    run.add_argument("--cell", required=True, help=f"cell to measure ({names})")
+    run.add_argument("--corner", action="append", required=True, help=f"corner, repeatable ({corners})")
+    run.add_argument("--cache", default="build/cache.sqlite", help="SQLite run cache (default build/cache.sqlite)")
+    run.add_argument("--workers", type=int, default=None,
+                     help="worker processes, each one ngspice session (default: the cores this process may use)")
+    run.add_argument("--run-folder", default="build/run", help="where each worker keeps its run folder")
+    run.add_argument("--grid", type=int, nargs="+", metavar="INDEX",
+                     help="indices of the constraint slew axis to measure on both axes (default all); "
+                          "a partial run")
     run.add_argument("--kit-points", action="store_true",
                      help="measure constraints on the counterpart's own three slews only")
-    run.add_argument("--delay-grid", type=int, nargs="*", help="indices of the delay axes (default all)")
+    run.add_argument("--delay-grid", type=int, nargs="+", metavar="INDEX",
+                     help="indices of the clock slew and load axes of the clock-to-Q tables (default all); "
+                          "a partial run")
     run.add_argument("--constraint-load", type=float, default=None,
-                     help="Q load of the setup and hold searches, pF")
+                     help="Q load of the setup and hold searches, pF (default 0.005)")
     run.add_argument("--check", action="append", choices=sorted(characterise.CHECKS),
-                     help="measure only these constraint checks (default both)")
-    run.add_argument("--quiet", action="store_true")
+                     help="measure only these constraint checks, repeatable (default both); a partial run")
+    run.add_argument("--quiet", action="store_true", help="no progress bar")
     run.set_defaults(handler=command_characterise)
 
     liberty = commands.add_parser("liberty", help="write one corner's Liberty from saved results")
-    liberty.add_argument("--cell", action="append", required=True)
-    liberty.add_argument("--corner", required=True)
-    liberty.add_argument("--library")
-    liberty.add_argument("--output")
+    liberty.add_argument("--cell", action="append", required=True, help="cell to write, repeatable")
+    liberty.add_argument("--corner", required=True, help=f"corner of the file ({corners})")
+    liberty.add_argument("--library", help="library name (default: the cells' library and the corner)")
+    liberty.add_argument("--output", help="file to write (default build/lib/LIBRARY.lib)")
+    liberty.add_argument("--partial", action="store_true",
+                         help="accept results of a partial run and leave out, with a comment, what it lacks")
     liberty.set_defaults(handler=command_liberty)
 
     show = commands.add_parser("report", help="print tables, criteria and run counts")
-    show.add_argument("--cell", action="append", required=True)
-    show.add_argument("--corner", action="append", required=True)
-    show.add_argument("--format", choices=("text", "rst"), default="text")
-    show.add_argument("--reference-csv", help="the sign-off comparison file of the reference cells")
+    show.add_argument("--cell", action="append", required=True, help="cell to report, repeatable")
+    show.add_argument("--corner", action="append", required=True, help=f"corner, repeatable ({corners})")
+    show.add_argument("--format", choices=("text", "rst"), default="text", help="plain text or reStructuredText")
+    show.add_argument("--reference-csv", help="the sign-off command's comparison file of the reference cells")
+    show.add_argument("--output", help="write the report to this file, replacing it only once whole")
     show.set_defaults(handler=command_report)
 
     gold = commands.add_parser("golden", help="re-search the golden setup points from an empty cache")
@@ -169,21 +284,41 @@ def main(argv=None):
     gold.set_defaults(handler=command_golden)
 
     between = commands.add_parser("offgrid", help="search constraints between grid points and judge the library")
-    between.add_argument("--cell", required=True)
-    between.add_argument("--corner", action="append", required=True)
-    between.add_argument("--workers", type=int, default=characterise.usable_cores())
-    between.add_argument("--check", action="append", choices=sorted(offgrid.TIMING_TYPES))
+    between.add_argument("--cell", required=True, help="cell whose written tables are judged")
+    between.add_argument("--corner", action="append", required=True, help=f"corner, repeatable ({corners})")
+    between.add_argument("--workers", type=int, default=characterise.usable_cores(),
+                         help="worker processes (default: the cores this process may use)")
+    between.add_argument("--check", action="append", choices=sorted(offgrid.TIMING_TYPES),
+                         help="only these checks, repeatable (default both)")
     between.add_argument("--where", action="append", choices=("grid", "between"),
                          help="grid points, points between them, or both (default)")
+    between.add_argument("--quiet", action="store_true", help="no progress bar")
     between.set_defaults(handler=command_offgrid)
 
     model = commands.add_parser("verilog", help="write functional Verilog with specify values from a library")
-    model.add_argument("--cell", action="append", required=True)
-    model.add_argument("--liberty", default="liberty/bistable__tt_025C_1v80.lib")
+    model.add_argument("--cell", action="append", required=True, help="cell to write, repeatable")
+    model.add_argument("--liberty", default="liberty/bistable__tt_025C_1v80.lib",
+                       help="library the specify values come from")
     model.set_defaults(handler=command_verilog)
+    return top
 
-    arguments = parser.parse_args(argv)
-    return arguments.handler(arguments)
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except KeyboardInterrupt:
+        if arguments.debug:
+            raise
+        print("bistable: interrupted", file=sys.stderr)
+        return 130
+    except Exception as error:
+        if arguments.debug or not expected(error):
+            if isinstance(error, pool.WorkerError) and error.detail:
+                print(error.detail, file=sys.stderr)
+            raise
+        print(message(error), file=sys.stderr)
+        return 130 if isinstance(error, Interrupted) else 1
 
 
 if __name__ == "__main__":

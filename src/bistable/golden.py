@@ -1,11 +1,9 @@
 """Golden setup points: a few searches re-run from an empty cache against committed values."""
 
 import json
-from concurrent.futures import ProcessPoolExecutor
-from multiprocessing import get_context
 from pathlib import Path
 
-from bistable import cells, characterise
+from bistable import cells, characterise, kit
 
 CELL = "bistable__dff_1"
 CORNER = "tt_025C_1v80"
@@ -27,17 +25,15 @@ def measure(folder="build/run/golden"):
     for edge in EDGES:
         for clock_slew, data_slew in POINTS:
             tasks.append(characterise.Task("constraint", CORNER, "setup", edge, clock_slew, (data_slew,)))
-    job = characterise.Job(CELL, (CORNER,), tasks, settings, {}, folder)
-    with ProcessPoolExecutor(max_workers=1, mp_context=get_context("spawn"), max_tasks_per_child=1) as pool:
-        outcome = pool.submit(characterise.run_job, job).result()
+    outcome = characterise.measure(spec, kit.corner(CORNER), tasks, settings, None, 1, folder=folder)
 
     points = []
-    for result in outcome["results"]:
-        task = result["task"]
-        for entry in result["entries"]:
-            if entry["errors"]:
-                raise GoldenError(f"setup {task.edge} at {task.clock_slew}/{entry['data_slew']} ns: "
-                                  + "; ".join(entry["errors"]))
+    for number, task in enumerate(tasks):
+        for data_slew in task.labels():
+            entry = outcome["entries"][number].get(data_slew)
+            reason = outcome["failures"].get(number, "not measured") if entry is None else "; ".join(entry["errors"])
+            if entry is None or entry["errors"]:
+                raise GoldenError(f"setup {task.edge} at {task.clock_slew}/{data_slew} ns: {reason}")
             points.append({"check": "setup", "edge": task.edge, "clock_slew": task.clock_slew,
                            "data_slew": entry["data_slew"], "pushout_ns": entry["pushout"],
                            "pass_fail_ns": entry["pass_fail"]})

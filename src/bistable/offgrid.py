@@ -1,13 +1,11 @@
 """Constraint tables between grid points: direct searches against the written library's interpolation."""
 
 import json
-from concurrent.futures import ProcessPoolExecutor
-from multiprocessing import get_context
+import math
 from pathlib import Path
 
 from bistable import cells, characterise, kit
 from bistable.liberty import read_library
-from bistable.liberty.tables import Table
 
 # Midpoints of intervals, so every point is off the grid in both axes: early
 # intervals, the middle, the last interval of both axes, and the mixed corners.
@@ -72,6 +70,9 @@ def judge(direct, tables):
         if point["value"] is None:
             raise OffGridError(f"the direct search at {point['clock_slew']}/{point['data_slew']} ns failed: "
                                + point["error"])
+        if not math.isfinite(point["value"]):
+            raise OffGridError(f"the direct search at {point['clock_slew']}/{point['data_slew']} ns gave "
+                               f"{point['value']}")
         library_ps = table.lookup(point["clock_slew"], point["data_slew"]) * 1000.0
         direct_ps = point["value"] * 1000.0
         error = library_ps - direct_ps
@@ -81,27 +82,25 @@ def judge(direct, tables):
 
 
 def measure(cell_name, corner_names, workers=2, folder="build/run/offgrid", checks=tuple(TIMING_TYPES),
-            where=("grid", "between")):
+            where=("grid", "between"), progress=None):
     spec = cells.cell(cell_name)
+    corners = characterise.check_corners(list(corner_names))
     settings = characterise.default_settings(characterise.header_for(spec))
     found = points(settings.clock_slews, settings.data_slews, where)
     kinds = {(clock_slew, data_slew): kind for kind, clock_slew, data_slew in found}
     tasks = [characterise.Task("constraint", corner, check, edge, clock_slew, (data_slew,))
              for corner in corner_names for check in checks for edge in ("rise", "fall")
              for _, clock_slew, data_slew in found]
-    shares = [tasks[index::workers] for index in range(workers)]
-    jobs = [characterise.Job(cell_name, tuple(corner_names), share, settings, {}, folder) for share in shares if share]
+    outcome = characterise.measure(spec, corners[0], tasks, settings, None, workers, progress, folder)
     direct = []
-    with ProcessPoolExecutor(max_workers=len(jobs), mp_context=get_context("spawn"), max_tasks_per_child=1) as pool:
-        for outcome in pool.map(characterise.run_job, jobs):
-            for result in outcome["results"]:
-                task = result["task"]
-                for entry in result["entries"]:
-                    direct.append({"corner": task.corner, "timing_type": TIMING_TYPES[task.check],
-                                   "where": kinds[(task.clock_slew, entry["data_slew"])],
-                                   "edge": task.edge, "clock_slew": task.clock_slew,
-                                   "data_slew": entry["data_slew"], "value": entry["pushout"],
-                                   "error": "; ".join(entry["errors"])})
+    for number, task in enumerate(tasks):
+        for data_slew in task.labels():
+            entry = outcome["entries"][number].get(data_slew)
+            error = outcome["failures"].get(number, "not measured") if entry is None else "; ".join(entry["errors"])
+            direct.append({"corner": task.corner, "timing_type": TIMING_TYPES[task.check],
+                           "where": kinds[(task.clock_slew, data_slew)], "edge": task.edge,
+                           "clock_slew": task.clock_slew, "data_slew": data_slew,
+                           "value": entry["pushout"] if entry is not None else None, "error": error})
     return direct
 
 
