@@ -67,6 +67,9 @@ def made_up_result(header):
             "rise_transition": transition, "fall_transition": transition,
         }],
         "constraints": constraints,
+        "bracket_errors": [],
+        "scope": {"complete": True, "checks": ["setup", "hold"], "constraint_slews": slews,
+                  "delay_slews": clock, "delay_loads": load},
     }
 
 
@@ -176,7 +179,7 @@ def test_unreadable_liberty_raises(tmp_path):
 def test_absent_check_raises(header, tmp_path):
     result = made_up_result(header)
     result["constraints"][1]["fall_constraint"] = None
-    path = write_library(tmp_path / "no_hold_fall.lib", header, CORNER, [result])
+    path = write_library(tmp_path / "no_hold_fall.lib", header, CORNER, [result], partial=True)
     with pytest.raises(sta.ToolError, match="hold_rising check for a falling D"):
         sta.check_values(path, 0.1, 0.1)
 

@@ -7,9 +7,13 @@ import pytest
 
 from bistable import kit
 from bistable.liberty import (
+    LibertyError,
+    Table,
     constraint_template_name,
     delay_template_name,
+    load_limit,
     read_library,
+    transition_limit,
     write_library,
 )
 
@@ -26,7 +30,8 @@ def plane(index_1, index_2, base, slope_1, slope_2):
 
 
 def made_up_result(header, corner_name):
-    # smooth planes with made-up coefficients; only their shapes matter here
+    # Smooth planes with made-up coefficients. The falling-data hold table is lost to
+    # two bracket errors, so this result is refused unless written with partial=True.
     clock, load = list(header.delay_index_1), list(header.delay_index_2)
     slews = list(header.slew_axis)
     return {
@@ -62,8 +67,44 @@ def made_up_result(header, corner_name):
              "rise_constraint": plane(slews, slews, 0.5, 0.0, 0.0),
              "fall_constraint": plane(slews, slews, 0.6, 0.0, 0.0)},
         ],
-        "bracket_errors": [],
+        "bracket_errors": [
+            {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "pushout"},
+            {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "pushout"},
+            {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "pass_fail"},
+        ],
+        "scope": {"complete": True, "checks": ["setup", "hold"], "constraint_slews": slews,
+                  "delay_slews": clock, "delay_loads": load},
     }
+
+
+def complete_result(header, corner_name):
+    result = made_up_result(header, corner_name)
+    slews = list(header.slew_axis)
+    result["constraints"][1]["fall_constraint"] = plane(slews, slews, -0.05, 0.08, -0.12)
+    result["bracket_errors"] = []
+    return result
+
+
+def narrow_result(header, corner_name):
+    # setup alone on the kit's 3 by 3 points, as the fault builds measure it
+    result = complete_result(header, corner_name)
+    slews = list(kit.CONSTRAINT_SLEWS)
+    setup = result["constraints"][0]
+    setup.update(index_1=slews, index_2=slews,
+                 rise_constraint=plane(slews, slews, 0.05, -0.02, 0.15),
+                 fall_constraint=plane(slews, slews, 0.11, -0.04, 0.35))
+    result["constraints"] = [setup]
+    result["scope"].update(complete=False, checks=["setup"], constraint_slews=slews)
+    return result
+
+
+def refusal(tmp_path, header, result, corner_name="tt_025C_1v80", **options):
+    with pytest.raises(LibertyError) as caught:
+        write_library(tmp_path / "lib.lib", header, corner_name, [result], **options)
+    message = str(caught.value)
+    assert "\n" not in message
+    assert "bistable__dff_1" in message and corner_name in message, message
+    return message
 
 
 def timing_groups(pin, timing_type):
@@ -75,7 +116,7 @@ def timing_groups(pin, timing_type):
 @pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "tt_025C_1v40"])
 def test_corner_voltages(tmp_path, header, corner_name):
     corner = kit.corner(corner_name)
-    path = write_library(tmp_path / f"{corner_name}.lib", header, corner, [made_up_result(header, corner_name)])
+    path = write_library(tmp_path / f"{corner_name}.lib", header, corner, [complete_result(header, corner_name)])
     library = read_library(path)
 
     assert library.arguments == (f"bistable__{corner_name}",)
@@ -95,7 +136,7 @@ def test_corner_voltages(tmp_path, header, corner_name):
 
 def test_reduced_supply_file_never_says_nominal(tmp_path, header):
     path = write_library(tmp_path / "reduced.lib", header, kit.corner("tt_025C_1v40"),
-                         [made_up_result(header, "tt_025C_1v40")])
+                         [complete_result(header, "tt_025C_1v40")])
     text = path.read_text()
     assert "1v80" not in text
     voltages = [line for line in text.splitlines() if "voltage" in line]
@@ -105,7 +146,7 @@ def test_reduced_supply_file_never_says_nominal(tmp_path, header):
 
 def test_library_name_and_header(tmp_path, header):
     path = write_library(tmp_path / "reference.lib", header, "tt_025C_1v80",
-                         [made_up_result(header, "tt_025C_1v80")], library_name="reference__tt_025C_1v80")
+                         [complete_result(header, "tt_025C_1v80")], library_name="reference__tt_025C_1v80")
     library = read_library(path)
 
     assert library.arguments == ("reference__tt_025C_1v80",)
@@ -123,7 +164,7 @@ def test_library_name_and_header(tmp_path, header):
 
 
 def test_templates(tmp_path, header):
-    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [made_up_result(header, "tt_025C_1v80")])
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [complete_result(header, "tt_025C_1v80")])
     library = read_library(path)
 
     assert delay_template_name((7, 7)) == "delay_7x7"
@@ -139,7 +180,7 @@ def test_templates(tmp_path, header):
 # cell contents
 
 def test_cell_pins_and_delays(tmp_path, header):
-    result = made_up_result(header, "tt_025C_1v80")
+    result = complete_result(header, "tt_025C_1v80")
     path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
     cell = read_library(path).group("cell", "bistable__dff_1")
 
@@ -162,7 +203,11 @@ def test_cell_pins_and_delays(tmp_path, header):
 
     output = cell.group("pin", "Q")
     assert output.attributes["function"] == "IQ"
-    assert float(output.attributes["max_capacitance"]) == pytest.approx(header.delay_index_2[-1], rel=1e-12)
+    # rise_transition at the 1.5 ns clock slew reaches 1.5 ns in the last load interval,
+    # and the plane is linear in load: (1.5 - 0.03 - 0.01 * 1.5) / 9.2 = 0.158152174 pF
+    assert float(output.attributes["max_capacitance"]) == pytest.approx(0.158152174, rel=1e-8)
+    for pin in ("CLK", "D", "Q"):
+        assert float(cell.group("pin", pin).attributes["max_transition"]) == 1.5
     (arc,) = timing_groups(output, "rising_edge")
     assert arc.attributes["related_pin"] == "CLK"
     assert arc.attributes["timing_sense"] == "non_unate"
@@ -174,7 +219,7 @@ def test_cell_pins_and_delays(tmp_path, header):
 
 
 def test_rise_and_fall_constraints_stay_apart(tmp_path, header):
-    result = made_up_result(header, "tt_025C_1v80")
+    result = complete_result(header, "tt_025C_1v80")
     path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
     data = read_library(path).group("cell", "bistable__dff_1").group("pin", "D")
 
@@ -190,7 +235,7 @@ def test_rise_and_fall_constraints_stay_apart(tmp_path, header):
 
 
 def test_only_pushout_constraints_are_written(tmp_path, header):
-    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [made_up_result(header, "tt_025C_1v80")])
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [complete_result(header, "tt_025C_1v80")])
     data = read_library(path).group("cell", "bistable__dff_1").group("pin", "D")
 
     assert len(timing_groups(data, "setup_rising")) == 1
@@ -198,34 +243,281 @@ def test_only_pushout_constraints_are_written(tmp_path, header):
     assert not np.allclose(setup.values, 0.5)
 
 
-def test_null_table_is_left_out(tmp_path, header):
-    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [made_up_result(header, "tt_025C_1v80")])
+# tables left out
+
+def test_null_table_is_refused_with_its_bracket_errors(tmp_path, header):
+    message = refusal(tmp_path, header, made_up_result(header, "tt_025C_1v80"))
+    assert "D hold_rising fall_constraint" in message
+    assert "2 bracket errors" in message
+
+
+def test_null_table_is_left_out_and_named_when_partial(tmp_path, header):
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80",
+                         [made_up_result(header, "tt_025C_1v80")], partial=True)
     data = read_library(path).group("cell", "bistable__dff_1").group("pin", "D")
 
     (hold,) = timing_groups(data, "hold_rising")
     assert len(hold.all("rise_constraint")) == 1
     assert hold.all("fall_constraint") == []
+    (note,) = [line for line in path.read_text().splitlines() if line.strip().startswith("/*")]
+    assert "left out: D hold_rising fall_constraint */" in note
+    assert "(8 by 8)" in note
 
 
-def test_group_with_both_tables_null_is_left_out(tmp_path, header):
+def test_group_with_both_tables_null_is_left_out_when_partial(tmp_path, header):
     result = made_up_result(header, "tt_025C_1v80")
     result["constraints"][1]["rise_constraint"] = None
-    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result], partial=True)
     data = read_library(path).group("cell", "bistable__dff_1").group("pin", "D")
 
     assert timing_groups(data, "hold_rising") == []
     assert len(timing_groups(data, "setup_rising")) == 1
+    assert "left out: D hold_rising rise_constraint, D hold_rising fall_constraint */" in path.read_text()
+
+
+def test_narrow_build_is_written_only_when_partial(tmp_path, header):
+    message = refusal(tmp_path, header, narrow_result(header, "tt_025C_1v80"))
+    assert "complete is false, no hold check" in message
+
+    path = write_library(tmp_path / "narrow.lib", header, "tt_025C_1v80",
+                         [narrow_result(header, "tt_025C_1v80")], partial=True)
+    library = read_library(path)
+    data = library.group("cell", "bistable__dff_1").group("pin", "D")
+    assert timing_groups(data, "hold_rising") == []
+    (setup,) = timing_groups(data, "setup_rising")
+    assert setup.group("rise_constraint", "constraint_3x3").table().index_1.tolist() == [0.01, 0.5, 1.5]
+    assert [group.arguments for group in library.all("lu_table_template")] == [("delay_7x7",), ("constraint_3x3",)]
+    text = path.read_text()
+    assert "checks setup on constraint slews 0.01, 0.5, 1.5 ns (3 by 3)" in text
+    assert "left out: D hold_rising rise_constraint, D hold_rising fall_constraint */" in text
+
+
+def test_result_marked_incomplete_is_refused(tmp_path, header):
+    result = complete_result(header, "tt_025C_1v80")
+    result["scope"]["complete"] = False
+    assert "complete is false, 8 by 8 constraint slews" in refusal(tmp_path, header, result)
+
+    path = write_library(tmp_path / "partial.lib", header, "tt_025C_1v80", [result], partial=True)
+    assert "no table left out */" in path.read_text()
+
+
+def test_whole_result_written_as_partial_has_no_note(tmp_path, header):
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80",
+                         [complete_result(header, "tt_025C_1v80")], partial=True)
+    assert "/*" not in path.read_text()
+
+
+def test_missing_check_group_is_refused(tmp_path, header):
+    result = complete_result(header, "tt_025C_1v80")
+    del result["constraints"][1]
+    assert "no pushout hold_rising group on D" in refusal(tmp_path, header, result)
+
+
+@pytest.mark.parametrize("partial", [False, True])
+def test_missing_delay_table_is_refused_even_when_partial(tmp_path, header, partial):
+    result = complete_result(header, "tt_025C_1v80")
+    result["clock_to_q"][0]["fall_transition"] = None
+    assert "no fall_transition table" in refusal(tmp_path, header, result, partial=partial)
+
+
+@pytest.mark.parametrize("partial", [False, True])
+def test_missing_delay_arc_is_refused_even_when_partial(tmp_path, header, partial):
+    result = complete_result(header, "tt_025C_1v80")
+    result["clock_to_q"] = []
+    assert "no rising_edge arc from CLK to Q" in refusal(tmp_path, header, result, partial=partial)
+
+
+def test_garbled_bracket_error_is_refused(tmp_path, header):
+    result = made_up_result(header, "tt_025C_1v80")
+    del result["bracket_errors"][0]["edge"]
+    assert "has no edge" in refusal(tmp_path, header, result)
+
+
+def test_writer_errors_are_value_errors():
+    assert issubclass(LibertyError, ValueError)
+
+
+# scope
+
+@pytest.mark.parametrize("partial", [False, True])
+def test_missing_scope_is_refused(tmp_path, header, partial):
+    result = complete_result(header, "tt_025C_1v80")
+    del result["scope"]
+    assert "no scope" in refusal(tmp_path, header, result, partial=partial)
+
+
+GARBLED_SCOPES = {
+    "not a mapping": lambda scope, slews: "complete",
+    "complete as text": lambda scope, slews: dict(scope, complete="true"),
+    "complete absent": lambda scope, slews: {key: value for key, value in scope.items() if key != "complete"},
+    "checks as text": lambda scope, slews: dict(scope, checks="setup"),
+    "unknown check": lambda scope, slews: dict(scope, checks=["setup", "hold", "recovery"]),
+    "hold not listed": lambda scope, slews: dict(scope, checks=["setup"]),
+    "empty loads": lambda scope, slews: dict(scope, delay_loads=[]),
+    "slews as text": lambda scope, slews: dict(scope, delay_slews=["fast", "slow"]),
+    "decreasing slews": lambda scope, slews: dict(scope, constraint_slews=slews[::-1]),
+    "slews of another grid": lambda scope, slews: dict(scope, constraint_slews=list(kit.CONSTRAINT_SLEWS)),
+    "loads of another grid": lambda scope, slews: dict(scope, delay_loads=scope["delay_loads"][:-1]),
+}
+
+
+@pytest.mark.parametrize("partial", [False, True])
+@pytest.mark.parametrize("case", sorted(GARBLED_SCOPES))
+def test_garbled_scope_is_refused(tmp_path, header, case, partial):
+    result = complete_result(header, "tt_025C_1v80")
+    result["scope"] = GARBLED_SCOPES[case](result["scope"], list(header.slew_axis))
+    assert "scope" in refusal(tmp_path, header, result, partial=partial)
+
+
+# limits
+
+def test_transition_limit_is_the_least_axis_end():
+    assert transition_limit([1.5], [1.2, 1.2]) == 1.2
+    assert transition_limit([1.2], [1.5, 1.5]) == 1.2
+    assert transition_limit([1.5, 0.9], [1.5]) == 0.9
+    assert transition_limit([1.5], []) == 1.5
+
+
+@pytest.mark.parametrize("delay_ends, constraint_ends", [([], [1.5]), ([1.5], [float("nan")]), ([0.0], [1.5])])
+def test_transition_limit_refuses_missing_or_garbled_ends(delay_ends, constraint_ends):
+    with pytest.raises(LibertyError):
+        transition_limit(delay_ends, constraint_ends)
+
+
+def written_limits(path):
+    library = read_library(path)
+    pins = library.group("cell", "bistable__dff_1").all("pin")
+    return float(library.attributes["default_max_transition"]), {
+        pin.arguments[0]: float(pin.attributes["max_transition"]) for pin in pins}
+
+
+def test_constraint_axes_set_max_transition(tmp_path, header):
+    result = complete_result(header, "tt_025C_1v80")
+    slews = list(header.slew_axis)[:-1]
+    for constraint in result["constraints"]:
+        constraint.update(index_1=slews, index_2=slews,
+                          rise_constraint=plane(slews, slews, 0.05, -0.02, 0.15),
+                          fall_constraint=plane(slews, slews, 0.11, -0.04, 0.35))
+    result["scope"]["constraint_slews"] = slews
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
+
+    assert written_limits(path) == (0.6507428, {"CLK": 0.6507428, "D": 0.6507428, "Q": 0.6507428})
+
+
+def test_clock_to_q_axis_sets_max_transition(tmp_path, header):
+    result = complete_result(header, "tt_025C_1v80")
+    arc = result["clock_to_q"][0]
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        arc[kind] = arc[kind][:-1]
+    arc["index_1"] = arc["index_1"][:-1]
+    result["scope"]["delay_slews"] = arc["index_1"]
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
+
+    assert written_limits(path) == (0.650743, {"CLK": 0.650743, "D": 0.650743, "Q": 0.650743})
+
+
+SLEWS = [0.1, 0.5, 1.5]
+LOADS = [0.01, 0.02, 0.04, 0.08]
+# Rise at the 1.5 ns clock slew crosses 1.0 ns first, between 0.76 ns at 0.02 pF and
+# 1.30 ns at 0.04 pF: 0.02 + (1.0 - 0.76) / (1.30 - 0.76) * 0.02 = 0.0288889 pF.
+# The other rows cross later, the nearest being fall at 1.5 ns:
+# 0.04 + (1.0 - 0.95) / (1.60 - 0.95) * 0.04 = 0.0430769 pF.
+SLOW = [[0.20, 0.50, 0.90, 1.70],
+        [0.25, 0.55, 0.98, 1.90],
+        [0.30, 0.76, 1.30, 2.40]]
+FAST = [[0.15, 0.35, 0.70, 1.30],
+        [0.18, 0.40, 0.80, 1.40],
+        [0.22, 0.45, 0.95, 1.60]]
+LOW = [[0.12, 0.20, 0.33, 0.61],
+       [0.13, 0.22, 0.36, 0.64],
+       [0.14, 0.25, 0.40, 0.70]]
+
+
+def transitions(rise, fall, slews=SLEWS, loads=LOADS):
+    return {"rise_transition": Table(slews, loads, rise), "fall_transition": Table(slews, loads, fall)}
+
+
+def test_load_limit_inside_an_interval():
+    assert load_limit(transitions(SLOW, FAST), 1.0, "here") == pytest.approx(0.0288889, abs=1e-7)
+
+
+def test_load_limit_from_rise_or_fall():
+    assert load_limit(transitions(SLOW, FAST), 1.0, "here") == pytest.approx(0.0288889, abs=1e-7)
+    assert load_limit(transitions(FAST, SLOW), 1.0, "here") == pytest.approx(0.0288889, abs=1e-7)
+
+
+def test_load_limit_from_a_slow_or_a_fast_clock():
+    assert load_limit(transitions(SLOW, FAST), 1.0, "here") == pytest.approx(0.0288889, abs=1e-7)
+    assert load_limit(transitions(SLOW[::-1], FAST[::-1]), 1.0, "here") == pytest.approx(0.0288889, abs=1e-7)
+
+
+def test_load_limit_in_the_last_interval():
+    # Rise at 1.5 ns crosses 1.2 ns first, between 1.10 ns at 0.04 pF and 2.40 ns at 0.08 pF:
+    # 0.04 + (1.2 - 1.10) / (2.40 - 1.10) * 0.04 = 0.0430769 pF. Next comes rise at 0.5 ns:
+    # 0.04 + (1.2 - 0.98) / (1.90 - 0.98) * 0.04 = 0.0495652 pF.
+    rise = [[0.20, 0.50, 0.90, 1.70],
+            [0.25, 0.55, 0.98, 1.90],
+            [0.30, 0.66, 1.10, 2.40]]
+    assert load_limit(transitions(rise, FAST), 1.2, "here") == pytest.approx(0.0430769, abs=1e-7)
+
+
+def test_load_limit_just_past_and_exactly_at_the_limit():
+    rows = [row[:3] + [1.0] for row in FAST]
+    assert load_limit(transitions(rows, LOW), 1.0, "here") == 0.08
+
+    rows[1][3] = 1.0 + 1e-9
+    # 0.04 + (1.0 - 0.80) / (1.0 + 1e-9 - 0.80) * 0.04 = 0.08 - 2e-10 pF
+    limit = load_limit(transitions(rows, LOW), 1.0, "here")
+    assert limit < 0.08
+    assert limit == pytest.approx(0.08 - 2e-10, abs=1e-13)
+
+
+def test_load_limit_at_the_first_load_exactly():
+    # the 1.5 ns rows start exactly at 0.14 ns at 0.01 pF and reach 0.25 ns at the next load
+    assert load_limit(transitions(LOW, LOW), 0.14, "here") == 0.01
+
+
+def test_load_limit_is_the_last_load_when_every_load_meets():
+    assert load_limit(transitions(SLOW, FAST), 2.5, "here") == 0.08
+
+
+def test_load_limit_refuses_a_first_load_over_the_limit():
+    with pytest.raises(LibertyError, match="here fall_transition at clock slew 1.5 ns is 0.22 ns at the first load"):
+        load_limit(transitions(LOW, FAST), 0.21, "here")
+
+
+@pytest.mark.parametrize("limit", [float("nan"), 0.0, -1.0])
+def test_load_limit_refuses_a_garbled_limit(limit):
+    with pytest.raises(LibertyError):
+        load_limit(transitions(SLOW, FAST), limit, "here")
+
+
+def test_load_limit_refuses_missing_or_garbled_tables():
+    with pytest.raises(LibertyError):
+        load_limit({}, 1.0, "here")
+    garbled = [row[:] for row in SLOW]
+    garbled[1][2] = float("nan")
+    with pytest.raises(LibertyError, match="not finite"):
+        load_limit(transitions(garbled, FAST), 1.0, "here")
+
+
+def test_output_over_the_limit_at_the_first_load_is_refused(tmp_path, header):
+    result = complete_result(header, "tt_025C_1v40")
+    clock, load = result["clock_to_q"][0]["index_1"], result["clock_to_q"][0]["index_2"]
+    result["clock_to_q"][0]["rise_transition"] = plane(clock, load, 1.49, 0.01, 9.2)
+    message = refusal(tmp_path, header, result, corner_name="tt_025C_1v40")
+    assert "rise_transition at clock slew" in message and "first load" in message
 
 
 # rejected results
 
 def test_result_of_another_corner_is_rejected(tmp_path, header):
     with pytest.raises(ValueError, match="tt_025C_1v40"):
-        write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [made_up_result(header, "tt_025C_1v40")])
+        write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [complete_result(header, "tt_025C_1v40")])
 
 
 def test_table_of_wrong_size_is_rejected(tmp_path, header):
-    result = made_up_result(header, "tt_025C_1v80")
+    result = complete_result(header, "tt_025C_1v80")
     arc = result["clock_to_q"][0]
     arc["index_1"] = arc["index_1"][:6]
     arc["cell_rise"] = arc["cell_rise"][:6]
@@ -234,14 +526,14 @@ def test_table_of_wrong_size_is_rejected(tmp_path, header):
 
 
 def test_value_that_is_not_finite_is_rejected(tmp_path, header):
-    result = made_up_result(header, "tt_025C_1v80")
+    result = complete_result(header, "tt_025C_1v80")
     result["constraints"][0]["fall_constraint"][2][3] = float("nan")
     with pytest.raises(ValueError, match="fall_constraint"):
         write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
 
 
 def test_result_is_not_modified(tmp_path, header):
-    result = made_up_result(header, "tt_025C_1v80")
+    result = complete_result(header, "tt_025C_1v80")
     before = copy.deepcopy(result)
     write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
     assert result == before
@@ -249,13 +541,14 @@ def test_result_is_not_modified(tmp_path, header):
 
 # OpenSTA
 
+@pytest.mark.parametrize("build", ["whole", "narrow"])
 @pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "tt_025C_1v40"])
-def test_opensta_reads_the_library_cleanly(tmp_path, header, corner_name):
+def test_opensta_reads_the_library_cleanly(tmp_path, header, corner_name, build):
     sta = shutil.which("sta")
     assert sta is not None, "OpenSTA (sta) is not on PATH"
 
-    path = write_library(tmp_path / f"{corner_name}.lib", header, corner_name,
-                         [made_up_result(header, corner_name)])
+    result = complete_result(header, corner_name) if build == "whole" else narrow_result(header, corner_name)
+    path = write_library(tmp_path / f"{corner_name}.lib", header, corner_name, [result], partial=build == "narrow")
     script = tmp_path / "read.tcl"
     script.write_text(
         f"read_liberty {path}\n"

@@ -3,10 +3,13 @@ from bistable.liberty.writer import (
     CONSTRAINT_TABLES,
     DELAY_TABLES,
     Group,
+    LibertyError,
     LibertySyntaxError,
     constraint_template_name,
     delay_template_name,
+    load_limit,
     read_library,
+    transition_limit,
     write_library,
 )
 
@@ -14,10 +17,13 @@ __all__ = [
     "CONSTRAINT_TABLES",
     "DELAY_TABLES",
     "Group",
+    "LibertyError",
     "LibertySyntaxError",
     "Table",
     "constraint_template_name",
     "delay_template_name",
+    "load_limit",
     "read_library",
+    "transition_limit",
     "write_library",
 ]
