@@ -82,3 +82,37 @@ def test_report_marks_a_miss():
     rows = offgrid.judge([direct(0.65), direct(0.60)], tables())
     text = offgrid.report(rows)
     assert text.count("MISS") == 1
+
+
+@pytest.mark.parametrize("direct_ps, allowed", [
+    (650.0, 32.5), (10.0, 2.0), (-650.0, 32.5), (-10.0, 2.0),
+    (40.0, 2.0), (40.2, 2.01), (39.8, 2.0), (-40.2, 2.01),
+])
+def test_allowed_is_the_greater_of_five_percent_and_two_ps(direct_ps, allowed):
+    assert offgrid.allowed_ps(direct_ps) == pytest.approx(allowed)
+
+
+def test_bound_holds_for_negative_values():
+    # the library gives -650 ps; a direct d is within when |-650 - d| <= 0.05 |d|
+    negative = {("setup_rising", "rise"): Table(AXIS, AXIS, [[-0.65] * 3] * 3)}
+    assert offgrid.judge([direct(-0.61910)], negative)[0]["within"]
+    assert not offgrid.judge([direct(-0.61900)], negative)[0]["within"]
+    assert offgrid.judge([direct(-0.68420)], negative)[0]["within"]
+    assert not offgrid.judge([direct(-0.68430)], negative)[0]["within"]
+
+
+@pytest.mark.parametrize("direct_ps", [None, "650"])
+def test_garbled_allowed_fails(direct_ps):
+    with pytest.raises(TypeError):
+        offgrid.allowed_ps(direct_ps)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_non_finite_direct_value_is_never_within(value):
+    try:
+        rows = offgrid.judge([direct(value)], tables())
+    except (offgrid.OffGridError, ValueError):
+        return
+    row = rows[0]
+    assert not row["within"], \
+        f"direct {row['direct_ps']} ps, error {row['error_ps']} ps, allowed {row['allowed_ps']} ps"

@@ -51,6 +51,80 @@ def test_bisection_that_cannot_bracket_raises(minimum):
         paths.bisect_period(Threshold(minimum), 0.0, 2.0)
 
 
+@pytest.mark.parametrize("low, high, resolution, halvings", [
+    (0.0, 2.0, 0.001, 11),
+    (0.0, 0.0005, 0.001, 0),
+    (0.0, 0.001, 0.001, 0),
+    (0.0, 0.0011, 0.001, 1),
+])
+def test_halving_count(low, high, resolution, halvings):
+    assert paths.halving_count(low, high, resolution) == halvings
+
+
+@pytest.mark.parametrize("low, high, resolution", [
+    (0.5, 0.5, 0.001), (0.6, 0.5, 0.001), (-0.1, 0.5, 0.001), (0.0, 0.5, 0.0), (float("nan"), 0.5, 0.001),
+    (0.0, 0.5, None),
+])
+def test_garbled_halving_count_fails(low, high, resolution):
+    with pytest.raises((ValueError, TypeError)):
+        paths.halving_count(low, high, resolution)
+
+
+def test_interval_already_within_the_resolution_takes_two_runs():
+    path = Threshold(0.3)
+    assert paths.bisect_period(path, 0.2999, 0.3004, resolution=0.001, run_limit=2) == 0.3004
+    assert path.periods == [0.3004, 0.2999]
+
+
+# worse of the two launched edges
+
+# the first two pairs are rounded from the committed libraries at a 0.1224745 ns clock slew
+@pytest.mark.parametrize("periods, worse", [
+    ({"rise": 0.2625, "fall": 0.2577}, ("rise", 0.2625)),
+    ({"rise": 0.4432, "fall": 0.4587}, ("fall", 0.4587)),
+    ({"fall": 0.4587, "rise": 0.4432}, ("fall", 0.4587)),
+    ({"rise": 0.3, "fall": 0.3}, ("rise", 0.3)),
+])
+def test_worst_edge(periods, worse):
+    assert paths.worst_edge(periods) == worse
+
+
+@pytest.mark.parametrize("periods", [
+    {},
+    {"rise": 0.2625},
+    {"rise": 0.2625, "fall": 0.2577, "either": 0.3},
+    {"rise": 0.2625, "falling": 0.2577},
+    {"rise": 0.2625, "fall": float("nan")},
+    {"rise": float("inf"), "fall": 0.2577},
+    {"rise": 0.2625, "fall": None},
+    {"rise": "0.2625", "fall": 0.2577},
+    None,
+])
+def test_garbled_edge_periods_fail(periods):
+    with pytest.raises((ValueError, TypeError)):
+        paths.worst_edge(periods)
+
+
+def timing(min_period):
+    return paths.EdgeTiming(clock_to_q=min_period - 0.05, arrival=min_period - 0.05, setup=0.05,
+                            slack=paths.STA_PERIOD - min_period, period=paths.STA_PERIOD)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.2625, 0.2577), (0.4432, 0.4587)])
+def test_liberty_period_is_the_worse_edge(monkeypatch, rise, fall):
+    monkeypatch.setattr(paths, "liberty_path", lambda *arguments: {"rise": timing(rise), "fall": timing(fall)})
+    assert paths.liberty_min_period("unused.lib", CLOCK_SLEW) == pytest.approx(max(rise, fall), abs=1e-12)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_025C_1v40"])
+def test_committed_library_period_is_the_worse_edge(corner):
+    library = f"liberty/bistable__{corner}.lib"
+    timings = paths.liberty_path(library, CLOCK_SLEW)
+    rise, fall = timings["rise"].min_period, timings["fall"].min_period
+    assert abs(rise - fall) > 0.001
+    assert paths.liberty_min_period(library, CLOCK_SLEW) == max(rise, fall)
+
+
 # ngspice measurements
 
 NAMES = ["launch_1", "capture_1"]

@@ -79,3 +79,48 @@ def test_drift_needs_every_delay_row(tmp_path):
         report.clock_drift(write(tmp_path, DRIFT_ROWS[:3]), [0.0, 1.0], [0.0])
     with pytest.raises(FileNotFoundError):
         report.clock_drift(tmp_path / "absent.csv", [0.0, 1.0], [0.0])
+
+
+# runs an entry
+
+@pytest.mark.parametrize("counts, mean, most", [
+    ([14, 9, 10], 11.0, 14),
+    ([9, 10, 14], 11.0, 14),
+    ([7], 7.0, 7),
+    ([12, 12], 12.0, 12),
+])
+def test_run_counts(counts, mean, most):
+    assert report.run_counts(counts) == (pytest.approx(mean), most)
+
+
+@pytest.mark.parametrize("counts", [[], [10, 10.5], [10, None], ["10", "12"], [10, -1], [[10, 12]]])
+def test_garbled_run_counts_fail(counts):
+    with pytest.raises((ValueError, TypeError)):
+        report.run_counts(counts)
+
+
+def result_with_counts(pass_fail, pushout):
+    return {"cell": "bistable__dff_1", "corner": "tt_025C_1v80", "run_id": "test",
+            "settings": {"constraint_load": 0.005, "degrade_pct": 10.0},
+            "pass_fail": [], "constraints": [], "bracket_errors": [],
+            "runs": {"simulated": 0, "seconds": 0.0},
+            "runs_per_entry": {"pass_fail": pass_fail, "pushout": pushout}}
+
+
+@pytest.mark.parametrize("pass_fail, pushout", [([18, 9, 10], [5, 12, 4]), ([9, 10, 18], [12, 5, 4])])
+def test_reports_print_the_most_runs_an_entry(pass_fail, pushout):
+    results = [result_with_counts(pass_fail, pushout)]
+    text = report.render(results)
+    assert "runs per entry, pass_fail: mean 12.3, max 18" in text
+    assert "runs per entry, pushout: mean 7.0, max 12" in text
+    rst = report.render_rst(results)
+    assert ("pass-fail 12.3 runs an entry on average, 18 at most. "
+            "pushout 7.0 runs an entry on average, 12 at most.") in rst
+
+
+def test_reports_refuse_an_empty_run_count():
+    results = [result_with_counts([], [5])]
+    with pytest.raises(ValueError):
+        report.render(results)
+    with pytest.raises(ValueError):
+        report.render_rst(results)

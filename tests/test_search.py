@@ -4,7 +4,8 @@ import pytest
 
 from bistable import kit
 from bistable.measure.constraint import (MINIMUM_SETTLE, PASS_FAIL_RESOLUTION, PUSHOUT_RESOLUTION,
-                                         RUN_LIMIT, BracketError, ConstraintSearch, SearchLimitError)
+                                         RUN_LIMIT, START_WIDTH, BracketError, ConstraintSearch,
+                                         SearchLimitError, bracket_start, settle_window)
 from bistable.measure.layout import Capture
 
 COUNTERPART = "sky130_fd_sc_hd__dfxtp_1"
@@ -162,3 +163,46 @@ def test_settle_follows_the_relaxed_delay(header, delay, settle):
     search = make_search(header, FakeBench(delay=lambda offset: delay))
     search.measure_relaxed()
     assert search.settle == pytest.approx(settle)
+
+
+@pytest.mark.parametrize("delay, settle", [(0.1, 0.6), (0.4, 1.2), (0.2, 0.6), (0.2001, 0.6003)])
+def test_settle_window(delay, settle):
+    assert settle_window(delay) == pytest.approx(settle)
+
+
+@pytest.mark.parametrize("delay", [0.0, -0.1, float("nan"), float("inf"), None])
+def test_garbled_relaxed_delay_fails(delay):
+    with pytest.raises((ValueError, TypeError)):
+        settle_window(delay)
+
+
+# where the first two runs go
+
+@pytest.mark.parametrize("guess, relaxed, start", [
+    (0.1, 1.2, 0.1),
+    (5.0, 1.2, 1.2 - START_WIDTH),
+    (None, 1.2, 0.0),
+    (None, 0.01, 0.01 - START_WIDTH),
+    (1.18, 1.2, 1.18),
+])
+def test_bracket_start(guess, relaxed, start):
+    assert bracket_start(guess, relaxed) == pytest.approx(start)
+
+
+@pytest.mark.parametrize("guess, relaxed", [(float("nan"), 1.2), (float("-inf"), 1.2), (0.1, float("nan")),
+                                            ("0.1", 1.2), (0.1, None)])
+def test_garbled_bracket_start_fails(guess, relaxed):
+    with pytest.raises((ValueError, TypeError)):
+        bracket_start(guess, relaxed)
+
+
+def test_first_runs_straddle_the_guess_or_the_relaxed_offset(header):
+    near = make_search(header)
+    near.measure_relaxed()
+    near.pass_fail(0.1)
+    assert near.bench.offsets[1:3] == pytest.approx([0.11, 0.09])
+
+    far = make_search(header)
+    relaxed = far.measure_relaxed().offset
+    far.pass_fail(5.0)
+    assert far.bench.offsets[1:3] == pytest.approx([relaxed - 0.01, relaxed - 0.03])

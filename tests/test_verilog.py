@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 from bistable import verilog
 from bistable.liberty import read_library
 
@@ -55,6 +57,28 @@ def test_missing_table_fails(tmp_path):
     from bistable.liberty import write_library
 
     header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
-    path = write_library(tmp_path / "partial.lib", header, "tt_025C_1v80", [made_up_result(header, "tt_025C_1v80")])
+    path = write_library(tmp_path / "partial.lib", header, "tt_025C_1v80", [made_up_result(header, "tt_025C_1v80")],
+                         partial=True)
     with pytest.raises(KeyError):
         verilog.point_values(path, "bistable__dff_1")
+
+
+# setup, then hold, at 1.80 V and 0.1224745 ns in the last full run, in both orders
+@pytest.mark.parametrize("rise, fall, greater", [
+    (0.0602, 0.0783, 0.0783),
+    (0.0783, 0.0602, 0.0783),
+    (-0.0469, -0.0345, -0.0345),
+    (-0.0345, -0.0469, -0.0345),
+    (0.05, 0.05, 0.05),
+])
+def test_greater_constraint(rise, fall, greater):
+    assert verilog.greater_constraint(rise, fall) == greater
+
+
+@pytest.mark.parametrize("rise, fall", [
+    (float("nan"), 0.06), (0.06, float("nan")), (float("inf"), 0.06), (0.06, float("-inf")),
+    (None, 0.06), (0.06, "0.07"),
+])
+def test_garbled_constraint_entry_fails(rise, fall):
+    with pytest.raises((ValueError, TypeError)):
+        verilog.greater_constraint(rise, fall)

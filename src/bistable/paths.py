@@ -59,11 +59,16 @@ class TimestepError(SimulationError):
 
 # bisection
 
-def bisect_period(passes, low, high, resolution=RESOLUTION, run_limit=RUN_LIMIT):
-    """Smallest passing period, within `resolution`, between a failing `low` and a passing `high`."""
+def halving_count(low, high, resolution):
+    """Halvings that bring the interval from `low` to `high` down to `resolution`, none if it is already there."""
     if not high > low >= 0 or not resolution > 0:
         raise ValueError(f"need 0 <= low < high and a positive resolution, not {low}, {high}, {resolution}")
-    halvings = max(0, math.ceil(math.log2((high - low) / resolution)))
+    return max(0, math.ceil(math.log2((high - low) / resolution)))
+
+
+def bisect_period(passes, low, high, resolution=RESOLUTION, run_limit=RUN_LIMIT):
+    """Smallest passing period, within `resolution`, between a failing `low` and a passing `high`."""
+    halvings = halving_count(low, high, resolution)
     if 2 + halvings > run_limit:
         raise SearchLimitError(
             f"bisecting {low} to {high} ns to {resolution} ns takes {2 + halvings} runs, "
@@ -332,10 +337,22 @@ _REPORT_LINES = {
 }
 
 
+def worst_edge(periods):
+    """The launched edge with the longer minimum period, and that period in ns; a tie goes to rise."""
+    if sorted(periods) != sorted(EDGES):
+        raise ValueError(f"need a minimum period for each of {', '.join(EDGES)}, not {periods!r}")
+    for edge, period in periods.items():
+        if not math.isfinite(period):
+            raise ValueError(f"the minimum period of a launched {edge} is {period!r}")
+    edge = max(EDGES, key=periods.get)
+    return edge, periods[edge]
+
+
 def liberty_min_period(liberty, clock_slew, wire_load=WIRE_LOAD, timeout=STA_TIMEOUT):
     """Period, in ns, at which OpenSTA puts the setup slack of reg2 at zero."""
     timings = liberty_path(liberty, clock_slew, wire_load, timeout)
-    return max(timing.min_period for timing in timings.values())
+    _, period = worst_edge({edge: timing.min_period for edge, timing in timings.items()})
+    return period
 
 
 def liberty_path(liberty, clock_slew, wire_load=WIRE_LOAD, timeout=STA_TIMEOUT):

@@ -6,6 +6,14 @@ from pathlib import Path
 import numpy as np
 
 
+def run_counts(counts):
+    """Mean and greatest number of runs an entry took under one criterion."""
+    counts = np.array(counts)
+    if counts.ndim != 1 or not counts.size or not np.issubdtype(counts.dtype, np.integer) or (counts < 0).any():
+        raise ValueError(f"runs per entry must be a list of counts, not {counts!r}")
+    return counts.mean(), counts.max()
+
+
 def _table(title, index_1, index_2, rows, scale=1000.0, unit="ps"):
     lines = [f"{title} ({unit}; rows clock slew, columns data slew, ns)",
              "        " + " ".join(f"{value:>8.4g}" for value in index_2)]
@@ -28,8 +36,8 @@ def render(results):
                     continue
                 lines += _table(title, group["index_1"], group["index_2"], rows)
         for criterion, counts in sorted(result["runs_per_entry"].items()):
-            counts = np.array(counts)
-            lines.append(f"runs per entry, {criterion}: mean {counts.mean():.1f}, max {counts.max()}")
+            mean, most = run_counts(counts)
+            lines.append(f"runs per entry, {criterion}: mean {mean:.1f}, max {most}")
         runs = result["runs"]
         if runs["simulated"]:
             lines.append(f"time per run: {runs['seconds'] / runs['simulated']:.3f} s over {runs['simulated']} runs")
@@ -58,9 +66,9 @@ def render_rst(results, medians=None, source=None, drift=None):
                   f"Run ``{result['run_id']}``, Q load of the searches {result['settings']['constraint_load'] * 1000:g} fF, "
                   f"pushout {result['settings']['degrade_pct']:g}%.", ""]
         runs = result["runs"]
-        counts = {criterion: np.array(values) for criterion, values in result["runs_per_entry"].items()}
-        summary = [f"{criterion.replace('_', '-')} {values.mean():.1f} runs an entry on average, {values.max()} at most"
-                   for criterion, values in sorted(counts.items())]
+        counts = {criterion: run_counts(values) for criterion, values in result["runs_per_entry"].items()}
+        summary = [f"{criterion.replace('_', '-')} {mean:.1f} runs an entry on average, {most} at most"
+                   for criterion, (mean, most) in sorted(counts.items())]
         if runs["simulated"]:
             summary.append(f"{runs['seconds'] / runs['simulated']:.3f} s a run over {runs['simulated']} runs "
                            f"of both corners")

@@ -1,12 +1,14 @@
 """Functional Verilog models with specify delays taken from one point of the nominal library."""
 
+import math
 from pathlib import Path
 
 from bistable.liberty import read_library
 
 # The specify values are the nominal corner's table entries at the counterpart's
-# middle clock slew and load (index 3 of both 7-point axes) and, for checks,
-# at the middle constraint slews (index 3 of the 8-point axis).
+# middle clock slew and load (index 3 of both 7-point axes, 0.1224745 ns and 9 fF).
+# Checks take index 3 of both 9-point constraint axes, the same 0.1224745 ns, which
+# sits one below their middle because of the added 1.0 ns slew.
 DELAY_POINT = (3, 3)
 CONSTRAINT_POINT = (3, 3)
 
@@ -48,6 +50,14 @@ endmodule
 """
 
 
+def greater_constraint(rise, fall):
+    """The greater of a check's rise and fall entries, in ns, since $setuphold takes one limit for both."""
+    for edge, value in (("rise", rise), ("fall", fall)):
+        if not math.isfinite(value):
+            raise ValueError(f"the {edge} constraint entry is {value!r}")
+    return max(rise, fall)
+
+
 def point_values(liberty, cell_name):
     """Delays and checks of one cell at the specify point, in ns."""
     cell = read_library(liberty).group("cell", cell_name)
@@ -60,9 +70,9 @@ def point_values(liberty, cell_name):
                     table = timing.group(kind).table()
                     values[kind] = float(table.values[DELAY_POINT])
             elif timing_type in ("setup_rising", "hold_rising"):
-                entries = [float(timing.group(kind).table().values[CONSTRAINT_POINT])
-                           for kind in ("rise_constraint", "fall_constraint")]
-                values[timing_type] = max(entries)
+                rise, fall = [float(timing.group(kind).table().values[CONSTRAINT_POINT])
+                              for kind in ("rise_constraint", "fall_constraint")]
+                values[timing_type] = greater_constraint(rise, fall)
     missing = {"cell_rise", "cell_fall", "setup_rising", "hold_rising"} - set(values)
     if missing:
         raise ValueError(f"{liberty} lacks {sorted(missing)} for {cell_name}")

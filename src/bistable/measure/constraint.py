@@ -35,6 +35,21 @@ class PrimingError(RuntimeError):
     """Q did not hold the primed value before the measured edges."""
 
 
+def settle_window(relaxed_clock_to_q):
+    """Time the run goes on after both ramps, from the relaxed clock-to-Q, in ns."""
+    if not 0 < relaxed_clock_to_q < math.inf:
+        raise ValueError(f"the relaxed clock-to-Q must be positive and finite, not {relaxed_clock_to_q!r}")
+    return max(MINIMUM_SETTLE, SETTLE_FACTOR * relaxed_clock_to_q)
+
+
+def bracket_start(guess, relaxed_offset):
+    """Centre of the first two runs: the guess (0 without one), at least START_WIDTH below the relaxed offset."""
+    guess = 0.0 if guess is None else guess
+    if not math.isfinite(guess) or not math.isfinite(relaxed_offset):
+        raise ValueError(f"a bracket needs a finite guess and relaxed offset, not {guess!r} and {relaxed_offset!r}")
+    return min(guess, relaxed_offset - START_WIDTH)
+
+
 @dataclass
 class Outcome:
     offset: float
@@ -91,7 +106,7 @@ class ConstraintSearch:
         if not outcome.captured:
             raise BracketError(f"{self.describe()}: the relaxed run at {offset:.4f} ns fails to capture")
         self.relaxed = outcome
-        self.settle = max(MINIMUM_SETTLE, SETTLE_FACTOR * outcome.clock_to_q)
+        self.settle = settle_window(outcome.clock_to_q)
         return outcome
 
     @property
@@ -115,7 +130,7 @@ class ConstraintSearch:
     def _bracket(self, passes, guess):
         """Return a (failing, passing) offset pair around the guess, widening by doubling."""
         relaxed = self.relaxed.offset
-        start = min(0.0 if guess is None else guess, relaxed - START_WIDTH)
+        start = bracket_start(guess, relaxed)
         low, high = self._narrow(passes, None, relaxed)
 
         # two runs around the guess

@@ -1,5 +1,6 @@
 """Stimulus timing of a capture run: a priming edge, then the measured edges."""
 
+import math
 from dataclasses import dataclass
 
 from bistable.measure.bench import MAX_STEP_NS, Stimulus, full_ramp
@@ -72,6 +73,25 @@ def ready_time(capture):
     return READY + load_wait(capture)
 
 
+def _check_placement(times, ramps):
+    if not all(math.isfinite(time) for time in times) or not all(0 < ramp < math.inf for ramp in ramps):
+        raise ValueError(f"edge placement needs finite times and positive ramps, not {times} and {ramps}")
+
+
+def clock_midpoint(ready, clock_ramp, data_ramp, lead):
+    """Clock 50% point that starts whichever ramp comes first at `ready`.
+
+    `lead` is how far the data 50% point comes before the clock's.
+    """
+    _check_placement((ready, lead), (clock_ramp, data_ramp))
+    return max(ready + clock_ramp / 2, ready + data_ramp / 2 + lead)
+
+
+def last_ramp_end(clock_start, clock_ramp, data_start, data_ramp):
+    _check_placement((clock_start, data_start), (clock_ramp, data_ramp))
+    return max(clock_start + clock_ramp, data_start + data_ramp)
+
+
 def capture_stimulus(capture, offset, header, settle, other_waves=(), step=MAX_STEP_NS):
     clock_ramp = full_ramp(capture.clock_slew, header)
     data_ramp = full_ramp(capture.data_slew, header)
@@ -81,11 +101,11 @@ def capture_stimulus(capture, offset, header, settle, other_waves=(), step=MAX_S
     # edge placement
     ready = ready_time(capture)
     lead = offset if capture.check == "setup" else -offset
-    clock_middle = max(ready + clock_ramp / 2, ready + data_ramp / 2 + lead)
+    clock_middle = clock_midpoint(ready, clock_ramp, data_ramp, lead)
     data_middle = clock_middle - lead
     clock_start = clock_middle - clock_ramp / 2
     data_start = data_middle - data_ramp / 2
-    stop = max(clock_start + clock_ramp, data_start + data_ramp) + settle
+    stop = last_ramp_end(clock_start, clock_ramp, data_start, data_ramp) + settle
 
     # priming edge stores the opposite of the expected value
     prime_level = capture.primed
