@@ -36,10 +36,8 @@ def session_job(folder, tasks):
 def perform(bench, header, kind, *arguments):
     if kind == "relaxed":
         return relaxed_capture(bench, header, *arguments)
-    if kind == "setup":
-        return setup_search(bench, header, *arguments)
-    if kind == "hold":
-        return hold_search(bench, header, *arguments)
+    if kind in ("setup", "hold"):
+        return constraint_search(bench, header, kind, *arguments)
     if kind == "ready_margin":
         return ready_margin(bench, header, *arguments)
     if kind == "unknown_source":
@@ -62,21 +60,16 @@ def relaxed_capture(bench, header, vdd, step, load=LOAD, clock_slew=SLEW, data_s
     return result
 
 
-def setup_search(bench, header, data_edge, clock_slew, data_slew, vdd, load=LOAD):
-    capture = Capture("setup", data_edge, clock_slew, data_slew, load, vdd)
+def constraint_search(bench, header, check, data_edge, clock_slew, data_slew, vdd, load=LOAD):
+    """Pass-fail, keyed by the check's name, then pushout with the pass-fail value as its guess."""
+    capture = Capture(check, data_edge, clock_slew, data_slew, load, vdd)
     search = ConstraintSearch(bench, capture, header, header.degrade_pct)
     search.measure_relaxed()
-    setup = search.pass_fail()
+    pass_fail = search.pass_fail()
     runs = search.runs
-    pushout = search.pushout(setup)
-    return {"setup": setup, "pushout": pushout, "runs": runs, "relaxed_clock_to_q": search.relaxed.clock_to_q}
-
-
-def hold_search(bench, header, data_edge, clock_slew, data_slew, vdd, load=LOAD):
-    capture = Capture("hold", data_edge, clock_slew, data_slew, load, vdd)
-    search = ConstraintSearch(bench, capture, header, header.degrade_pct)
-    search.measure_relaxed()
-    return {"hold": search.pass_fail(), "runs": search.runs}
+    pushout = search.pushout(pass_fail)
+    return {check: pass_fail, "pushout": pushout, "runs": runs, "pushout_runs": search.runs - runs,
+            "relaxed_clock_to_q": search.relaxed.clock_to_q}
 
 
 def ready_margin(bench, header, output_edge, vdd, load, clock_slew, extra=30.0):
