@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each row below is a case they worked through that broke the plan, with the fix we took and what now covers it. Rows R13 onwards come from the review of later changes to the plan and from the second review of the plan. A row whose part is not built yet names the part that will cover it, and that part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each row below is a case that broke the plan, with the fix we took and the test or run that covers it. R1 to R12 come from that first review, R13 to R16 from the review of later changes to the plan, R17 to R19 from the second review of the plan, and R20 to R27 from the review of the plan as revised after the first cell was built. A row whose part is not built yet names the part that will cover it, and that part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -140,3 +140,58 @@ Two cases came from a second reading of the plan and the specification, with not
      - high
      - Every number sent to ngspice goes through one formatting function that accepts only finite floats and writes them plainly.
      - ``tests/test_bench.py`` checks the formatting of numpy values and refuses NaN and infinities.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised once ``bistable__dff_1`` was built. The revision took in the engine as built (``alter`` on the sources), the 9 by 9 constraint grid, the side states and glitch rule of the reset, scan, enable and latch cells, two kinds of library (the product library and the CI sample), the surrogate on the 81-point grid with AGE as its aged input, and new budgets. A fresh reviewer, given only the requirements and the plan, worked cases through it. R25 to R27 are three cases from a second reading of the plan that the first build left open: the aged surrogate's input, the size of the CI sample and the enable arcs without a Q edge. The plan now carries every fix below. The reviewer also noted that the level A Vgs sweep depends on m and H, so the plan's ageing cache rule (R18) names that sweep as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A surrogate table misses at one validation point in the last interval (6% against 5%). The plan then moved that point into the fit, refitted, and validated again on the 11 points that had already passed, so the table passed and its only miss was no longer checked. Repeated up to the full grid, this leaves no unseen point at all.
+     - high
+     - The validation points are fixed before the fit and never enter it. A miss adds grid points next to it, and the refit is validated on the same points plus fresh ones in the interval that missed. The report gives the first fit's error as well as the last, and a table that needed more than a quarter of the grid is put on the pending list.
+     - The surrogate is not built yet (``brief:surrogate:use_case_2``). A test with a planted miss in the last interval comes with it, and checks that no validation point enters the refit and that the first error is reported.
+   * - R21
+     - The budgets counted one side state a table. The scan flip-flop has 24 constraint tables a corner and the enable flip-flop 12, so the CI sample would gain 44 tables, about 41 to 57 minutes of runs on two cores before pytest and sign-off start. The full library is about 245,000 runs, not 171,000.
+     - high
+     - Every side state is counted, and the full library is budgeted at under 2 hours on 8 cores. Until the surrogate lands, the other kinds enter CI with their delay tables and golden constraint points only.
+     - Today's sample is ``bistable__dff_1`` alone, and ``doc/method.rst`` quotes its ``.ci/run`` held to two cores (38 minutes for commit ``30c4b69``, 14 of them in the sample). The other kinds are not built yet (``brief:cells:bistable__dffr_1`` and the cell rows after it). The two-core time is to be measured again and quoted there as each kind enters CI.
+   * - R22
+     - The CI sample library would ship the other kinds' setup and hold on the kit's 3 by 3 points, and nothing checks those tables between grid points. A row shaped like that of ``dfxtp_1`` misses the bilinear lookup by about 26 ps at 1.0 ns.
+     - high
+     - Every constraint table of a library we write is gated by direct searches between grid points. The CI library carries no constraint table of the other kinds until the surrogate builds it on the full grid with validation points.
+     - ``make built`` runs ``bistable offgrid`` on all four constraint tables of ``bistable__dff_1`` at both corners (72 direct searches) and fails on a miss. These are the only constraint tables written today. ``make library`` does not run it yet, and the test that the CI library holds no ungated table comes with the next cells (``brief:cells:bistable__dffr_1`` and the others).
+   * - R23
+     - Rise and fall data swapped inside the testbench. ``bistable offgrid --where grid`` searches through the same testbench code, so it agrees with the swapped table, and the sign-off command's rough constraint check passes it as well.
+     - medium
+     - Golden setup points for rising and falling data, compared with committed values, catch a swap in the testbench, and a unit test checks that a rising-data deck ramps D upward. The planted fault swaps the tables where they are assembled, and the direct check still catches it.
+     - ``bistable golden --check tests/cases/golden_setup.json`` searches setup of ``bistable__dff_1`` at 1.80 V for both data edges at two points from an empty cache and holds each value to 1 ps of the committed one. The two edges differ there by 9.8 to 23.7 ps. The command is the own test of the long-feedback ``[[fault]]`` in ``signoff/bistable.toml``, so the faults check requires it to pass on a clean copy. The deck-direction test is not in the tests yet.
+   * - R24
+     - At the reference point a 3% setup change is about 4 ps, while the bound of 5% or 2 ps allows about 6 ps. An aged surrogate that ignores AGE, or is given the AGE of the other level, therefore passes.
+     - medium
+     - The aged surrogate is also held to its change from the fresh value, within 10% of the measured change or 0.25 ps at unseen aged points, and its 3% lifetime must be within 10% of the one that direct searches give.
+     - The aged surrogate is not built yet (``brief:ageing:surrogate_age``). A test with the AGE input set to zero, which must fail the change check, comes with it.
+   * - R25
+     - The aged surrogate took log10 of the lifetime as its input. At one lifetime, levels A and C give different AGE values, so one prediction misses one of them. The fresh cell (T = 0) cannot be part of the fit, and a change of clock frequency, m or H moves the AGE reached at a given lifetime.
+     - high
+     - One model for each worst-case level, whose aged input is the AGE of the master feedback NMOS, scaled as log10(1 + AGE / AGE0) so that the fresh cell is part of the fit.
+     - The aged surrogate is not built yet (``brief:ageing:surrogate_age``). Its validation at both levels, with fresh points among the unseen ones, comes with it.
+   * - R26
+     - With all five kinds of cell in the CI sample on the full grid, CI passes 60 minutes once the other steps are added. The review put the sample at 24,256 runs and about 42 minutes on two cores.
+     - high
+     - As R21: a fixed CI list in which every constraint table is gated, golden points for the other kinds, and the surrogate before their full tables.
+     - As R21.
+   * - R27
+     - Enable flip-flop, setup with DE falling and hold with DE rising: the correct result keeps the old Q while D differs from it, so there is no Q edge and no clock-to-Q to push out, and every entry raises a bracket error.
+     - high
+     - Both tables are filled by pass-fail with the glitch rule (Q stays within 10% of VDD of its old value), and the report and the Liberty comment name the criterion.
+     - The enable flip-flop is not built yet (``brief:cells:bistable__edff_1``). A DE setup-falling search that brackets, and the cell's tables in ``make library``, come with it.
