@@ -133,6 +133,30 @@ def test_measure_hash_follows_settings():
     assert bench.measure_hash(nominal) != bench.measure_hash({**nominal, "degrade_pct": 11.0})
 
 
+def test_key_follows_header_thresholds(spec, header):
+    stimulus = make_stimulus(header)
+    nominal = make_bench(spec, header).key(stimulus)
+    # an output slew read between 10% and 90% would give other transitions from the same run
+    other = replace(header, slew_lower_threshold_pct_rise=10.0, slew_lower_threshold_pct_fall=10.0,
+                    slew_upper_threshold_pct_rise=90.0, slew_upper_threshold_pct_fall=90.0)
+    assert make_bench(spec, other).key(stimulus) != nominal
+    assert make_bench(spec, replace(header, slew_derate=0.5)).key(stimulus) != nominal
+
+
+def test_key_follows_engine_source(spec, header, tmp_path, monkeypatch):
+    stimulus = make_stimulus(header)
+    copy = tmp_path / "engine.py"
+    text = bytearray(bench.ENGINE_SOURCE.read_bytes())
+    copy.write_bytes(bytes(text))
+    monkeypatch.setattr(bench, "ENGINE_SOURCE", copy)
+    nominal = make_bench(spec, header).key(stimulus)
+    assert make_bench(spec, header).key(stimulus) == nominal
+
+    text[len(text) // 2] ^= 1
+    copy.write_bytes(bytes(text))
+    assert make_bench(spec, header).key(stimulus) != nominal
+
+
 def copy_measure_source(folder):
     return shutil.copytree(bench.MEASURE_SOURCE, folder, ignore=shutil.ignore_patterns("__pycache__"))
 

@@ -14,6 +14,7 @@ from bistable.measure import waveform
 
 DECKS = Path(__file__).resolve().parents[1] / "decks"
 MEASURE_SOURCE = Path(__file__).resolve().parent
+ENGINE_SOURCE = MEASURE_SOURCE.parent / "spice" / "engine.py"
 
 # The time step is bounded by tmax. Against a 1 ps step, 10 ps moves clock-to-Q
 # by well under 0.5 ps, and 20 ps by over 1 ps.
@@ -112,10 +113,16 @@ def netlist_hash(spec):
 
 
 def measure_hash(settings):
-    """Hash of our measurement code and settings, so a change there misses the cache."""
-    digest = hashlib.sha256(_hash_files(MEASURE_SOURCE.glob("*.py")).encode())
+    """Hash of our measurement and engine code and of the settings, so a change there misses the cache."""
+    digest = hashlib.sha256(_hash_files([*MEASURE_SOURCE.glob("*.py"), ENGINE_SOURCE]).encode())
     digest.update(json.dumps(settings, sort_keys=True).encode())
     return digest.hexdigest()
+
+
+def header_settings(header):
+    """The header's thresholds and derate, which place the ramps and read the crossings."""
+    names = [name for name in vars(header) if "threshold" in name] + ["slew_derate"]
+    return {name: getattr(header, name) for name in sorted(names)}
 
 
 def run_key(circuit, netlist, stimulus, analysis, engine, models, measure):
@@ -177,7 +184,7 @@ class Bench:
         self.netlist = netlist_hash(spec)
         self.engine = session.identity() if session is not None else engine
         self.models = models_hash()
-        self.measure = measure_hash(self.settings)
+        self.measure = measure_hash({**self.settings, "header": header_settings(header)})
         self.simulated = 0
         self.cached = 0
 
