@@ -34,3 +34,47 @@ def test_default_grid_adds_one_nanosecond_to_both_axes():
     assert len(settings.clock_slews) == len(header.slew_axis) + 1
     assert 1.0 in settings.clock_slews and list(settings.clock_slews) == sorted(settings.clock_slews)
     assert settings.constraint_load == 0.005
+
+
+def test_scope_is_complete_only_on_the_planned_grids_and_checks():
+    header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+    planned = characterise.default_settings(header)
+    assert characterise.scope(planned, planned)["complete"]
+
+    reordered = characterise.default_settings(header)
+    reordered.checks = ("hold", "setup")
+    assert characterise.scope(reordered, planned)["complete"]
+
+    for change in ({"checks": ("setup",)}, {"clock_slews": planned.clock_slews[:-1]},
+                   {"data_slews": planned.data_slews[1:]}, {"delay_loads": planned.delay_loads[:3]},
+                   {"delay_slews": tuple(slew * 1.001 for slew in planned.delay_slews)}):
+        partial = characterise.default_settings(header)
+        for name, value in change.items():
+            setattr(partial, name, value)
+        assert not characterise.scope(partial, planned)["complete"], change
+
+
+def test_a_kit_cell_is_planned_on_the_kit_points():
+    from bistable import cells
+
+    spec = cells.cell("sky130_fd_sc_hd__dfxtp_1")
+    header = characterise.header_for(spec)
+    settings = characterise.default_settings(header, spec=spec)
+    assert settings.clock_slews == settings.data_slews == tuple(kit.CONSTRAINT_SLEWS)
+
+
+@pytest.mark.parametrize("names, message", [
+    (["tt_025C_1v80", "tt_025C_1v80"], "given twice"),
+    ([], "no corner"),
+    (["tt_025C_1v80", "nokit_corner"], "nokit_corner"),
+])
+def test_corners_are_checked_before_a_run(names, message):
+    with pytest.raises((characterise.ResultsError, kit.UnknownCornerError), match=message):
+        characterise.check_corners(names)
+
+
+def test_corners_of_two_circuits_are_refused(monkeypatch):
+    monkeypatch.setitem(kit.CORNERS, "nokit_ss_100C_1v40", kit.Corner("nokit_ss_100C_1v40", "ss", 1.40, 100.0))
+    with pytest.raises(characterise.ResultsError, match="separate runs"):
+        characterise.check_corners(["tt_025C_1v80", "nokit_ss_100C_1v40"])
+    assert len(characterise.check_corners(["tt_025C_1v80", "tt_025C_1v40"])) == 2

@@ -51,7 +51,8 @@ class Settings:
         return {"constraint_load": self.constraint_load, "degrade_pct": self.degrade_pct}
 
     def grids(self):
-        return {"checks": list(self.checks), "constraint_slews": list(self.clock_slews),
+        return {"checks": [check for check in CHECKS if check in self.checks],
+                "constraint_slews": list(self.clock_slews),
                 "data_slews": list(self.data_slews), "delay_slews": list(self.delay_slews),
                 "delay_loads": list(self.delay_loads)}
 

@@ -32,7 +32,9 @@ class Progress:
     """A bar of table entries against their total, with runs, cached runs and failed entries beside it."""
 
     def __init__(self, total, label, quiet=False):
-        self.bar = tqdm(total=total, desc=label, unit="entry", disable=quiet)
+        # a log is not a terminal, so it gets a line every few seconds rather than every entry
+        interval = 0.1 if sys.stderr.isatty() else 2.0
+        self.bar = tqdm(total=total, desc=label, unit="entry", disable=quiet, mininterval=interval)
         self.totals = {"runs": 0, "cached": 0, "failed": 0}
         self.done = 0
 
