@@ -71,7 +71,7 @@ def render_rst(results, medians=None, source=None, drift=None):
                    for criterion, (mean, most) in sorted(counts.items())]
         if runs["simulated"]:
             summary.append(f"{runs['seconds'] / runs['simulated']:.3f} s a run over {runs['simulated']} runs "
-                           f"of both corners")
+                           f"at this corner")
         lines += [". ".join(summary) + ".", ""]
         if result["bracket_errors"]:
             lines += [f"{len(result['bracket_errors'])} entries failed to bracket and are left out.", ""]
