@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each row below is a case that broke the plan, with the fix we took and the test or run that covers it. R1 to R12 come from that first review, R13 to R16 from the review of later changes to the plan, R17 to R19 from the second review of the plan, and R20 to R27 from the review of the plan as revised after the first cell was built. A row whose part is not built yet names the part that will cover it, and that part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each row below is a case that broke the plan, with the fix we took and the test or run that covers it. R1 to R12 come from that first review, R13 to R16 from the review of later changes to the plan, R17 to R19 from the second review of the plan, R20 to R27 from the review of the plan as revised after the first cell was built, and R28 to R32 from the review of the rebuilt job control and results rules. A row whose part is not built yet names the part that will cover it, and that part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -114,7 +114,7 @@ The engine now sets each run with ``alter`` on the sources and the load instead 
 Second review of the plan
 -------------------------
 
-Two cases came from a second reading of the plan and the specification, with nothing simulated.
+Three cases came from a second reading of the plan and the specification, with nothing simulated.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The plan was revised once ``bistable__dff_1`` was built. The revision took in th
      - Rise and fall data swapped inside the testbench. ``bistable offgrid --where grid`` searches through the same testbench code, so it agrees with the swapped table, and the sign-off command's rough constraint check passes it as well.
      - medium
      - Golden setup points for rising and falling data, compared with committed values, catch a swap in the testbench, and a unit test checks that a rising-data deck ramps D upward. The planted fault swaps the tables where they are assembled, and the direct check still catches it.
-     - ``bistable golden --check tests/cases/golden_setup.json`` searches setup of ``bistable__dff_1`` at 1.80 V for both data edges at two points from an empty cache and holds each value to 1 ps of the committed one. The two edges differ there by 9.8 to 23.7 ps. The command is the own test of the long-feedback ``[[fault]]`` in ``signoff/bistable.toml``, so the faults check requires it to pass on a clean copy. The deck-direction test is not in the tests yet.
+     - ``bistable golden --check tests/cases/golden_setup.json`` searches setup of ``bistable__dff_1`` at 1.80 V for both data edges at two points from an empty cache and holds each value to 1 ps of the committed one. The two edges differ there by 9.8 to 23.7 ps. The command is the own test of the long-feedback ``[[fault]]`` in ``signoff/bistable.toml``, so the faults check requires it to pass on a clean copy. ``tests/test_stimulus.py`` checks that the stimulus of a rising-data capture ramps D upward and that of a falling-data capture downward, for setup and hold, with unequal clock and data slews.
    * - R24
      - At the reference point a 3% setup change is about 4 ps, while the bound of 5% or 2 ps allows about 6 ps. An aged surrogate that ignores AGE, or is given the AGE of the other level, therefore passes.
      - medium
@@ -195,3 +195,43 @@ The plan was revised once ``bistable__dff_1`` was built. The revision took in th
      - high
      - Both tables are filled by pass-fail with the glitch rule (Q stays within 10% of VDD of its old value), and the report and the Liberty comment name the criterion.
      - The enable flip-flop is not built yet (``brief:cells:bistable__edff_1``). A DE setup-falling search that brackets, and the cell's tables in ``make library``, come with it.
+
+Review of the job control and results rules
+-------------------------------------------
+
+The job control was rebuilt so that finished work is never lost: a worker takes one task at a time and sends back every table entry as it finishes, a dead worker's task is handed out once more, the cache key holds the netlist's bytes and the simulator's identity, results files are locked and carry their scope, and the Liberty writer refuses a result that lacks a table and writes the transition and capacitance limits. A fresh reviewer, given only the requirements, the plan and this change, worked cases through it. The SIGINT handling of the workers, the locks and the max_capacitance rule held in the reviewer's own experiments and reading. Rows R28 to R32 are the cases that broke. R32 was fixed at once. The other four concern cells that are not built yet, and each names the cell whose part will carry its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - A constraint task is named by corner, check, data edge and clock slew only. ``bistable__sdff_1`` needs 24 constraint tables a corner (D and SCD with the other data pin at 0 and 1, SCE with D and SCD unequal either way), so six tables would share one task and one guess chain. No task kind measures the reset flip-flop's clear arc or the latch's D to Q and GATE to Q arcs.
+     - high
+     - A constraint task gains the constrained pin, the timing type and the side state, and a delay task the arc it measures, both built from the cell's table plan. The change is made with the first cell that needs it, since ``bistable__dff_1`` has one pin, one side state and one delay arc.
+     - Not built yet (``brief:cells:bistable__dffr_1``, ``brief:cells:bistable__sdff_1``, ``brief:cells:bistable__dlatch_1``). A test that counts each cell's distinct tasks (432 for ``bistable__sdff_1`` at both corners) comes with those cells.
+   * - R29
+     - The writer requires the tables of a plain rising-edge flip-flop: the CLK to Q arc and pushout ``setup_rising`` and ``hold_rising`` on D. A latch result (``setup_falling``, ``hold_falling``) would be refused, while a failed SCE table of the scan flip-flop or absent clear tables of the reset flip-flop would pass. One refused cell would also keep every other cell out of its corner's file.
+     - high
+     - The required tables come from each cell kind's table plan, including the glitch-rule tables and every delay arc. A cell with a missing or failed table is left out of the file, named on the pending list with its failed entries, and the other cells are written.
+     - ``tests/test_writer.py`` holds the refusals for today's cell. The per-kind plan and the leaving-out come with the next cells (``brief:cells:bistable__dffr_1`` and the rows after it).
+   * - R30
+     - The CI sample of the plan holds the reset, scan, enable and latch cells with delay tables only. Judged against each cell's full plan such a result is partial, so the writer refuses it without ``--partial``, and with it the file would say that tables were left out that were never meant to be there.
+     - high
+     - A result records the plan it was measured for (product or CI sample), and completeness is judged against that plan. The CI sample's plan is a fixed list in the repository that declares which tables each cell has.
+     - Not built yet: the CI sample gains its second cell with ``bistable__dffr_1`` (``brief:cells:bistable__dffr_1``). Today the sample and the product library are one and the same run of ``bistable__dff_1``.
+   * - R31
+     - Results files are named by cell and corner only. Once the product library and the CI sample differ, a delay-only sample run of ``bistable__dffr_1`` after ``make library`` in the same tree is refused as a partial run over a complete result, and ``make test`` cannot follow ``make library``.
+     - medium
+     - The kind of run (product, sample or a fault's narrow build) becomes part of the results path, and the refusal applies within one kind.
+     - Not built yet, for the same reason as R30. A run of a reduced product build and then the sample step in one tree, with the product file unchanged, comes with it. Until then ``make narrow`` keeps its results apart with ``--results build/narrow``.
+   * - R32
+     - The key held the measurement settings and the ``measure`` package's source but neither the engine's source nor the header's thresholds. A change to how ``spice/engine.py`` reads a vector, or a header with 10% and 90% slew thresholds, would have served the old rows.
+     - medium
+     - The key now holds the source of ``spice/engine.py`` with that of the ``measure`` package, and the header's thresholds and slew derate. Every number sent to ngspice is formatted in ``measure/bench.py``, which was already in the key.
+     - ``tests/test_cache.py`` changes one byte of a copy of ``engine.py`` and the header's slew thresholds and derate, and each must miss.

@@ -63,11 +63,11 @@ One testbench holds the sky130 combined models (section tt), the cell netlist, a
 Each capture run goes through the same steps.
 
 1. A fast priming pulse on CLK (0.01 ns slew, rising at 0.05 ns and falling at 0.65 ns) stores the value opposite to the one the run expects, so Q has an edge to measure. For hold, D then moves to the value to be captured at 0.35 ns, while the master is closed.
-2. Q must settle before the measured edges. The ready time is 1.1 ns plus 30 ns per pF of load, scaled by (1.8 / VDD)\ :sup:`2`. A run whose Q is more than 2% of VDD from the primed value at the ready time stops with an error, because a slow edge left over from priming would shift the clock-to-Q we compare against.
+2. Q must settle before the measured edges. The ready time is 1.1 ns plus 30 ns per pF of load, scaled by (1.8 / VDD)\ :sup:`2`. A run whose Q is more than 1% of VDD from the primed value at the ready time stops with an error, because a slow edge left over from priming would shift the clock-to-Q we compare against.
 3. The measured clock ramp and data ramp follow. For setup, data's 50% crossing comes ``offset`` ns before the clock's, and for hold ``offset`` ns after it. The later of the two ramps starts at the ready time at the earliest.
 4. The run ends a settle time after both ramps. The settle time is three times the relaxed clock-to-Q, at least 0.6 ns.
 
-The maximum time step is 10 ps for searches. Against a 1 ps step it moves clock-to-Q by 0.30 ps at 1.80 V and 0.02 ps at 1.40 V (``tests/test_engine.py``, 0.05 pF, 0.1224745 ns slews). Clock-to-Q tables take 1 ps below 10 fF and 3 ps above, because Q edges at the smallest loads last about 15 ps.
+The maximum time step is 10 ps for searches. Against a 1 ps step it moves the relaxed clock-to-Q at the 5 fF load of the searches by 0.47 ps at 1.80 V and 0.09 ps at 1.40 V, and at 50 fF by 0.30 ps and 0.02 ps (``tests/test_engine.py::test_step_error``, 0.1224745 ns slews, run on commit ``5e618e6``). The test holds every case under 0.5 ps, which the 5 fF case at 1.80 V only just meets. Clock-to-Q tables take 1 ps below 10 fF and 3 ps above, because Q edges at the smallest loads last about 15 ps.
 
 Criteria
 --------
@@ -87,14 +87,41 @@ The relaxed clock-to-Q is measured at the same slews and load with the data ramp
 Searches
 --------
 
-Each table entry is one search object, and its runs serve both criteria. It first runs the relaxed point, then bisects for pass-fail to 0.25 ps, then finds the pushout point with a TOMS 748 root finder on clock-to-Q minus its limit to 0.1 ps. Both ends of the pushout bracket are captures, one over and one under the limit, because a failed capture has no clock-to-Q. A bracket starts 10 ps either side of a guess, which is the neighbouring entry of the same row, and widens by doubling. Each criterion may use at most 30 runs. A search that cannot bracket, or runs out of runs, is listed as a bracket error, and its table is left out of the library.
+Each table entry is one search object, and its runs serve both criteria. It first runs the relaxed point, then bisects for pass-fail to 0.25 ps, then finds the pushout point with a TOMS 748 root finder on clock-to-Q minus its limit to 0.1 ps. Both ends of the pushout bracket are captures, one over and one under the limit, because a failed capture has no clock-to-Q. A bracket starts 10 ps either side of a guess, which is the neighbouring entry of the same row, and widens by doubling. Each criterion may use at most 30 runs. A search that cannot bracket, or runs out of runs, is listed as a bracket error with its reason, and ``bistable liberty`` refuses to write a library that lacks its table. Only a narrow fault build, which measures part of the grid on purpose, writes with ``--partial``, and its file names every table it leaves out.
 
 The Q load of every setup and hold search is 5 fF. We chose it on the kit's nine constraint points of ``dfxtp_1`` at ``tt_025C_1v80``, characterised on the kit's extracted layout at 1.7, 5, 15 and 50 fF in four runs made between 20:26 and 20:38 UTC on 2026-12-19, before the first commit and with a shorter priming wait than today's. The median error against the kit's tables was 10.8%, 10.7%, 11.1% and 11.6%, so the choice hardly matters there, and 5 fF (about three D inputs) also keeps the priming wait short.
+
+Runs, the cache and results
+---------------------------
+
+A characterisation is cut into tasks. A constraint task is one row of a table (one corner, check, data edge and clock slew), searched along its data slews in order, because each search starts from a guess taken from the entries before it. A delay task is one clock slew of the clock-to-Q tables with every load and both Q edges, and a capacitance task is one pin with both edges. The parent process hands each worker one task at a time, longest first, and the worker sends back every table entry as soon as it is finished, together with the runs it simulated for it. Those runs reach the cache at once. A worker that dies is replaced, and its task is handed out once more with the runs of its finished entries, which then come back from those runs without a simulation, so the values equal those of an unbroken run. A task whose worker dies a second time fails, and its unfinished entries are listed with the reason. Ctrl-C stops the workers and keeps what the cache holds, so the same command run again simulates only what is missing. The progress bar counts table entries against their total.
+
+The cache key of a run is a SHA-256 hash over everything the scalar result depends on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the key
+     - Why
+   * - the deck after substitution
+     - process section, temperature and the paths of the models and the netlist
+   * - the netlist's bytes
+     - an edited netlist at an unchanged path must miss
+   * - every source, the load, the window, the step and the measurement asked for
+     - a run sets all of them, so nothing carries over from the run before
+   * - ngspice's full version banner and the session's option lines
+     - another build or option of the simulator must miss
+   * - every model file of the combined library
+     - an updated PDK must miss
+   * - the source of the ``measure`` package, the Q load of the searches and the pushout percentage
+     - the cached scalars come from our Python measurement code
+
+Before anything is simulated, the command checks every cell and corner name, the grid indices, the PDK files and the cache file, and it locks the results file of each corner, so a second run that would write the same file stops at once. A run on part of the grid or of the checks is partial. It refuses to start where a whole run's results would be replaced, and ``bistable liberty`` writes a library from it only with ``--partial``.
 
 Results of the last full run
 ----------------------------
 
-The run ``20261219T2141Z-850bc16`` measured ``bistable__dff_1`` at both corners on the full grid, with no bracket error. ``doc/results.rst`` holds every table of it under both criteria, and ``bistable report`` prints them from ``build/results``. Three entries of each table give its shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
+The run ``20261220T0129Z-c8a1ac0``, the sample step of a clean clone's ``.ci/run`` on eight cores, measured ``bistable__dff_1`` at both corners on the full grid, with no bracket error. Every table entry it wrote equals that of the earlier run ``20261219T2141Z-850bc16`` to the last written digit, so its libraries differ from the earlier ones only by the limits described below. ``doc/results.rst`` holds every table under both criteria, and ``bistable report`` prints them from ``build/results``. Three entries of each table give its shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +163,13 @@ The run ``20261219T2141Z-850bc16`` measured ``bistable__dff_1`` at both corners 
      - -28.5, -37.8, -151.4
      - -83.8, -84.1, -190.0
 
-A clean clone's ``.ci/run`` of commit ``30c4b69`` took 38 minutes when held to two cores, of which the sample characterisation took 14, and 11.7 minutes of commit ``d37bec6`` on eight cores. Pass-fail took 10.3 runs an entry on average at 1.80 V and 10.6 at 1.40 V (14 and 18 at most), and pushout 5.5 and 5.9 more (12 at most). The 10,707 runs of both corners took 0.149 s each on average, with eight workers on eight cores. Falling data needs more setup than rising data at every point, because the data inverter switches at 0.865 V, below half the supply.
+A clean clone's ``.ci/run`` of commit ``30c4b69`` took 38 minutes when held to two cores, of which the sample characterisation took 14, and 11.7 minutes of commit ``d37bec6`` on eight cores. In the run ``20261220T0129Z-c8a1ac0`` pass-fail took 10.3 runs an entry on average at 1.80 V and 10.6 at 1.40 V (14 and 18 at most), and pushout 5.5 and 5.9 more (12 at most). Its 10,707 runs took 0.107 s each on average at 1.80 V and 0.139 s at 1.40 V, with eight workers on eight cores, and the characterisation took 3.1 minutes.
 
-The library agrees with ngspice where we checked it.
+Falling data needs more setup than rising data at 57 of the 81 entries at 1.80 V and at 56 at 1.40 V, because the data inverter switches at 0.865 V, below half the supply. With a slow clock and fast data it is the other way round. At 1.80 V rising data needs more from a clock slew of 0.28 ns with data slews up to 0.05 ns, and at a 1.5 ns clock slew with data slews up to 0.65 ns. At 1.40 V it needs more from a clock slew of 0.5 ns with data slews up to 0.12 ns, and at a 1.5 ns clock slew at every data slew.
+
+The library carries the limits of the kit's own files. ``default_max_transition`` and every pin's ``max_transition`` are 1.5 ns, the last slew of every axis, so no lookup of a slew extrapolates. Q's ``max_capacitance`` is the largest load at which its rise and fall transition stays within 1.5 ns at every clock slew, interpolated on the load axis. That is the last load of the axis, 0.162 pF, at 1.80 V and 0.1145 pF at 1.40 V, where Q's transition at 0.162 pF reaches 2.12 ns.
+
+The library agrees with ngspice where we checked it. The first four rows are from the clean clone's ``.ci/run`` that made the run ``20261220T0129Z-c8a1ac0``, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
 
 .. list-table::
    :header-rows: 1
@@ -148,20 +179,46 @@ The library agrees with ngspice where we checked it.
    * - ``signoff run signoff/bistable.toml`` (logic, liberty, arcs, rebuilt, faults)
      - SIGNOFF PASS, with delays and slews on and between grid points within 5% or 2 ps
    * - ``bistable offgrid``, 72 direct searches at both corners
-     - every point within 5% or 2 ps of the library's lookup; the worst used 1.22 of 2.18 ps allowed
+     - every point within 5% or 2 ps of the library's lookup, the worst (setup, falling data, between grid points, 1.80 V) using 1.22 of 2.18 ps allowed
    * - ``tests/built/test_timed_path.py``, two-register minimum period
      - OpenSTA within 4.4% of ngspice at both corners and clock slews of 0.1224745 and 0.5 ns
    * - ``tests/built/test_built_sta.py``
      - OpenSTA's setup and hold check values equal our lookup of the file, on and off the grid
    * - ``tests/test_engine.py``, a plain ngspice deck without our bench
-     - at 0.1224745 ns slews, 50 fF and 1.80 V, the flip-flop captures 1 ps beyond our pass-fail setup (55.9 ps) and hold (-51.3 ps) and fails 1 ps short of them, and clock-to-Q is under the pushout limit 1 ps beyond our pushout setup (57.5 ps) and over it 1 ps short
+     - at 0.1224745 ns slews, 50 fF and 1.80 V, for setup and hold with rising and falling data, the flip-flop keeps the right value 1 ps on the safe side of our pass-fail value and loses it 1 ps on the other, and its clock-to-Q is under 1.1 times the deck's own relaxed clock-to-Q 1 ps on the safe side of our pushout value and over it (or fails) 1 ps on the other (table below)
+
+.. list-table:: Plain-deck second simulation (ps)
+   :header-rows: 1
+
+   * - Check
+     - Data
+     - Pass-fail
+     - Pushout
+   * - setup
+     - rising
+     - 55.9
+     - 57.5
+   * - setup
+     - falling
+     - 65.8
+     - 73.5
+   * - hold
+     - rising
+     - -51.3
+     - -48.9
+   * - hold
+     - falling
+     - -50.6
+     - -44.2
+
+The relaxed clock-to-Q of the plain deck and that of our bench agree within 0.45 ps in all four cases.
 
 The sign-off command compares setup and hold only roughly (the cell must work at the table's value and be disturbed 30% short of it). It did not catch rise and fall data swapped in a 3 by 3 table, so that fault is caught by ``bistable offgrid --where grid``, which searches the table's own grid points again.
 
 Reference cell
 --------------
 
-The kit's ``sky130_fd_sc_hd__dfxtp_1`` is characterised by the same code on the netlist that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances. Its constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and its clock-to-Q on the full seven by seven grid. In the run ``20261219T2142Z-850bc16`` the median errors against the kit's tables were as follows.
+The kit's ``sky130_fd_sc_hd__dfxtp_1`` is characterised by the same code on the netlist that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances. Its constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and its clock-to-Q on the full seven by seven grid. In the run ``20261220T0130Z-c8a1ac0`` the median errors against the kit's tables were as follows, the same as in the earlier run ``20261219T2142Z-850bc16``.
 
 .. list-table::
    :header-rows: 1
