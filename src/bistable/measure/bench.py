@@ -114,7 +114,8 @@ def netlist_hash(spec):
 
 def measure_hash(settings):
     """Hash of our measurement and engine code and of the settings, so a change there misses the cache."""
-    digest = hashlib.sha256(_hash_files([*MEASURE_SOURCE.glob("*.py"), ENGINE_SOURCE]).encode())
+    digest = hashlib.sha256(_hash_files(MEASURE_SOURCE.glob("*.py")).encode())
+    digest.update(_hash_files([ENGINE_SOURCE]).encode())
     digest.update(json.dumps(settings, sort_keys=True).encode())
     return digest.hexdigest()
 
