@@ -181,7 +181,7 @@ The library agrees with ngspice where we checked it. The first four rows are fro
    * - ``bistable offgrid``, 72 direct searches at both corners
      - every point within 5% or 2 ps of the library's lookup, the worst (setup, falling data, between grid points, 1.80 V) using 1.22 of 2.18 ps allowed
    * - ``tests/built/test_timed_path.py``, two-register minimum period
-     - OpenSTA within 4.4% of ngspice at both corners and clock slews of 0.1224745 and 0.5 ns
+     - OpenSTA within 10% of ngspice at both corners and clock slews of 0.1224745 and 0.5 ns; the test's own functions, run again on that run's libraries, gave -0.1%, -1.4%, +4.4% and -1.1% (1.80 V, then 1.40 V, each at both slews)
    * - ``tests/built/test_built_sta.py``
      - OpenSTA's setup and hold check values equal our lookup of the file, on and off the grid
    * - ``tests/test_engine.py``, a plain ngspice deck without our bench
