@@ -126,3 +126,21 @@ def test_worker_count_is_the_fewer_of_workers_and_tasks(workers, tasks, expected
 def test_worker_count_needs_a_worker(workers):
     with pytest.raises(ValueError):
         pool.worker_count(workers, 5)
+
+
+class DeadConnection:
+    def send(self, message):
+        raise BrokenPipeError("the worker has gone")
+
+
+class ExitedProcess:
+    pid = 1
+
+
+def test_a_worker_that_died_idle_is_not_given_the_task():
+    run = pool._Run([characterise.Task("capacitance", CORNER, pin="D")], Refuser, (), 1, None, None, 1)
+    handle = pool._Handle(ExitedProcess(), DeadConnection(), ready=True)
+    run.handles.append(handle)
+    run.dispatch()
+    assert handle.stopping and handle.task is None
+    assert list(run.pending) == [0] and run.attempts == {}

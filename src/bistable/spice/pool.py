@@ -138,10 +138,16 @@ class _Run:
             if not handle.ready or handle.task is not None or handle.stopping:
                 continue
             if self.pending:
-                number = self.pending.popleft()
+                number = self.pending[0]
+                try:
+                    handle.connection.send(("task", number, self.tasks[number], self.produced[number]))
+                except OSError:
+                    # it died while idle; its sentinel brings it to lost(), which replaces it
+                    handle.stopping = True
+                    continue
+                self.pending.popleft()
                 handle.task = number
                 self.attempts[number] = self.attempts.get(number, 0) + 1
-                handle.connection.send(("task", number, self.tasks[number], self.produced[number]))
                 self.progress(Event("started", number, handle.process.pid))
             else:
                 handle.stopping = True
