@@ -164,7 +164,7 @@ The plan was revised once ``bistable__dff_1`` was built. The revision took in th
      - The budgets counted one side state a table. The scan flip-flop has 24 constraint tables a corner and the enable flip-flop 12, so the CI sample would gain 44 tables, about 41 to 57 minutes of runs on two cores before pytest and sign-off start. The full library is about 245,000 runs, not 171,000.
      - high
      - Every side state is counted, and the full library is budgeted at under 2 hours on 8 cores. Until the surrogate lands, the other kinds enter CI with their delay tables and golden constraint points only.
-     - Today's sample is ``bistable__dff_1`` alone, and ``doc/method.rst`` quotes its ``.ci/run`` held to two cores (38 minutes for commit ``30c4b69``, 14 of them in the sample). The other kinds are not built yet (``brief:cells:bistable__dffr_1`` and the cell rows after it). The two-core time is to be measured again and quoted there as each kind enters CI.
+     - Today's sample is ``bistable__dff_1`` alone, and ``doc/method.rst`` quotes its ``.ci/run`` held to two cores (29.8 minutes for commit ``8bfbb6b``, 13.6 of them in the sample), with the time of each step that the CI log now prints. The other kinds are not built yet (``brief:cells:bistable__dffr_1`` and the cell rows after it). The two-core time is to be measured again and quoted there as each kind enters CI.
    * - R22
      - The CI sample library would ship the other kinds' setup and hold on the kit's 3 by 3 points, and nothing checks those tables between grid points. A row shaped like that of ``dfxtp_1`` misses the bilinear lookup by about 26 ps at 1.0 ns.
      - high

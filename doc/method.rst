@@ -163,7 +163,7 @@ The run ``20261220T0129Z-c8a1ac0``, the sample step of a clean clone's ``.ci/run
      - -28.5, -37.8, -151.4
      - -83.8, -84.1, -190.0
 
-A clean clone's ``.ci/run`` of commit ``30c4b69`` took 38 minutes when held to two cores, of which the sample characterisation took 14, and 11.7 minutes of commit ``d37bec6`` on eight cores. In the run ``20261220T0129Z-c8a1ac0`` pass-fail took 10.3 runs an entry on average at 1.80 V and 10.6 at 1.40 V (14 and 18 at most), and pushout 5.5 and 5.9 more (12 at most). Its 10,707 runs took 0.107 s each on average at 1.80 V and 0.139 s at 1.40 V, with eight workers on eight cores, and the characterisation took 3.1 minutes.
+A clean clone's ``.ci/run`` of commit ``8bfbb6b`` took 29.8 minutes when held to two cores with ``taskset``. Its steps took 4.3 minutes for the unit tests, 13.6 for the sample characterisation, 2.0 for the reference cell, 6.8 for the checks on the built libraries and 2.4 for sign-off. The same script took 15.2 minutes of commit ``561fca5`` on six cores. In the run ``20261220T0129Z-c8a1ac0`` pass-fail took 10.3 runs an entry on average at 1.80 V and 10.6 at 1.40 V (14 and 18 at most), and pushout 5.5 and 5.9 more (12 at most). Its 10,707 runs took 0.107 s each on average at 1.80 V and 0.139 s at 1.40 V, with eight workers on eight cores, and the characterisation took 3.1 minutes.
 
 Falling data needs more setup than rising data at 57 of the 81 entries at 1.80 V and at 56 at 1.40 V, because the data inverter switches at 0.865 V, below half the supply. With a slow clock and fast data it is the other way round. At 1.80 V rising data needs more from a clock slew of 0.28 ns with data slews up to 0.05 ns, and at a 1.5 ns clock slew with data slews up to 0.65 ns. At 1.40 V it needs more from a clock slew of 0.5 ns with data slews up to 0.12 ns, and at a 1.5 ns clock slew at every data slew.
 
