@@ -78,3 +78,13 @@ def test_corners_of_two_circuits_are_refused(monkeypatch):
     with pytest.raises(characterise.ResultsError, match="separate runs"):
         characterise.check_corners(["tt_025C_1v80", "nokit_ss_100C_1v40"])
     assert len(characterise.check_corners(["tt_025C_1v80", "tt_025C_1v40"])) == 2
+
+
+def test_found_entry_gives_the_reason_it_has_no_value():
+    outcome = {"entries": {0: {0.01: {"pushout": 0.05, "errors": []}, 0.5: {"pushout": None, "errors": ["no bracket"]}},
+                           1: {}},
+               "failures": {1: "its worker died 2 times"}}
+    assert characterise.found_entry(outcome, 0, 0.01) == ({"pushout": 0.05, "errors": []}, "")
+    assert characterise.found_entry(outcome, 0, 0.5)[1] == "no bracket"
+    assert characterise.found_entry(outcome, 0, 1.5) == (None, "not measured")
+    assert characterise.found_entry(outcome, 1, 0.01) == (None, "its worker died 2 times")

@@ -129,7 +129,7 @@ class Worker:
             session.source(deck)
         except SpiceError as error:
             raise SpiceError(f"the testbench of {cell_name} does not load with netlist {spec.netlist}: "
-                             f"{str(error).split(' failed: ', 1)[-1]}") from None
+                             f"{error.reason}") from None
         self.bench = Bench(spec, corner, self.header, session, rows, settings.key())
         self.counted = (0, 0, time.perf_counter())
 
@@ -167,12 +167,14 @@ class Worker:
         try:
             return {"value": function(*arguments), "errors": []}
         except ENTRY_ERRORS as error:
-            self.check_session()
+            check_session(self.bench)
             return {"value": None, "errors": [str(error)]}
 
-    def check_session(self):
-        if self.bench.session.dead:
-            raise pool.SessionLost("ngspice exited")
+
+def check_session(bench):
+    """An entry error after ngspice has exited ends the worker, so that the pool replaces it."""
+    if bench.session is not None and bench.session.dead:
+        raise pool.SessionLost("ngspice exited")
 
 
 def extrapolate(entries, key, data_slew):
@@ -205,8 +207,7 @@ def constraint_row(task, bench, header, settings, vdd, report=None):
             entry["pushout"] = search.pushout(entry["pass_fail"] + margin)
             entry["runs"]["pushout"] = search.runs
         except ENTRY_ERRORS as error:
-            if bench.session is not None and bench.session.dead:
-                raise pool.SessionLost("ngspice exited") from None
+            check_session(bench)
             entry["errors"].append(str(error))
         entries.append(entry)
         if report:
@@ -275,6 +276,14 @@ def measure(spec, corner, tasks, settings, cache, workers, progress=None, folder
     entries, failures = pool.run(tasks, Worker, (spec.name, corner.name, settings, rows, folder), workers,
                                  note, store)
     return {"entries": entries, "failures": failures, "counts": counts}
+
+
+def found_entry(outcome, number, label):
+    """One entry of a task and the reason it has no value, if it has none."""
+    entry = outcome["entries"][number].get(label)
+    if entry is None:
+        return None, outcome["failures"].get(number, "not measured")
+    return entry, "; ".join(entry["errors"])
 
 
 def entry_count(tasks):

@@ -30,8 +30,7 @@ def measure(folder="build/run/golden"):
     points = []
     for number, task in enumerate(tasks):
         for data_slew in task.labels():
-            entry = outcome["entries"][number].get(data_slew)
-            reason = outcome["failures"].get(number, "not measured") if entry is None else "; ".join(entry["errors"])
+            entry, reason = characterise.found_entry(outcome, number, data_slew)
             if entry is None or entry["errors"]:
                 raise GoldenError(f"setup {task.edge} at {task.clock_slew}/{data_slew} ns: {reason}")
             points.append({"check": "setup", "edge": task.edge, "clock_slew": task.clock_slew,

@@ -95,8 +95,7 @@ def measure(cell_name, corner_names, workers=2, folder="build/run/offgrid", chec
     direct = []
     for number, task in enumerate(tasks):
         for data_slew in task.labels():
-            entry = outcome["entries"][number].get(data_slew)
-            error = outcome["failures"].get(number, "not measured") if entry is None else "; ".join(entry["errors"])
+            entry, error = characterise.found_entry(outcome, number, data_slew)
             direct.append({"corner": task.corner, "timing_type": TIMING_TYPES[task.check],
                            "where": kinds[(task.clock_slew, data_slew)], "edge": task.edge,
                            "clock_slew": task.clock_slew, "data_slew": data_slew,

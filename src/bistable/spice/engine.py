@@ -10,7 +10,9 @@ import numpy as np
 
 
 class SpiceError(RuntimeError):
-    pass
+    def __init__(self, message, reason=None):
+        super().__init__(message)
+        self.reason = reason or message
 
 
 class _VectorInfo(ctypes.Structure):
@@ -163,7 +165,8 @@ class Session:
         new = self.lines[start:]
         errors = [line for line in new if is_error(line)]
         if status != 0 or errors or self.dead:
-            raise SpiceError(f"ngspice '{text}' failed: {reason(new)}")
+            cause = reason(new)
+            raise SpiceError(f"ngspice '{text}' failed: {cause}", cause)
         return new
 
     def source(self, deck_path):
