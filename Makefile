@@ -9,8 +9,12 @@ WORKERS ?=
 WORKER_FLAG := $(if $(WORKERS),--workers $(WORKERS),)
 
 CORNERS := tt_025C_1v80 tt_025C_1v40
-CELLS := bistable__dff_1
-REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1
+CORNER_FLAGS := $(foreach corner,$(CORNERS),--corner $(corner))
+CELLS := bistable__dff_1 bistable__dff_2 bistable__dffr_1 bistable__dffr_2
+REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1
+
+# the CI sample is listed in cells/sample.toml
+SAMPLE = $(shell $(BIN)/python -m bistable.plan $(1))
 
 .PHONY: setup library test unit sample reference extract built signoff pending narrow results clean
 
@@ -25,16 +29,31 @@ $(BIN)/.installed: pyproject.toml
 	$(BIN)/python -m pip install --quiet -e ".[test]"
 	touch $@
 
-# the main job: every cell at both corners
+# The product library: every cell at both corners on the full grids. A constraint table
+# is written only once bistable offgrid has searched it between grid points, and a cell
+# or table left out must stand on signoff/pending.
 library: setup
 	$(STEP)
 	for cell in $(CELLS); do \
-	  $(BISTABLE) characterise --cell $$cell $(foreach corner,$(CORNERS),--corner $(corner)) \
-	    --cache $(CACHE) $(WORKER_FLAG) || exit 1; \
+	  $(BISTABLE) characterise --plan product --cell $$cell $(CORNER_FLAGS) --cache $(CACHE) $(WORKER_FLAG) || exit 1; \
 	done
 	for corner in $(CORNERS); do \
-	  $(BISTABLE) liberty $(foreach cell,$(CELLS),--cell $(cell)) --corner $$corner || exit 1; \
+	  $(BISTABLE) liberty --plan product --staging --leave-out $(foreach cell,$(CELLS),--cell $(cell)) \
+	    --corner $$corner || exit 1; \
 	done
+	for cell in $(CELLS); do \
+	  $(BISTABLE) offgrid --plan product --keep-going --cell $$cell $(CORNER_FLAGS) $(WORKER_FLAG) --quiet \
+	    || echo "bistable offgrid of $$cell did not finish; its tables stay out"; \
+	done
+	for corner in $(CORNERS); do \
+	  $(BISTABLE) liberty --plan product --leave-out --pending signoff/pending $(foreach cell,$(CELLS),--cell $(cell)) \
+	    --corner $$corner || exit 1; \
+	done
+	$(BISTABLE) report --plan product $(foreach cell,$(CELLS),--cell $(cell)) $(CORNER_FLAGS) > build/product.txt
+	# the gate, OpenSTA and Yosys on the product library; make test runs the sample's and the reference's own
+	BISTABLE_PLAN=product $(BIN)/python -m pytest -q tests/built/test_gated.py tests/built/test_built_sta.py \
+	  -k "not sample_cells and not reference_library"
+	signoff run signoff/library.toml
 
 test: setup
 	$(MAKE) unit
@@ -49,10 +68,24 @@ unit: setup
 	$(STEP)
 	$(BIN)/python -m pytest -q tests --ignore=tests/built
 
-# CI sample: the full grid of every sample cell at both corners
-sample: library
+# CI sample: the cells and tables of cells/sample.toml at both corners; the constraint
+# tables it holds are searched between grid points before the library is written
+sample: setup
 	$(STEP)
-	$(BISTABLE) report $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner))
+	for cell in $(call SAMPLE,cells); do \
+	  $(BISTABLE) characterise --plan sample --cell $$cell $(CORNER_FLAGS) --cache $(CACHE) $(WORKER_FLAG) || exit 1; \
+	done
+	for corner in $(CORNERS); do \
+	  $(BISTABLE) liberty --plan sample --staging $(foreach cell,$(call SAMPLE,cells),--cell $(cell)) \
+	    --corner $$corner || exit 1; \
+	done
+	for cell in $(call SAMPLE,constrained); do \
+	  $(BISTABLE) offgrid --plan sample --cell $$cell $(CORNER_FLAGS) $(WORKER_FLAG) --quiet || exit 1; \
+	done
+	for corner in $(CORNERS); do \
+	  $(BISTABLE) liberty --plan sample $(foreach cell,$(call SAMPLE,cells),--cell $(cell)) --corner $$corner || exit 1; \
+	done
+	$(BISTABLE) report --plan sample $(foreach cell,$(call SAMPLE,cells),--cell $(cell)) $(CORNER_FLAGS)
 
 extract:
 	signoff extract signoff/reference.toml
@@ -68,10 +101,13 @@ reference: setup extract
 	$(BISTABLE) liberty $(foreach cell,$(REFERENCE_CELLS),--cell $(cell)) --corner tt_025C_1v80
 	$(BISTABLE) report $(foreach cell,$(REFERENCE_CELLS),--cell $(cell)) --corner tt_025C_1v80
 
+# golden points of the sample cells without constraint tables, then the checks of the built library
 built: setup
 	$(STEP)
-	$(BISTABLE) offgrid --cell bistable__dff_1 --corner tt_025C_1v80 --corner tt_025C_1v40 $(WORKER_FLAG)
-	$(BIN)/python -m pytest -q tests/built
+	for pair in $(call SAMPLE,golden); do \
+	  $(BISTABLE) golden --check $${pair#*=} --cell-of-sample $${pair%%=*} $(WORKER_FLAG) || exit 1; \
+	done
+	BISTABLE_PLAN=sample $(BIN)/python -m pytest -q tests/built
 
 signoff:
 	$(STEP)
@@ -90,9 +126,9 @@ narrow: setup
 	rm -f build/narrow.sqlite
 	$(BISTABLE) --results build/narrow characterise --cell bistable__dff_1 --corner tt_025C_1v80 \
 	  --check setup --kit-points --delay-grid 0 3 6 --cache build/narrow.sqlite --quiet
-	$(BISTABLE) --results build/narrow liberty --cell bistable__dff_1 --corner tt_025C_1v80 --partial
+	$(BISTABLE) --results build/narrow liberty --cell bistable__dff_1 --corner tt_025C_1v80 --partial --staging
 
 # doc/results.rst from the last full run and the reference comparison
 results: setup
-	$(BISTABLE) report $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner)) \
+	$(BISTABLE) report --plan sample $(foreach cell,$(call SAMPLE,constrained),--cell $(cell)) $(CORNER_FLAGS) \
 	  --format rst --reference-csv build/signoff/reference/models/reference.tt_025C_1v80.csv --output doc/results.rst

@@ -199,7 +199,7 @@ The plan was revised once ``bistable__dff_1`` was built. The revision took in th
 Review of the job control and results rules
 -------------------------------------------
 
-The job control was rebuilt so that finished work is never lost: a worker takes one task at a time and sends back every table entry as it finishes, a dead worker's task is handed out once more, the cache key holds the netlist's bytes and the simulator's identity, results files are locked and carry their scope, and the Liberty writer refuses a result that lacks a table and writes the transition and capacitance limits. A fresh reviewer, given only the requirements, the plan and this change, worked cases through it. The SIGINT handling of the workers, the locks and the max_capacitance rule held in the reviewer's own experiments and reading. Rows R28 to R32 are the cases that broke. R32 was fixed at once. The other four concern cells that are not built yet, and each names the cell whose part will carry its fix.
+The job control was rebuilt so that finished work is never lost: a worker takes one task at a time and sends back every table entry as it finishes, a dead worker's task is handed out once more, the cache key holds the netlist's bytes and the simulator's identity, results files are locked and carry their scope, and the Liberty writer refuses a result that lacks a table and writes the transition and capacitance limits. A fresh reviewer, given only the requirements, the plan and this change, worked cases through it. The SIGINT handling of the workers, the locks and the max_capacitance rule held in the reviewer's own experiments and reading. Rows R28 to R32 are the cases that broke. R32 was fixed at once. The other four concerned cells that were not built then, and were fixed with the reset flip-flop.
 
 .. list-table::
    :header-rows: 1
@@ -214,22 +214,22 @@ The job control was rebuilt so that finished work is never lost: a worker takes 
      - A constraint task is named by corner, check, data edge and clock slew only. ``bistable__sdff_1`` needs 24 constraint tables a corner (D and SCD with the other data pin at 0 and 1, SCE with D and SCD unequal either way), so six tables would share one task and one guess chain. No task kind measures the reset flip-flop's clear arc or the latch's D to Q and GATE to Q arcs.
      - high
      - A constraint task gains the constrained pin, the timing type and the side state, and a delay task the arc it measures, both built from the cell's table plan. The change is made with the first cell that needs it, since ``bistable__dff_1`` has one pin, one side state and one delay arc.
-     - Not built yet (``brief:cells:bistable__dffr_1``, ``brief:cells:bistable__sdff_1``, ``brief:cells:bistable__dlatch_1``). A test that counts each cell's distinct tasks (432 for ``bistable__sdff_1`` at both corners) comes with those cells.
+     - Built with ``bistable__dffr_1``: ``src/bistable/plan.py`` holds each kind's delay arcs and constraint tables with their side states, and a task carries the pin, side state, arc and output edges. ``tests/test_clear.py`` counts the reset cell's 53 distinct tasks at one corner (36 constraint rows, 14 delay rows of clock-to-Q and clear, 3 capacitance pins) and checks that every search holds RESET_B at 1. The scan and latch cells add their own arcs and states (``brief:cells:bistable__sdff_1``, ``brief:cells:bistable__dlatch_1``).
    * - R29
      - The writer requires the tables of a plain rising-edge flip-flop: the CLK to Q arc and pushout ``setup_rising`` and ``hold_rising`` on D. A latch result (``setup_falling``, ``hold_falling``) would be refused, while a failed SCE table of the scan flip-flop or absent clear tables of the reset flip-flop would pass. One refused cell would also keep every other cell out of its corner's file.
      - high
      - The required tables come from each cell kind's table plan, including the glitch-rule tables and every delay arc. A cell with a missing or failed table is left out of the file, named on the pending list with its failed entries, and the other cells are written.
-     - ``tests/test_writer.py`` holds the refusals for today's cell. The per-kind plan and the leaving-out come with the next cells (``brief:cells:bistable__dffr_1`` and the rows after it).
+     - Each result carries the table list of its plan, which the writer requires. ``tests/test_writer.py`` refuses a reset cell without its clear arc or its clear fall transition, and writes the other cells when one is left out. ``tests/test_left_out.py`` runs ``bistable liberty --leave-out --pending`` on a failed reset cell and a table that missed its direct searches, and the command fails until both stand on the pending list under their keys. The latch's falling-edge and glitch-rule tables come with that cell.
    * - R30
      - The CI sample of the plan holds the reset, scan, enable and latch cells with delay tables only. Judged against each cell's full plan such a result is partial, so the writer refuses it without ``--partial``, and with it the file would say that tables were left out that were never meant to be there.
      - high
      - A result records the plan it was measured for (product or CI sample), and completeness is judged against that plan. The CI sample's plan is a fixed list in the repository that declares which tables each cell has.
-     - Not built yet: the CI sample gains its second cell with ``bistable__dffr_1`` (``brief:cells:bistable__dffr_1``). Today the sample and the product library are one and the same run of ``bistable__dff_1``.
+     - ``cells/sample.toml`` is the CI sample's list, and a result's scope names its plan. ``tests/test_plan.py`` reads the list and refuses a garbled one, ``tests/test_characterise.py`` checks that the sample plan of ``bistable__dffr_1`` has no constraint checks and is complete, and ``tests/test_writer.py`` writes such a result with no partial note.
    * - R31
      - Results files are named by cell and corner only. Once the product library and the CI sample differ, a delay-only sample run of ``bistable__dffr_1`` after ``make library`` in the same tree is refused as a partial run over a complete result, and ``make test`` cannot follow ``make library``.
      - medium
      - The kind of run (product, sample or a fault's narrow build) becomes part of the results path, and the refusal applies within one kind.
-     - Not built yet, for the same reason as R30. A run of a reduced product build and then the sample step in one tree, with the product file unchanged, comes with it. Until then ``make narrow`` keeps its results apart with ``--results build/narrow``.
+     - Results live under ``build/results/PLAN/``. ``tests/test_characterise.py`` takes the lock of a partial sample run beside a complete product result, saves the sample result and finds the product file unchanged, while a partial product run is still refused. ``make narrow`` keeps its results apart with ``--results build/narrow``.
    * - R32
      - The key held the measurement settings and the ``measure`` package's source but neither the engine's source nor the header's thresholds. A change to how ``spice/engine.py`` reads a vector, or a header with 10% and 90% slew thresholds, would have served the old rows.
      - medium

@@ -3,10 +3,14 @@ Characterisation method
 
 This note explains how we measure clock-to-Q, setup and hold of our flip-flops, and what the last full run of ``bistable__dff_1`` gave. Every figure below names the run that made it. A run identifier is the UTC time and the commit, as printed at the top of ``bistable report``.
 
-The cell
---------
+The cells
+---------
 
 ``bistable__dff_1`` is a static transmission-gate master-slave flip-flop that captures on the rising edge of CLK. Two inverters buffer the clock into ``clkb`` and ``clkp``. D is inverted once, passes the master's input transmission gate while CLK is low, and is held by the master's forward inverter and its feedback inverter, which closes the loop through a second transmission gate while CLK is high. The slave repeats the structure on the opposite clock phase, and an output inverter drives Q.
+
+``bistable__dffr_1`` adds an asynchronous active-low reset. An inverter makes ``reset`` from RESET_B. The master's forward inverter becomes a NOR of the master node and ``reset``, and the slave's forward inverter a NAND of the slave node and RESET_B. While RESET_B is low the NOR holds ``master_b`` low and the NAND holds ``slave_b`` high, so Q is 0 and both latches are cleared whatever CLK does. With CLK low the master node still follows D, but the NOR output ignores it. ``tests/test_reset.py`` clears a stored 0 and a stored 1 with CLK high and with CLK low, checks Q and the internal nodes of both latches, and then stores a 1 again after RESET_B rises.
+
+The drive 2 cells ``bistable__dff_2`` and ``bistable__dffr_2`` double the output inverter only, as two devices of each type in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -14,28 +18,34 @@ The cell
    * - Devices
      - W (um)
      - Role
-   * - ``Xclock_inv``, ``Xclock_buf``, ``Xdata_inv``
+   * - ``Xclock_inv``, ``Xclock_buf``, ``Xdata_inv``, ``Xreset_inv``
      - 0.42 n, 0.65 p
-     - clock and data input inverters
+     - clock, data and reset input inverters (``Xreset_inv`` in the reset cells only)
    * - ``Xmaster_gate``, ``Xmaster_hold``, ``Xslave_gate``, ``Xslave_hold``
      - 0.42 n, 0.42 p
      - transmission gates
    * - ``Xmaster_forward``, ``Xslave_forward``
      - 0.42 n, 0.65 p
-     - latch forward inverters
+     - latch forward inverters of ``bistable__dff_1`` and ``_2``
+   * - ``Xmaster_nor_pull_down``, ``Xmaster_nor_pull_up``
+     - 0.42 n in parallel, 1.0 p in series
+     - the master's NOR in the reset cells
+   * - ``Xslave_nand_pull_down``, ``Xslave_nand_pull_up``
+     - 0.65 n in series, 0.65 p in parallel
+     - the slave's NAND in the reset cells
    * - ``Xmaster_feedback``, ``Xslave_feedback``
      - 0.42 n, 0.42 p
      - latch feedback inverters
    * - ``Xoutput``
-     - 0.65 n, 1.0 p
+     - 0.65 n, 1.0 p (twice each at drive 2)
      - output inverter
 
-Every device is ``sky130_fd_pr__nfet_01v8`` or ``pfet_01v8`` at L = 0.15 um, with diffusion areas and perimeters for a single finger with 0.29 um of contacted diffusion on each side. We keep to widths of 0.42, 0.65 and 1.0 um because ``tests/test_cell.py`` shows a nonzero substrate current at each of them, which the ageing flow will need. The netlist has no layout, so the Liberty area is our estimate of 16 unithd sites.
+Every device is ``sky130_fd_pr__nfet_01v8`` or ``pfet_01v8`` at L = 0.15 um, with diffusion areas and perimeters for a single finger with 0.29 um of contacted diffusion on each side. We keep to widths of 0.42, 0.65 and 1.0 um because ``tests/test_cell.py`` shows a nonzero substrate current at each of them, which the ageing flow will need. The netlists have no layout, so each Liberty area is our estimate in unithd sites: 16 for ``bistable__dff_1`` (24 devices), 17 for ``_2``, and 20 and 21 for the reset cells (30 and 32 devices).
 
 Corners and grids
 -----------------
 
-The kit header (``sky130_fd_sc_hd__tt_025C_1v80.lib``, read up to its first cell) gives the units, the 50% delay thresholds, the 20% and 80% slew thresholds with a derate of 1.0, and the eight slews of its driver waveform, 0.01 to 1.5 ns. From the counterpart ``sky130_fd_sc_hd__dfxtp_1`` we read only the index vectors of its clock-to-Q tables (seven clock slews by seven loads, 0.5 fF to 162 fF) and its pushout percentage of 10. No table value of the kit is read.
+The kit header (``sky130_fd_sc_hd__tt_025C_1v80.lib``, read up to its first cell) gives the units, the 50% delay thresholds, the 20% and 80% slew thresholds with a derate of 1.0, and the eight slews of its driver waveform, 0.01 to 1.5 ns. From each cell's counterpart (``sky130_fd_sc_hd__dfxtp_1``, ``dfxtp_2``, ``dfrtp_1`` and ``dfrtp_2``) we read only the index vectors of its clock-to-Q tables (seven clock slews by seven loads, 0.5 fF to 162 fF for ``dfxtp_1`` and 175 fF for ``dfrtp_1``, and larger loads at drive 2) and its pushout percentage of 10. The clear arc uses the same seven slews of RESET_B and the same loads. No table value of the kit is read.
 
 .. list-table::
    :header-rows: 1

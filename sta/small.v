@@ -1,9 +1,11 @@
 module small (
     input  wire       clk,
     input  wire       reset,
+    input  wire       reset_n,
     input  wire       enable,
     output reg  [3:0] count,
-    output wire       wrap
+    output wire       wrap,
+    output reg        wrapped
 );
 
     always @(posedge clk)
@@ -13,5 +15,12 @@ module small (
             count <= count + 4'd1;
 
     assign wrap = enable & (count == 4'hf);
+
+    // sticky wrap flag, cleared at once by reset_n
+    always @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            wrapped <= 1'b0;
+        else
+            wrapped <= wrapped | wrap;
 
 endmodule

@@ -1,8 +1,6 @@
-set sta_folder [file dirname [file normalize [info script]]]
-
-# library and netlist
+# library and netlist, as bistable.sta.check_values writes it
 read_liberty $::env(LIBERTY)
-read_verilog [file join $sta_folder two_register.v]
+read_verilog $::env(NETLIST)
 link_design two_register
 set_cmd_units -time ns
 

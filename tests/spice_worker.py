@@ -16,8 +16,8 @@ LOAD = 0.05
 SLEW = 0.1224745
 
 
-def open_bench(folder, corner_name=CORNER):
-    spec = cells.cell(CELL)
+def open_bench(folder, corner_name=CORNER, cell_name=CELL):
+    spec = cells.cell(cell_name)
     header = kit.read_header(kit.HEADER_LIBERTY, spec.counterpart)
     corner = kit.corner(corner_name)
     session = Session(folder)
@@ -27,9 +27,9 @@ def open_bench(folder, corner_name=CORNER):
     return Bench(spec, corner, header, session), header
 
 
-def session_job(folder, tasks):
+def session_job(folder, tasks, cell_name=CELL):
     """Run the tasks in order on one bench and return one result a task."""
-    bench, header = open_bench(folder)
+    bench, header = open_bench(folder, cell_name=cell_name)
     return [perform(bench, header, *task) for task in tasks]
 
 
@@ -44,6 +44,8 @@ def perform(bench, header, kind, *arguments):
         return unknown_source(bench)
     if kind == "missing_source":
         return missing_source(bench, header)
+    if kind == "clear":
+        return clock_to_q.clear_to_q(bench, header, bench.spec.reset, *arguments)
     raise ValueError(f"unknown task {kind}")
 
 

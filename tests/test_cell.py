@@ -1,35 +1,48 @@
 import re
 from concurrent.futures import ProcessPoolExecutor
 from multiprocessing import get_context
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import spice_worker
-from bistable import cells, kit
+from bistable import kit
 
 JOB_SECONDS = 240
 VDD = 1.8
 GATE_STEP = 0.05
 DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_\w+)\s+(.*)$", re.IGNORECASE)
 PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+NETLISTS = sorted((Path(__file__).resolve().parents[1] / "cells").glob("*.spice"))
+
+# netlist limits
+NETLIST_BYTES = 50_000
+MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+LENGTH = 0.15
+CONTACTED_DIFFUSION = 0.29
 
 # peak substrate current over the sweep, and its rise over the current with the gate off
 SUBSTRATE_FLOOR = 1e-12
 SWITCHING_GAIN = 100.0
 
 
-def device_sizes(netlist):
-    """Distinct (model, w, l) of the devices in a netlist; a device line that does not parse fails."""
-    sizes = set()
+def devices(netlist):
+    """(line, model, parameters) of each device in a netlist; a device line that does not parse fails."""
+    found = []
     for line in netlist.read_text().splitlines():
         if not line.upper().startswith("X"):
             continue
         match = DEVICE.match(line)
-        assert match, f"unparsed device line: {line}"
-        parameters = dict(PARAMETER.findall(match.group(2)))
-        sizes.add((match.group(1).lower(), float(parameters["w"]), float(parameters["l"])))
-    return sorted(sizes)
+        assert match, f"unparsed device line in {netlist.name}: {line}"
+        found.append((line, match.group(1).lower(), dict(PARAMETER.findall(match.group(2)))))
+    return found
+
+
+def device_sizes(netlist):
+    """Distinct (model, w, l) of the devices in a netlist."""
+    return sorted({(model, float(parameters["w"]), float(parameters["l"]))
+                   for _, model, parameters in devices(netlist)})
 
 
 def vector_name(index, model):
@@ -59,7 +72,8 @@ def device_deck(sizes):
 
 @pytest.fixture(scope="module")
 def sizes():
-    return device_sizes(cells.cell(spice_worker.CELL).netlist)
+    assert NETLISTS, "no netlists in cells/"
+    return sorted(set().union(*(device_sizes(netlist) for netlist in NETLISTS)))
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +96,31 @@ def test_netlist_device_sizes(sizes):
         ("sky130_fd_pr__nfet_01v8", 0.42, 0.15), ("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
         ("sky130_fd_pr__pfet_01v8", 0.42, 0.15), ("sky130_fd_pr__pfet_01v8", 0.65, 0.15),
         ("sky130_fd_pr__pfet_01v8", 1.0, 0.15)]
+
+
+def test_netlist_limits_and_diffusion_estimates():
+    assert NETLISTS, "no netlists in cells/"
+    problems = []
+    for netlist in NETLISTS:
+        size = netlist.stat().st_size
+        if size >= NETLIST_BYTES:
+            problems.append(f"{netlist.name}: {size} bytes")
+        found = devices(netlist)
+        if not found:
+            problems.append(f"{netlist.name}: no devices")
+        for line, model, parameters in found:
+            name = line.split()[0]
+            if model not in MODELS:
+                problems.append(f"{netlist.name} {name}: model {model}")
+            if float(parameters.get("l", "nan")) != LENGTH:
+                problems.append(f"{netlist.name} {name}: l={parameters.get('l')}")
+            width = float(parameters["w"])
+            estimate = {"ad": width * CONTACTED_DIFFUSION, "as": width * CONTACTED_DIFFUSION,
+                        "pd": 2 * (width + CONTACTED_DIFFUSION), "ps": 2 * (width + CONTACTED_DIFFUSION)}
+            for key, value in estimate.items():
+                if key not in parameters or float(parameters[key]) != pytest.approx(value, rel=1e-6):
+                    problems.append(f"{netlist.name} {name}: {key}={parameters.get(key)}, estimate {value:.4f}")
+    assert problems == []
 
 
 def test_substrate_current_of_every_size(jobs, sizes):

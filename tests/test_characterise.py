@@ -88,3 +88,39 @@ def test_found_entry_gives_the_reason_it_has_no_value():
     assert characterise.found_entry(outcome, 0, 0.5)[1] == "no bracket"
     assert characterise.found_entry(outcome, 0, 1.5) == (None, "not measured")
     assert characterise.found_entry(outcome, 1, 0.01) == (None, "its worker died 2 times")
+
+
+# plans keep their results apart
+def test_a_sample_run_beside_a_complete_product_result(tmp_path):
+    product = characterise.result_path("bistable__dffr_1", "tt_025C_1v80", tmp_path, "product")
+    product.parent.mkdir(parents=True)
+    product.write_text('{"scope": {"plan": "product", "complete": true}}')
+    before = product.read_text()
+
+    with characterise.Claim("bistable__dffr_1", ["tt_025C_1v80"], tmp_path, complete=False, plan_name="sample"):
+        sample = characterise.result_path("bistable__dffr_1", "tt_025C_1v80", tmp_path, "sample")
+        characterise.save({"cell": "bistable__dffr_1", "corner": "tt_025C_1v80",
+                           "scope": {"plan": "sample", "complete": True}}, tmp_path)
+    assert sample.exists() and sample != product
+    assert product.read_text() == before
+
+    # a partial product run is still refused over the complete one
+    with pytest.raises(characterise.ResultsError, match="complete run"):
+        characterise.Claim("bistable__dffr_1", ["tt_025C_1v80"], tmp_path, complete=False, plan_name="product")
+    with pytest.raises(characterise.ResultsError, match="unknown plan"):
+        characterise.result_path("bistable__dffr_1", "tt_025C_1v80", tmp_path, "nightly")
+
+
+def test_the_sample_plan_of_a_golden_cell_has_no_constraint_checks():
+    from bistable import cells
+
+    spec = cells.cell("bistable__dffr_1")
+    header = characterise.header_for(spec)
+    sample = characterise.default_settings(header, spec=spec, plan_name="sample")
+    product = characterise.default_settings(header, spec=spec, plan_name="product")
+    assert sample.checks == () and product.checks == ("setup", "hold")
+    assert characterise.scope(sample, sample, "sample") == {**characterise.scope(sample, sample), "plan": "sample"}
+    assert characterise.scope(sample, sample, "sample")["complete"] is True
+    assert characterise.scope(sample, product)["complete"] is False
+    tasks = characterise.plan(["tt_025C_1v80"], sample, spec)
+    assert [task for task in tasks if task.kind == "constraint"] == []

@@ -96,6 +96,7 @@ def test_a_partial_run_never_replaces_a_complete_result(tmp_path):
     results = tmp_path / "results"
     results.mkdir()
     target = characterise.result_path(CELL, CORNER, results)
+    target.parent.mkdir(parents=True)
     target.write_text(json.dumps({"cell": CELL, "corner": CORNER, "scope": {"complete": True}}))
     before = target.read_text()
     completed = bistable("--results", str(results), "characterise", "--cell", CELL, "--corner", CORNER, *SMALL,
@@ -110,6 +111,7 @@ def test_a_second_run_on_the_same_results_stops(tmp_path):
     results = tmp_path / "results"
     results.mkdir()
     target = characterise.result_path(CELL, CORNER, results)
+    target.parent.mkdir(parents=True)
     with open(target.with_name(target.name + ".lock"), "w") as held:
         fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
         completed = bistable("--results", str(results), "characterise", "--cell", CELL, "--corner", CORNER, *SMALL,
@@ -238,15 +240,25 @@ def test_ctrl_c_keeps_finished_entries_and_a_rerun_uses_them(small_run):
 def test_the_library_refuses_a_partial_result(small_run, tmp_path):
     results = str(small_run["folder"] / "results")
     output = tmp_path / "small.lib"
-    completed = bistable("--results", results, "liberty", "--cell", CELL, "--corner", CORNER, "--output", str(output))
+    completed = bistable("--results", results, "liberty", "--cell", CELL, "--corner", CORNER, "--output", str(output),
+                         "--staging")
     assert completed.returncode == 1
-    assert CELL in one_line(completed)
+    assert CELL in one_line(completed) and "partial" in one_line(completed)
     assert not output.exists()
 
     completed = bistable("--results", results, "liberty", "--cell", CELL, "--corner", CORNER, "--output",
-                         str(output), "--partial")
+                         str(output), "--partial", "--staging")
     assert completed.returncode == 0, completed.stderr
     assert "partial" in output.read_text()
+
+
+def test_a_library_without_its_direct_searches_is_refused(small_run, tmp_path):
+    output = tmp_path / "gated.lib"
+    completed = bistable("--results", str(small_run["folder"] / "results"), "liberty", "--cell", CELL, "--corner",
+                         CORNER, "--output", str(output), "--partial")
+    assert completed.returncode == 1
+    assert "offgrid" in one_line(completed)
+    assert not output.exists()
 
 
 def test_a_failed_report_leaves_the_old_file(tmp_path):

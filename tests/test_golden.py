@@ -59,4 +59,38 @@ def test_committed_file_reads():
     expected, tolerance = golden.read("tests/cases/golden_setup.json")
     assert tolerance == 1.0
     assert {point["edge"] for point in expected["points"]} == {"rise", "fall"}
-    assert expected["generator"] == golden.GENERATOR
+    assert expected["generator"] == "bistable golden --write FILE --cell bistable__dff_1"
+
+
+# coverage of a sample cell's golden file
+def covering(cell="bistable__dffr_1", corner="tt_025C_1v80"):
+    points = []
+    for check in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            for clock, data in ((0.1224745, 0.1224745), (1.25, 1.25)):
+                points.append({"pin": "D", "check": check, "edge": edge, "clock_slew": clock, "data_slew": data,
+                               "pushout_ns": 0.05})
+    return {"cell": cell, "corner": corner, "points": points}
+
+
+def test_a_golden_file_covering_every_table_is_accepted():
+    golden.check_coverage(covering(), "bistable__dffr_1")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda found: found.update(cell="bistable__dff_1"), "holds points of bistable__dff_1"),
+    (lambda found: found.update(corner="tt_025C_1v40"), "not tt_025C_1v80"),
+    (lambda found: found["points"].pop(), "no last interval point of D hold_rising with falling data"),
+    (lambda found: found["points"].pop(0), "no grid point of D setup_rising with rising data"),
+])
+def test_a_golden_file_of_another_cell_or_short_of_a_table_is_refused(change, message):
+    found = covering()
+    change(found)
+    with pytest.raises(golden.GoldenError, match=message):
+        golden.check_coverage(found, "bistable__dffr_1")
+
+
+def test_the_setup_golden_file_does_not_cover_the_reset_cell():
+    expected, _ = golden.read("tests/cases/golden_setup.json")
+    with pytest.raises(golden.GoldenError):
+        golden.check_coverage(expected, "bistable__dffr_1")

@@ -9,13 +9,13 @@ TABLE = Table(AXIS, AXIS, [[0.1 + 0.2 * c + 0.3 * d + 0.05 * c * d for d in AXIS
 
 
 def direct(value, clock=1.0, data=1.0, edge="rise"):
-    return {"corner": "tt_025C_1v80", "timing_type": "setup_rising", "edge": edge, "where": "between",
+    return {"corner": "tt_025C_1v80", "pin": "D", "timing_type": "setup_rising", "edge": edge, "where": "between",
             "clock_slew": clock,
             "data_slew": data, "value": value, "error": ""}
 
 
 def tables():
-    return {("setup_rising", "rise"): TABLE}
+    return {("D", "setup_rising", "rise"): TABLE}
 
 
 def test_bilinear_value_in_last_interval():
@@ -36,7 +36,7 @@ def test_bound_is_five_percent_of_the_direct_value():
 
 def test_bound_is_two_ps_near_zero():
     small = Table(AXIS, AXIS, [[0.001] * 3] * 3)
-    found = {("setup_rising", "rise"): small}
+    found = {("D", "setup_rising", "rise"): small}
     assert offgrid.allowed_ps(1.0) == 2.0
     assert offgrid.judge([direct(0.001 + 0.00199)], found)[0]["within"]
     assert not offgrid.judge([direct(0.001 + 0.00201)], found)[0]["within"]
@@ -94,7 +94,7 @@ def test_allowed_is_the_greater_of_five_percent_and_two_ps(direct_ps, allowed):
 
 def test_bound_holds_for_negative_values():
     # the library gives -650 ps; a direct d is within when |-650 - d| <= 0.05 |d|
-    negative = {("setup_rising", "rise"): Table(AXIS, AXIS, [[-0.65] * 3] * 3)}
+    negative = {("D", "setup_rising", "rise"): Table(AXIS, AXIS, [[-0.65] * 3] * 3)}
     assert offgrid.judge([direct(-0.61910)], negative)[0]["within"]
     assert not offgrid.judge([direct(-0.61900)], negative)[0]["within"]
     assert offgrid.judge([direct(-0.68420)], negative)[0]["within"]
@@ -116,3 +116,73 @@ def test_non_finite_direct_value_is_never_within(value):
     row = rows[0]
     assert not row["within"], \
         f"direct {row['direct_ps']} ps, error {row['error_ps']} ps, allowed {row['allowed_ps']} ps"
+
+
+# the gate of the written library, on the 9 by 9 axes
+FULL_AXIS = [0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.0, 1.5]
+FULL = Table(FULL_AXIS, FULL_AXIS, [[0.1 + 0.2 * c + 0.3 * d + 0.05 * c * d for d in FULL_AXIS] for c in FULL_AXIS])
+
+
+def judged_rows(table=FULL, where=("grid", "between"), corner="tt_025C_1v80"):
+    rows = []
+    for kind, clock, data in offgrid.points(table.index_1, table.index_2, where):
+        value = table.lookup(clock, data)
+        rows += offgrid.judge([{**direct(value, clock, data), "where": kind, "corner": corner}],
+                              {("D", "setup_rising", "rise"): table})
+    return rows
+
+
+def gate(rows):
+    return offgrid.Gate({"bistable__dff_1": rows}, "tt_025C_1v80")
+
+
+def test_gate_passes_a_table_searched_everywhere():
+    assert gate(judged_rows())("bistable__dff_1", "D", "setup_rising", "rise_constraint", FULL) is None
+
+
+def test_gate_refuses_a_table_without_searches():
+    reason = gate(judged_rows())("bistable__dff_1", "D", "setup_rising", "fall_constraint", FULL)
+    assert reason == "no direct searches between grid points"
+    other_corner = gate(judged_rows(corner="tt_025C_1v40"))
+    assert other_corner("bistable__dff_1", "D", "setup_rising", "rise_constraint", FULL) is not None
+
+
+def test_gate_refuses_a_table_missing_one_search():
+    rows = judged_rows()[:-1]
+    assert "1 of its 9 direct searches were not run" == gate(rows)(
+        "bistable__dff_1", "D", "setup_rising", "rise_constraint", FULL)
+
+
+def test_gate_refuses_a_table_other_than_the_judged_one():
+    moved = Table(FULL_AXIS, FULL_AXIS, FULL.values + 0.001)
+    reason = gate(judged_rows())("bistable__dff_1", "D", "setup_rising", "rise_constraint", moved)
+    assert "differs from the one judged" in reason
+
+
+def test_gate_names_the_worst_miss():
+    rows = judged_rows()
+    rows[0] = {**rows[0], "within": False, "error_ps": 3.0, "allowed_ps": 2.0}
+    rows[4] = {**rows[4], "within": False, "error_ps": -4.5, "allowed_ps": 2.0}
+    reason = gate(rows)("bistable__dff_1", "D", "setup_rising", "rise_constraint", FULL)
+    assert reason.startswith("2 of 9 direct searches off the table, worst -4.50 ps against 2.00 ps allowed")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_miss_in_both_orders(order):
+    small = {"error_ps": 2.5, "allowed_ps": 2.0}
+    large = {"error_ps": -30.0, "allowed_ps": 25.0}
+    wide = {"error_ps": 6.0, "allowed_ps": 2.0}
+    assert offgrid.worst_miss([small, large, wide][::order]) is large
+    with pytest.raises(offgrid.OffGridError):
+        offgrid.worst_miss([])
+
+
+def test_missing_or_garbled_rows_fail(tmp_path):
+    with pytest.raises(offgrid.OffGridError, match="is missing"):
+        offgrid.read(tmp_path / "absent.offgrid.json")
+    path = tmp_path / "garbled.offgrid.json"
+    path.write_text('{"rows": [{"corner": "tt_025C_1v80"}]}')
+    with pytest.raises(offgrid.OffGridError, match="garbled"):
+        offgrid.read(path)
+    offgrid.save(judged_rows(), path, "lib.lib")
+    assert len(offgrid.read(path)) == 9

@@ -44,3 +44,33 @@ def test_garbled_and_missing_lists_fail(tmp_path):
         pending.read(path)
     with pytest.raises(pending.PendingError):
         pending.read(tmp_path / "absent")
+
+
+def test_no_row_calls_a_built_cell_unbuilt():
+    from bistable import cells
+
+    rows = pending.read("signoff/pending")
+    built = {name.removeprefix("bistable__") for name in cells.CELLS}
+    references = {name.removeprefix("sky130_fd_sc_hd__") for name in cells.REFERENCE_CELLS}
+    for key, _ in rows:
+        part, _, item = key.partition(":")[2].partition(":")
+        if part == "cells":
+            assert item.removeprefix("bistable__") not in built, key
+        if part == "reference":
+            assert item not in references, key
+
+
+def test_every_signed_off_cell_has_its_model_and_every_sample_cell_its_golden_file():
+    import tomllib
+    from pathlib import Path
+
+    from bistable import golden, plan
+
+    for configuration in ("signoff/bistable.toml", "signoff/library.toml"):
+        names = tomllib.loads(Path(configuration).read_text())["library"]["cells"]
+        for name in names:
+            assert Path(f"verilog/{name}.v").is_file(), f"{configuration} names {name} without a Verilog model"
+    for name, entry in plan.sample().items():
+        if entry["golden"]:
+            found, _ = golden.read(entry["golden"])
+            golden.check_coverage(found, name)

@@ -49,7 +49,7 @@ def killed_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pool")
     cache = Cache(folder / "cache.sqlite")
     settings = small_settings()
-    tasks = characterise.plan([CORNER], settings)
+    tasks = characterise.plan([CORNER], settings, cells.cell(CELL))
     killer = Killer(tasks, cache)
     results = characterise.characterise(CELL, [CORNER], cache, 2, killer, settings, folder=str(folder / "run"))
     rerun_events = []
@@ -87,7 +87,7 @@ def test_a_task_whose_worker_dies_twice_fails_and_the_rest_stay(killed_run):
     assert len(killer.kills) == 3
 
     result = killed_run["result"]
-    assert result["clock_to_q"][0]["cell_rise"] is None and result["clock_to_q"][0]["cell_fall"] is None
+    assert result["delays"][0]["cell_rise"] is None and result["delays"][0]["cell_fall"] is None
     reasons = {error["reason"] for error in result["errors"]}
     assert len(reasons) == 1 and "died 2 times" in reasons.pop()
     assert {pin: set(values) for pin, values in
@@ -104,7 +104,7 @@ def test_a_rerun_simulates_only_what_failed(killed_run):
     assert simulated == {"delay"}
     assert all(event.simulated == 0 for event in entries if event.task != killer.always)
     assert rerun["constraints"] == killed_run["result"]["constraints"]
-    assert rerun["clock_to_q"][0]["cell_rise"] is not None
+    assert rerun["delays"][0]["cell_rise"] is not None
 
 
 def test_a_worker_that_cannot_load_stops_the_run():

@@ -1,11 +1,20 @@
+from pathlib import Path
+
 import pytest
 
-from bistable import kit, sta
-from bistable.liberty import Table, write_library
+from bistable import cells, kit, plan, sta
+from bistable.liberty import Table, read_library, write_library
 
 COUNTERPART = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
 TOLERANCE = 1e-4
+FLOPS = Path(__file__).parent / "cases" / "flops_with_and_without_checks.lib"
+CHECKS = [(timing_type, kind)
+          for timing_type in ("setup_rising", "hold_rising")
+          for kind in ("rise_constraint", "fall_constraint")]
+
+# small.v holds four plain registers and one with an asynchronous active-low reset
+REGISTERS = {"bistable__dff_1": 4, "bistable__dffr_1": 1}
 
 
 # Made-up surfaces; the square terms keep them off a plane so that interpolating
@@ -60,7 +69,8 @@ def made_up_result(header):
             "Q": {"direction": "output", "function": "IQ"},
         },
         "ff": {"clocked_on": "CLK", "next_state": "D"},
-        "clock_to_q": [{
+        "required": plan.required(cells.cell("bistable__dff_1"), ("setup", "hold")),
+        "delays": [{
             "pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
             "index_1": clock, "index_2": load,
             "cell_rise": delay, "cell_fall": delay,
@@ -68,7 +78,7 @@ def made_up_result(header):
         }],
         "constraints": constraints,
         "bracket_errors": [],
-        "scope": {"complete": True, "checks": ["setup", "hold"], "constraint_slews": slews,
+        "scope": {"plan": "product", "complete": True, "checks": ["setup", "hold"], "constraint_slews": slews,
                   "delay_slews": clock, "delay_loads": load},
     }
 
@@ -132,14 +142,128 @@ def test_rise_and_fall_checks_stay_apart(library):
         reported["hold_rising"]["fall_constraint"], abs=TOLERANCE)
 
 
+# reset flip-flop
+
+def case_tables(path, cell):
+    pin = read_library(path).group("cell", cell).group("pin", "D")
+    tables = {}
+    for timing in pin.all("timing"):
+        for kind in ("rise_constraint", "fall_constraint"):
+            for group in timing.all(kind):
+                tables[timing.attributes["timing_type"], kind] = group.table()
+    return tables
+
+
+def case_points(axis):
+    return {
+        "grid point": (axis[3], axis[2]),
+        "off grid": (0.07, 0.03),
+        "last interval": (0.25, 0.16),
+    }
+
+
+def test_case_points_lie_where_they_are_named():
+    axis = list(case_tables(FLOPS, "bistable__dffr_1")["setup_rising", "rise_constraint"].index_1)
+    named = case_points(axis)
+    assert named["grid point"][0] in axis and named["grid point"][1] in axis
+    assert axis[2] < 0.07 < axis[3] and axis[1] < 0.03 < axis[2]
+    assert all(axis[-2] < slew < axis[-1] for slew in named["last interval"])
+
+
+@pytest.mark.parametrize("point", ["grid point", "off grid", "last interval"])
+def test_opensta_applies_the_reset_flop_checks(point):
+    tables = case_tables(FLOPS, "bistable__dffr_1")
+    assert sorted(tables) == sorted(CHECKS)
+    clock_slew, data_slew = case_points(list(tables["setup_rising", "rise_constraint"].index_1))[point]
+    reported = sta.check_values(FLOPS, clock_slew, data_slew, cell="bistable__dffr_1")
+    for (timing_type, kind), table in tables.items():
+        expected = table.lookup(clock_slew, data_slew)
+        assert reported[timing_type][kind] == pytest.approx(expected, abs=TOLERANCE), (timing_type, kind)
+
+
+def test_reset_flop_checks_are_not_the_plain_flop_checks():
+    plain = sta.check_values(FLOPS, 0.07, 0.03)
+    reset = sta.check_values(FLOPS, 0.07, 0.03, cell="bistable__dffr_1")
+    for timing_type, kind in CHECKS:
+        assert plain[timing_type][kind] != pytest.approx(reset[timing_type][kind], abs=TOLERANCE)
+
+
+def test_plain_flop_netlist_is_the_timed_path_netlist():
+    netlist = sta.two_register_netlist("liberty/bistable__tt_025C_1v80.lib", "bistable__dff_1")
+    assert netlist == sta.TWO_REGISTER_NETLIST.read_text()
+
+
+def test_reset_flop_netlist_holds_reset_high():
+    netlist = sta.two_register_netlist(FLOPS, "bistable__dffr_1")
+    assert "    bistable__dffr_1 reg1 (.CLK(clk), .D(data_in), .RESET_B(1'b1), .Q(stage));\n" in netlist
+    assert "    bistable__dffr_1 reg2 (.CLK(clk), .D(stage), .RESET_B(1'b1), .Q(data_out));\n" in netlist
+
+
+def test_input_without_a_tie_raises(tmp_path):
+    # without its clear, RESET_B would be left floating
+    path = tmp_path / "loose.lib"
+    path.write_text(FLOPS.read_text().replace('clear : "!RESET_B";', ""))
+    with pytest.raises(sta.ToolError, match="inputs RESET_B that the two-register netlist cannot tie"):
+        sta.check_values(path, 0.1, 0.1, cell="bistable__dffr_1")
+
+
+def test_cell_without_checks_raises():
+    with pytest.raises(sta.ToolError, match=r"found no setup_rising check for a rising D at reg2 \(bistable__dffr_2\)"):
+        sta.check_values(FLOPS, 0.1, 0.1, cell="bistable__dffr_2")
+
+
+def test_absent_cell_raises():
+    with pytest.raises(sta.ToolError, match="holds 0 cells named bistable__dff_2"):
+        sta.check_values(FLOPS, 0.1, 0.1, cell="bistable__dff_2")
+
+
+@pytest.fixture(scope="module")
+def without_hold_fall(tmp_path_factory):
+    text = FLOPS.read_text()
+    hold = text.index("timing_type : hold_rising;", text.index('cell ("bistable__dffr_1")'))
+    start = text.index('fall_constraint ("constraint_5x5")', hold)
+    end = text.index("}\n", start) + 2
+    path = tmp_path_factory.mktemp("sta") / "without_hold_fall.lib"
+    path.write_text(text[:start] + text[end:])
+    return path
+
+
+def test_held_tables_alone_are_checked(without_hold_fall):
+    tables = case_tables(without_hold_fall, "bistable__dffr_1")
+    assert sorted(tables) == sorted(set(CHECKS) - {("hold_rising", "fall_constraint")})
+    reported = sta.check_values(without_hold_fall, 0.07, 0.03, cell="bistable__dffr_1", tables=tables)
+    assert {(timing_type, kind) for timing_type, kinds in reported.items() for kind in kinds} == set(tables)
+    for (timing_type, kind), table in tables.items():
+        assert reported[timing_type][kind] == pytest.approx(table.lookup(0.07, 0.03), abs=TOLERANCE)
+    with pytest.raises(sta.ToolError, match="found no hold_rising check for a falling D"):
+        sta.check_values(without_hold_fall, 0.07, 0.03, cell="bistable__dffr_1")
+
+
+def test_check_timed_without_its_table_raises():
+    held = [pair for pair in CHECKS if pair != ("hold_rising", "fall_constraint")]
+    with pytest.raises(sta.ToolError, match="timed a hold_rising check for a falling D .* holds no fall_constraint"):
+        sta.check_values(FLOPS, 0.07, 0.03, cell="bistable__dffr_1", tables=held)
+
+
+@pytest.mark.parametrize("tables", [[], [("hold_rising", "skew")]])
+def test_unknown_tables_are_refused(tables):
+    with pytest.raises(ValueError, match="tables must be drawn from"):
+        sta.check_values(FLOPS, 0.1, 0.1, cell="bistable__dffr_1", tables=tables)
+
+
 # Yosys
 
-def test_yosys_maps_registers_to_our_cell(library):
-    counts = sta.map_design(library)
-    assert counts["bistable__dff_1"] == 4
-    others = set(counts) - {"bistable__dff_1"}
+def test_yosys_maps_registers_to_our_cells():
+    counts = sta.map_design(FLOPS)
+    assert {name: count for name, count in counts.items() if name.startswith("bistable__")} == REGISTERS, counts
+    others = set(counts) - set(REGISTERS)
     assert others
     assert all(name.startswith("sky130_fd_sc_hd__") for name in others)
+
+
+def test_library_without_reset_flop_fails_to_map(library):
+    with pytest.raises(sta.ToolError, match="async set or reset"):
+        sta.map_design(library)
 
 
 # failures

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from bistable import kit
+from bistable import cells, kit, plan
 from bistable.liberty import (
     LibertyError,
     Table,
@@ -45,7 +45,8 @@ def made_up_result(header, corner_name):
             "Q": {"direction": "output", "function": "IQ"},
         },
         "ff": {"clocked_on": "CLK", "next_state": "D"},
-        "clock_to_q": [{
+        "required": plan.required(cells.cell("bistable__dff_1"), ("setup", "hold")),
+        "delays": [{
             "pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
             "index_1": clock, "index_2": load,
             "cell_rise": plane(clock, load, 0.30, 0.11, 4.1),
@@ -72,7 +73,7 @@ def made_up_result(header, corner_name):
             {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "pushout"},
             {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "pass_fail"},
         ],
-        "scope": {"complete": True, "checks": ["setup", "hold"], "constraint_slews": slews,
+        "scope": {"plan": "product", "complete": True, "checks": ["setup", "hold"], "constraint_slews": slews,
                   "delay_slews": clock, "delay_loads": load},
     }
 
@@ -215,7 +216,7 @@ def test_cell_pins_and_delays(tmp_path, header):
         table = arc.group(kind, "delay_7x7").table()
         assert np.allclose(table.index_1, header.delay_index_1, rtol=1e-12)
         assert np.allclose(table.index_2, header.delay_index_2, rtol=1e-12)
-        assert np.allclose(table.values, result["clock_to_q"][0][kind], rtol=1e-9)
+        assert np.allclose(table.values, result["delays"][0][kind], rtol=1e-9)
 
 
 def test_rise_and_fall_constraints_stay_apart(tmp_path, header):
@@ -322,14 +323,14 @@ def test_missing_check_group_is_refused(tmp_path, header):
 @pytest.mark.parametrize("partial", [False, True])
 def test_missing_delay_table_is_refused_even_when_partial(tmp_path, header, partial):
     result = complete_result(header, "tt_025C_1v80")
-    result["clock_to_q"][0]["fall_transition"] = None
+    result["delays"][0]["fall_transition"] = None
     assert "no fall_transition table" in refusal(tmp_path, header, result, partial=partial)
 
 
 @pytest.mark.parametrize("partial", [False, True])
 def test_missing_delay_arc_is_refused_even_when_partial(tmp_path, header, partial):
     result = complete_result(header, "tt_025C_1v80")
-    result["clock_to_q"] = []
+    result["delays"] = []
     assert "no rising_edge arc from CLK to Q" in refusal(tmp_path, header, result, partial=partial)
 
 
@@ -412,7 +413,7 @@ def test_constraint_axes_set_max_transition(tmp_path, header):
 
 def test_clock_to_q_axis_sets_max_transition(tmp_path, header):
     result = complete_result(header, "tt_025C_1v80")
-    arc = result["clock_to_q"][0]
+    arc = result["delays"][0]
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         arc[kind] = arc[kind][:-1]
     arc["index_1"] = arc["index_1"][:-1]
@@ -509,8 +510,8 @@ def test_load_limit_refuses_missing_or_garbled_tables():
 
 def test_output_over_the_limit_at_the_first_load_is_refused(tmp_path, header):
     result = complete_result(header, "tt_025C_1v40")
-    clock, load = result["clock_to_q"][0]["index_1"], result["clock_to_q"][0]["index_2"]
-    result["clock_to_q"][0]["rise_transition"] = plane(clock, load, 1.49, 0.01, 9.2)
+    clock, load = result["delays"][0]["index_1"], result["delays"][0]["index_2"]
+    result["delays"][0]["rise_transition"] = plane(clock, load, 1.49, 0.01, 9.2)
     message = refusal(tmp_path, header, result, corner_name="tt_025C_1v40")
     assert "rise_transition at clock slew" in message and "first load" in message
 
@@ -524,7 +525,7 @@ def test_result_of_another_corner_is_rejected(tmp_path, header):
 
 def test_table_of_wrong_size_is_rejected(tmp_path, header):
     result = complete_result(header, "tt_025C_1v80")
-    arc = result["clock_to_q"][0]
+    arc = result["delays"][0]
     arc["index_1"] = arc["index_1"][:6]
     arc["cell_rise"] = arc["cell_rise"][:6]
     with pytest.raises(ValueError):
@@ -567,3 +568,91 @@ def test_opensta_reads_the_library_cleanly(tmp_path, header, corner_name, build)
     assert "warning" not in output.lower(), output
     assert "error" not in output.lower(), output
     assert "cells 1" in output, output
+
+
+# reset flip-flop and the plans of each kind
+def reset_result(header, corner_name, checks=("setup", "hold")):
+    result = complete_result(header, corner_name)
+    clock, load = result["delays"][0]["index_1"], result["delays"][0]["index_2"]
+    result["cell"] = "bistable__dffr_1"
+    result["pins"]["RESET_B"] = {"direction": "input", "capacitance": {"rise": 0.0029, "fall": 0.0028}}
+    result["ff"]["clear"] = "!RESET_B"
+    result["required"] = plan.required(cells.cell("bistable__dffr_1"), checks)
+    result["delays"].append({"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear",
+                             "timing_sense": "positive_unate", "index_1": clock, "index_2": load,
+                             "cell_rise": None, "rise_transition": None,
+                             "cell_fall": plane(clock, load, 0.08, 0.2, 3.9),
+                             "fall_transition": plane(clock, load, 0.02, 0.01, 4.4)})
+    if not checks:
+        result["constraints"] = []
+        result["scope"]["checks"] = []
+        result["scope"]["plan"] = "sample"
+    return result
+
+
+def test_reset_flip_flop_writes_its_clear(tmp_path, header):
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [reset_result(header, "tt_025C_1v80")])
+    cell = read_library(path).group("cell", "bistable__dffr_1")
+    assert cell.group("ff").attributes["clear"] == "!RESET_B"
+    assert cell.group("pin", "RESET_B").attributes["direction"] == "input"
+    (clear,) = timing_groups(cell.group("pin", "Q"), "clear")
+    assert clear.attributes["related_pin"] == "RESET_B"
+    assert clear.attributes["timing_sense"] == "positive_unate"
+    assert [group.kind for group in clear.groups] == ["cell_fall", "fall_transition"]
+    (rising,) = timing_groups(cell.group("pin", "Q"), "rising_edge")
+    assert rising.attributes["timing_sense"] == "non_unate"
+
+
+def test_reset_flip_flop_without_its_clear_is_refused(tmp_path, header):
+    result = reset_result(header, "tt_025C_1v80")
+    result["delays"].pop()
+    with pytest.raises(LibertyError, match="bistable__dffr_1 .* no clear arc from RESET_B to Q"):
+        write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
+    result = reset_result(header, "tt_025C_1v80")
+    result["delays"][1]["fall_transition"] = None
+    with pytest.raises(LibertyError, match="clear arc from RESET_B has no fall_transition"):
+        write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
+
+
+def test_a_sample_without_constraints_is_whole(tmp_path, header):
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [reset_result(header, "tt_025C_1v80", ())])
+    text = path.read_text()
+    assert "partial" not in text and "left out" not in text
+    data = read_library(path).group("cell", "bistable__dffr_1").group("pin", "D")
+    assert data.all("timing") == []
+
+
+def test_an_arc_outside_the_plan_is_refused(tmp_path, header):
+    result = reset_result(header, "tt_025C_1v80", ())
+    result["constraints"] = complete_result(header, "tt_025C_1v80")["constraints"]
+    with pytest.raises(LibertyError, match="scope lists checks none"):
+        write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
+
+
+def test_a_failed_cell_is_left_out_and_the_others_written(tmp_path, header):
+    failed = reset_result(header, "tt_025C_1v80")
+    failed["delays"][1]["cell_fall"] = None
+    left = []
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80",
+                         [failed, complete_result(header, "tt_025C_1v80")], left=left)
+    library = read_library(path)
+    assert [cell.arguments[0] for cell in library.all("cell")] == ["bistable__dff_1"]
+    assert len(left) == 1 and left[0]["cell"] == "bistable__dffr_1" and left[0]["table"] is None
+    assert "no cell_fall" in left[0]["reason"]
+    with pytest.raises(LibertyError, match="no cell of tt_025C_1v80 is left"):
+        write_library(tmp_path / "none.lib", header, "tt_025C_1v80", [failed], left=[])
+
+
+def test_the_gate_leaves_out_a_table_and_names_it(tmp_path, header):
+    def gate(cell, pin, timing_type, kind, table):
+        return "off by 3 ps" if (timing_type, kind) == ("hold_rising", "fall_constraint") else None
+
+    left = []
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [complete_result(header, "tt_025C_1v80")],
+                         gate=gate, left=left)
+    data = read_library(path).group("cell", "bistable__dff_1").group("pin", "D")
+    (hold,) = timing_groups(data, "hold_rising")
+    assert [group.kind for group in hold.groups] == ["rise_constraint"]
+    assert left == [{"cell": "bistable__dff_1", "corner": "tt_025C_1v80", "table": "D hold_rising fall_constraint",
+                     "reason": "off by 3 ps"}]
+    assert "D hold_rising fall_constraint left out: off by 3 ps" in path.read_text()

@@ -24,6 +24,7 @@ class CellSpec:
     output: str = "Q"
     area: float | None = None
     library: str = "bistable"
+    reset: str = ""
     side_pins: dict = field(default_factory=dict)
     constraint_grid: str = "full"
 
@@ -42,20 +43,36 @@ class CellSpec:
         return match.group(1).split()
 
 
-# Area is 16 placement sites of the kit's unithd site (0.46 um by 2.72 um), our
-# estimate for a 24-device flip-flop without a layout.
+# Areas are estimates in placement sites of the kit's unithd site (0.46 um by
+# 2.72 um), since the cells have no layout: 16 sites for the 24-device flip-flop,
+# one more for a doubled output stage, and 4 more for the reset gates.
 UNITHD_SITE_AREA = 0.46 * 2.72
+RESET_LEVELS = {"RESET_B": 1}
+
+
+def _own(name, counterpart, sites, **options):
+    return CellSpec(name=name, netlist=ROOT / "cells" / f"{name}.spice", counterpart=counterpart,
+                    area=sites * UNITHD_SITE_AREA, **options)
+
 
 CELLS = {
-    "bistable__dff_1": CellSpec(
-        name="bistable__dff_1", netlist=ROOT / "cells" / "bistable__dff_1.spice",
-        counterpart="sky130_fd_sc_hd__dfxtp_1", area=16 * UNITHD_SITE_AREA),
+    "bistable__dff_1": _own("bistable__dff_1", "sky130_fd_sc_hd__dfxtp_1", 16),
+    "bistable__dff_2": _own("bistable__dff_2", "sky130_fd_sc_hd__dfxtp_2", 17),
+    "bistable__dffr_1": _own("bistable__dffr_1", "sky130_fd_sc_hd__dfrtp_1", 20, kind="dffr", reset="RESET_B",
+                             side_pins=RESET_LEVELS),
+    "bistable__dffr_2": _own("bistable__dffr_2", "sky130_fd_sc_hd__dfrtp_2", 21, kind="dffr", reset="RESET_B",
+                             side_pins=RESET_LEVELS),
 }
 
+def _kit(name, **options):
+    return CellSpec(name=name, netlist=ROOT / "build" / "extracted" / f"{name}.spice", counterpart=name,
+                    library="reference", constraint_grid="kit", **options)
+
+
 REFERENCE_CELLS = {
-    "sky130_fd_sc_hd__dfxtp_1": CellSpec(
-        name="sky130_fd_sc_hd__dfxtp_1", netlist=ROOT / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice",
-        counterpart="sky130_fd_sc_hd__dfxtp_1", library="reference", constraint_grid="kit"),
+    "sky130_fd_sc_hd__dfxtp_1": _kit("sky130_fd_sc_hd__dfxtp_1"),
+    "sky130_fd_sc_hd__dfrtp_1": _kit("sky130_fd_sc_hd__dfrtp_1", kind="dffr", reset="RESET_B",
+                                     side_pins=RESET_LEVELS),
 }
 
 

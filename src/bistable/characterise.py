@@ -9,9 +9,9 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from bistable import cells, kit
-from bistable.measure.bench import Bench, StimulusError, circuit_text
-from bistable.measure.clock_to_q import DelayError, clock_to_q, pin_capacitance
+from bistable import cells, kit, plan as plans
+from bistable.measure.bench import Bench, StimulusError, circuit_text, input_nets
+from bistable.measure.clock_to_q import DelayError, clear_to_q, clock_to_q, pin_capacitance
 from bistable.measure.constraint import (BracketError, ConstraintSearch, PrimingError,
                                          SearchLimitError)
 from bistable.measure.layout import Capture
@@ -29,6 +29,7 @@ EXTRA_SLEWS = (1.0,)
 
 # errors that fail one entry and leave the rest of the run going
 ENTRY_ERRORS = (BracketError, SearchLimitError, PrimingError, DelayError, StimulusError, SpiceError)
+DELAY_NAMES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
 class ResultsError(RuntimeError):
@@ -57,11 +58,11 @@ class Settings:
                 "delay_loads": list(self.delay_loads)}
 
 
-def scope(settings, planned):
-    """The grids and checks of a run, and whether they cover the cell's planned ones."""
+def scope(settings, planned, plan_name="product"):
+    """The grids and checks of a run, and whether they cover the ones its plan has for the cell."""
     grids, whole = settings.grids(), planned.grids()
     complete = all(_same(grids[name], whole[name]) for name in whole)
-    return {"complete": complete, **grids}
+    return {"plan": plan_name, "complete": complete, **grids}
 
 
 def _same(values, others):
@@ -80,13 +81,16 @@ class Task:
     data_slews: tuple = ()
     loads: tuple = ()
     pin: str = ""
+    side: tuple = ()
+    arc: str = ""
+    edges: tuple = EDGES
 
     def labels(self):
         """The entries the task measures, each reported as it finishes."""
         if self.kind == "constraint":
             return list(self.data_slews)
         if self.kind == "delay":
-            return [(edge, load) for edge in EDGES for load in self.loads]
+            return [(edge, load) for edge in self.edges for load in self.loads]
         return list(EDGES)
 
 
@@ -147,15 +151,23 @@ class Worker:
 
     def perform(self, task, report):
         self.take_counts()
+        spec = self.bench.spec
         vdd = kit.corner(task.corner).vdd
         if task.kind == "constraint":
+            plans.check_side_state(spec, task.pin, task.side)
             constraint_row(task, self.bench, self.header, self.settings, vdd, report)
         elif task.kind == "delay":
             for edge, load in task.labels():
-                entry = self.attempt(clock_to_q, self.bench, self.header, task.clock_slew, load, vdd, edge)
+                if task.arc == "clear":
+                    entry = self.attempt(clear_to_q, self.bench, self.header, spec.reset, task.clock_slew, load, vdd)
+                else:
+                    entry = self.attempt(clock_to_q, self.bench, self.header, task.clock_slew, load, vdd, edge,
+                                         task.side)
                 report((edge, load), entry, bool(entry["errors"]))
         elif task.kind == "capacitance":
-            others = {pin: 0.0 for pin in (self.bench.spec.clock, self.bench.spec.data) if pin != task.pin}
+            # every other input rests low, and a side pin at its level
+            levels = dict(plans.side_state(spec))
+            others = {pin: levels.get(pin, 0) * vdd for pin in input_nets(spec) if pin != task.pin}
             for edge in EDGES:
                 entry = self.attempt(pin_capacitance, self.bench, self.header, task.pin, others, vdd,
                                      CAPACITANCE_SLEW, edge)
@@ -191,7 +203,7 @@ def extrapolate(entries, key, data_slew):
 def constraint_row(task, bench, header, settings, vdd, report=None):
     entries = []
     for data_slew in task.data_slews:
-        capture = Capture(task.check, task.edge, task.clock_slew, data_slew, settings.constraint_load, vdd)
+        capture = Capture(task.check, task.edge, task.clock_slew, data_slew, settings.constraint_load, vdd, task.side)
         search = ConstraintSearch(bench, capture, header, settings.degrade_pct)
         entry = {"data_slew": data_slew, "pass_fail": None, "pushout": None, "errors": [], "runs": {}}
         try:
@@ -216,18 +228,22 @@ def constraint_row(task, bench, header, settings, vdd, report=None):
 
 
 # parent side
-def plan(corners, settings):
+def plan(corners, settings, spec):
     """Every task of a cell, the long constraint rows first so that the pool ends evenly."""
     constraints, delays, capacitances = [], [], []
     for corner in corners:
-        for check in settings.checks:
+        for table in plans.constraint_tables(spec, settings.checks):
+            side = plans.check_side_state(spec, table.pin, table.side)
             for edge in EDGES:
                 for clock_slew in settings.clock_slews:
-                    constraints.append(Task("constraint", corner, check, edge, clock_slew,
-                                            tuple(settings.data_slews)))
-        for clock_slew in settings.delay_slews:
-            delays.append(Task("delay", corner, clock_slew=clock_slew, loads=tuple(settings.delay_loads)))
-        for pin in ("CLK", "D"):
+                    constraints.append(Task("constraint", corner, table.check, edge, clock_slew,
+                                            tuple(settings.data_slews), pin=table.pin, side=side))
+        for arc in plans.delay_arcs(spec):
+            side = plans.side_state(spec) if arc.timing_type == "rising_edge" else ()
+            for slew in settings.delay_slews:
+                delays.append(Task("delay", corner, clock_slew=slew, loads=tuple(settings.delay_loads),
+                                   pin=arc.related_pin, side=side, arc=arc.timing_type, edges=arc.edges))
+        for pin in input_nets(spec):
             capacitances.append(Task("capacitance", corner, pin=pin))
     return constraints + delays + capacitances
 
@@ -247,14 +263,16 @@ def check_corners(corner_names):
     return corners
 
 
-def characterise(cell_name, corner_names, cache, workers=None, progress=None, settings=None, folder="build/run"):
+def characterise(cell_name, corner_names, cache, workers=None, progress=None, settings=None, folder="build/run",
+                 plan_name="product"):
     spec = cells.cell(cell_name)
     corners = check_corners(list(corner_names))
     header = header_for(spec)
-    settings = settings or default_settings(header, spec=spec)
-    tasks = plan(corner_names, settings)
+    planned = default_settings(header, spec=spec, plan_name=plan_name)
+    settings = settings or planned
+    tasks = plan(corner_names, settings, spec)
     outcome = measure(spec, corners[0], tasks, settings, cache, workers or usable_cores(), progress, folder)
-    return assemble(spec, corner_names, header, settings, tasks, outcome, default_settings(header, spec=spec))
+    return assemble(spec, corner_names, header, settings, tasks, outcome, planned, plan_name)
 
 
 def measure(spec, corner, tasks, settings, cache, workers, progress=None, folder="build/run"):
@@ -290,36 +308,43 @@ def entry_count(tasks):
     return sum(len(task.labels()) for task in tasks)
 
 
-def default_settings(header, constraint_load=None, spec=None):
-    """The planned grids of a cell: the kit's slews plus 1.0 ns, or the kit's own three for a kit cell."""
+def default_settings(header, constraint_load=None, spec=None, plan_name="product"):
+    """The planned grids of a cell: the kit's slews plus 1.0 ns, or the kit's own three for a kit cell.
+
+    The CI sample plan leaves out the constraint checks of a cell it holds to golden points.
+    """
     if spec is not None and spec.constraint_grid == "kit":
         axis = tuple(kit.CONSTRAINT_SLEWS)
     else:
         axis = tuple(sorted(set(header.slew_axis) | set(EXTRA_SLEWS)))
+    checks = plans.planned_checks(spec, plan_name) if spec is not None else tuple(CHECKS)
     settings = Settings(clock_slews=axis, data_slews=axis,
                         delay_slews=tuple(header.delay_index_1), delay_loads=tuple(header.delay_index_2),
-                        degrade_pct=header.degrade_pct)
+                        degrade_pct=header.degrade_pct, checks=checks)
     if constraint_load is not None:
         settings.constraint_load = constraint_load
     return settings
 
 
-def assemble(spec, corner_names, header, settings, tasks, outcome, planned):
+def assemble(spec, corner_names, header, settings, tasks, outcome, planned, plan_name="product"):
     """Turn the entries the pool sent back into one result dict a corner, in the writer's schema."""
     run_id = run_identifier()
     entries = outcome["entries"]
     by_corner = {}
     for name in corner_names:
         counts = outcome["counts"].get(name, {"simulated": 0, "cached": 0, "seconds": 0.0})
+        pins = {pin: {"direction": "input", "capacitance": {}} for pin in input_nets(spec)}
+        pins[spec.clock]["clock"] = True
+        pins[spec.output] = {"direction": "output", "function": "IQ"}
+        ff = {"clocked_on": spec.clock, "next_state": spec.data}
+        if spec.reset:
+            ff["clear"] = f"!{spec.reset}"
         by_corner[name] = {
             "cell": spec.name, "corner": name, "run_id": run_id, "area": spec.cell_area(),
-            "pins": {spec.clock: {"direction": "input", "clock": True, "capacitance": {}},
-                     spec.data: {"direction": "input", "capacitance": {}},
-                     spec.output: {"direction": "output", "function": "IQ"}},
-            "ff": {"clocked_on": spec.clock, "next_state": spec.data},
-            "clock_to_q": [], "constraints": [], "bracket_errors": [], "errors": [],
+            "pins": pins, "ff": ff, "required": plans.required(spec, settings.checks),
+            "delays": [], "constraints": [], "bracket_errors": [], "errors": [],
             "pass_fail": [], "runs_per_entry": {}, "settings": settings.key(),
-            "scope": scope(settings, planned), "runs": dict(counts),
+            "scope": scope(settings, planned, plan_name), "runs": dict(counts),
         }
 
     # a task whose worker died twice: its unfinished entries fail with the reason
@@ -345,73 +370,80 @@ def assemble(spec, corner_names, header, settings, tasks, outcome, planned):
                 else:
                     target["pins"][task.pin]["capacitance"][edge] = entry["value"]
         elif task.kind == "delay":
-            delays.setdefault(task.corner, {})[task.clock_slew] = found
+            delays.setdefault((task.corner, task.arc), {})[task.clock_slew] = found
         else:
-            constraint_entries[(task.corner, task.check, task.edge, task.clock_slew)] = [
+            constraint_entries[(task.corner, task.pin, task.check, task.edge, task.clock_slew)] = [
                 found.get(label) for label in task.labels()]
 
     for name in corner_names:
         target = by_corner[name]
-        table = delays.get(name, {})
-        slews, loads = list(settings.delay_slews), list(settings.delay_loads)
-        arc = {"pin": spec.output, "related_pin": spec.clock, "timing_type": "rising_edge",
-               "index_1": slews, "index_2": loads}
-        for edge, delay_name, transition_name in (("rise", "cell_rise", "rise_transition"),
-                                                  ("fall", "cell_fall", "fall_transition")):
-            delay_rows, transition_rows, complete = [], [], True
-            for slew in slews:
-                delay_row, transition_row = [], []
-                for load in loads:
-                    entry = table.get(slew, {}).get((edge, load))
-                    if entry is None or entry["errors"]:
-                        complete = False
-                        target["errors"].append({"measurement": "clock_to_q", "edge": edge, "clock_slew": slew,
-                                                 "load": load, "reason": "; ".join(entry["errors"]) if entry
-                                                 else "not measured"})
-                        continue
-                    delay_row.append(entry["value"][0])
-                    transition_row.append(entry["value"][1])
-                delay_rows.append(delay_row)
-                transition_rows.append(transition_row)
-            arc[delay_name] = delay_rows if complete else None
-            arc[transition_name] = transition_rows if complete else None
-        target["clock_to_q"].append(arc)
-
-        for check, timing_type in CHECKS.items():
-            if check not in settings.checks:
-                continue
+        for arc in plans.delay_arcs(spec):
+            target["delays"].append(_delay_arc(arc, delays.get((name, arc.timing_type), {}), settings, target))
+        for table in plans.constraint_tables(spec, settings.checks):
             for criterion in CRITERIA:
-                group = {"pin": spec.data, "related_pin": spec.clock, "timing_type": timing_type,
-                         "criterion": criterion, "index_1": list(settings.clock_slews),
-                         "index_2": list(settings.data_slews)}
-                for edge in EDGES:
-                    rows, complete = [], True
-                    for clock_slew in settings.clock_slews:
-                        row = []
-                        for data_slew, entry in zip(settings.data_slews,
-                                                    constraint_entries[(name, check, edge, clock_slew)]):
-                            value = entry[criterion] if entry is not None else None
-                            if value is None:
-                                complete = False
-                                target["bracket_errors"].append({
-                                    "pin": spec.data, "timing_type": timing_type, "edge": edge,
-                                    "criterion": criterion, "clock_slew": clock_slew, "data_slew": data_slew,
-                                    "reason": "; ".join(entry["errors"]) if entry is not None else "not measured"})
-                            else:
-                                target["runs_per_entry"].setdefault(criterion, []).append(entry["runs"].get(criterion, 0))
-                            row.append(value)
-                        rows.append(row)
-                    group[f"{edge}_constraint"] = rows if complete else None
-                if criterion == "pushout":
-                    target["constraints"].append(group)
-                else:
-                    target["pass_fail"].append(group)
+                group = _constraint_group(table, criterion, settings, constraint_entries, name, target)
+                target["constraints" if criterion == "pushout" else "pass_fail"].append(group)
     return by_corner
 
 
+def _delay_arc(arc, table, settings, target):
+    """One timing arc's delay and transition tables, or None for a table with a failed entry."""
+    slews, loads = list(settings.delay_slews), list(settings.delay_loads)
+    record = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+              "timing_sense": arc.timing_sense, "index_1": slews, "index_2": loads}
+    for edge in arc.edges:
+        delay_name, transition_name = DELAY_NAMES[edge]
+        delay_rows, transition_rows, complete = [], [], True
+        for slew in slews:
+            delay_row, transition_row = [], []
+            for load in loads:
+                entry = table.get(slew, {}).get((edge, load))
+                if entry is None or entry["errors"]:
+                    complete = False
+                    target["errors"].append({"measurement": arc.timing_type, "related_pin": arc.related_pin,
+                                             "edge": edge, "slew": slew, "load": load,
+                                             "reason": "; ".join(entry["errors"]) if entry else "not measured"})
+                    continue
+                delay_row.append(entry["value"][0])
+                transition_row.append(entry["value"][1])
+            delay_rows.append(delay_row)
+            transition_rows.append(transition_row)
+        record[delay_name] = delay_rows if complete else None
+        record[transition_name] = transition_rows if complete else None
+    return record
+
+
+def _constraint_group(table, criterion, settings, constraint_entries, corner_name, target):
+    group = {"pin": table.pin, "related_pin": table.related_pin, "timing_type": table.timing_type,
+             "side": dict(table.side), "criterion": criterion, "index_1": list(settings.clock_slews),
+             "index_2": list(settings.data_slews)}
+    for edge in EDGES:
+        rows, complete = [], True
+        for clock_slew in settings.clock_slews:
+            row = []
+            found = constraint_entries[(corner_name, table.pin, table.check, edge, clock_slew)]
+            for data_slew, entry in zip(settings.data_slews, found):
+                value = entry[criterion] if entry is not None else None
+                if value is None:
+                    complete = False
+                    target["bracket_errors"].append({
+                        "pin": table.pin, "timing_type": table.timing_type, "edge": edge,
+                        "criterion": criterion, "clock_slew": clock_slew, "data_slew": data_slew,
+                        "reason": "; ".join(entry["errors"]) if entry is not None else "not measured"})
+                else:
+                    target["runs_per_entry"].setdefault(criterion, []).append(entry["runs"].get(criterion, 0))
+                row.append(value)
+            rows.append(row)
+        group[f"{edge}_constraint"] = rows if complete else None
+    return group
+
+
 # results files
-def result_path(cell_name, corner_name, folder="build/results"):
-    return Path(folder) / f"{cell_name}__{corner_name}.json"
+def result_path(cell_name, corner_name, folder="build/results", plan_name="product"):
+    """Each plan keeps its own results, so a sample run never meets a product result."""
+    if plan_name not in plans.PLANS:
+        raise ResultsError(f"unknown plan {plan_name!r}; plans are {', '.join(plans.PLANS)}")
+    return Path(folder) / plan_name / f"{cell_name}__{corner_name}.json"
 
 
 class Claim:
@@ -421,11 +453,11 @@ class Claim:
     never replaces the result of a complete one.
     """
 
-    def __init__(self, cell_name, corner_names, folder, complete):
+    def __init__(self, cell_name, corner_names, folder, complete, plan_name="product"):
         self.handles = []
         try:
             for corner_name in corner_names:
-                path = result_path(cell_name, corner_name, folder)
+                path = result_path(cell_name, corner_name, folder, plan_name)
                 path.parent.mkdir(parents=True, exist_ok=True)
                 lock = path.with_name(path.name + ".lock")
                 handle = open(lock, "w")
@@ -461,7 +493,7 @@ def _complete(path):
 
 
 def save(result, folder="build/results"):
-    path = result_path(result["cell"], result["corner"], folder)
+    path = result_path(result["cell"], result["corner"], folder, result["scope"]["plan"])
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     partial.write_text(json.dumps(result, indent=1, default=float))
@@ -469,10 +501,11 @@ def save(result, folder="build/results"):
     return path
 
 
-def load(cell_name, corner_name, folder="build/results"):
-    path = result_path(cell_name, corner_name, folder)
+def load(cell_name, corner_name, folder="build/results", plan_name="product"):
+    path = result_path(cell_name, corner_name, folder, plan_name)
     if not path.exists():
-        raise ResultsError(f"{path} is missing: characterise {cell_name} at {corner_name} first")
+        raise ResultsError(f"{path} is missing: characterise {cell_name} at {corner_name} for the {plan_name} "
+                           "plan first")
     try:
         return json.loads(path.read_text())
     except ValueError as error:

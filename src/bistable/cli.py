@@ -9,12 +9,13 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from bistable import cells, characterise, golden, kit, offgrid, report, verilog
+from bistable import cells, characterise, golden, kit, offgrid, pending, plan as plans, report, verilog
 from bistable.liberty import write_library
 from bistable.spice import pool
 from bistable.spice.cache import Cache
 
 LIBRARY_FOLDER = Path("build/lib")
+STAGING_FOLDER = LIBRARY_FOLDER / "staging"
 RESULT_FOLDER = Path("build/results")
 
 
@@ -82,8 +83,8 @@ def command_characterise(arguments):
 
     # grids
     header = characterise.header_for(spec)
-    planned = characterise.default_settings(header, spec=spec)
-    settings = characterise.default_settings(header, arguments.constraint_load, spec=spec)
+    planned = characterise.default_settings(header, spec=spec, plan_name=arguments.plan)
+    settings = characterise.default_settings(header, arguments.constraint_load, spec=spec, plan_name=arguments.plan)
     if arguments.kit_points:
         settings.clock_slews = settings.data_slews = tuple(kit.CONSTRAINT_SLEWS)
     elif arguments.grid is not None:
@@ -93,16 +94,20 @@ def command_characterise(arguments):
         settings.delay_slews = pick(header.delay_index_1, arguments.delay_grid, "--delay-grid", "clock slew axis")
         settings.delay_loads = pick(header.delay_index_2, arguments.delay_grid, "--delay-grid", "load axis")
     if arguments.check:
+        outside = [check for check in arguments.check if check not in planned.checks]
+        if outside:
+            raise UsageError(f"--check {outside[0]}: the {arguments.plan} plan of {spec.name} has no "
+                             f"{outside[0]} tables")
         settings.checks = tuple(dict.fromkeys(arguments.check))
     complete = characterise.scope(settings, planned)["complete"]
 
     cache = Cache(arguments.cache)
-    with characterise.Claim(spec.name, arguments.corner, arguments.results, complete):
-        total = characterise.entry_count(characterise.plan(arguments.corner, settings))
+    with characterise.Claim(spec.name, arguments.corner, arguments.results, complete, arguments.plan):
+        total = characterise.entry_count(characterise.plan(arguments.corner, settings, spec))
         progress = Progress(total, spec.name, arguments.quiet)
         try:
             results = characterise.characterise(spec.name, arguments.corner, cache, arguments.workers, progress,
-                                                settings, folder=arguments.run_folder)
+                                                settings, folder=arguments.run_folder, plan_name=arguments.plan)
         except KeyboardInterrupt:
             progress.close()
             raise Interrupted(f"interrupted after {progress.done} of {total} entries; their runs are in "
@@ -120,29 +125,83 @@ def command_characterise(arguments):
 def command_liberty(arguments):
     corner = kit.corner(arguments.corner)
     specs = [cells.cell(name) for name in arguments.cell]
-    results = [characterise.load(spec.name, corner.name, arguments.results) for spec in specs]
+    results = [characterise.load(spec.name, corner.name, arguments.results, arguments.plan) for spec in specs]
     header = kit.read_header(kit.HEADER_LIBERTY, specs[0].counterpart)
     name = arguments.library or f"{specs[0].library}__{corner.name}"
-    path = Path(arguments.output or LIBRARY_FOLDER / f"{name}.lib")
-    write_library(path, header, corner, results, library_name=name, partial=arguments.partial)
+    folder = STAGING_FOLDER if arguments.staging else LIBRARY_FOLDER
+    path = Path(arguments.output or folder / f"{name}.lib")
+
+    # constraint tables pass only through their direct searches, except in a staging copy
+    # and in the reference library of kit cells, which is compared with the kit's own tables
+    gate, note = None, f"{arguments.plan} plan"
+    if all(spec.library == "reference" for spec in specs):
+        note = "kit cells on the kit's own constraint points, for the comparison with the kit's tables"
+    elif arguments.staging:
+        note = f"{arguments.plan} plan, staging copy for the direct searches between grid points; not a release"
+    else:
+        rows = {}
+        for result in results:
+            if not result["scope"]["checks"]:
+                continue
+            try:
+                rows[result["cell"]] = offgrid.read(offgrid.result_path(result["cell"], arguments.results,
+                                                                        arguments.plan))
+            except offgrid.OffGridError as error:
+                # with --leave-out the cell's constraint tables go, and must stand on the pending list
+                if not arguments.leave_out:
+                    raise
+                print(f"no direct searches of {result['cell']}: {error}")
+        gate = offgrid.Gate(rows, corner.name)
+    left = [] if arguments.leave_out else None
+    write_library(path, header, corner, results, library_name=name, partial=arguments.partial, gate=gate,
+                  left=left, note=note)
     print(f"wrote {path}")
-    return 0
+    if not left:
+        return 0
+
+    # every table or cell left out of a library that is not a staging copy must stand on
+    # the pending list with its reason
+    for item in left:
+        print(f"left out of {path.name}: {item['cell']} {item['table'] or '(the whole cell)'}: {item['reason']}")
+    if arguments.staging:
+        return 0
+    keys = {key for key, _ in pending.read(arguments.pending)} if arguments.pending else set()
+    absent = [pending_key(item) for item in left if pending_key(item) not in keys]
+    for key in absent:
+        print(f"not on {arguments.pending or 'the pending list'}: {key}")
+    return 1 if absent else 0
+
+
+def pending_key(item):
+    """The pending row that names a left-out cell or table."""
+    if item["table"] is None:
+        return f"library:liberty:{item['cell']}/{item['corner']}/present"
+    pin, timing_type, kind = item["table"].split()
+    return f"brief:library:{item['cell']}/{item['corner']}/{pin}/{timing_type}/{kind}"
 
 
 def command_golden(arguments):
-    measured = golden.measure()
     if arguments.write:
-        Path(arguments.write).write_text(json.dumps(measured, indent=1) + "\n")
+        if arguments.from_run:
+            written = golden.from_run(arguments.cell, arguments.results)
+        else:
+            kit.check_installed()
+            written = golden.searched(arguments.cell)
+        Path(arguments.write).write_text(json.dumps(written, indent=1) + "\n")
         print(f"wrote {arguments.write}")
         return 0
     expected, tolerance = golden.read(arguments.check)
-    misses = golden.compare(expected["points"], measured["points"], tolerance)
+    if arguments.cell_of_sample:
+        golden.check_coverage(expected, arguments.cell_of_sample)
+    kit.check_installed()
+    measured = golden.measure(expected, arguments.workers)
+    misses = golden.compare(expected["points"], measured, tolerance)
     for line in misses:
         print(line)
     if misses:
-        print(f"golden setup moved: {len(misses)} values more than {tolerance} ps from {arguments.check}")
+        print(f"golden {expected['cell']} moved: {len(misses)} values more than {tolerance} ps from {arguments.check}")
         return 1
-    print(f"golden setup holds: {len(expected['points'])} points within {tolerance} ps")
+    print(f"golden {expected['cell']} holds: {len(expected['points'])} points within {tolerance} ps")
     return 0
 
 
@@ -154,7 +213,8 @@ def command_offgrid(arguments):
         raise UsageError(f"--workers {arguments.workers} must be 1 or more")
     libraries = {}
     for corner in arguments.corner:
-        libraries[corner] = LIBRARY_FOLDER / f"{spec.library}__{corner}.lib"
+        libraries[corner] = Path((arguments.liberty or str(STAGING_FOLDER / f"{spec.library}__{{corner}}.lib"))
+                                 .format(corner=corner))
         if not libraries[corner].exists():
             raise FileNotFoundError(f"{libraries[corner]} is missing: write the library first")
 
@@ -170,14 +230,16 @@ def command_offgrid(arguments):
     for corner in arguments.corner:
         tables = offgrid.library_tables(libraries[corner], spec.name)
         rows += offgrid.judge([point for point in direct if point["corner"] == corner], tables)
-    offgrid.save(rows, Path(arguments.results) / f"{spec.name}.offgrid.json")
+    offgrid.save(rows, offgrid.result_path(spec.name, arguments.results, arguments.plan),
+                 ", ".join(str(path) for path in libraries.values()))
     print(offgrid.report(rows))
     misses = [row for row in rows if not row["within"]]
     print(f"constraints against direct searches: {len(rows) - len(misses)} of {len(rows)} points within "
           f"{offgrid.BOUND_PCT}% or {offgrid.BOUND_PS} ps")
     if misses:
-        print(f"constraint table off a direct search at {len(misses)} points")
-    return 1 if misses else 0
+        print(f"constraint table off a direct search at {len(misses)} points"
+              + ("; the written library leaves those tables out" if arguments.keep_going else ""))
+    return 1 if misses and not arguments.keep_going else 0
 
 
 def command_verilog(arguments):
@@ -192,7 +254,7 @@ def command_verilog(arguments):
 def command_report(arguments):
     for name in arguments.corner:
         kit.corner(name)
-    results = [characterise.load(cells.cell(name).name, corner, arguments.results)
+    results = [characterise.load(cells.cell(name).name, corner, arguments.results, arguments.plan)
                for name in arguments.cell for corner in arguments.corner]
     if arguments.format == "rst":
         medians = drift = None
@@ -260,6 +322,9 @@ def parser():
     run.add_argument("--check", action="append", choices=sorted(characterise.CHECKS),
                      help="measure only these constraint checks, repeatable (default both); a partial run")
     run.add_argument("--quiet", action="store_true", help="no progress bar")
+    run.add_argument("--plan", choices=plans.PLANS, default="product",
+                     help="product: every table of the cell; sample: the tables the CI sample lists for it "
+                          "(default product)")
     run.set_defaults(handler=command_characterise)
 
     liberty = commands.add_parser("liberty", help="write one corner's Liberty from saved results")
@@ -269,6 +334,12 @@ def parser():
     liberty.add_argument("--output", help="file to write (default build/lib/LIBRARY.lib)")
     liberty.add_argument("--partial", action="store_true",
                          help="accept results of a partial run and leave out, with a comment, what it lacks")
+    liberty.add_argument("--plan", choices=plans.PLANS, default="product", help="which plan's results (default product)")
+    liberty.add_argument("--staging", action="store_true",
+                         help="write every table, ungated, to build/lib/staging for bistable offgrid to judge")
+    liberty.add_argument("--leave-out", action="store_true",
+                         help="leave out a cell that cannot be written, and write the others")
+    liberty.add_argument("--pending", help="pending list on which every left-out cell and table must stand")
     liberty.set_defaults(handler=command_liberty)
 
     show = commands.add_parser("report", help="print tables, criteria and run counts")
@@ -277,12 +348,21 @@ def parser():
     show.add_argument("--format", choices=("text", "rst"), default="text", help="plain text or reStructuredText")
     show.add_argument("--reference-csv", help="the sign-off command's comparison file of the reference cells")
     show.add_argument("--output", help="write the report to this file, replacing it only once whole")
+    show.add_argument("--plan", choices=plans.PLANS, default="product", help="which plan's results (default product)")
     show.set_defaults(handler=command_report)
 
-    gold = commands.add_parser("golden", help="re-search the golden setup points from an empty cache")
+    gold = commands.add_parser("golden", help="re-search golden constraint points from an empty cache")
     target = gold.add_mutually_exclusive_group(required=True)
-    target.add_argument("--check", help="committed golden file to compare with")
-    target.add_argument("--write", help="write the measured points to this file")
+    target.add_argument("--check", help="committed golden file whose points are searched again and compared")
+    target.add_argument("--write", help="write a golden file")
+    gold.add_argument("--cell", default=golden.CELL, help=f"cell of the file to write (default {golden.CELL})")
+    gold.add_argument("--from-run", action="store_true",
+                      help="take the values from the product run in --results instead of searching the setup "
+                           "points now")
+    gold.add_argument("--workers", type=int, default=2, help="worker processes of the searches (default 2)")
+    gold.add_argument("--cell-of-sample", metavar="CELL",
+                      help="with --check: the file must hold a grid point and a last-interval point of every "
+                           "constraint table of this cell at 1.80 V")
     gold.set_defaults(handler=command_golden)
 
     between = commands.add_parser("offgrid", help="search constraints between grid points and judge the library")
@@ -295,6 +375,12 @@ def parser():
     between.add_argument("--where", action="append", choices=("grid", "between"),
                          help="grid points, points between them, or both (default)")
     between.add_argument("--quiet", action="store_true", help="no progress bar")
+    between.add_argument("--plan", choices=plans.PLANS, default="product",
+                         help="whose results folder takes the direct searches (default product)")
+    between.add_argument("--liberty",
+                         help="library to judge, {corner} for the corner (default build/lib/staging/LIBRARY__{corner}.lib)")
+    between.add_argument("--keep-going", action="store_true",
+                         help="exit 0 on a miss; the gated library then leaves the missed table out")
     between.set_defaults(handler=command_offgrid)
 
     model = commands.add_parser("verilog", help="write functional Verilog with specify values from a library")

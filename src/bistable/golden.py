@@ -1,43 +1,120 @@
-"""Golden setup points: a few searches re-run from an empty cache against committed values."""
+"""Golden constraint points: a few searches re-run from an empty cache against committed values."""
 
 import json
 from pathlib import Path
 
-from bistable import cells, characterise, kit
+from bistable import cells, characterise, kit, offgrid, plan as plans
 
 CELL = "bistable__dff_1"
 CORNER = "tt_025C_1v80"
 POINTS = ((0.01, 0.01), (0.1224745, 0.1224745))
 EDGES = ("rise", "fall")
 TOLERANCE_PS = 1.0
-GENERATOR = "bistable golden --write"
+
+# points taken from a product run: one grid point and one in the last interval of both axes
+RUN_GRID_POINT = (0.1224745, 0.1224745)
+RUN_LAST_INTERVAL = (-1, -1)
 
 
 class GoldenError(RuntimeError):
     pass
 
 
-def measure(folder="build/run/golden"):
-    """Search setup at the golden points in one fresh worker with no cache rows."""
-    spec = cells.cell(CELL)
+def measure(golden, workers=1, folder="build/run/golden"):
+    """Search every point of a golden file in fresh workers with no cache rows."""
+    spec = cells.cell(golden["cell"])
+    corner = golden["corner"]
     settings = characterise.default_settings(characterise.header_for(spec))
-    tasks = []
-    for edge in EDGES:
-        for clock_slew, data_slew in POINTS:
-            tasks.append(characterise.Task("constraint", CORNER, "setup", edge, clock_slew, (data_slew,)))
-    outcome = characterise.measure(spec, kit.corner(CORNER), tasks, settings, None, 1, folder=folder)
+    side = plans.side_state(spec)
+    tasks = [characterise.Task("constraint", corner, point["check"], point["edge"], point["clock_slew"],
+                               (point["data_slew"],), pin=point.get("pin", spec.data),
+                               side=plans.check_side_state(spec, point.get("pin", spec.data), side))
+             for point in golden["points"]]
+    outcome = characterise.measure(spec, kit.corner(corner), tasks, settings, None, workers, folder=folder)
 
     points = []
     for number, task in enumerate(tasks):
         for data_slew in task.labels():
             entry, reason = characterise.found_entry(outcome, number, data_slew)
             if entry is None or entry["errors"]:
-                raise GoldenError(f"setup {task.edge} at {task.clock_slew}/{data_slew} ns: {reason}")
-            points.append({"check": "setup", "edge": task.edge, "clock_slew": task.clock_slew,
+                raise GoldenError(f"{task.check} {task.edge} at {task.clock_slew}/{data_slew} ns: {reason}")
+            points.append({"pin": task.pin, "check": task.check, "edge": task.edge, "clock_slew": task.clock_slew,
                            "data_slew": entry["data_slew"], "pushout_ns": entry["pushout"],
                            "pass_fail_ns": entry["pass_fail"]})
-    return {"generator": GENERATOR, "cell": CELL, "corner": CORNER,
-            "constraint_load_pf": settings.constraint_load, "tolerance_ps": TOLERANCE_PS, "points": points}
+    return points
+
+
+def searched(cell_name=CELL, workers=1):
+    """The setup points of a cell, searched now (the long-feedback fault's golden file)."""
+    spec = cells.cell(cell_name)
+    points = [{"check": "setup", "edge": edge, "clock_slew": clock_slew, "data_slew": data_slew}
+              for edge in EDGES for clock_slew, data_slew in POINTS]
+    golden = {"cell": spec.name, "corner": CORNER, "points": points}
+    settings = characterise.default_settings(characterise.header_for(spec))
+    return {"generator": f"bistable golden --write FILE --cell {spec.name}", "cell": spec.name, "corner": CORNER,
+            "constraint_load_pf": settings.constraint_load, "tolerance_ps": TOLERANCE_PS,
+            "points": measure(golden, workers)}
+
+
+def from_run(cell_name, folder="build/results", corner_name=CORNER):
+    """Golden points of every constraint table of a product run: a grid entry and a direct search in the last interval."""
+    spec = cells.cell(cell_name)
+    result = characterise.load(spec.name, corner_name, folder, "product")
+    rows = offgrid.read(offgrid.result_path(spec.name, folder, "product"))
+    points = []
+    for group in result["constraints"]:
+        check = next(check for check, name in plans.CHECKS.items() if name == group["timing_type"])
+        clock_axis, data_axis = group["index_1"], group["index_2"]
+        last = (offgrid.midpoint(clock_axis, RUN_LAST_INTERVAL[0]), offgrid.midpoint(data_axis, RUN_LAST_INTERVAL[1]))
+        for edge in EDGES:
+            table = group[f"{edge}_constraint"]
+            if table is None:
+                raise GoldenError(f"{spec.name} {group['timing_type']} {edge}_constraint failed in the product run")
+            column, row = _index(clock_axis, RUN_GRID_POINT[0]), _index(data_axis, RUN_GRID_POINT[1])
+            points.append({"pin": group["pin"], "check": check, "edge": edge, "clock_slew": clock_axis[column],
+                           "data_slew": data_axis[row], "pushout_ns": table[column][row]})
+            direct = [found for found in rows if (found["corner"], found["pin"], found["timing_type"], found["edge"],
+                                                  round(found["clock_slew"], 9), round(found["data_slew"], 9))
+                      == (corner_name, group["pin"], group["timing_type"], edge, round(last[0], 9), round(last[1], 9))]
+            if len(direct) != 1 or direct[0].get("value") is None:
+                raise GoldenError(f"the product run has no direct search of {spec.name} {group['timing_type']} "
+                                  f"{edge} at {last[0]:.4g}/{last[1]:.4g} ns")
+            points.append({"pin": group["pin"], "check": check, "edge": edge, "clock_slew": last[0],
+                           "data_slew": last[1], "pushout_ns": direct[0]["value"]})
+    if not points:
+        raise GoldenError(f"the product run of {spec.name} holds no constraint table")
+    return {"generator": f"bistable golden --write FILE --cell {spec.name} --from-run (product run {result['run_id']})",
+            "cell": spec.name, "corner": corner_name, "run_id": result["run_id"],
+            "constraint_load_pf": result["settings"]["constraint_load"], "tolerance_ps": TOLERANCE_PS,
+            "points": points}
+
+
+def check_coverage(golden, cell_name):
+    """A sample cell's golden file must be its own, at 1.80 V, with a grid point and a last-interval point of
+    every constraint table."""
+    spec = cells.cell(cell_name)
+    if golden["cell"] != spec.name:
+        raise GoldenError(f"the golden file of {spec.name} holds points of {golden['cell']}")
+    if golden["corner"] != CORNER:
+        raise GoldenError(f"the golden points of {spec.name} are at {golden['corner']}, not {CORNER}")
+    settings = characterise.default_settings(characterise.header_for(spec), spec=spec)
+    last = (offgrid.midpoint(settings.clock_slews, RUN_LAST_INTERVAL[0]),
+            offgrid.midpoint(settings.data_slews, RUN_LAST_INTERVAL[1]))
+    found = {(point.get("pin", spec.data), point["check"], point["edge"], round(point["clock_slew"], 9),
+              round(point["data_slew"], 9)) for point in golden["points"]}
+    for table in plans.constraint_tables(spec):
+        for edge in EDGES:
+            for where, (clock_slew, data_slew) in (("grid", RUN_GRID_POINT), ("last interval", last)):
+                if (table.pin, table.check, edge, round(clock_slew, 9), round(data_slew, 9)) not in found:
+                    raise GoldenError(f"the golden file of {spec.name} has no {where} point of {table.pin} "
+                                      f"{table.timing_type} with {'rising' if edge == 'rise' else 'falling'} data")
+
+
+def _index(axis, value):
+    for number, point in enumerate(axis):
+        if abs(point - value) <= 1e-9:
+            return number
+    raise GoldenError(f"{value} ns is not on the axis {axis}")
 
 
 def read(path):
@@ -46,11 +123,15 @@ def read(path):
         raise GoldenError(f"{path} is missing")
     try:
         golden = json.loads(path.read_text())
+        cells.cell(golden["cell"])
+        kit.corner(golden["corner"])
         points = golden["points"]
         tolerance = float(golden["tolerance_ps"])
         for point in points:
-            for key in ("edge", "clock_slew", "data_slew", "pushout_ns", "pass_fail_ns"):
-                float(point[key]) if key != "edge" else point[key]
+            if point["check"] not in plans.CHECKS or point["edge"] not in EDGES:
+                raise ValueError(f"a point has check {point['check']!r} and edge {point['edge']!r}")
+            for key in ("clock_slew", "data_slew", "pushout_ns"):
+                float(point[key])
     except (ValueError, KeyError, TypeError) as error:
         raise GoldenError(f"{path} is garbled: {error}") from error
     if not points:
@@ -61,19 +142,24 @@ def read(path):
 def compare(expected, measured, tolerance_ps):
     """Lines naming every golden value that moved by more than the tolerance, or is missing."""
     def key(point):
-        return (point["edge"], round(point["clock_slew"], 9), round(point["data_slew"], 9))
+        return (point.get("pin", "D"), point.get("check", "setup"), point["edge"], round(point["clock_slew"], 9),
+                round(point["data_slew"], 9))
+
+    def name(point):
+        return f"{point.get('check', 'setup')} {point['edge']} at {point['clock_slew']:.7g}/{point['data_slew']:.7g} ns"
 
     found = {key(point): point for point in measured}
     misses = []
     for point in expected:
         other = found.get(key(point))
         if other is None:
-            misses.append(f"setup {point['edge']} at {point['clock_slew']}/{point['data_slew']} ns was not measured")
+            misses.append(f"{name(point)} was not measured")
             continue
         for criterion in ("pushout_ns", "pass_fail_ns"):
+            if criterion not in point:
+                continue
             moved = (other[criterion] - point[criterion]) * 1000.0
             if abs(moved) > tolerance_ps:
-                misses.append(f"setup {point['edge']} at {point['clock_slew']}/{point['data_slew']} ns, "
-                              f"{criterion[:-3]}: {point[criterion] * 1000:.2f} ps committed, "
+                misses.append(f"{name(point)}, {criterion[:-3]}: {point[criterion] * 1000:.2f} ps committed, "
                               f"{other[criterion] * 1000:.2f} ps now ({moved:+.2f} ps)")
     return misses

@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from bistable import cells, characterise, kit
+from bistable import cells, characterise, kit, plan as plans
 from bistable.liberty import read_library
 
 # Midpoints of intervals, so every point is off the grid in both axes: early
@@ -44,7 +44,7 @@ def allowed_ps(direct_ps):
 
 
 def library_tables(liberty, cell_name):
-    """The written constraint tables of one cell: {(timing_type, edge): Table}."""
+    """The written constraint tables of one cell: {(pin, timing_type, edge): Table}."""
     library = read_library(liberty)
     cell = library.group("cell", cell_name)
     tables = {}
@@ -56,7 +56,7 @@ def library_tables(liberty, cell_name):
             for edge in ("rise", "fall"):
                 groups = timing.all(f"{edge}_constraint")
                 if groups:
-                    tables[(timing_type, edge)] = groups[0].table()
+                    tables[(pin.arguments[0], timing_type, edge)] = groups[0].table()
     return tables
 
 
@@ -64,9 +64,10 @@ def judge(direct, tables):
     """One row a point: the direct value, the library's, the error and whether it is within the bound."""
     rows = []
     for point in direct:
-        table = tables.get((point["timing_type"], point["edge"]))
+        table = tables.get((point["pin"], point["timing_type"], point["edge"]))
         if table is None:
-            raise OffGridError(f"the library has no {point['timing_type']} {point['edge']}_constraint table")
+            raise OffGridError(f"the library has no {point['pin']} {point['timing_type']} "
+                               f"{point['edge']}_constraint table")
         if point["value"] is None:
             raise OffGridError(f"the direct search at {point['clock_slew']}/{point['data_slew']} ns failed: "
                                + point["error"])
@@ -88,15 +89,16 @@ def measure(cell_name, corner_names, workers=2, folder="build/run/offgrid", chec
     settings = characterise.default_settings(characterise.header_for(spec))
     found = points(settings.clock_slews, settings.data_slews, where)
     kinds = {(clock_slew, data_slew): kind for kind, clock_slew, data_slew in found}
-    tasks = [characterise.Task("constraint", corner, check, edge, clock_slew, (data_slew,))
-             for corner in corner_names for check in checks for edge in ("rise", "fall")
+    tasks = [characterise.Task("constraint", corner, table.check, edge, clock_slew, (data_slew,), pin=table.pin,
+                               side=plans.check_side_state(spec, table.pin, table.side))
+             for corner in corner_names for table in plans.constraint_tables(spec, checks) for edge in ("rise", "fall")
              for _, clock_slew, data_slew in found]
     outcome = characterise.measure(spec, corners[0], tasks, settings, None, workers, progress, folder)
     direct = []
     for number, task in enumerate(tasks):
         for data_slew in task.labels():
             entry, error = characterise.found_entry(outcome, number, data_slew)
-            direct.append({"corner": task.corner, "timing_type": TIMING_TYPES[task.check],
+            direct.append({"corner": task.corner, "pin": task.pin, "timing_type": TIMING_TYPES[task.check],
                            "where": kinds[(task.clock_slew, data_slew)], "edge": task.edge,
                            "clock_slew": task.clock_slew, "data_slew": data_slew,
                            "value": entry["pushout"] if entry is not None else None, "error": error})
@@ -115,6 +117,69 @@ def report(rows):
     return "\n".join(lines)
 
 
-def save(rows, path):
+def save(rows, path, liberty):
+    """Rows with the library they judged, so the gate can tell that the written tables are the judged ones."""
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps(rows, indent=1))
+    Path(path).write_text(json.dumps({"liberty": str(liberty), "rows": rows}, indent=1))
+
+
+def result_path(cell_name, folder="build/results", plan_name="product"):
+    return Path(folder) / plan_name / f"{cell_name}.offgrid.json"
+
+
+def read(path):
+    path = Path(path)
+    if not path.exists():
+        raise OffGridError(f"{path} is missing: run bistable offgrid on the cell first")
+    try:
+        rows = json.loads(path.read_text())["rows"]
+        for row in rows:
+            for key in ("corner", "pin", "timing_type", "edge", "where", "clock_slew", "data_slew", "library_ps",
+                        "within"):
+                row[key]
+    except (ValueError, KeyError, TypeError) as error:
+        raise OffGridError(f"{path} is garbled: {error!r}") from None
+    return rows
+
+
+class Gate:
+    """Passes a constraint table only if every planned direct search of it is within the bound.
+
+    The table must also be the one that was judged: its lookup at each point must give
+    the library value the search was compared with.
+    """
+
+    def __init__(self, rows_by_cell, corner, where=("grid", "between")):
+        self.rows = rows_by_cell
+        self.corner = corner
+        self.where = where
+
+    def __call__(self, cell_name, pin, timing_type, kind, table):
+        edge = kind.removesuffix("_constraint")
+        rows = [row for row in self.rows.get(cell_name, [])
+                if (row["corner"], row["pin"], row["timing_type"], row["edge"]) == (self.corner, pin, timing_type, edge)]
+        if not rows:
+            return "no direct searches between grid points"
+        planned = points(table.index_1, table.index_2, self.where)
+        judged = {(row["where"], round(row["clock_slew"], 9), round(row["data_slew"], 9)) for row in rows}
+        missing = [point for point in planned if (point[0], round(point[1], 9), round(point[2], 9)) not in judged]
+        if missing:
+            return f"{len(missing)} of its {len(planned)} direct searches were not run"
+        for row in rows:
+            if abs(table.lookup(row["clock_slew"], row["data_slew"]) * 1000.0 - row["library_ps"]) > 1e-6:
+                return (f"the table differs from the one judged at {row['clock_slew']:.4g}/{row['data_slew']:.4g} ns; "
+                        "run bistable offgrid again")
+        misses = [row for row in rows if not row["within"]]
+        if misses:
+            worst = worst_miss(misses)
+            return (f"{len(misses)} of {len(rows)} direct searches off the table, worst {worst['error_ps']:+.2f} ps "
+                    f"against {worst['allowed_ps']:.2f} ps allowed at {worst['clock_slew']:.4g}/"
+                    f"{worst['data_slew']:.4g} ns")
+        return None
+
+
+def worst_miss(rows):
+    """The row furthest past its allowed error."""
+    if not rows:
+        raise OffGridError("no rows to pick the worst miss from")
+    return max(rows, key=lambda row: abs(row["error_ps"]) - row["allowed_ps"])

@@ -10,6 +10,7 @@ import tempfile
 from pathlib import Path
 
 from bistable import kit
+from bistable.liberty import LibertySyntaxError, read_library
 
 STA_FOLDER = Path(__file__).resolve().parents[2] / "sta"
 TWO_REGISTER_SCRIPT = STA_FOLDER / "two_register.tcl"
@@ -25,6 +26,22 @@ DATA_EDGES = {"rise": "^", "fall": "v"}
 # The reports print six decimals of a nanosecond.
 SLEW_TOLERANCE = 1e-6
 
+# The script and the report reader look at reg2/CLK and reg2/D.
+CLOCK_PIN = "CLK"
+DATA_PIN = "D"
+
+TWO_REGISTER = """module two_register (clk, data_in, data_out);
+    input  clk;
+    input  data_in;
+    output data_out;
+
+    wire stage;
+
+    {cell} reg1 (.CLK(clk), .D(data_in),{ties} .{output}(stage));
+    {cell} reg2 (.CLK(clk), .D(stage),{ties} .{output}(data_out));
+endmodule
+"""
+
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _SECTION = re.compile(r"^check (setup|hold) (rise|fall)$")
 _WARNING = re.compile(r"^\s*warning\b", re.IGNORECASE)
@@ -35,29 +52,91 @@ class ToolError(RuntimeError):
     pass
 
 
-def check_values(liberty, clock_slew, data_slew, timeout=120):
-    """Library setup and hold times OpenSTA applies at reg2 of the two-register path.
+def check_values(liberty, clock_slew, data_slew, cell=CELL, tables=None, timeout=120):
+    """Library setup and hold times OpenSTA applies at reg2 of a two-register path of `cell`.
 
     Returns {"setup_rising": {"rise_constraint": ns, "fall_constraint": ns},
     "hold_rising": {...}}, where rise_constraint is the check for a rising D.
+    `tables` names the (timing type, kind) pairs the library holds for the cell, all
+    four unless given; OpenSTA must time those and find no check for the others.
     """
+    every = {(timing_type, kind) for timing_type in TIMING_TYPES.values() for kind in CONSTRAINT_KINDS.values()}
+    held = every if tables is None else set(tables)
+    if not held or held - every:
+        raise ValueError(f"tables must be drawn from {sorted(every)}, not {sorted(held)}")
     liberty = existing_file(liberty, "Liberty file")
-    for path, what in ((TWO_REGISTER_SCRIPT, "OpenSTA script"), (TWO_REGISTER_NETLIST, "netlist")):
-        existing_file(path, what)
+    existing_file(TWO_REGISTER_SCRIPT, "OpenSTA script")
     clock_slew = checked_slew(clock_slew, "clock slew")
     data_slew = checked_slew(data_slew, "data slew")
+    netlist = two_register_netlist(liberty, cell)
 
-    environment = dict(os.environ, LIBERTY=str(liberty),
-                       CLOCK_SLEW=repr(clock_slew), DATA_SLEW=repr(data_slew))
-    command = [find_tool("sta"), "-no_init", "-no_splash", "-exit", str(TWO_REGISTER_SCRIPT)]
-    output = run_tool(command, environment, timeout, "OpenSTA")
+    with tempfile.TemporaryDirectory(prefix="bistable-checks-") as folder:
+        path = Path(folder) / "two_register.v"
+        path.write_text(netlist, encoding="utf-8")
+        environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(path),
+                           CLOCK_SLEW=repr(clock_slew), DATA_SLEW=repr(data_slew))
+        command = [find_tool("sta"), "-no_init", "-no_splash", "-exit", str(TWO_REGISTER_SCRIPT)]
+        output = run_tool(command, environment, timeout, "OpenSTA")
 
     sections = _sections(output)
-    values = {timing_type: {} for timing_type in TIMING_TYPES.values()}
+    values = {timing_type: {} for timing_type in sorted({timing_type for timing_type, _ in held})}
     for (check, edge), lines in sections.items():
-        value = _check_value(check, edge, lines, clock_slew, data_slew)
-        values[TIMING_TYPES[check]][CONSTRAINT_KINDS[edge]] = value
+        timing_type, kind = TIMING_TYPES[check], CONSTRAINT_KINDS[edge]
+        if (timing_type, kind) in held:
+            values[timing_type][kind] = _check_value(check, edge, lines, clock_slew, data_slew, cell)
+        elif [line.strip() for line in lines if line.strip()] != ["No paths found."]:
+            raise ToolError(f"OpenSTA timed a {timing_type} check for a {'rising' if edge == 'rise' else 'falling'} "
+                            f"D at reg2 ({cell}), where the library holds no {kind}:\n" + "\n".join(lines))
     return values
+
+
+def two_register_netlist(liberty, cell):
+    """Verilog of two `cell` registers in a row, with any clear or preset pin held inactive.
+
+    For bistable__dff_1 this is sta/two_register.v, the netlist of the timed path.
+    """
+    try:
+        library = read_library(liberty)
+    except (LibertySyntaxError, UnicodeDecodeError) as error:
+        raise ToolError(f"unreadable Liberty: {str(error).strip().splitlines()[0]}") from None
+    where = f"{Path(liberty).name}, cell {cell}"
+    found = [group for group in library.all("cell") if group.arguments[:1] == (cell,)]
+    if len(found) != 1:
+        raise ToolError(f"{Path(liberty).name} holds {len(found)} cells named {cell}, not one")
+    (group,) = found
+    ff = [state for state in group.all("ff") if state.arguments]
+    if len(ff) != 1:
+        raise ToolError(f"{where} holds {len(ff)} named ff groups, not one")
+    ff = ff[0]
+    pins = {pin.arguments[0]: pin.attributes for pin in group.all("pin") if pin.arguments}
+
+    clock, data = ff.attributes.get("clocked_on"), ff.attributes.get("next_state")
+    if (clock, data) != (CLOCK_PIN, DATA_PIN):
+        raise ToolError(f"{where} clocks {data!r} on {clock!r}; the two-register check needs "
+                        f"{DATA_PIN} on {CLOCK_PIN}")
+
+    # clear and preset held inactive
+    ties = {}
+    for attribute in ("clear", "preset"):
+        expression = ff.attributes.get(attribute)
+        if expression is None:
+            continue
+        pin, level = (expression[1:], "1'b1") if expression.startswith("!") else (expression, "1'b0")
+        if pin not in pins:
+            raise ToolError(f"{where} has {attribute} {expression!r}, not a pin or an inverted pin")
+        ties[pin] = level
+    loose = [name for name, pin in pins.items() if pin.get("direction") == "input"
+             and name not in (CLOCK_PIN, DATA_PIN, *ties)]
+    if loose:
+        raise ToolError(f"{where} has inputs {', '.join(loose)} that the two-register netlist cannot tie")
+
+    outputs = [name for name, pin in pins.items()
+               if pin.get("direction") == "output" and pin.get("function") == ff.arguments[0]]
+    if len(outputs) != 1:
+        raise ToolError(f"{where} has {len(outputs)} outputs with function {ff.arguments[0]!r}, not one")
+
+    tied = "".join(f" .{pin}({level})," for pin, level in ties.items())
+    return TWO_REGISTER.format(cell=cell, ties=tied, output=outputs[0])
 
 
 def map_design(liberty, gates=kit.HEADER_LIBERTY, timeout=300):
@@ -165,8 +244,8 @@ def _sections(output):
     return sections
 
 
-def _check_value(check, edge, lines, clock_slew, data_slew):
-    where = f"{TIMING_TYPES[check]} check for a {'rising' if edge == 'rise' else 'falling'} D at reg2"
+def _check_value(check, edge, lines, clock_slew, data_slew, cell):
+    where = f"{TIMING_TYPES[check]} check for a {'rising' if edge == 'rise' else 'falling'} D at reg2 ({cell})"
     text = "\n".join(lines)
     if "No paths found" in text:
         raise ToolError(f"OpenSTA found no {where}; the library may lack its {CONSTRAINT_KINDS[edge]}")
@@ -174,8 +253,8 @@ def _check_value(check, edge, lines, clock_slew, data_slew):
         raise ToolError(f"the report of the {where} does not end at reg2:\n{text}")
 
     # slews at reg2
-    data_edge, reported_data_slew = _pin_slew(lines, "reg2/D", where)
-    clock_edge, reported_clock_slew = _pin_slew(lines, "reg2/CLK", where)
+    data_edge, reported_data_slew = _pin_slew(lines, "reg2/D", cell, where)
+    clock_edge, reported_clock_slew = _pin_slew(lines, "reg2/CLK", cell, where)
     if data_edge != DATA_EDGES[edge]:
         raise ToolError(f"the report of the {where} has D {data_edge} at reg2/D")
     if clock_edge != "^":
@@ -199,8 +278,8 @@ def _check_value(check, edge, lines, clock_slew, data_slew):
     return -delay if check == "setup" else delay
 
 
-def _pin_slew(lines, pin, where):
-    suffix = f"{pin} ({CELL})"
+def _pin_slew(lines, pin, cell, where):
+    suffix = f"{pin} ({cell})"
     found = [line for line in lines if line.rstrip().endswith(suffix)]
     if len(found) != 1:
         raise ToolError(f"the report of the {where} holds {len(found)} lines for {pin}")

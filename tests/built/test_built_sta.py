@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -5,12 +6,16 @@ import pytest
 from bistable import sta
 from bistable.liberty import read_library
 
-LIBRARY_FOLDER = Path(__file__).resolve().parents[2] / "build" / "lib"
+BUILD_FOLDER = Path(__file__).resolve().parents[2] / "build" / "lib"
+LIBRARY_FOLDER = Path(os.environ.get("BISTABLE_LIBRARY_FOLDER") or BUILD_FOLDER)
 CORNERS = ["tt_025C_1v80", "tt_025C_1v40"]
-CHECKS = [(timing_type, kind)
-          for timing_type in ("setup_rising", "hold_rising")
-          for kind in ("rise_constraint", "fall_constraint")]
+TIMING_TYPES = ("setup_rising", "hold_rising")
+KINDS = ("rise_constraint", "fall_constraint")
 TOLERANCE = 1e-4
+
+# small.v holds four plain registers and one with an asynchronous active-low reset
+REGISTERS = {"bistable__dff_1": 4, "bistable__dffr_1": 1}
+REFERENCE_REGISTERS = {"sky130_fd_sc_hd__dfxtp_1": 4, "sky130_fd_sc_hd__dfrtp_1": 1}
 
 
 def built_library(corner):
@@ -20,21 +25,33 @@ def built_library(corner):
 
 
 def constraint_tables(path):
-    data = read_library(path).group("cell", "bistable__dff_1").group("pin", "D")
-    tables = {}
-    absent = []
-    for timing_type, kind in CHECKS:
-        groups = [group for group in data.all("timing") if group.attributes.get("timing_type") == timing_type]
-        if len(groups) > 1:
-            pytest.fail(f"{path.name} holds {len(groups)} {timing_type} groups on D")
-        found = groups[0].all(kind) if groups else []
-        if len(found) != 1:
-            absent.append(f"{timing_type} {kind}")
+    """{cell: {(timing type, kind): Table}} of every bistable cell with setup or hold tables on D."""
+    found = {}
+    for cell in read_library(path).all("cell"):
+        name = cell.arguments[0]
+        if not name.startswith("bistable__"):
             continue
-        tables[timing_type, kind] = found[0].table()
-    if absent:
-        pytest.fail(f"{path.name} lacks {', '.join(absent)} on D")
-    return tables
+        tables = {}
+        for pin in cell.all("pin"):
+            if pin.arguments[:1] != ("D",):
+                continue
+            for timing in pin.all("timing"):
+                timing_type = timing.attributes.get("timing_type")
+                if timing_type not in TIMING_TYPES:
+                    continue
+                if timing.attributes.get("related_pin") != "CLK":
+                    pytest.fail(f"{path.name} {name} has a {timing_type} group on D related to "
+                                f"{timing.attributes.get('related_pin')!r}, not CLK")
+                for kind in KINDS:
+                    for group in timing.all(kind):
+                        if (timing_type, kind) in tables:
+                            pytest.fail(f"{path.name} {name} holds two {timing_type} {kind} tables on D")
+                        tables[timing_type, kind] = group.table()
+        if tables:
+            found[name] = tables
+    if not found:
+        pytest.fail(f"{path.name} holds no bistable cell with setup_rising or hold_rising tables on D")
+    return found
 
 
 def points(index_1, index_2):
@@ -49,31 +66,39 @@ def points(index_1, index_2):
     }
 
 
+# OpenSTA
+
 @pytest.mark.parametrize("point", ["grid point", "off grid", "last interval"])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_applies_the_built_checks(corner, point):
     path = built_library(corner)
-    tables = constraint_tables(path)
+    misses = []
+    for cell, tables in constraint_tables(path).items():
+        reported = {}
+        for (timing_type, kind), table in tables.items():
+            clock_slew, data_slew = points(table.index_1, table.index_2)[point]
+            if (clock_slew, data_slew) not in reported:
+                reported[clock_slew, data_slew] = sta.check_values(path, clock_slew, data_slew, cell=cell,
+                                                                   tables=tables)
+            value = reported[clock_slew, data_slew][timing_type][kind]
+            expected = table.lookup(clock_slew, data_slew)
+            if value != pytest.approx(expected, abs=TOLERANCE):
+                misses.append(f"{corner} {cell} {timing_type} {kind} at clock {clock_slew} ns, data {data_slew} ns: "
+                              f"OpenSTA {value}, our lookup {expected}")
+    assert not misses, "\n".join(misses)
 
-    reported = {}
-    for (timing_type, kind), table in tables.items():
-        clock_slew, data_slew = points(table.index_1, table.index_2)[point]
-        if (clock_slew, data_slew) not in reported:
-            reported[clock_slew, data_slew] = sta.check_values(path, clock_slew, data_slew)
-        value = reported[clock_slew, data_slew][timing_type][kind]
-        expected = table.lookup(clock_slew, data_slew)
-        assert value == pytest.approx(expected, abs=TOLERANCE), \
-            f"{corner} {timing_type} {kind} at clock {clock_slew} ns, data {data_slew} ns"
 
+# Yosys
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_maps_with_the_built_library(corner):
     counts = sta.map_design(built_library(corner))
-    assert counts.get("bistable__dff_1") == 4, counts
+    registers = {name: count for name, count in counts.items() if name.startswith("bistable__")}
+    assert registers == REGISTERS, counts
 
 
 def test_yosys_maps_with_the_reference_library():
-    path = Path("build/lib/reference__tt_025C_1v80.lib")
+    path = BUILD_FOLDER / "reference__tt_025C_1v80.lib"
     assert path.exists(), f"{path} is missing: make reference writes it"
     counts = sta.map_design(path)
-    assert counts.get("sky130_fd_sc_hd__dfxtp_1") == 4, counts
+    assert {name: counts.get(name) for name in REFERENCE_REGISTERS} == REFERENCE_REGISTERS, counts

@@ -198,10 +198,6 @@ class Bench:
         rows, self.new_rows = self.new_rows, {}
         return rows
 
-    def side_waves(self, capture):
-        """Steady levels of the pins that are neither clock nor constrained data."""
-        return ()
-
     def key(self, stimulus):
         if self.engine is None:
             raise StimulusError("a bench without a session needs the simulator's identity to key its runs")
@@ -241,7 +237,7 @@ def measure(vectors, spec, stimulus, header):
 def measure_capture(vectors, spec, stimulus, header, settings):
     """Clock-to-Q of the capturing edge and the level Q settles to."""
     time = vectors["time"] * 1e9
-    clock = vectors[f"v({spec.clock.lower()})"]
+    clock = vectors[f"v({settings.get('related', spec.clock).lower()})"]
     output = vectors[f"v({spec.output.lower()})"]
     vdd = stimulus.vdd
     edge = settings["clock_edge"]

@@ -80,8 +80,7 @@ class ConstraintSearch:
             raise SearchLimitError(
                 f"{self.describe()}: {self.run_limit} runs used without reaching the resolution")
         self.runs += 1
-        stimulus = capture_stimulus(self.capture, offset, self.header, self.settle,
-                                    self.bench.side_waves(self.capture))
+        stimulus = capture_stimulus(self.capture, offset, self.header, self.settle)
         result = self.bench.run(stimulus)
         vdd = self.capture.vdd
         if abs(result["q_start"] - self.capture.primed) > PRIMED_TOLERANCE * vdd:

@@ -36,6 +36,7 @@ class Capture:
     data_slew: float
     load: float
     vdd: float
+    side: tuple = ()
 
     def __post_init__(self):
         if self.check not in ("setup", "hold"):
@@ -92,7 +93,12 @@ def last_ramp_end(clock_start, clock_ramp, data_start, data_ramp):
     return max(clock_start + clock_ramp, data_start + data_ramp)
 
 
-def capture_stimulus(capture, offset, header, settle, other_waves=(), step=MAX_STEP_NS):
+def side_waves(side, vdd):
+    """Steady levels of the pins that are neither clock nor constrained data."""
+    return tuple((pin, ((0.0, level * vdd), (1.0, level * vdd))) for pin, level in side)
+
+
+def capture_stimulus(capture, offset, header, settle, step=MAX_STEP_NS):
     clock_ramp = full_ramp(capture.clock_slew, header)
     data_ramp = full_ramp(capture.data_slew, header)
     fast = full_ramp(FAST_SLEW, header)
@@ -113,7 +119,22 @@ def capture_stimulus(capture, offset, header, settle, other_waves=(), step=MAX_S
              (PRIME_FALL + fast, 0.0), (clock_start, 0.0), (clock_start + clock_ramp, vdd))
     data = ((0.0, prime_level), (DATA_PRIME, prime_level), (DATA_PRIME + fast, capture.earlier_level),
             (data_start, capture.earlier_level), (data_start + data_ramp, capture.final_level))
-    waves = (("CLK", clock), ("D", data)) + tuple(other_waves)
+    waves = (("CLK", clock), ("D", data)) + side_waves(capture.side, vdd)
     measure = (("kind", "capture"), ("clock_edge", "rise"), ("expected", capture.expected),
                ("primed", prime_level), ("ready", ready))
     return Stimulus(vdd=vdd, load=capture.load, waves=waves, stop=stop, measure=measure, step=step)
+
+
+def clear_stimulus(reset, slew, load, vdd, header, settle, step=MAX_STEP_NS):
+    """Q primed to 1 by a clock edge, then `reset` falling with CLK held low."""
+    ramp = full_ramp(slew, header)
+    fast = full_ramp(FAST_SLEW, header)
+    capture = Capture("setup", "rise", FAST_SLEW, FAST_SLEW, load, vdd)
+    ready = ready_time(capture)
+    clock = ((0.0, 0.0), (PRIME_RISE, 0.0), (PRIME_RISE + fast, vdd), (PRIME_FALL, vdd), (PRIME_FALL + fast, 0.0))
+    data = ((0.0, vdd), (1.0, vdd))
+    falling = ((0.0, vdd), (ready, vdd), (ready + ramp, 0.0))
+    measure = (("kind", "capture"), ("clock_edge", "fall"), ("related", reset), ("expected", 0.0),
+               ("primed", vdd), ("ready", ready))
+    return Stimulus(vdd=vdd, load=load, waves=(("CLK", clock), ("D", data), (reset, falling)),
+                    stop=ready + ramp + settle, measure=measure, step=step)
