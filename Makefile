@@ -128,7 +128,7 @@ narrow: setup
 	  --check setup --kit-points --delay-grid 0 3 6 --cache build/narrow.sqlite --quiet
 	$(BISTABLE) --results build/narrow liberty --cell bistable__dff_1 --corner tt_025C_1v80 --partial --staging
 
-# doc/results.rst from the last full run and the reference comparison
+# doc/results.rst from the drive 1 cells of the last product run and the reference comparison
 results: setup
-	$(BISTABLE) report --plan sample $(foreach cell,$(call SAMPLE,constrained),--cell $(cell)) $(CORNER_FLAGS) \
+	$(BISTABLE) report --plan product --cell bistable__dff_1 --cell bistable__dffr_1 $(CORNER_FLAGS) \
 	  --format rst --reference-csv build/signoff/reference/models/reference.tt_025C_1v80.csv --output doc/results.rst

@@ -235,3 +235,43 @@ The job control was rebuilt so that finished work is never lost: a worker takes 
      - medium
      - The key now holds the source of ``spice/engine.py`` with that of the ``measure`` package, and the header's thresholds and slew derate. Every number sent to ngspice is formatted in ``measure/bench.py``, which was already in the key.
      - ``tests/test_cache.py`` changes one byte of a copy of ``engine.py`` and the header's slew thresholds and derate, and each must miss.
+
+Review of the table plans and the two libraries
+-----------------------------------------------
+
+The reset flip-flop brought table plans for each kind of cell, a product plan and a CI sample plan with their own results folders, a Liberty writer that takes the required tables from the plan, leaves out what failed and writes a constraint table only after its direct searches passed, and golden points for the sample cells without constraint tables. A fresh reviewer, given only the requirements, the plan and a description of this change, worked cases through it while the first product run was going. The side-state refusals, the clear arc's tables, the separation of results by plan, the gate's refusals and the whole-cell pending key held in the reviewer's reading and experiments. The reviewer also ran the clear arc with CLK low and high and with D at 0 and 1, which ``tests/test_clear.py`` now does as well. Rows R33 to R37 are the cases that broke, and all five were fixed before the product run was quoted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The staging write of ``make library`` used ``--leave-out`` without a pending list, so any left-out cell made it exit 1 and stopped the run before the direct searches. A bracket error in one constraint table was enough, because the whole cell was left out for it, delay arcs included.
+     - high
+     - A staging copy reports what it leaves out and exits 0, and only the gated write checks the pending list. A constraint table whose characterisation failed is left out as a table under its own key, and only a failed delay arc or pin leaves out the whole cell.
+     - ``tests/test_left_out.py`` writes a staging copy without the failed cell and exit 0, and a gated library that leaves out one failed setup table, keeps the cell and exits 1 until the table's key stands on the list.
+   * - R34
+     - ``make library`` ran all of ``tests/built``, which includes the Yosys mapping with the reference library that only ``make reference`` writes, so a clean ``make library`` failed before sign-off. With ``bistable__dffr_1`` left out, Yosys maps the reset register to ``bistable__dffr_2`` and the mapping test fails.
+     - high
+     - ``make library`` runs the gate test and the OpenSTA and Yosys tests of ``tests/built`` on the product library and leaves the sample's and the reference's checks to ``make test``. The mapping test keeps requiring ``bistable__dffr_1``, because the reset register of ``sta/small.v`` must map to it. A product library without that cell therefore fails ``make library`` at that test, which names the cell.
+     - The ``make library`` run quoted in ``doc/method.rst``.
+   * - R35
+     - ``signoff/library.toml`` and ``signoff/bistable.toml`` name Verilog models that did not exist for the new cells, ``tests/cases/golden_dffr_1.json`` did not exist, and ``liberty/`` held ``bistable__dff_1`` alone.
+     - high
+     - The models of all four cells, the golden file and the CI sample's Liberty copies are committed from the runs that ``doc/method.rst`` names.
+     - ``tests/test_pending.py`` requires a Verilog model for every cell of both configurations and reads every sample cell's golden file, and ``signoff run`` compares the sample copies.
+   * - R36
+     - ``cells/sample.toml`` was checked for its shape only. With the reset cell's golden file set to ``tests/cases/golden_setup.json``, CI searched setup points of ``bistable__dff_1`` and passed, and no constraint of the reset cell was checked. A corner key was read but never used.
+     - medium
+     - ``bistable golden --check FILE --cell-of-sample CELL`` requires the file to be that cell's, at 1.80 V, with a grid point and a last-interval point of every constraint table and data edge, and ``make built`` passes the sample's cell. The corner key was dropped, since every sample cell runs at both corners.
+     - ``tests/test_golden.py`` refuses a file of another cell, of the other corner and short of one point, and refuses the setup file as the reset cell's.
+   * - R37
+     - ``signoff/pending`` still called the drive 2 flip-flop, both reset flip-flops and the kit's ``dfrtp_1`` unbuilt once they were built.
+     - low
+     - Those rows are removed.
+     - ``tests/test_pending.py`` fails when a ``brief:cells`` row names a built cell or a ``brief:reference`` row a characterised kit cell.

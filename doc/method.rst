@@ -101,10 +101,17 @@ Each table entry is one search object, and its runs serve both criteria. It firs
 
 The Q load of every setup and hold search is 5 fF. We chose it on the kit's nine constraint points of ``dfxtp_1`` at ``tt_025C_1v80``, characterised on the kit's extracted layout at 1.7, 5, 15 and 50 fF in four runs made between 20:26 and 20:38 UTC on 2026-12-19, before the first commit and with a shorter priming wait than today's. The median error against the kit's tables was 10.8%, 10.7%, 11.1% and 11.6%, so the choice hardly matters there, and 5 fF (about three D inputs) also keeps the priming wait short.
 
+Side states and the clear arc
+-----------------------------
+
+A search of D on a reset cell holds RESET_B at 1, the only state in which D decides what is stored. A search with RESET_B = 0 is refused before any run, because the cell is then held in reset and every offset fails alike. Clock-to-Q is measured in the same state.
+
+The clear arc (``timing_type : clear``, ``timing_sense : positive_unate``) is measured like clock-to-Q, over RESET_B slew and Q load on the counterpart's axes. A priming clock edge stores 1 with D = 1, CLK then stays low, and RESET_B falls from the ready time with the table's slew. The delay runs from the 50% crossing of RESET_B to that of Q, and the fall transition between Q's 80% and 20% points. CLK low is the slower state where the delay is long. In ``tests/test_clear.py`` run on commit ``415d26c`` the clear took 643.4 ps with CLK low and 590.8 ps with CLK high at a 1.5 ns slew and 66 fF, and 144.4 ps against 145.1 ps at 0.1224745 ns and 3.5 fF, where CLK high is slower by less than the 2 ps that the sign-off command allows. D makes no difference, since the reset path runs through the slave's NAND. The same test compares one clear entry with a plain ngspice deck written without our bench (0.1224745 ns, 9.35 fF, 1.80 V): both give 169.81 ps and a fall transition of 55.69 ps.
+
 Runs, the cache and results
 ---------------------------
 
-A characterisation is cut into tasks. A constraint task is one row of a table (one corner, check, data edge and clock slew), searched along its data slews in order, because each search starts from a guess taken from the entries before it. A delay task is one clock slew of the clock-to-Q tables with every load and both Q edges, and a capacitance task is one pin with both edges. The parent process hands each worker one task at a time, longest first, and the worker sends back every table entry as soon as it is finished, together with the runs it simulated for it. Those runs reach the cache at once. A worker that dies is replaced, and its task is handed out once more with the runs of its finished entries, which then come back from those runs without a simulation, so the values equal those of an unbroken run. A task whose worker dies a second time fails, and its unfinished entries are listed with the reason. Ctrl-C stops the workers and keeps what the cache holds, so the same command run again simulates only what is missing. The progress bar counts table entries against their total.
+A characterisation is cut into tasks, which come from the table plan of the cell's kind (``src/bistable/plan.py``). A constraint task is one row of a table (one corner, constrained pin, side state, check, data edge and clock slew), searched along its data slews in order, because each search starts from a guess taken from the entries before it. A delay task is one input slew of one arc with every load and the arc's Q edges (both for clock-to-Q, the falling one for the clear arc), and a capacitance task is one input pin with both edges, the other inputs resting low and RESET_B high. The parent process hands each worker one task at a time, longest first, and the worker sends back every table entry as soon as it is finished, together with the runs it simulated for it. Those runs reach the cache at once. A worker that dies is replaced, and its task is handed out once more with the runs of its finished entries, which then come back from those runs without a simulation, so the values equal those of an unbroken run. A task whose worker dies a second time fails, and its unfinished entries are listed with the reason. Ctrl-C stops the workers and keeps what the cache holds, so the same command run again simulates only what is missing. The progress bar counts table entries against their total.
 
 The cache key of a run is a SHA-256 hash over everything the scalar result depends on.
 

@@ -124,3 +124,40 @@ def test_every_planned_search_of_the_reset_cell_holds_reset_off():
     # 36 constraint rows, 14 delay rows (clock-to-Q and clear) and 3 pins, none twice
     assert len(tasks) == 36 + 14 + 3
     assert len({repr(task) for task in tasks}) == len(tasks)
+
+
+def side_state_deck(slew, load):
+    """Clear with CLK held low and with CLK held high, each from a stored 1."""
+    ramp = slew / 0.6
+    reset = [(0.0, VDD), (RESET_MIDDLE - ramp / 2, VDD), (RESET_MIDDLE + ramp / 2, 0.0)]
+    clocks = {"low": [(0.0, 0.0), (0.3, 0.0), (0.31, VDD), (1.0, VDD), (1.01, 0.0)],
+              "high": [(0.0, 0.0), (0.3, 0.0), (0.31, VDD)]}
+
+    def pwl(points):
+        return "PWL(" + " ".join(f"{time:.6f}n {level}" for time, level in points) + ")"
+
+    lines = ["* clear with either clock level", f'.lib "{kit.MODEL_LIBRARY}" tt',
+             f'.include "{cells.cell(CELL).netlist}"', ".temp 25", f"Vpwr vpwr 0 {VDD}", f"Vd d 0 {VDD}",
+             f"Vreset reset_b 0 {pwl(reset)}"]
+    for level, clock in clocks.items():
+        lines += [f"Vclk_{level} clk_{level} 0 {pwl(clock)}",
+                  f"X{level} clk_{level} d reset_b 0 0 vpwr vpwr q_{level} bistable__dffr_1",
+                  f"C{level} q_{level} 0 {load}p",
+                  f".meas tran delay_{level} trig v(reset_b) val={VDD / 2} fall=1 targ v(q_{level}) val={VDD / 2} fall=1"]
+    lines += [f".tran 1p {RESET_MIDDLE + ramp + 3}n 0 1p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("slew, load", [(1.5, 0.0658824), (0.1224745, 0.0035228)])
+def test_clock_low_is_the_slowest_clear_within_the_bound(tmp_path, slew, load):
+    # the clear arc is measured with CLK low; with CLK high it must not be slower by more than 2 ps
+    (tmp_path / "sides.sp").write_text(side_state_deck(slew, load))
+    kit_init = (kit.MODEL_LIBRARY.parent / "spinit").read_text()
+    (tmp_path / ".spiceinit").write_text(kit_init + "set num_threads=1\n")
+    completed = subprocess.run(["ngspice", "-b", "sides.sp"], cwd=tmp_path, capture_output=True, text=True,
+                               timeout=JOB_SECONDS, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert completed.returncode == 0, completed.stdout[-2000:] + completed.stderr[-2000:]
+    found = {name: float(value) * 1e12 for name, value in
+             re.findall(r"^delay_(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", completed.stdout, re.MULTILINE)}
+    print(f"clear at {slew} ns, {load} pF: CLK low {found['low']:.2f} ps, CLK high {found['high']:.2f} ps")
+    assert found["high"] - found["low"] <= 2.0

@@ -124,3 +124,28 @@ def test_reports_refuse_an_empty_run_count():
         report.render(results)
     with pytest.raises(ValueError):
         report.render_rst(results)
+
+
+def test_medians_of_each_counterpart_and_together(tmp_path):
+    path = write(tmp_path, [
+        "first,CLK-Q,rising_edge,cell_rise,0 0,110,100",
+        "first,CLK-Q,rising_edge,cell_rise,0 1,120,100",
+        "second,CLK-Q,rising_edge,cell_rise,0 0,150,100",
+        "second,RESET_B-Q,clear,cell_fall,0 0,140,100",
+    ])
+    assert report.reference_cells(path) == ["first", "second"]
+    assert report.reference_medians(path, "first") == {"delay": (2, 15.0)}
+    assert report.reference_medians(path, "second") == {"delay": (2, 45.0)}
+    assert report.reference_medians(path) == {"delay": (4, 30.0)}
+    with pytest.raises(ValueError, match="no rows of third"):
+        report.reference_medians(path, "third")
+
+
+def test_clock_drift_leaves_the_clear_arc_out(tmp_path):
+    lines = []
+    for cell in ("first", "second"):
+        for table in ("cell_rise", "cell_fall"):
+            lines += [f"{cell},CLK-Q,rising_edge,{table},0 0,100,100", f"{cell},CLK-Q,rising_edge,{table},1 0,100,120"]
+    lines += ["second,RESET_B-Q,clear,cell_fall,0 0,100,500", "second,RESET_B-Q,clear,cell_fall,1 0,100,100"]
+    path = write(tmp_path, lines)
+    assert report.clock_drift(path, [0.0, 1.0], [0.0, 1.0], "second") == pytest.approx([0.0, 20.0])

@@ -133,7 +133,11 @@ def command_liberty(arguments):
 
     # constraint tables pass only through their direct searches, except in a staging copy
     # and in the reference library of kit cells, which is compared with the kit's own tables
-    gate, note = None, f"{arguments.plan} plan"
+    gate = None
+    note = {"product": "product library: every table of every cell, each setup and hold table written only after "
+                       "its direct searches between grid points passed",
+            "sample": "CI sample library of cells/sample.toml: setup and hold tables only of the cells it lists with "
+                      "them, each written only after its direct searches between grid points passed"}[arguments.plan]
     if all(spec.library == "reference" for spec in specs):
         note = "kit cells on the kit's own constraint points, for the comparison with the kit's tables"
     elif arguments.staging:
@@ -259,11 +263,15 @@ def command_report(arguments):
     if arguments.format == "rst":
         medians = drift = None
         if arguments.reference_csv:
-            medians = report.reference_medians(arguments.reference_csv)
-            header = kit.read_header(kit.HEADER_LIBERTY, cells.cell(arguments.cell[0]).counterpart)
-            slews = kit.CONSTRAINT_SLEWS
-            drift = (slews, report.clock_drift(arguments.reference_csv, header.delay_index_1, slews),
-                     report.constraint_median_without_drift(arguments.reference_csv, header.delay_index_1, slews))
+            path, slews = arguments.reference_csv, kit.CONSTRAINT_SLEWS
+            names = report.reference_cells(path)
+            medians = {name: report.reference_medians(path, name) for name in names}
+            medians["together"] = report.reference_medians(path)
+            drift = {}
+            for name in names:
+                axis = kit.read_header(kit.HEADER_LIBERTY, cells.cell(name).counterpart).delay_index_1
+                drift[name] = (slews, report.clock_drift(path, axis, slews, name),
+                               report.constraint_median_without_drift(path, axis, slews, name))
         text = report.render_rst(results, medians, arguments.results, drift)
     else:
         text = report.render(results)

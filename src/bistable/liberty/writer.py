@@ -238,7 +238,7 @@ def _prepare(cell, corner, partial, gate=None, leave=False):
         for kind in plan["tables"]:
             if kind not in tables:
                 raise LibertyError(f"{arc_where} has no {kind} table")
-        arc = _Arc(record, {kind: tables[kind] for kind in plan["tables"]})
+        arc = _Arc(record, {kind: tables[kind] for kind in DELAY_TABLES if kind in plan["tables"]})
         _same_axis(arc.index_1, scope["delay_slews"], f"{arc_where} index_1", "delay_slews")
         _same_axis(arc.index_2, scope["delay_loads"], f"{arc_where} index_2", "delay_loads")
         arcs.append(arc)
