@@ -164,12 +164,12 @@ The plan was revised once ``bistable__dff_1`` was built. The revision took in th
      - The budgets counted one side state a table. The scan flip-flop has 24 constraint tables a corner and the enable flip-flop 12, so the CI sample would gain 44 tables, about 41 to 57 minutes of runs on two cores before pytest and sign-off start. The full library is about 245,000 runs, not 171,000.
      - high
      - Every side state is counted, and the full library is budgeted at under 2 hours on 8 cores. Until the surrogate lands, the other kinds enter CI with their delay tables and golden constraint points only.
-     - Today's sample is ``bistable__dff_1`` alone, and ``doc/method.rst`` quotes its ``.ci/run`` held to two cores (29.8 minutes for commit ``8bfbb6b``, 13.6 of them in the sample), with the time of each step that the CI log now prints. The other kinds are not built yet (``brief:cells:bistable__dffr_1`` and the cell rows after it). The two-core time is to be measured again and quoted there as each kind enters CI.
+     - The sample of ``cells/sample.toml`` holds ``bistable__dff_1`` with all its tables and ``bistable__dffr_1`` with its delay tables and golden points. ``doc/method.rst`` quotes the clean clone's ``.ci/run`` of commit ``62a853a`` held to two cores: 35.1 minutes, 16.8 of them in the sample, against 29.8 for commit ``8bfbb6b`` before the reset cell. The scan, enable and latch cells are to be measured again in the same way as each enters CI.
    * - R22
      - The CI sample library would ship the other kinds' setup and hold on the kit's 3 by 3 points, and nothing checks those tables between grid points. A row shaped like that of ``dfxtp_1`` misses the bilinear lookup by about 26 ps at 1.0 ns.
      - high
      - Every constraint table of a library we write is gated by direct searches between grid points. The CI library carries no constraint table of the other kinds until the surrogate builds it on the full grid with validation points.
-     - ``make built`` runs ``bistable offgrid`` on all four constraint tables of ``bistable__dff_1`` at both corners (72 direct searches) and fails on a miss. These are the only constraint tables written today. ``make library`` does not run it yet, and the test that the CI library holds no ungated table comes with the next cells (``brief:cells:bistable__dffr_1`` and the others).
+     - The writer takes a constraint table only through the gate of its direct searches. ``make library`` of commit ``62a853a`` ran ``bistable offgrid`` on all 16 constraint tables of the four cells at both corners (288 searches, all within), and ``make sample`` runs it on the four tables of ``bistable__dff_1`` and fails on a miss. ``tests/built/test_gated.py`` requires every constraint table of the written library to have passed its searches, and the reset cell to carry none in the CI sample, where its golden points stand in.
    * - R23
      - Rise and fall data swapped inside the testbench. ``bistable offgrid --where grid`` searches through the same testbench code, so it agrees with the swapped table, and the sign-off command's rough constraint check passes it as well.
      - medium
@@ -189,7 +189,7 @@ The plan was revised once ``bistable__dff_1`` was built. The revision took in th
      - With all five kinds of cell in the CI sample on the full grid, CI passes 60 minutes once the other steps are added. The review put the sample at 24,256 runs and about 42 minutes on two cores.
      - high
      - As R21: a fixed CI list in which every constraint table is gated, golden points for the other kinds, and the surrogate before their full tables.
-     - As R21.
+     - As R21, on the same run.
    * - R27
      - Enable flip-flop, setup with DE falling and hold with DE rising: the correct result keeps the old Q while D differs from it, so there is no Q edge and no clock-to-Q to push out, and every entry raises a bracket error.
      - high

@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-This note explains how we measure clock-to-Q, setup and hold of our flip-flops, and what the last full run of ``bistable__dff_1`` gave. Every figure below names the run that made it. A run identifier is the UTC time and the commit, as printed at the top of ``bistable report``.
+This note explains how we measure clock-to-Q, the clear arc, setup and hold of our flip-flops, and what the last product run and the CI sample gave. Every figure below names the run that made it. A run identifier is the UTC time and the commit, as printed at the top of ``bistable report``.
 
 The cells
 ---------
@@ -106,7 +106,7 @@ Side states and the clear arc
 
 A search of D on a reset cell holds RESET_B at 1, the only state in which D decides what is stored. A search with RESET_B = 0 is refused before any run, because the cell is then held in reset and every offset fails alike. Clock-to-Q is measured in the same state.
 
-The clear arc (``timing_type : clear``, ``timing_sense : positive_unate``) is measured like clock-to-Q, over RESET_B slew and Q load on the counterpart's axes. A priming clock edge stores 1 with D = 1, CLK then stays low, and RESET_B falls from the ready time with the table's slew. The delay runs from the 50% crossing of RESET_B to that of Q, and the fall transition between Q's 80% and 20% points. CLK low is the slower state where the delay is long. In ``tests/test_clear.py`` run on commit ``415d26c`` the clear took 643.4 ps with CLK low and 590.8 ps with CLK high at a 1.5 ns slew and 66 fF, and 144.4 ps against 145.1 ps at 0.1224745 ns and 3.5 fF, where CLK high is slower by less than the 2 ps that the sign-off command allows. D makes no difference, since the reset path runs through the slave's NAND. The same test compares one clear entry with a plain ngspice deck written without our bench (0.1224745 ns, 9.35 fF, 1.80 V): both give 169.81 ps and a fall transition of 55.69 ps.
+The clear arc (``timing_type : clear``, ``timing_sense : positive_unate``) is measured like clock-to-Q, over RESET_B slew and Q load on the counterpart's axes. A priming clock edge stores 1 with D = 1, CLK then stays low, and RESET_B falls from the ready time with the table's slew. The delay runs from the 50% crossing of RESET_B to that of Q, and the fall transition between Q's 80% and 20% points. CLK low is the slower state where the delay is long. In ``tests/test_clear.py`` run on commit ``62a853a`` the clear took 643.4 ps with CLK low and 590.8 ps with CLK high at a 1.5 ns slew and 66 fF, and 144.4 ps against 145.1 ps at 0.1224745 ns and 3.5 fF, where CLK high is slower by less than the 2 ps that the sign-off command allows. D makes no difference, since the reset path runs through the slave's NAND. The same test compares one clear entry with a plain ngspice deck written without our bench (0.1224745 ns, 9.35 fF, 1.80 V): both give 169.81 ps and a fall transition of 55.69 ps.
 
 Runs, the cache and results
 ---------------------------
@@ -135,72 +135,141 @@ The cache key of a run is a SHA-256 hash over everything the scalar result depen
 
 Before anything is simulated, the command checks every cell and corner name, the grid indices, the PDK files and the cache file, and it locks the results file of each corner, so a second run that would write the same file stops at once. A run on part of the grid or of the checks is partial. It refuses to start where a whole run's results would be replaced, and ``bistable liberty`` writes a library from it only with ``--partial``.
 
-Results of the last full run
-----------------------------
+The product library
+-------------------
 
-The run ``20261220T0129Z-c8a1ac0``, the sample step of a clean clone's ``.ci/run`` on eight cores, measured ``bistable__dff_1`` at both corners on the full grid, with no bracket error. Every table entry it wrote equals that of the earlier run ``20261219T2141Z-850bc16`` to the last written digit, so its libraries differ from the earlier ones only by the limits described below. ``doc/results.rst`` holds every table under both criteria, and ``bistable report`` prints them from ``build/results``. Three entries of each table give its shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
+``make library`` of commit ``62a853a`` ran from 08:20 to 08:45 UTC on 2026-12-20 in a clean clone, held to six cores with ``taskset`` while a two-core ``.ci/run`` used the other two. It characterised the four cells at both corners on the full grids in 20.3 minutes, with no bracket error and no failed delay or capacitance entry. Each cell's results carry its own run identifier, ``20261220T0824Z-62a853a`` for ``bistable__dff_1``, ``0829Z`` for ``_2``, ``0835Z`` for ``bistable__dffr_1`` and ``0840Z`` for ``_2``. ``bistable offgrid`` then searched every setup and hold table at its three kit grid points and six points between grid points, 288 searches in 3.4 minutes, and all were within 5% or 2 ps of the staging library's lookup, so the gated write left nothing out. ``tests/built`` checked the gate, OpenSTA's check values on two-register paths of all four cells and the Yosys mapping on the written library, and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 36 of 36 items, logic 16 of 16, arcs 132 of 132). The whole command took 24.6 minutes. ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Runs
+     - Runs an entry, pass-fail and pushout
+     - Time a run (s)
+     - Worst direct search (ps of allowed, clock / data slew in ns)
+   * - ``bistable__dff_1``
+     - ``tt_025C_1v80``
+     - 5,249
+     - 10.3 and 5.5
+     - 0.119
+     - +1.22 of 2.18, setup falling data, 1.25 / 0.038
+   * - ``bistable__dff_1``
+     - ``tt_025C_1v40``
+     - 5,458
+     - 10.6 and 5.9
+     - 0.135
+     - +1.59 of 5.34, setup falling data, 0.825 / 0.038
+   * - ``bistable__dff_2``
+     - ``tt_025C_1v80``
+     - 5,215
+     - 10.3 and 5.5
+     - 0.137
+     - +1.19 of 2.19, setup falling data, 1.25 / 0.038
+   * - ``bistable__dff_2``
+     - ``tt_025C_1v40``
+     - 5,443
+     - 10.6 and 5.9
+     - 0.157
+     - +1.02 of 3.33, setup rising data, 0.825 / 0.038
+   * - ``bistable__dffr_1``
+     - ``tt_025C_1v80``
+     - 5,275
+     - 10.3 and 5.4
+     - 0.166
+     - +1.17 of 2.00, setup falling data, 1.25 / 0.038
+   * - ``bistable__dffr_1``
+     - ``tt_025C_1v40``
+     - 5,540
+     - 10.6 and 6.0
+     - 0.193
+     - +1.11 of 2.52, setup rising data, 0.825 / 0.038
+   * - ``bistable__dffr_2``
+     - ``tt_025C_1v80``
+     - 5,262
+     - 10.3 and 5.4
+     - 0.180
+     - +1.15 of 2.00, setup falling data, 1.25 / 0.038
+   * - ``bistable__dffr_2``
+     - ``tt_025C_1v40``
+     - 5,537
+     - 10.6 and 6.1
+     - 0.181
+     - +1.10 of 2.52, setup rising data, 0.825 / 0.038
+
+Each cell has four constraint tables a corner (setup and hold, rising and falling data) of 81 entries, the clock-to-Q arc's four tables and, for the reset cells, the clear arc's two. The values of ``bistable__dff_1`` equal those of the earlier runs ``20261219T2141Z-850bc16`` and ``20261220T0129Z-c8a1ac0`` to the last written digit. ``doc/results.rst`` holds every table of the two drive 1 cells under both criteria, and ``bistable report`` prints any of them from ``build/results/product``. Three entries of each pushout table give their shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Table
-     - Pushout
-     - Pass-fail
+     - ``bistable__dff_1``
+     - ``bistable__dffr_1``
    * - ``tt_025C_1v80``
      - setup, rising data
      - 48.2, 60.2, 149.5
-     - 40.0, 56.0, 147.8
+     - 75.8, 73.9, 164.3
    * - ``tt_025C_1v80``
      - setup, falling data
      - 71.9, 78.3, 210.1
-     - 55.5, 65.9, 199.7
+     - 88.6, 92.9, 235.8
    * - ``tt_025C_1v80``
      - hold, rising data
      - -28.9, -46.9, -142.0
-     - -33.8, -51.3, -144.4
+     - -30.7, -49.4, -150.9
    * - ``tt_025C_1v80``
      - hold, falling data
      - -21.6, -34.5, -165.5
-     - -38.1, -50.7, -179.4
+     - -29.0, -42.3, -181.1
    * - ``tt_025C_1v40``
      - setup, rising data
      - 91.7, 96.1, 257.5
-     - 70.9, 85.1, 250.9
+     - 151.0, 138.3, 282.2
    * - ``tt_025C_1v40``
      - setup, falling data
      - 156.1, 148.9, 244.1
-     - 118.0, 110.1, 221.3
+     - 184.7, 178.6, 281.3
    * - ``tt_025C_1v40``
      - hold, rising data
      - -45.2, -62.9, -228.3
-     - -58.8, -76.0, -243.0
+     - -47.1, -65.1, -237.2
    * - ``tt_025C_1v40``
      - hold, falling data
      - -28.5, -37.8, -151.4
-     - -83.8, -84.1, -190.0
+     - -40.5, -49.0, -173.1
 
-A clean clone's ``.ci/run`` of commit ``8bfbb6b`` took 29.8 minutes when held to two cores with ``taskset``. Its steps took 4.3 minutes for the unit tests, 13.6 for the sample characterisation, 2.0 for the reference cell, 6.8 for the checks on the built libraries and 2.4 for sign-off. The same script took 15.2 minutes of commit ``561fca5`` on six cores. In the run ``20261220T0129Z-c8a1ac0`` pass-fail took 10.3 runs an entry on average at 1.80 V and 10.6 at 1.40 V (14 and 18 at most), and pushout 5.5 and 5.9 more (12 at most). Its 10,707 runs took 0.107 s each on average at 1.80 V and 0.139 s at 1.40 V, with eight workers on eight cores, and the characterisation took 3.1 minutes.
+The reset cell needs more setup than ``bistable__dff_1``, because the master's NOR, with its two PMOS devices in series, drives ``master_b`` more slowly than an inverter does. Its clear takes 81.3 ps at a 0.01 ns RESET_B slew and 0.5 fF, 169.8 ps at 0.1224745 ns and 9.4 fF, and 993.4 ps at 1.5 ns and 175 fF at 1.80 V.
 
 Falling data needs more setup than rising data at 57 of the 81 entries at 1.80 V and at 56 at 1.40 V, because the data inverter switches at 0.865 V, below half the supply. With a slow clock and fast data it is the other way round. At 1.80 V rising data needs more from a clock slew of 0.28 ns with data slews up to 0.05 ns, and at a 1.5 ns clock slew with data slews up to 0.65 ns. At 1.40 V it needs more from a clock slew of 0.5 ns with data slews up to 0.12 ns, and at a 1.5 ns clock slew at every data slew.
 
-The library carries the limits of the kit's own files. ``default_max_transition`` and every pin's ``max_transition`` are 1.5 ns, the last slew of every axis, so no lookup of a slew extrapolates. Q's ``max_capacitance`` is the largest load at which its rise and fall transition stays within 1.5 ns at every clock slew, interpolated on the load axis. That is the last load of the axis, 0.162 pF, at 1.80 V and 0.1145 pF at 1.40 V, where Q's transition at 0.162 pF reaches 2.12 ns.
+Each library carries the limits of the kit's own files. ``default_max_transition`` and every pin's ``max_transition`` are 1.5 ns, the last slew of every axis, so no lookup of a slew extrapolates. Q's ``max_capacitance`` is the largest load at which its rise and fall transitions stay within 1.5 ns at every clock slew, interpolated on the load axis. At 1.80 V that is the last load of each cell's axis (0.162, 0.303, 0.175 and 0.322 pF for ``bistable__dff_1``, ``_2``, ``bistable__dffr_1`` and ``_2``), and at 1.40 V it is 0.1145, 0.2288, 0.1145 and 0.2287 pF.
 
-The library agrees with ngspice where we checked it. The first four rows are from the clean clone's ``.ci/run`` that made the run ``20261220T0129Z-c8a1ac0``, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
+The drive 2 cells are faster at heavy loads, as a sense check that would catch swapped netlists. ``tests/test_reset.py``, run on commit ``62a853a``, gave a clock-to-Q at 0.1224745 ns and 175 fF of 1174.8 ps (rising Q) and 775.5 ps (falling Q) for ``bistable__dff_1`` against 714.3 ps and 525.0 ps for ``_2``, and 1191.9 ps and 789.2 ps for ``bistable__dffr_1`` against 732.8 ps and 538.9 ps for ``_2``.
+
+The CI sample
+-------------
+
+CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` at both corners with its clock-to-Q and clear tables but no setup or hold tables. The reset cell's constraint tables took 10,815 runs in the product run, and in CI they would add about the 14 minutes that ``bistable__dff_1`` takes there, which the budget of 50 minutes on two cores cannot carry beside the other steps. Its constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T0835Z-62a853a``. For each of the four tables it holds the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V. ``make built`` searches these eight points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the reset cell to carry none in the sample.
+
+A clean clone's ``.ci/run`` of commit ``62a853a``, held to two cores with ``taskset`` and an empty HOME, passed in 35.1 minutes, while the product run above used the other six cores. Its steps took 0.5 minutes to set up, 5.3 for the unit tests, 16.8 for the sample (12.4 to characterise ``bistable__dff_1``, 2.4 for the delay tables of ``bistable__dffr_1`` with 333 runs, 1.8 for the direct searches), 3.8 for the extraction and the two reference cells, 5.5 for the golden points (about 23 seconds) and the checks on the built library, and 3.2 for sign-off. The commit ``8bfbb6b`` before the reset cell took 29.8 minutes in the same way, so the reset cell added about 5 minutes.
+
+The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit ``62a853a`` and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Result
-   * - ``signoff run signoff/bistable.toml`` (logic, liberty, arcs, rebuilt, faults)
+   * - ``signoff run`` of ``signoff/bistable.toml`` (logic, liberty, arcs, rebuilt, faults) and of ``signoff/library.toml``
      - SIGNOFF PASS, with delays and slews on and between grid points within 5% or 2 ps
-   * - ``bistable offgrid``, 72 direct searches at both corners
-     - every point within 5% or 2 ps of the library's lookup, the worst (setup, falling data, between grid points, 1.80 V) using 1.22 of 2.18 ps allowed
-   * - ``tests/built/test_timed_path.py``, two-register minimum period
-     - OpenSTA within 10% of ngspice at both corners and clock slews of 0.1224745 and 0.5 ns; the test's own functions, run again on that run's libraries, gave -0.1%, -1.4%, +4.4% and -1.1% (1.80 V, then 1.40 V, each at both slews)
+   * - ``bistable offgrid``, 72 direct searches of each cell at both corners
+     - every point within 5% or 2 ps of the library's lookup, the worst of each cell as in the table above
+   * - ``tests/built/test_timed_path.py``, two-register minimum period of ``bistable__dff_1``
+     - OpenSTA within 10% of ngspice at both corners and clock slews of 0.1224745 and 0.5 ns
    * - ``tests/built/test_built_sta.py``
-     - OpenSTA's setup and hold check values equal our lookup of the file, on and off the grid
+     - OpenSTA's setup and hold check values equal our lookup of the file, at a grid point, off the grid in both axes and in the last interval, for every cell with constraint tables (``bistable__dff_1`` in CI, all four cells in ``make library``), and Yosys maps the plain register of ``sta/small.v`` to ``bistable__dff_1`` and its register with an active-low asynchronous reset to ``bistable__dffr_1``
    * - ``tests/test_engine.py``, a plain ngspice deck without our bench
      - at 0.1224745 ns slews, 50 fF and 1.80 V, for setup and hold with rising and falling data, the flip-flop keeps the right value 1 ps on the safe side of our pass-fail value and loses it 1 ps on the other, and its clock-to-Q is under 1.1 times the deck's own relaxed clock-to-Q 1 ps on the safe side of our pushout value and over it (or fails) 1 ps on the other (table below)
 
@@ -232,29 +301,33 @@ The relaxed clock-to-Q of the plain deck and that of our bench agree within 0.45
 
 The sign-off command compares setup and hold only roughly (the cell must work at the table's value and be disturbed 30% short of it). It did not catch rise and fall data swapped in a 3 by 3 table, so that fault is caught by ``bistable offgrid --where grid``, which searches the table's own grid points again.
 
-Reference cell
---------------
+Reference cells
+---------------
 
-The kit's ``sky130_fd_sc_hd__dfxtp_1`` is characterised by the same code on the netlist that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances. Its constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and its clock-to-Q on the full seven by seven grid. In the run ``20261220T0130Z-c8a1ac0`` the median errors against the kit's tables were as follows, the same as in the earlier run ``20261219T2142Z-850bc16``.
+The kit's ``sky130_fd_sc_hd__dfxtp_1`` and ``sky130_fd_sc_hd__dfrtp_1`` are characterised by the same code on the netlists that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances. Their constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and their clock-to-Q and the clear arc of ``dfrtp_1`` on the full seven by seven grids. In the clean clone's ``.ci/run`` of commit ``62a853a`` (runs ``20261220T0844Z-62a853a`` and ``20261220T0846Z-62a853a``) the median errors against the kit's tables were as follows. The figures of ``dfxtp_1`` are the same as in the earlier runs ``20261219T2142Z-850bc16`` and ``20261220T0130Z-c8a1ac0``.
 
 .. list-table::
    :header-rows: 1
 
    * - Tables
-     - Entries
-     - Median error
+     - ``dfxtp_1``
+     - ``dfrtp_1``
+     - Together
      - Bound
    * - delay
-     - 98
-     - 3.3%
+     - 3.3% of 98
+     - 3.3% of 147
+     - 3.3% of 245
      - 10%, with slews
    * - slew
-     - 98
-     - 8.2%
-     - 10%, with delays (5.1% together)
+     - 8.2% of 98
+     - 7.2% of 147
+     - 7.3% of 245
+     - 10%, with delays
    * - setup and hold, pushout
-     - 36
-     - 10.7%
+     - 10.7% of 36
+     - 12.0% of 36
+     - 10.8% of 72
      - 20% for the class, see below
 
-The constraint median misses 10%, and the reason is measured. From a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grows 28.7 ps more than ngspice gives on the kit's own extracted layout (mean of rise and fall at the smallest load), as if the kit's cell saw the clock later on a slow ramp. The same lateness moves the kit's setup down and its hold up as the clock slows. At a 0.01 ns clock slew our pushout setup is 7 to 46 ps above the kit's and our hold 2 ps below to 20 ps above it; at 1.5 ns our setup is 22 to 71 ps above and our hold 10 to 33 ps below. Taking that drift out of our entries (setup minus, hold plus the drift at each clock slew) brings the median to 7.7%. ``make results`` computes both figures from the sign-off command's comparison file into ``doc/results.rst``. The Q load of the searches does not explain it, since 1.7 to 50 fF gave 10.7% to 11.6%. The constraint class therefore has a median bound of 20%, twice the 10% for extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml``.
+The constraint median misses 10%, and the reason is measured. From a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grows 28.7 ps more than ngspice gives on the kit's own extracted layout of ``dfxtp_1`` (28.1 ps for ``dfrtp_1``, mean of rise and fall at the smallest load), as if the kit's cells saw the clock later on a slow ramp. The same lateness moves the kit's setup down and its hold up as the clock slows. For ``dfxtp_1`` at a 0.01 ns clock slew our pushout setup is 7 to 46 ps above the kit's and our hold 2 ps below to 20 ps above it, and at 1.5 ns our setup is 22 to 71 ps above and our hold 10 to 33 ps below. Taking that drift out of our entries (setup minus, hold plus the drift at each clock slew) brings the median to 7.7% for ``dfxtp_1`` and 8.7% for ``dfrtp_1``. ``make results`` computes these figures from the sign-off command's comparison file into ``doc/results.rst``. The Q load of the searches does not explain it, since 1.7 to 50 fF gave 10.7% to 11.6% for ``dfxtp_1``. The constraint class therefore has a median bound of 20%, twice the 10% for extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml``, which the sign-off command judges over both cells together.

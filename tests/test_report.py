@@ -149,3 +149,31 @@ def test_clock_drift_leaves_the_clear_arc_out(tmp_path):
     lines += ["second,RESET_B-Q,clear,cell_fall,0 0,100,500", "second,RESET_B-Q,clear,cell_fall,1 0,100,100"]
     path = write(tmp_path, lines)
     assert report.clock_drift(path, [0.0, 1.0], [0.0, 1.0], "second") == pytest.approx([0.0, 20.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_direct_search_in_both_orders(order):
+    # 1.5 of 2 ps allowed is a larger share than 4 of 6.5 ps, though smaller in ps
+    near = {"error_ps": 1.5, "allowed_ps": 2.0}
+    far = {"error_ps": -4.0, "allowed_ps": 6.5}
+    small = {"error_ps": 0.1, "allowed_ps": 2.0}
+    assert report.worst_offgrid([near, far, small][::order]) is near
+    with pytest.raises(ValueError):
+        report.worst_offgrid([])
+
+
+def test_summary_line_of_a_cell():
+    result = {"cell": "bistable__dffr_1", "corner": "tt_025C_1v80", "run_id": "test",
+              "delays": [{"cell_rise": [[1]], "cell_fall": [[1]], "rise_transition": [[1]], "fall_transition": [[1]]},
+                         {"cell_rise": None, "cell_fall": [[1]], "rise_transition": None, "fall_transition": [[1]]}],
+              "constraints": [{"rise_constraint": [[1]], "fall_constraint": None}],
+              "runs_per_entry": {"pass_fail": [10, 12], "pushout": [5, 6]},
+              "runs": {"simulated": 40, "cached": 0, "seconds": 6.0}}
+    rows = {"bistable__dffr_1": [{"corner": "tt_025C_1v80", "error_ps": 1.2, "allowed_ps": 2.0, "clock_slew": 1.25,
+                                  "data_slew": 0.03809, "timing_type": "setup_rising", "edge": "fall",
+                                  "where": "between"},
+                                 {"corner": "tt_025C_1v40", "error_ps": 1.9, "allowed_ps": 2.0, "clock_slew": 1.25,
+                                  "data_slew": 1.25, "timing_type": "hold_rising", "edge": "rise",
+                                  "where": "between"}]}
+    line = report.summary([result], rows).splitlines()[1].split()
+    assert line[:10] == ["bistable__dffr_1", "tt_025C_1v80", "test", "7", "2", "40", "11.0", "5.5", "0.150", "+1.20"]

@@ -213,30 +213,17 @@ def test_absent_cell_fails():
     one_line_failure(FLOPS, "bistable__dff_2", "holds 0 cell bistable__dff_2")
 
 
-def test_garbled_entry_fails(tmp_path):
-    # the first 0.283 is the cell_rise entry of dffr_1 at the delay point
-    path = edited(tmp_path, "0.283,", "0.28.3,")
-    one_line_failure(path, "bistable__dffr_1", "Q rising_edge arc cell_rise: could not convert")
-
-
-def test_active_high_clear_fails(tmp_path):
-    path = edited(tmp_path, 'clear : "!RESET_B";', 'clear : "RESET_B";')
-    one_line_failure(path, "bistable__dffr_1", "clear 'RESET_B', not an active-low pin")
-
-
-def test_clear_without_its_arc_fails(tmp_path):
-    path = edited(tmp_path, "timing_type : clear;", "timing_type : falling_edge;")
-    one_line_failure(path, "bistable__dffr_1", "holds 0 clear arcs from RESET_B")
-
-
-def test_clear_of_a_missing_pin_fails(tmp_path):
-    path = edited(tmp_path, 'clear : "!RESET_B";', 'clear : "!RESET";')
-    one_line_failure(path, "bistable__dffr_1", "ff clear is 'RESET', not one of the cell's pins")
-
-
-def test_negative_unate_clear_fails(tmp_path):
-    path = edited(tmp_path, "timing_sense : positive_unate;", "timing_sense : negative_unate;")
-    one_line_failure(path, "bistable__dffr_1", "clear arc from RESET_B is 'negative_unate'")
+# the first 0.283 is the cell_rise entry of dffr_1 at the delay point
+@pytest.mark.parametrize("old, new, message", [
+    ("0.283,", "0.28.3,", "Q rising_edge arc cell_rise: could not convert"),
+    ('clear : "!RESET_B";', 'clear : "RESET_B";', "clear 'RESET_B', not an active-low pin"),
+    ("timing_type : clear;", "timing_type : falling_edge;", "holds 0 clear arcs from RESET_B"),
+    ('clear : "!RESET_B";', 'clear : "!RESET";', "ff clear is 'RESET', not one of the cell's pins"),
+    ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "clear arc from RESET_B is 'negative_unate'"),
+], ids=["garbled entry", "active-high clear", "clear without its arc", "clear of a missing pin",
+        "negative-unate clear"])
+def test_an_edited_reset_cell_fails(tmp_path, old, new, message):
+    one_line_failure(edited(tmp_path, old, new), "bistable__dffr_1", message)
 
 
 def test_setup_without_hold_fails(tmp_path):

@@ -272,7 +272,13 @@ def command_report(arguments):
                 axis = kit.read_header(kit.HEADER_LIBERTY, cells.cell(name).counterpart).delay_index_1
                 drift[name] = (slews, report.clock_drift(path, axis, slews, name),
                                report.constraint_median_without_drift(path, axis, slews, name))
-        text = report.render_rst(results, medians, arguments.results, drift)
+        text = report.render_rst(results, medians, Path(arguments.results) / arguments.plan, drift)
+    elif arguments.summary:
+        rows = {}
+        for name in arguments.cell:
+            path = offgrid.result_path(name, arguments.results, arguments.plan)
+            rows[name] = offgrid.read(path) if path.exists() else []
+        text = report.summary(results, rows)
     else:
         text = report.render(results)
     if arguments.output:
@@ -346,7 +352,8 @@ def parser():
     liberty.add_argument("--staging", action="store_true",
                          help="write every table, ungated, to build/lib/staging for bistable offgrid to judge")
     liberty.add_argument("--leave-out", action="store_true",
-                         help="leave out a cell that cannot be written, and write the others")
+                         help="leave out a constraint table that failed or missed its direct searches, and a cell "
+                              "that cannot be written, and write the rest")
     liberty.add_argument("--pending", help="pending list on which every left-out cell and table must stand")
     liberty.set_defaults(handler=command_liberty)
 
@@ -357,6 +364,8 @@ def parser():
     show.add_argument("--reference-csv", help="the sign-off command's comparison file of the reference cells")
     show.add_argument("--output", help="write the report to this file, replacing it only once whole")
     show.add_argument("--plan", choices=plans.PLANS, default="product", help="which plan's results (default product)")
+    show.add_argument("--summary", action="store_true",
+                      help="one line a cell and corner: tables, runs per entry, time per run, worst direct search")
     show.set_defaults(handler=command_report)
 
     gold = commands.add_parser("golden", help="re-search golden constraint points from an empty cache")

@@ -46,6 +46,38 @@ def render(results):
     return "\n".join(lines)
 
 
+def worst_offgrid(rows):
+    """The direct search that used the largest share of its allowed error."""
+    if not rows:
+        raise ValueError("no direct searches to pick the worst from")
+    return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
+
+
+def summary(results, offgrid_rows):
+    """One line a cell and corner: tables, entries, runs, runs per entry, time per run and the worst direct search."""
+    lines = [f"{'cell':<18} {'corner':<13} {'run':<28} {'tables':>6} {'entries':>7} {'runs':>6} {'pass-fail':>9} "
+             f"{'pushout':>7} {'s/run':>6}  worst direct search (error of allowed, ps)"]
+    for result in results:
+        tables = sum(1 for arc in result["delays"] for kind in ("cell_rise", "cell_fall", "rise_transition",
+                                                                "fall_transition") if arc.get(kind) is not None)
+        tables += sum(1 for group in result["constraints"] for edge in ("rise", "fall")
+                      if group.get(f"{edge}_constraint") is not None)
+        entries = len(result["runs_per_entry"].get("pushout", []))
+        means = {criterion: run_counts(counts)[0] for criterion, counts in result["runs_per_entry"].items()}
+        runs = result["runs"]
+        seconds = f"{runs['seconds'] / runs['simulated']:.3f}" if runs["simulated"] else "-"
+        rows = [row for row in offgrid_rows.get(result["cell"], []) if row["corner"] == result["corner"]]
+        worst = "none"
+        if rows:
+            row = worst_offgrid(rows)
+            worst = (f"{row['error_ps']:+.2f} of {row['allowed_ps']:.2f} at {row['clock_slew']:.4g}/"
+                     f"{row['data_slew']:.4g} ns, {row['timing_type']} {row['edge']}, {row['where']}")
+        lines.append(f"{result['cell']:<18} {result['corner']:<13} {result['run_id']:<28} {tables:>6} {entries:>7} "
+                     f"{runs['simulated']:>6} {means.get('pass_fail', 0):>9.1f} {means.get('pushout', 0):>7.1f} "
+                     f"{seconds:>6}  {worst}")
+    return "\n".join(lines)
+
+
 # reStructuredText for doc/results.rst
 
 def _csv_table(title, index_1, index_2, rows, scale=1000.0):
