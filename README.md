@@ -30,7 +30,7 @@ Both commands set up `.venv` on a fresh machine first.
 | `make library` | the product library: characterises every built cell at both corners on the full grids, with the run cache in `build/cache.sqlite`, searches every setup and hold table between grid points, writes `build/lib/bistable__tt_025C_1v80.lib` and `bistable__tt_025C_1v40.lib` from what passed, checks them with OpenSTA and Yosys, and runs `signoff run signoff/library.toml` |
 | `make test` | unit tests, the CI sample of `cells/sample.toml`, the kit's `dfxtp_1` and `dfrtp_1` at `tt_025C_1v80` on their extracted layouts, the golden points and the checks on the built libraries (direct setup and hold searches, OpenSTA check values, Yosys mapping, a timed two-register path), `signoff run` of the sample and reference configurations, and a print of `signoff/pending` |
 
-`WORKERS=N` sets the number of worker processes (default: the cores this process may use). The `bistable` command is installed in `.venv/bin`, and `bistable COMMAND --help` lists its options. `make results` writes `doc/results.rst` from the last full run.
+`WORKERS=N` sets the number of worker processes (default: the cores this process may use). The `bistable` command is installed in `.venv/bin`, and `bistable COMMAND --help` lists its options. `make results` writes `doc/results.rst` from the drive 1 cells of the last product run and the reference comparison, and `bistable report --plan product --summary` prints one line a cell and corner with its runs, time a run and worst direct search.
 
 ## Where the results are
 
