@@ -29,7 +29,6 @@ EXTRA_SLEWS = (1.0,)
 
 # errors that fail one entry and leave the rest of the run going
 ENTRY_ERRORS = (BracketError, SearchLimitError, PrimingError, DelayError, StimulusError, SpiceError)
-DELAY_NAMES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
 class ResultsError(RuntimeError):
@@ -392,7 +391,7 @@ def _delay_arc(arc, table, settings, target):
     record = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
               "timing_sense": arc.timing_sense, "index_1": slews, "index_2": loads}
     for edge in arc.edges:
-        delay_name, transition_name = DELAY_NAMES[edge]
+        delay_name, transition_name = plans.DELAY_TABLES[edge]
         delay_rows, transition_rows, complete = [], [], True
         for slew in slews:
             delay_row, transition_row = [], []

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bistable import cells
+from bistable.measure.bench import input_nets
 
 PLANS = ("product", "sample")
 CHECKS = {"setup": "setup_rising", "hold": "hold_rising"}
@@ -61,8 +62,7 @@ def side_state(spec):
 def check_side_state(spec, pin, side):
     """Refuse a side state that leaves a pin unset, names an unknown one, or lets `pin` decide nothing."""
     side = dict(side)
-    inputs = [port for port in spec.ports() if port not in ("VGND", "VNB", "VPB", "VPWR", spec.output)]
-    if pin not in inputs:
+    if pin not in input_nets(spec):
         raise SideStateError(f"{spec.name} has no input {pin}")
     unknown = sorted(set(side) - set(spec.side_pins))
     if unknown:

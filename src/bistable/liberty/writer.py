@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bistable import kit
+from bistable.plan import PLANS
 from bistable.liberty.tables import Table
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -16,7 +17,6 @@ TRANSITION_TABLES = ("rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 WRITTEN_CRITERION = "pushout"
 CHECKS = {"setup": "setup_rising", "hold": "hold_rising"}
-PLANS = ("product", "sample")
 SCOPE_AXES = ("constraint_slews", "delay_slews", "delay_loads")
 
 _PG_PINS = (
