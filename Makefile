@@ -10,8 +10,8 @@ WORKER_FLAG := $(if $(WORKERS),--workers $(WORKERS),)
 
 CORNERS := tt_025C_1v80 tt_025C_1v40
 CORNER_FLAGS := $(foreach corner,$(CORNERS),--corner $(corner))
-CELLS := bistable__dff_1 bistable__dff_2 bistable__dffr_1 bistable__dffr_2
-REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1
+CELLS := bistable__dff_1 bistable__dff_2 bistable__dffr_1 bistable__dffr_2 bistable__sdff_1 bistable__sdff_2
+REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1
 
 # the CI sample is listed in cells/sample.toml
 SAMPLE = $(shell $(BIN)/python -m bistable.plan $(1))

@@ -275,3 +275,48 @@ The reset flip-flop brought table plans for each kind of cell, a product plan an
      - low
      - Those rows are removed.
      - ``tests/test_pending.py`` fails when a ``brief:cells`` row names a built cell or a ``brief:reference`` row a characterised kit cell.
+
+Review of the side states of the scan flip-flop
+-----------------------------------------------
+
+The scan flip-flop brought side states that are enumerated from the cell's ``next_state``, priming through the input the state selects, a check of every input at the ready time, and tables written as the largest over the states, with clock-to-Q the slowest of them. A fresh reviewer, given only the requirements, the plan and a description of this change, worked all 24 scan captures (three pins, two states, setup and hold, two edges) through ``capture_options`` and found the sense, the priming levels and the expected and primed Q right in each. The cache key holds the waveforms and the expected level, so a change of priming or state misses, and ties between states resolve to the first state in plan order in the writer, the direct searches and the golden points alike. Rows R38 to R43 are the cases that broke.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - One failed direct search in ``make library`` (say SCE hold with D = 1 and SCD = 0 at 1.40 V) made ``offgrid.judge`` raise, so no direct searches of the cell were saved, the gate left out all 24 tables at both corners, and the gated write stopped for want of 48 pending rows. A scan cell has 432 direct searches against 72 for a plain cell.
+     - medium
+     - A point whose search failed, or whose table the staging library lacks, becomes a row that is not within, with its reason, and the gate leaves out that table alone. The golden file's generator still stops at a table that failed in the product run and names it, since such a table is left out and stands on the pending list.
+     - ``tests/test_offgrid.py`` (a failed search and a missing table each give a failed row, and the gate names the failure for that table only) and ``tests/test_side_states.py`` (a failed state fails its point).
+   * - R39
+     - The kit's ``sdfxtp_1`` was measured in the first side state of each table only, while its own tables carry no ``when`` and so must hold in every state. The kit's SCE tables follow the larger state, and nothing in the reference library or report named the state measured.
+     - medium
+     - The reference measures SCE in both states and writes the larger, like our own cells, and D and SCD in their first state. In the product run of ``bistable__sdff_1`` the state moves no D or SCD entry by more than 0.3 ps, and SCE entries by up to 227 ps. A table of a single state names it in a Liberty comment and in the report. ``doc/method.rst`` names the states and gives the measured reason.
+     - ``tests/test_side_states.py`` (the kit cell's states) and the reference run quoted in ``doc/method.rst``.
+   * - R40
+     - The two-core CI time with the scan cell in the sample was not measured. Estimated from the last measurement, it came to 47 to 50 minutes against the 50 allowed. The plan's count of 44 tables a drive and corner is 48 (24, 12 and three times 4), about 257,000 runs for the full library rather than 245,000.
+     - medium
+     - The clean clone's two-core ``.ci/run`` is measured and quoted with its step times in ``doc/method.rst``, and the product run's figures with it.
+     - The two-core CI run quoted in ``doc/method.rst``.
+   * - R41
+     - ``signoff/bistable.toml`` and ``signoff/library.toml`` named the scan cells before their Verilog models, the golden file, the sample entry and the sample Liberty copies existed.
+     - low
+     - All of them are committed from the runs that ``doc/method.rst`` names.
+     - ``tests/test_pending.py`` and ``signoff run``.
+   * - R42
+     - The priming rule changes one data input and never a select pin, and ``next_state`` is evaluated without IQ. The enable flip-flop (``(D&DE) | (IQ&!DE)``) needs DE = 1 and D = the primed value at the priming edge, two pins and one of them a select, so its DE searches would be refused.
+     - low
+     - None in this change, since the enable flip-flop is not built. Its pending row names the priming it needs (DE = 1 and D = the primed value), and its issue extends the rule.
+     - ``brief:cells:bistable__edff_1`` on ``signoff/pending``.
+   * - R43
+     - The first state of a kit cell's data pin depends on the port order of its netlist.
+     - low
+     - The states measured are named in ``doc/method.rst`` and in the reference library's comments.
+     - The reference library written by ``make reference``.

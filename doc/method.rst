@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-This note explains how we measure clock-to-Q, the clear arc, setup and hold of our flip-flops, and what the last product run and the CI sample gave. Every figure below names the run that made it. A run identifier is the UTC time and the commit, as printed at the top of ``bistable report``.
+This note explains how we measure clock-to-Q, the clear arc, setup and hold of our flip-flops in every side state, and what the last product run and the CI sample gave. Every figure below names the run that made it. A run identifier is the UTC time and the commit, as printed at the top of ``bistable report``.
 
 The cells
 ---------
@@ -10,7 +10,9 @@ The cells
 
 ``bistable__dffr_1`` adds an asynchronous active-low reset. An inverter makes ``reset`` from RESET_B. The master's forward inverter becomes a NOR of the master node and ``reset``, and the slave's forward inverter a NAND of the slave node and RESET_B. While RESET_B is low the NOR holds ``master_b`` low and the NAND holds ``slave_b`` high, so Q is 0 and both latches are cleared whatever CLK does. With CLK low the master node still follows D, but the NOR output ignores it. ``tests/test_reset.py`` clears a stored 0 and a stored 1 with CLK high and with CLK low, checks Q and the internal nodes of both latches, and then stores a 1 again after RESET_B rises.
 
-The drive 2 cells ``bistable__dff_2`` and ``bistable__dffr_2`` double the output inverter only, as two devices of each type in parallel.
+``bistable__sdff_1`` is ``bistable__dff_1`` with a scan mux in place of its data inverter. Two tri-state inverters drive ``data_b``, one from D while SCE is low and one from SCD while SCE is high, and an inverter makes ``sce_b``. In each branch the select devices sit next to ``data_b`` and the data devices next to the rails. The master, slave and output are those of ``bistable__dff_1``, so Liberty's ``next_state`` is ``(D&!SCE) | (SCD&SCE)``. ``tests/test_scan.py`` drives all eight levels of D, SCD and SCE through a rising edge in an order where Q changes every time, and checks the stored value. The mux's stacks are wider than the inverter they replace (0.84 um NMOS, 1.4 um PMOS), so that each drives ``data_b`` with at least the inverter's current, but ``data_b`` now carries four drains and D reaches it later, which shows in the setup times of the product run below.
+
+The drive 2 cells ``bistable__dff_2``, ``bistable__dffr_2`` and ``bistable__sdff_2`` double the output inverter only, as two devices of each type in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -18,9 +20,12 @@ The drive 2 cells ``bistable__dff_2`` and ``bistable__dffr_2`` double the output
    * - Devices
      - W (um)
      - Role
-   * - ``Xclock_inv``, ``Xclock_buf``, ``Xdata_inv``, ``Xreset_inv``
+   * - ``Xclock_inv``, ``Xclock_buf``, ``Xdata_inv``, ``Xreset_inv``, ``Xscan_enable_inv``
      - 0.42 n, 0.65 p
-     - clock, data and reset input inverters (``Xreset_inv`` in the reset cells only)
+     - clock, data, reset and scan enable input inverters (``Xdata_inv`` not in the scan cells)
+   * - ``Xscan_mux_d``, ``Xscan_mux_scd``
+     - 0.84 n, 1.4 p, two in series on each side
+     - the scan mux's tri-state inverters
    * - ``Xmaster_gate``, ``Xmaster_hold``, ``Xslave_gate``, ``Xslave_hold``
      - 0.42 n, 0.42 p
      - transmission gates
@@ -40,7 +45,7 @@ The drive 2 cells ``bistable__dff_2`` and ``bistable__dffr_2`` double the output
      - 0.65 n, 1.0 p (twice each at drive 2)
      - output inverter
 
-Every device is ``sky130_fd_pr__nfet_01v8`` or ``pfet_01v8`` at L = 0.15 um, with diffusion areas and perimeters for a single finger with 0.29 um of contacted diffusion on each side. We keep to widths of 0.42, 0.65 and 1.0 um because ``tests/test_cell.py`` shows a nonzero substrate current at each of them, which the ageing flow will need. The netlists have no layout, so each Liberty area is our estimate in unithd sites: 16 for ``bistable__dff_1`` (24 devices), 17 for ``_2``, and 20 and 21 for the reset cells (30 and 32 devices).
+Every device is ``sky130_fd_pr__nfet_01v8`` or ``pfet_01v8`` at L = 0.15 um, with diffusion areas and perimeters for a single finger with 0.29 um of contacted diffusion on each side. In the scan mux the node between two stacked devices is an uncontacted 0.21 um strip instead, half of it to each device. The widths are 0.42, 0.65, 0.84, 1.0 and 1.4 um, and ``tests/test_cell.py`` shows a nonzero substrate current at each of them, which the ageing flow will need. The netlists have no layout, so each Liberty area is our estimate in unithd sites: 16 for ``bistable__dff_1`` (24 devices), 17 for ``_2``, 20 and 21 for the reset cells (30 and 32 devices), and 20 and 21 for the scan cells (32 and 34 devices).
 
 Corners and grids
 -----------------
@@ -104,7 +109,39 @@ The Q load of every setup and hold search is 5 fF. We chose it on the kit's nine
 Side states and the clear arc
 -----------------------------
 
-A search of D on a reset cell holds RESET_B at 1, the only state in which D decides what is stored. A search with RESET_B = 0 is refused before any run, because the cell is then held in reset and every offset fails alike. Clock-to-Q is measured in the same state.
+The side state of a search is the level of every input other than the clock and the constrained pin. ``src/bistable/plan.py`` evaluates the cell's ``next_state`` (with the clear, if any) for every combination of those levels and keeps the states in which the constrained pin decides what is stored. A search in any other state is refused before a run, because every offset would then pass or fail alike. RESET_B is held at 1 in every state, so a search with RESET_B = 0 is refused as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Side states measured
+     - Refused
+   * - ``bistable__dffr_1``, ``_2``
+     - D
+     - RESET_B = 1
+     - RESET_B = 0
+   * - ``bistable__sdff_1``, ``_2``
+     - D
+     - SCE = 0, SCD = 0 or 1
+     - SCE = 1
+   * - ``bistable__sdff_1``, ``_2``
+     - SCD
+     - SCE = 1, D = 0 or 1
+     - SCE = 0
+   * - ``bistable__sdff_1``, ``_2``
+     - SCE
+     - D = 0 and SCD = 1, or D = 1 and SCD = 0
+     - D equal to SCD
+
+The scan cell therefore has 24 constraint tables a corner: three pins, setup and hold, rising and falling, each in two states. Every state is measured in ``make library``, and each entry of the written table is the largest over the states. The Liberty file says in a comment before each table how many entries each state set, and ``bistable report`` prints, beside each table, the number of the state that set each entry. A state whose table failed fails the written table, because its entries could have been the largest. ``bistable offgrid`` searches every state at each point between grid points and compares the largest with the library.
+
+SCE is searched like a data pin, but Q follows it or its inverse. With D = 0 and SCD = 1 a rising SCE stores 1, and with D = 1 and SCD = 0 it stores 0, so the expected and primed values of Q come from ``next_state``, not from the edge of the pin. A run writes the primed Q through the cell's own mux. The priming clock edge sees the state before the capture when that state already stores the primed value. Otherwise one data input is changed for the priming edge, the constrained pin first and never a select or held pin, so the priming goes through whichever input SCE selects. Every input then moves to its level before the capture at 0.35 ns, while CLK is high and the master is closed. At the ready time the run checks Q and every input, each within 1% of VDD of its planned level. For a hold search of SCE rising with D = 1 and SCD = 0, for example, D is 0 at the priming edge and stores a 0, D returns to 1, and the run expects Q to stay at 1 while SCE rises after the clock.
+
+``tests/test_scan_runs.py`` primes four such runs from a testbench whose operating point is pushed towards a stored 0 and, in a second session, towards a stored 1 (``.nodeset`` on ``master``, ``master_b``, ``slave`` and ``slave_b``). The two start from opposite values of Q and reach the same primed state within 1% of VDD on Q and all four latch nodes. The same test compares one SCE setup entry with a plain ngspice deck written without our bench, at 0.1224745 ns slews, 5 fF and 1.80 V, with D = 1 and SCD = 0. Six copies of the cell share one clock, one with a relaxed SCE and five with SCE 3, 1.5 and 0 ps either side of our pushout value, and the deck's own pushout point is interpolated between them. In that test run on commit RUNREF the search gave 138.85 ps and the plain deck 138.78 ps, with relaxed clock-to-Q of 224.56 ps and 224.15 ps. The test requires 1 ps.
+
+Clock-to-Q is measured in every state that passes data through D or SCD (four for the scan cell), and each entry is the slowest of them, with that state's transition. A reset cell's clock-to-Q is measured with RESET_B = 1.
 
 The clear arc (``timing_type : clear``, ``timing_sense : positive_unate``) is measured like clock-to-Q, over RESET_B slew and Q load on the counterpart's axes. A priming clock edge stores 1 with D = 1, CLK then stays low, and RESET_B falls from the ready time with the table's slew. The delay runs from the 50% crossing of RESET_B to that of Q, and the fall transition between Q's 80% and 20% points. CLK low is the slower state where the delay is long. In ``tests/test_clear.py`` run on commit ``62a853a`` the clear took 643.4 ps with CLK low and 590.8 ps with CLK high at a 1.5 ns slew and 66 fF, and 144.4 ps against 145.1 ps at 0.1224745 ns and 3.5 fF, where CLK high is slower by less than the 2 ps that the sign-off command allows. D makes no difference, since the reset path runs through the slave's NAND. The same test compares one clear entry with a plain ngspice deck written without our bench (0.1224745 ns, 9.35 fF, 1.80 V): both give 169.81 ps and a fall transition of 55.69 ps.
 
@@ -251,9 +288,9 @@ The drive 2 cells are faster at heavy loads, as a sense check that would catch s
 The CI sample
 -------------
 
-CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` at both corners with its clock-to-Q and clear tables but no setup or hold tables. The reset cell's constraint tables took 10,815 runs in the product run, and in CI they would add about the 14 minutes that ``bistable__dff_1`` takes there, which the budget of 50 minutes on two cores cannot carry beside the other steps. Its constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T0835Z-62a853a``. For each of the four tables it holds the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V. ``make built`` searches these eight points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the reset cell to carry none in the sample.
+CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 63,900, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T0835Z-62a853a``, and ``tests/cases/golden_sdff_1.json`` in the same way from the product run RUNREF_SDFF. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell and 48 for the scan cell. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
 
-A clean clone's ``.ci/run`` of commit ``62a853a``, held to two cores with ``taskset`` and an empty HOME, passed in 35.1 minutes, while the product run above used the other six cores. Its steps took 0.5 minutes to set up, 5.3 for the unit tests, 16.8 for the sample (12.4 to characterise ``bistable__dff_1``, 2.4 for the delay tables of ``bistable__dffr_1`` with 333 runs, 1.8 for the direct searches), 3.8 for the extraction and the two reference cells, 5.5 for the golden points (about 23 seconds) and the checks on the built library, and 3.2 for sign-off. The commit ``8bfbb6b`` before the reset cell took 29.8 minutes in the same way, so the reset cell added about 5 minutes.
+RUNREF_CITIME
 
 The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit ``62a853a`` and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
 
@@ -304,7 +341,11 @@ The sign-off command compares setup and hold only roughly (the cell must work at
 Reference cells
 ---------------
 
-The kit's ``sky130_fd_sc_hd__dfxtp_1`` and ``sky130_fd_sc_hd__dfrtp_1`` are characterised by the same code on the netlists that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances. Their constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and their clock-to-Q and the clear arc of ``dfrtp_1`` on the full seven by seven grids. In the clean clone's ``.ci/run`` of commit ``62a853a`` (runs ``20261220T0844Z-62a853a`` and ``20261220T0846Z-62a853a``) the median errors against the kit's tables were as follows. The figures of ``dfxtp_1`` are the same as in the earlier runs ``20261219T2142Z-850bc16`` and ``20261220T0130Z-c8a1ac0``.
+The kit's ``sky130_fd_sc_hd__dfxtp_1``, ``sky130_fd_sc_hd__dfrtp_1`` and ``sky130_fd_sc_hd__sdfxtp_1`` are characterised by the same code on the netlists that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances. Their constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and their clock-to-Q and the clear arc of ``dfrtp_1`` on the full seven by seven grids. Clock-to-Q of ``sdfxtp_1`` is the slowest of its four states, as for our scan cell.
+
+The constraint tables of ``sdfxtp_1`` take one side state for D (SCD = 0, SCE = 0) and one for SCD (D = 0, SCE = 1), and both states for SCE, with the larger written. The kit's tables carry no ``when``, so they must hold in every state, and its SCE tables lie by the larger state. At clock and data slews of 0.01 ns and 1.80 V our searches of the kit's extracted ``sdfxtp_1`` gave an SCE setup (rising) of 274.8 ps with D = 1 and SCD = 0 and 143.6 ps with D = 0 and SCD = 1, against the kit's 259.6 ps, and an SCE hold of -81.7 ps with D = 0 and SCD = 1 and -154.0 ps with the other state, against the kit's -81.0 ps (the side tables of the reference run below, in ``build/results/product/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.json``). For D and SCD the other data input moves any entry of our own ``bistable__sdff_1`` by at most 0.3 ps in the product run below, against 86 to 227 ps for SCE, so one state stands for both there.
+
+In the clean clone's ``.ci/run`` of commit RUNREF_CI (runs RUNREF_REF) the median errors against the kit's tables were as follows. The figures of ``dfxtp_1`` and ``dfrtp_1`` are the same as in the runs of commit ``62a853a``.
 
 .. list-table::
    :header-rows: 1
@@ -312,22 +353,26 @@ The kit's ``sky130_fd_sc_hd__dfxtp_1`` and ``sky130_fd_sc_hd__dfrtp_1`` are char
    * - Tables
      - ``dfxtp_1``
      - ``dfrtp_1``
+     - ``sdfxtp_1``
      - Together
      - Bound
    * - delay
      - 3.3% of 98
      - 3.3% of 147
-     - 3.3% of 245
+     - 3.0% of 98
+     - 3.3% of 343
      - 10%, with slews
    * - slew
      - 8.2% of 98
      - 7.2% of 147
-     - 7.3% of 245
+     - 5.3% of 98
+     - 7.1% of 343
      - 10%, with delays
    * - setup and hold, pushout
      - 10.7% of 36
      - 12.0% of 36
-     - 10.8% of 72
+     - 12.4% of 108
+     - 11.3% of 180
      - 20% for the class, see below
 
-The constraint median misses 10%, and the reason is measured. From a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grows 28.7 ps more than ngspice gives on the kit's own extracted layout of ``dfxtp_1`` (28.1 ps for ``dfrtp_1``, mean of rise and fall at the smallest load), as if the kit's cells saw the clock later on a slow ramp. The same lateness moves the kit's setup down and its hold up as the clock slows. For ``dfxtp_1`` at a 0.01 ns clock slew our pushout setup is 7 to 46 ps above the kit's and our hold 2 ps below to 20 ps above it, and at 1.5 ns our setup is 22 to 71 ps above and our hold 10 to 33 ps below. Taking that drift out of our entries (setup minus, hold plus the drift at each clock slew) brings the median to 7.7% for ``dfxtp_1`` and 8.7% for ``dfrtp_1``. ``make results`` computes these figures from the sign-off command's comparison file into ``doc/results.rst``. The Q load of the searches does not explain it, since 1.7 to 50 fF gave 10.7% to 11.6% for ``dfxtp_1``. The constraint class therefore has a median bound of 20%, twice the 10% for extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml``, which the sign-off command judges over both cells together.
+The constraint median misses 10%, and the reason is measured. From a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grows 28.7 ps more than ngspice gives on the kit's own extracted layout of ``dfxtp_1`` (28.1 ps for ``dfrtp_1`` and 28.3 ps for ``sdfxtp_1``, mean of rise and fall at the smallest load), as if the kit's cells saw the clock later on a slow ramp. The same lateness moves the kit's setup down and its hold up as the clock slows. For ``dfxtp_1`` at a 0.01 ns clock slew our pushout setup is 7 to 46 ps above the kit's and our hold 2 ps below to 20 ps above it, and at 1.5 ns our setup is 22 to 71 ps above and our hold 10 to 33 ps below. Taking that drift out of our entries (setup minus, hold plus the drift at each clock slew) brings the median to 7.7% for ``dfxtp_1``, 8.7% for ``dfrtp_1`` and 10.1% for ``sdfxtp_1``. ``make results`` computes these figures from the sign-off command's comparison file into ``doc/results.rst``. The Q load of the searches does not explain it, since 1.7 to 50 fF gave 10.7% to 11.6% for ``dfxtp_1``. The constraint class therefore has a median bound of 20%, twice the 10% for extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml``, which the sign-off command judges over the three cells together.

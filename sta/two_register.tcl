@@ -10,15 +10,16 @@ create_clock -name clk -period 10 [get_ports clk]
 # clock would take its slew from set_clock_transition instead.
 set_propagated_clock [all_clocks]
 
-# slews at reg2
+# slews at reg2, whose constrained input is D or the pin named in PIN
+set constrained [get_pins reg2/[expr {[info exists ::env(PIN)] ? $::env(PIN) : "D"}]]
 set_assigned_transition -rise -fall $::env(CLOCK_SLEW) [get_pins reg2/CLK]
-set_assigned_transition -rise -fall $::env(DATA_SLEW) [get_pins reg2/D]
+set_assigned_transition -rise -fall $::env(DATA_SLEW) $constrained
 
 # checks
 foreach {check path_delay} {setup max hold min} {
   foreach {edge to_option} {rise -rise_to fall -fall_to} {
     puts "check $check $edge"
-    report_checks -path_delay $path_delay $to_option [get_pins reg2/D] \
+    report_checks -path_delay $path_delay $to_option $constrained \
       -format full_clock_expanded -fields {slew} -digits 6
   }
 }

@@ -3,8 +3,10 @@
 from dataclasses import replace
 from pathlib import Path
 
-from bistable import cells, kit
-from bistable.measure.bench import Bench, StimulusError, circuit_text
+import numpy as np
+
+from bistable import cells, kit, plan
+from bistable.measure.bench import Bench, StimulusError, analysis_line, apply, circuit_text
 from bistable.measure.constraint import RELAXED_SETTLE, ConstraintSearch
 from bistable.measure import clock_to_q, layout
 from bistable.measure.layout import Capture, capture_stimulus
@@ -102,6 +104,48 @@ def missing_source(bench, header):
     except StimulusError as error:
         return error
     return None
+
+
+def side_search(folder, cell_name, pin, side, check, edge, clock_slew, data_slew, load):
+    """Pass-fail and pushout of one entry of `pin` in one side state, at 1.80 V."""
+    bench, header = open_bench(folder, cell_name=cell_name)
+    vdd = kit.corner(CORNER).vdd
+    capture = Capture(check, edge, clock_slew, data_slew, load, vdd,
+                      **plan.capture_options(bench.spec, pin, side, check, edge))
+    search = ConstraintSearch(bench, capture, header, header.degrade_pct)
+    search.measure_relaxed()
+    pass_fail = search.pass_fail()
+    return {"pass_fail": pass_fail, "pushout": search.pushout(pass_fail), "relaxed": search.relaxed.clock_to_q}
+
+
+def primed_from_nodeset(folder, cell_name, level, cases, nodes):
+    """Q and the latch nodes at the ready time of each case, from a deck whose operating point is
+    nudged towards `level` on every latch node."""
+    spec = cells.cell(cell_name)
+    header = kit.read_header(kit.HEADER_LIBERTY, spec.counterpart)
+    corner = kit.corner(CORNER)
+    nodeset = " ".join(f"v(xdut.{node})={(level if not node.endswith('_b') else 1 - level) * corner.vdd:g}"
+                       for node in nodes)
+    text = circuit_text(spec, corner).replace("\n.end", f"\n.nodeset {nodeset}\n.end")
+    session = Session(folder)
+    deck = Path(folder) / "testbench.sp"
+    deck.write_text(text)
+    session.source(deck)
+    bench = Bench(spec, corner, header, session)
+    found = []
+    for pin, side, check, edge in cases:
+        capture = Capture(check, edge, SLEW, SLEW, 0.005, corner.vdd,
+                          **plan.capture_options(spec, pin, side, check, edge))
+        stimulus = capture_stimulus(capture, capture.relaxed_offset(header), header, RELAXED_SETTLE)
+        apply(session, spec, stimulus)
+        names = ["time", "v(q)"] + [f"v(xdut.{node})" for node in nodes]
+        vectors = session.transient(analysis_line(stimulus), names)
+        ready = dict(stimulus.measure)["ready"]
+        time = vectors["time"] * 1e9
+        levels = {name: float(np.interp(ready, time, vectors[name])) for name in names[1:]}
+        levels["start"] = float(vectors["v(q)"][0])
+        found.append({"levels": levels, "primed": capture.primed, "result": bench.run(stimulus)})
+    return found
 
 
 def device_job(folder, deck_text, analysis, vectors):

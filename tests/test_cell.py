@@ -22,6 +22,10 @@ MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 LENGTH = 0.15
 CONTACTED_DIFFUSION = 0.29
 
+# A node between two stacked devices of the scan mux is an uncontacted 0.21 um strip,
+# half of it to each device, with the gate edge left out of its perimeter.
+SERIES_DIFFUSION = 0.105
+
 # peak substrate current over the sweep, and its rise over the current with the gate off
 SUBSTRATE_FLOOR = 1e-12
 SWITCHING_GAIN = 100.0
@@ -94,8 +98,30 @@ def jobs(tmp_path_factory, sizes):
 def test_netlist_device_sizes(sizes):
     assert sizes == [
         ("sky130_fd_pr__nfet_01v8", 0.42, 0.15), ("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
+        ("sky130_fd_pr__nfet_01v8", 0.84, 0.15),
         ("sky130_fd_pr__pfet_01v8", 0.42, 0.15), ("sky130_fd_pr__pfet_01v8", 0.65, 0.15),
-        ("sky130_fd_pr__pfet_01v8", 1.0, 0.15)]
+        ("sky130_fd_pr__pfet_01v8", 1.0, 0.15), ("sky130_fd_pr__pfet_01v8", 1.4, 0.15)]
+
+
+def series_nodes(netlist):
+    """Nodes that join the diffusions of exactly two devices and drive no gate or port."""
+    ports = set()
+    uses, gates = {}, set()
+    for line in netlist.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            ports.update(line.split()[2:])
+        elif line.upper().startswith("X"):
+            drain, gate, source = line.split()[1:4]
+            gates.add(gate)
+            for node in (drain, source):
+                uses[node] = uses.get(node, 0) + 1
+    return {node for node, count in uses.items() if count == 2 and node not in gates and node not in ports}
+
+
+def diffusion_estimates(width, series):
+    """The estimates a terminal may carry: contacted, or on a series node also the shared strip."""
+    contacted = (width * CONTACTED_DIFFUSION, 2 * (width + CONTACTED_DIFFUSION))
+    return [contacted, (width * SERIES_DIFFUSION, width + 2 * SERIES_DIFFUSION)] if series else [contacted]
 
 
 def test_netlist_limits_and_diffusion_estimates():
@@ -115,12 +141,27 @@ def test_netlist_limits_and_diffusion_estimates():
             if float(parameters.get("l", "nan")) != LENGTH:
                 problems.append(f"{netlist.name} {name}: l={parameters.get('l')}")
             width = float(parameters["w"])
-            estimate = {"ad": width * CONTACTED_DIFFUSION, "as": width * CONTACTED_DIFFUSION,
-                        "pd": 2 * (width + CONTACTED_DIFFUSION), "ps": 2 * (width + CONTACTED_DIFFUSION)}
-            for key, value in estimate.items():
-                if key not in parameters or float(parameters[key]) != pytest.approx(value, rel=1e-6):
-                    problems.append(f"{netlist.name} {name}: {key}={parameters.get(key)}, estimate {value:.4f}")
+            drain, _, source = line.split()[1:4]
+            for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                found = (float(parameters.get(area, "nan")), float(parameters.get(perimeter, "nan")))
+                allowed = diffusion_estimates(width, node in series_nodes(netlist))
+                if not any(found == pytest.approx(estimate, rel=1e-6) for estimate in allowed):
+                    problems.append(f"{netlist.name} {name}: {area}, {perimeter} = {found}, estimates {allowed}")
     assert problems == []
+
+
+def test_a_wrong_diffusion_estimate_is_found(tmp_path):
+    # a contacted terminal given the series strip's estimate
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A Y VGND VNB\n"
+                       "Xbottom mid A VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.0882 "
+                       "pd=1.05 ps=1.05\n"
+                       "Xtop Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=2.26 ps=1.05\n"
+                       ".ends\n")
+    assert series_nodes(netlist) == {"mid"}
+    assert diffusion_estimates(0.84, True)[1] == pytest.approx((0.0882, 1.05))
+    bottom_source = diffusion_estimates(0.84, "VGND" in series_nodes(netlist))
+    assert not any((0.0882, 1.05) == pytest.approx(estimate) for estimate in bottom_source)
 
 
 def test_substrate_current_of_every_size(jobs, sizes):

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from bistable import golden
+from bistable import cells, characterise, golden, offgrid, plan
 
 
 def point(edge, pushout, pass_fail, clock=0.01, data=0.01):
@@ -37,7 +37,7 @@ def test_edges_are_kept_apart():
 def test_missing_point_is_a_miss():
     expected = [point("rise", 0.050, 0.040), point("fall", 0.070, 0.055)]
     misses = golden.compare(expected, [point("rise", 0.050, 0.040)], 1.0)
-    assert misses == ["setup fall at 0.01/0.01 ns was not measured"]
+    assert misses == ["D setup fall at 0.01/0.01 ns was not measured"]
 
 
 def test_missing_file_fails(tmp_path):
@@ -80,8 +80,8 @@ def test_a_golden_file_covering_every_table_is_accepted():
 @pytest.mark.parametrize("change, message", [
     (lambda found: found.update(cell="bistable__dff_1"), "holds points of bistable__dff_1"),
     (lambda found: found.update(corner="tt_025C_1v40"), "not tt_025C_1v80"),
-    (lambda found: found["points"].pop(), "no last interval point of D hold_rising with falling data"),
-    (lambda found: found["points"].pop(0), "no grid point of D setup_rising with rising data"),
+    (lambda found: found["points"].pop(), "no last interval point of D hold_rising with .*falling data"),
+    (lambda found: found["points"].pop(0), "no grid point of D setup_rising with .*rising data"),
 ])
 def test_a_golden_file_of_another_cell_or_short_of_a_table_is_refused(change, message):
     found = covering()
@@ -94,3 +94,57 @@ def test_the_setup_golden_file_does_not_cover_the_reset_cell():
     expected, _ = golden.read("tests/cases/golden_setup.json")
     with pytest.raises(golden.GoldenError):
         golden.check_coverage(expected, "bistable__dffr_1")
+
+
+# golden points of a scan cell from a product run
+def scan_run(folder, drop=None):
+    spec = cells.cell("bistable__sdff_1")
+    settings = characterise.default_settings(characterise.header_for(spec), spec=spec)
+    axis = list(settings.clock_slews)
+    last = (offgrid.midpoint(axis, -1), offgrid.midpoint(axis, -1))
+    groups, rows = [], {}
+    for number, table in enumerate(plan.constraint_tables(spec)):
+        group = {"pin": table.pin, "related_pin": "CLK", "timing_type": table.timing_type, "side": dict(table.side),
+                 "criterion": "pushout", "index_1": axis, "index_2": axis}
+        for edge_number, edge in enumerate(golden.EDGES):
+            values = [[0.001 * (number + 10 * edge_number) + 0.0001 * (row + column) for column in range(len(axis))]
+                      for row in range(len(axis))]
+            group[f"{edge}_constraint"] = None if (table.pin, edge) == drop else values
+            key = (table.pin, table.timing_type, edge)
+            rows.setdefault(key, {"corner": golden.CORNER, "pin": table.pin, "timing_type": table.timing_type,
+                                  "edge": edge, "where": "between", "clock_slew": last[0], "data_slew": last[1],
+                                  "library_ps": 0.0, "within": True, "states": {}})
+            rows[key]["states"][plan.state_label(table.side)] = 0.5 + number + edge_number
+        groups.append(group)
+    result = {"cell": spec.name, "corner": golden.CORNER, "run_id": "20261220T1100Z-test",
+              "settings": {"constraint_load": 0.005}, "side_tables": groups, "constraints": []}
+    path = characterise.result_path(spec.name, golden.CORNER, folder, "product")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(result))
+    offgrid.save(list(rows.values()), offgrid.result_path(spec.name, folder, "product"), "staging")
+    return spec
+
+
+def test_golden_points_of_every_side_state_from_a_product_run(tmp_path):
+    spec = scan_run(tmp_path)
+    found = golden.from_run(spec.name, tmp_path)
+    assert len(found["points"]) == 48
+    golden.check_coverage(found, spec.name)
+
+    # the SCE setup table of D = 1 and SCD = 0 is the fourth table; its state's own values are taken
+    grid, between = [point for point in found["points"] if point["pin"] == "SCE" and point["check"] == "setup"
+                     and point["side"] == {"D": 1, "SCD": 0} and point["edge"] == "fall"]
+    number = [table.side for table in plan.constraint_tables(spec)].index((("D", 1), ("SCD", 0)))
+    assert grid["pushout_ns"] == pytest.approx(0.001 * (number + 10) + 0.0001 * 6)
+    assert between["pushout_ns"] == 0.5 + number + 1
+
+    # a point of one state missing from the file fails the coverage
+    found["points"] = [point for point in found["points"] if point is not between]
+    with pytest.raises(golden.GoldenError, match="no last interval point of SCE setup_rising with D=1 SCD=0"):
+        golden.check_coverage(found, spec.name)
+
+
+def test_a_failed_side_table_stops_the_golden_file(tmp_path):
+    spec = scan_run(tmp_path, drop=("SCD", "rise"))
+    with pytest.raises(golden.GoldenError, match="bistable__sdff_1 SCD setup_rising rise_constraint with D=0 SCE=1 failed"):
+        golden.from_run(spec.name, tmp_path)

@@ -42,16 +42,20 @@ def test_bound_is_two_ps_near_zero():
     assert not offgrid.judge([direct(0.001 + 0.00201)], found)[0]["within"]
 
 
-def test_missing_table_fails():
-    with pytest.raises(offgrid.OffGridError):
-        offgrid.judge([direct(0.65, edge="fall")], tables())
+def test_missing_table_fails_its_point():
+    [row] = offgrid.judge([direct(0.65, edge="fall")], tables())
+    assert not row["within"] and row["library_ps"] is None
+    assert row["error"] == "the library has no D setup_rising fall_constraint table"
 
 
-def test_failed_search_fails():
+def test_failed_search_fails_its_point():
     point = direct(None)
     point["error"] = "no failing offset"
-    with pytest.raises(offgrid.OffGridError):
-        offgrid.judge([point], tables())
+    [row] = offgrid.judge([point], tables())
+    assert not row["within"] and row["direct_ps"] is None and row["library_ps"] == pytest.approx(650.0)
+    assert row["error"] == "the direct search failed: no failing offset"
+    with pytest.raises(offgrid.OffGridError, match="gave nan"):
+        offgrid.judge([direct(float("nan"))], tables())
 
 
 def test_points_are_off_grid_in_both_axes_and_reach_the_last_interval():
@@ -165,6 +169,18 @@ def test_gate_names_the_worst_miss():
     rows[4] = {**rows[4], "within": False, "error_ps": -4.5, "allowed_ps": 2.0}
     reason = gate(rows)("bistable__dff_1", "D", "setup_rising", "rise_constraint", FULL)
     assert reason.startswith("2 of 9 direct searches off the table, worst -4.50 ps against 2.00 ps allowed")
+
+
+def test_gate_leaves_out_a_table_with_a_failed_search_only():
+    rows = judged_rows()
+    rows[2] = {**rows[2], "direct_ps": None, "error_ps": None, "allowed_ps": None, "within": False,
+               "error": "the direct search failed: no failing offset"}
+    reason = gate(rows)("bistable__dff_1", "D", "setup_rising", "rise_constraint", FULL)
+    assert reason.startswith("1 of its 9 direct searches failed, first at")
+    assert reason.endswith("no failing offset")
+    assert offgrid.worst_miss(rows[:3])["error_ps"] is not None
+    with pytest.raises(offgrid.OffGridError, match="no judged rows"):
+        offgrid.worst_miss([rows[2]])
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -177,3 +177,15 @@ def test_summary_line_of_a_cell():
                                   "where": "between"}]}
     line = report.summary([result], rows).splitlines()[1].split()
     assert line[:10] == ["bistable__dffr_1", "tt_025C_1v80", "test", "7", "2", "40", "11.0", "5.5", "0.150", "+1.20"]
+
+
+def test_summary_counts_failed_direct_searches():
+    result = {"cell": "bistable__sdff_1", "corner": "tt_025C_1v80", "run_id": "test",
+              "delays": [], "constraints": [], "runs_per_entry": {}, "runs": {"simulated": 0, "cached": 0, "seconds": 0}}
+    judged = {"corner": "tt_025C_1v80", "error_ps": 0.5, "allowed_ps": 2.0, "clock_slew": 0.01, "data_slew": 0.01,
+              "timing_type": "setup_rising", "edge": "rise", "where": "grid"}
+    failed = {**judged, "error_ps": None, "allowed_ps": None}
+    assert report.summary([result], {"bistable__sdff_1": [failed, judged]}).splitlines()[1].endswith("; 1 failed")
+    assert report.summary([result], {"bistable__sdff_1": [failed]}).splitlines()[1].endswith("all 1 failed")
+    with pytest.raises(ValueError, match="no judged"):
+        report.worst_offgrid([failed])

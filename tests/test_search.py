@@ -45,9 +45,6 @@ class FakeBench:
         self.delay = delay
         self.offsets = []
 
-    def side_waves(self, capture):
-        return ()
-
     def run(self, stimulus):
         # Round off the float error of the edge placement, so that an offset on the
         # model's boundary fails as the model says.
@@ -56,7 +53,7 @@ class FakeBench:
         self.offsets.append(offset)
         settings = dict(stimulus.measure)
         captured = self.captures(offset)
-        return {"q_start": settings["primed"],
+        return {"q_start": settings["primed"], "ready_levels": dict(settings["levels"]),
                 "q_final": settings["expected"] if captured else settings["primed"],
                 "clock_to_q": self.delay(offset) if captured else None,
                 "transition": 0.1, "clock_time": 3.0}

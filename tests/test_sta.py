@@ -2,13 +2,16 @@ from pathlib import Path
 
 import pytest
 
-from bistable import cells, kit, plan, sta
+from bistable import cells, kit, plan, sta, verilog
 from bistable.liberty import Table, read_library, write_library
 
 COUNTERPART = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
 TOLERANCE = 1e-4
 FLOPS = Path(__file__).parent / "cases" / "flops_with_and_without_checks.lib"
+SCAN = Path(__file__).parent / "cases" / "scan_flop.lib"
+SCAN_D_ONLY = Path(__file__).parent / "cases" / "scan_flop_checks_on_d_only.lib"
+SCAN_PINS = ("D", "SCD", "SCE")
 CHECKS = [(timing_type, kind)
           for timing_type in ("setup_rising", "hold_rising")
           for kind in ("rise_constraint", "fall_constraint")]
@@ -144,10 +147,10 @@ def test_rise_and_fall_checks_stay_apart(library):
 
 # reset flip-flop
 
-def case_tables(path, cell):
-    pin = read_library(path).group("cell", cell).group("pin", "D")
+def case_tables(path, cell, pin="D"):
+    timings = read_library(path).group("cell", cell).group("pin", pin).all("timing")
     tables = {}
-    for timing in pin.all("timing"):
+    for timing in timings:
         for kind in ("rise_constraint", "fall_constraint"):
             for group in timing.all(kind):
                 tables[timing.attributes["timing_type"], kind] = group.table()
@@ -251,6 +254,111 @@ def test_unknown_tables_are_refused(tables):
         sta.check_values(FLOPS, 0.1, 0.1, cell="bistable__dffr_1", tables=tables)
 
 
+# scan flip-flop
+
+def test_scan_points_lie_where_they_are_named():
+    for pin in SCAN_PINS:
+        for table in case_tables(SCAN, "bistable__sdff_1", pin).values():
+            for axis in (list(table.index_1), list(table.index_2)):
+                named = case_points(axis)
+                assert named["grid point"][0] in axis and named["grid point"][1] in axis
+                assert axis[2] < 0.07 < axis[3] and axis[1] < 0.03 < axis[2]
+                assert all(axis[-2] < slew < axis[-1] for slew in named["last interval"])
+
+
+@pytest.mark.parametrize("point", ["grid point", "off grid", "last interval"])
+@pytest.mark.parametrize("pin", SCAN_PINS)
+def test_opensta_applies_the_scan_flop_checks(pin, point):
+    tables = case_tables(SCAN, "bistable__sdff_1", pin)
+    assert sorted(tables) == sorted(CHECKS)
+    clock_slew, data_slew = case_points(list(tables["setup_rising", "rise_constraint"].index_1))[point]
+    reported = sta.check_values(SCAN, clock_slew, data_slew, cell="bistable__sdff_1", pin=pin)
+    for (timing_type, kind), table in tables.items():
+        expected = table.lookup(clock_slew, data_slew)
+        assert reported[timing_type][kind] == pytest.approx(expected, abs=TOLERANCE), (timing_type, kind)
+
+
+def test_scan_tables_bend_in_the_last_interval():
+    # our lookup would miss an interpolation across the wrong interval
+    clock_slew, data_slew = 0.25, 0.16
+    for pin in SCAN_PINS:
+        for (timing_type, kind), table in case_tables(SCAN, "bistable__sdff_1", pin).items():
+            before = Table(table.index_1[:-1], table.index_2[:-1], table.values[:-1, :-1])
+            assert abs(table.lookup(clock_slew, data_slew) - before.lookup(clock_slew, data_slew)) > 10 * TOLERANCE, \
+                (pin, timing_type, kind)
+            corners = table.values[[0, 0, -1, -1], [0, -1, 0, -1]]
+            assert len(set(corners)) == 4, (pin, timing_type, kind)
+
+
+def test_scan_pins_have_their_own_checks():
+    reported = {pin: sta.check_values(SCAN, 0.25, 0.16, cell="bistable__sdff_1", pin=pin) for pin in SCAN_PINS}
+    for timing_type, kind in CHECKS:
+        values = [reported[pin][timing_type][kind] for pin in SCAN_PINS]
+        assert min(abs(a - b) for i, a in enumerate(values) for b in values[i + 1:]) > 10 * TOLERANCE
+
+
+@pytest.mark.parametrize("pin, capture", [
+    ("D", "(.CLK(clk), .D(stage), .SCD(1'b0), .SCE(1'b0), .Q(data_out))"),
+    ("SCD", "(.CLK(clk), .SCD(stage), .D(1'b0), .SCE(1'b1), .Q(data_out))"),
+    ("SCE", "(.CLK(clk), .SCE(stage), .D(1'b0), .SCD(1'b1), .Q(data_out))"),
+])
+def test_scan_netlist_ties_the_other_inputs(pin, capture):
+    netlist = sta.two_register_netlist(SCAN, "bistable__sdff_1", pin)
+    assert "    bistable__sdff_1 reg1 (.CLK(clk), .D(data_in), .SCD(1'b0), .SCE(1'b0), .Q(stage));\n" in netlist
+    assert f"    bistable__sdff_1 reg2 {capture};\n" in netlist
+
+
+def liberty_next_state(expression, levels):
+    def level(literal):
+        literal = literal.strip()
+        return not levels[literal[1:]] if literal.startswith("!") else levels[literal]
+
+    terms = [term.strip().strip("()").split("&") for term in expression.split("|")]
+    return any(all(level(literal) for literal in term) for term in terms)
+
+
+@pytest.mark.parametrize("pin", SCAN_PINS)
+def test_ties_leave_the_constrained_pin_deciding(pin):
+    expression = read_library(SCAN).group("cell", "bistable__sdff_1").group("ff").attributes["next_state"]
+    state = verilog.read_next_state(expression, "scan_flop.lib")
+    ties = {name: level == "1'b1" for name, level in sta.deciding_levels(state, pin).items()}
+    assert sorted([pin, *ties]) == sorted(SCAN_PINS)
+    for level in (False, True):
+        assert liberty_next_state(expression, {**ties, pin: level}) is level
+
+
+def test_pin_outside_the_next_state_raises():
+    with pytest.raises(sta.ToolError, match="does not take CLK"):
+        sta.two_register_netlist(SCAN, "bistable__sdff_1", "CLK")
+    with pytest.raises(sta.ToolError, match="does not take SCD"):
+        sta.check_values(FLOPS, 0.1, 0.1, cell="bistable__dff_1", pin="SCD")
+
+
+def test_unknown_next_state_raises(tmp_path):
+    path = tmp_path / "xor.lib"
+    path.write_text(SCAN.read_text().replace('"(D&!SCE) | (SCD&SCE)"', '"D^SCE"', 1))
+    with pytest.raises(sta.ToolError, match="next_state is 'D\\^SCE', neither a pin nor a two-input mux"):
+        sta.check_values(path, 0.1, 0.1, cell="bistable__sdff_1")
+
+
+def test_scan_pin_without_checks_raises():
+    assert sta.check_values(SCAN_D_ONLY, 0.07, 0.03, cell="bistable__sdff_2")
+    with pytest.raises(sta.ToolError, match=r"found no setup_rising check for a rising SCD at reg2 \(bistable__sdff_2\)"):
+        sta.check_values(SCAN_D_ONLY, 0.07, 0.03, cell="bistable__sdff_2", pin="SCD")
+
+
+def test_the_script_checks_the_asked_pin(tmp_path, monkeypatch):
+    # a script that ignores PIN times D whatever pin is asked, so the SCE check finds no SCE path
+    script = tmp_path / "two_register.tcl"
+    script.write_text(sta.TWO_REGISTER_SCRIPT.read_text().replace("$::env(PIN)", '"D"'))
+    monkeypatch.setattr(sta, "TWO_REGISTER_SCRIPT", script)
+    with pytest.raises(sta.ToolError, match="found no setup_rising check for a rising SCE"):
+        sta.check_values(SCAN, 0.1, 0.1, cell="bistable__sdff_1", pin="SCE")
+    monkeypatch.setattr(sta, "TWO_REGISTER_SCRIPT", tmp_path / "absent.tcl")
+    with pytest.raises(FileNotFoundError, match="absent.tcl"):
+        sta.check_values(SCAN, 0.1, 0.1, cell="bistable__sdff_1", pin="SCD")
+
+
 # Yosys
 
 def test_yosys_maps_registers_to_our_cells():
@@ -259,6 +367,16 @@ def test_yosys_maps_registers_to_our_cells():
     others = set(counts) - set(REGISTERS)
     assert others
     assert all(name.startswith("sky130_fd_sc_hd__") for name in others)
+
+
+def test_yosys_leaves_the_scan_flop_to_scan_insertion(tmp_path):
+    flops, scan = FLOPS.read_text(), SCAN.read_text()
+    cell = scan[scan.index('    cell ("bistable__sdff_1")'):scan.rindex("}")]
+    path = tmp_path / "with_scan.lib"
+    path.write_text(flops[:flops.rindex("}")] + cell + "}\n")
+    assert read_library(path).group("cell", "bistable__sdff_1")
+    counts = sta.map_design(path)
+    assert {name: count for name, count in counts.items() if name.startswith("bistable__")} == REGISTERS, counts
 
 
 def test_library_without_reset_flop_fails_to_map(library):

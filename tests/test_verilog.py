@@ -8,14 +8,25 @@ from bistable.liberty import read_library
 SAMPLE = "liberty/bistable__tt_025C_1v80.lib"
 CASES = Path(__file__).parent / "cases"
 FLOPS = CASES / "flops_with_and_without_checks.lib"
+SCAN = CASES / "scan_flop.lib"
+SCAN_D_ONLY = CASES / "scan_flop_checks_on_d_only.lib"
 
 # Entries of the case library at index (3, 3): base + 0.03 + 0.003. Setup is the
 # greater on rise and hold on fall for dff_1, and the other way round for dffr_1.
 FLOP_VALUES = {
-    "bistable__dff_1": {"cell_rise": 0.233, "cell_fall": 0.213, "setup_rising": 0.093, "hold_rising": 0.013},
+    "bistable__dff_1": {"cell_rise": 0.233, "cell_fall": 0.213,
+                        "setup_rising": {"D": 0.093}, "hold_rising": {"D": 0.013}},
     "bistable__dffr_1": {"cell_rise": 0.283, "cell_fall": 0.263, "clear": 0.233,
-                         "setup_rising": 0.103, "hold_rising": 0.043},
+                         "setup_rising": {"D": 0.103}, "hold_rising": {"D": 0.043}},
     "bistable__dffr_2": {"cell_rise": 0.333, "cell_fall": 0.313, "clear": 0.283},
+}
+
+# Entries of scan_flop.lib at index (3, 3). Fall is the greater for the setup of D
+# and the hold of SCD, rise for the other four checks.
+SCAN_VALUES = {
+    "cell_rise": 0.3396, "cell_fall": 0.2937,
+    "setup_rising": {"D": 0.1980, "SCD": 0.2089, "SCE": 0.2737},
+    "hold_rising": {"D": -0.0227, "SCD": -0.0476, "SCE": -0.0463},
 }
 
 
@@ -35,7 +46,7 @@ def test_specify_values_are_the_table_entries():
         kind = timing.attributes["timing_type"]
         rise = timing.group("rise_constraint").table().values[3, 3]
         fall = timing.group("fall_constraint").table().values[3, 3]
-        assert values[kind] == max(rise, fall)
+        assert values[kind] == {"D": max(rise, fall)}
         assert rise != fall
 
 
@@ -56,8 +67,8 @@ def test_checks_take_the_greater_of_rise_and_fall_in_both_orders(tmp_path):
     path = write_library(tmp_path / "orders.lib", header, "tt_025C_1v80", [result])
 
     values = verilog.point_values(path, "bistable__dff_1")
-    assert values["setup_rising"] == 0.20
-    assert values["hold_rising"] == 0.03
+    assert values["setup_rising"] == {"D": 0.20}
+    assert values["hold_rising"] == {"D": 0.03}
 
 
 def test_missing_table_fails(tmp_path):
@@ -186,8 +197,8 @@ def test_model_elaborates_to_its_register(cell, tmp_path):
 
 # failures, each a one-line error naming its cause
 
-def edited(tmp_path, old, new):
-    text = FLOPS.read_text()
+def edited(tmp_path, old, new, source=FLOPS):
+    text = source.read_text()
     assert old in text
     path = tmp_path / "edited.lib"
     path.write_text(text.replace(old, new, 1))
@@ -233,3 +244,100 @@ def test_setup_without_hold_fails(tmp_path):
     path = tmp_path / "setup_only.lib"
     path.write_text(text[:hold] + "timing_type : removal_rising;" + text[hold + len("timing_type : hold_rising;"):])
     one_line_failure(path, "bistable__dffr_1", "holds 0 hold_rising groups on D")
+
+
+# scan flip-flop
+
+def test_scan_point_values_are_the_greater_entries():
+    values = verilog.point_values(SCAN, "bistable__sdff_1")
+    assert values.keys() == SCAN_VALUES.keys()
+    for name, expected in SCAN_VALUES.items():
+        assert values[name] == pytest.approx(expected, abs=1e-12), name
+
+    cell = read_library(SCAN).group("cell", "bistable__sdff_1")
+    greater = set()
+    for pin in ("D", "SCD", "SCE"):
+        for timing in cell.group("pin", pin).all("timing"):
+            kind = timing.attributes["timing_type"]
+            rise = timing.group("rise_constraint").table().values[verilog.CONSTRAINT_POINT]
+            fall = timing.group("fall_constraint").table().values[verilog.CONSTRAINT_POINT]
+            assert values[kind][pin] == max(rise, fall)
+            greater.add("rise" if rise > fall else "fall")
+    assert greater == {"rise", "fall"}
+
+
+def test_scan_flop_model():
+    text = verilog.render(SCAN, "bistable__sdff_1")
+    assert "module bistable__sdff_1 (\n" in text
+    assert ("`endif\n"
+            "    input  wire CLK,\n    input  wire D,\n    input  wire SCD,\n    input  wire SCE,\n"
+            "    output reg  Q\n);\n\n    reg notifier;\n\n") in text
+    assert "    always @(posedge CLK)\n        Q <= SCE ? SCD : D;\n" in text
+    assert ("    specify\n"
+            "        (posedge CLK => (Q +: SCE ? SCD : D)) = (0.3396, 0.2937);\n"
+            "        $setuphold(posedge CLK, D, 0.1980, -0.0227, notifier);\n"
+            "        $setuphold(posedge CLK, SCD, 0.2089, -0.0476, notifier);\n"
+            "        $setuphold(posedge CLK, SCE, 0.2737, -0.0463, notifier);\n"
+            "    endspecify\n") in text
+
+
+# SCE picks SCD on B and D on A, and the mux alone feeds the register
+SCAN_ELABORATED = [
+    "t:*", "t:$mux", "t:$dff r:CLK_POLARITY=1 %i", "w:CLK %co1:+$dff[CLK] t:$dff %i",
+    "w:SCE %co1:+$mux[S] t:$mux %i", "w:D %co1:+$mux[A] t:$mux %i", "w:SCD %co1:+$mux[B] t:$mux %i",
+    "t:$mux %co1:+$mux[Y] %co1:+$dff[D] t:$dff %i", "t:$dff %co1:+$dff[Q] w:Q %i",
+]
+
+
+def test_scan_model_elaborates_to_a_mux_and_a_register(tmp_path):
+    model = tmp_path / "bistable__sdff_1.v"
+    model.write_text(verilog.render(SCAN, "bistable__sdff_1"))
+    commands = [f"read_slang {model.name}", "proc", "opt", "select -assert-count 2 t:*"]
+    commands += [f"select -assert-count 1 {selection}" for selection in SCAN_ELABORATED[1:]]
+    sta.run_tool([sta.find_tool("yosys"), "-Q", "-T", "-p", "; ".join(commands)], None, 120, "Yosys", cwd=tmp_path)
+
+
+@pytest.mark.parametrize("expression, low, select, high", [
+    ("D", "D", None, None),
+    ("(D&!SCE) | (SCD&SCE)", "D", "SCE", "SCD"),
+    ("(SCD&SCE) | (D&!SCE)", "D", "SCE", "SCD"),
+    ("(!SCE&D)|(SCE&SCD)", "D", "SCE", "SCD"),
+    ("D&!SCE | SCD&SCE", "D", "SCE", "SCD"),
+    ("(D&SCE) | (SCD&!SCE)", "SCD", "SCE", "D"),
+])
+def test_next_state_forms(expression, low, select, high):
+    state = verilog.read_next_state(expression, "here")
+    assert (state.low, state.select, state.high) == (low, select, high)
+
+
+@pytest.mark.parametrize("expression", [
+    None, "", "!D", "D^SCE", "D&!SCE", "(D&!SCE) + (SCD&SCE)", "(D&!SCE) | (SCD&DE)",
+    "(D&!SCE) | (SCD&!SCE)", "(D&!SCE) | (D&SCE)", "(D&!SCE) | (SCD&SCE) | (SI&SE)",
+    "(D&!SCE&SCD) | (SCD&SCE)", "(D&!SCE | (SCD&SCE)", "(D&!SCE) | (!SCD&SCE)", "(!SCE&!SCE) | (SCD&SCE)",
+    "(D&!SCE) | (SCE&SCE)", "(SCE&!SCE) | (SCD&SCE)", "(SCD&!SCE) | (SCD&SCE)",
+])
+def test_unknown_next_state_is_refused(expression):
+    with pytest.raises(verilog.ModelError, match="here ff"):
+        verilog.read_next_state(expression, "here")
+
+
+def test_scan_flop_with_unknown_next_state_fails(tmp_path):
+    path = edited(tmp_path, 'next_state : "(D&!SCE) | (SCD&SCE)";', 'next_state : "(D&!SCE) ^ (SCD&SCE)";', SCAN)
+    one_line_failure(path, "bistable__sdff_1", r"ff next_state is '\(D&!SCE\) \^ \(SCD&SCE\)', neither a pin")
+
+
+def test_scan_flop_with_checks_on_d_only_fails():
+    one_line_failure(SCAN_D_ONLY, "bistable__sdff_2", "holds 0 setup_rising groups on SCD, not one")
+
+
+def test_scan_flop_without_one_setup_group_fails(tmp_path):
+    text = SCAN.read_text()
+    setup = text.index("timing_type : setup_rising;", text.index('pin ("SCE")'))
+    path = tmp_path / "sce_hold_only.lib"
+    path.write_text(text[:setup] + "timing_type : removal_rising;" + text[setup + len("timing_type : setup_rising;"):])
+    one_line_failure(path, "bistable__sdff_1", "holds 0 setup_rising groups on SCE, not one")
+
+
+def test_input_outside_the_next_state_fails(tmp_path):
+    path = edited(tmp_path, 'next_state : "(D&!SCE) | (SCD&SCE)";', 'next_state : "D";', SCAN)
+    one_line_failure(path, "bistable__sdff_1", "has inputs CLK, D, SCD, SCE, and its ff group uses CLK, D$")

@@ -25,8 +25,12 @@ class CellSpec:
     area: float | None = None
     library: str = "bistable"
     reset: str = ""
-    side_pins: dict = field(default_factory=dict)
+    held_levels: dict = field(default_factory=dict)
     constraint_grid: str = "full"
+    next_state: str = "D"
+    select_pins: tuple = ()
+    pin_types: dict = field(default_factory=dict)
+    side_states: str = "all"
 
     def cell_area(self):
         """Our own cells carry an estimate; a kit cell's area comes from the kit's LEF."""
@@ -45,9 +49,12 @@ class CellSpec:
 
 # Areas are estimates in placement sites of the kit's unithd site (0.46 um by
 # 2.72 um), since the cells have no layout: 16 sites for the 24-device flip-flop,
-# one more for a doubled output stage, and 4 more for the reset gates.
+# one more for a doubled output stage, 4 more for the reset gates and 4 more for
+# the scan mux.
 UNITHD_SITE_AREA = 0.46 * 2.72
 RESET_LEVELS = {"RESET_B": 1}
+SCAN = {"next_state": "(D&!SCE) | (SCD&SCE)", "select_pins": ("SCE",),
+        "pin_types": {"D": "data", "SCD": "scan_in", "SCE": "scan_enable"}}
 
 
 def _own(name, counterpart, sites, **options):
@@ -59,20 +66,25 @@ CELLS = {
     "bistable__dff_1": _own("bistable__dff_1", "sky130_fd_sc_hd__dfxtp_1", 16),
     "bistable__dff_2": _own("bistable__dff_2", "sky130_fd_sc_hd__dfxtp_2", 17),
     "bistable__dffr_1": _own("bistable__dffr_1", "sky130_fd_sc_hd__dfrtp_1", 20, kind="dffr", reset="RESET_B",
-                             side_pins=RESET_LEVELS),
+                             held_levels=RESET_LEVELS),
     "bistable__dffr_2": _own("bistable__dffr_2", "sky130_fd_sc_hd__dfrtp_2", 21, kind="dffr", reset="RESET_B",
-                             side_pins=RESET_LEVELS),
+                             held_levels=RESET_LEVELS),
+    "bistable__sdff_1": _own("bistable__sdff_1", "sky130_fd_sc_hd__sdfxtp_1", 20, kind="sdff", **SCAN),
+    "bistable__sdff_2": _own("bistable__sdff_2", "sky130_fd_sc_hd__sdfxtp_2", 21, kind="sdff", **SCAN),
 }
 
+# A kit cell is checked on the kit's three slews and, for its constraint tables, in
+# the first side state only.
 def _kit(name, **options):
     return CellSpec(name=name, netlist=ROOT / "build" / "extracted" / f"{name}.spice", counterpart=name,
-                    library="reference", constraint_grid="kit", **options)
+                    library="reference", constraint_grid="kit", side_states="first", **options)
 
 
 REFERENCE_CELLS = {
     "sky130_fd_sc_hd__dfxtp_1": _kit("sky130_fd_sc_hd__dfxtp_1"),
     "sky130_fd_sc_hd__dfrtp_1": _kit("sky130_fd_sc_hd__dfrtp_1", kind="dffr", reset="RESET_B",
-                                     side_pins=RESET_LEVELS),
+                                     held_levels=RESET_LEVELS),
+    "sky130_fd_sc_hd__sdfxtp_1": _kit("sky130_fd_sc_hd__sdfxtp_1", kind="sdff", **SCAN),
 }
 
 

@@ -160,12 +160,13 @@ class Worker:
                 if task.arc == "clear":
                     entry = self.attempt(clear_to_q, self.bench, self.header, spec.reset, task.clock_slew, load, vdd)
                 else:
+                    options = plans.capture_options(spec, task.pin, task.side, "setup", edge)
                     entry = self.attempt(clock_to_q, self.bench, self.header, task.clock_slew, load, vdd, edge,
-                                         task.side)
+                                         options["side"], options["pin"], options["prime"])
                 report((edge, load), entry, bool(entry["errors"]))
         elif task.kind == "capacitance":
-            # every other input rests low, and a side pin at its level
-            levels = dict(plans.side_state(spec))
+            # every other input rests low, and a held pin at its level
+            levels = spec.held_levels
             others = {pin: levels.get(pin, 0) * vdd for pin in input_nets(spec) if pin != task.pin}
             for edge in EDGES:
                 entry = self.attempt(pin_capacitance, self.bench, self.header, task.pin, others, vdd,
@@ -201,8 +202,10 @@ def extrapolate(entries, key, data_slew):
 
 def constraint_row(task, bench, header, settings, vdd, report=None):
     entries = []
+    options = plans.capture_options(bench.spec, task.pin, task.side, task.check, task.edge)
     for data_slew in task.data_slews:
-        capture = Capture(task.check, task.edge, task.clock_slew, data_slew, settings.constraint_load, vdd, task.side)
+        capture = Capture(task.check, task.edge, task.clock_slew, data_slew, settings.constraint_load, vdd,
+                          **options)
         search = ConstraintSearch(bench, capture, header, settings.degrade_pct)
         entry = {"data_slew": data_slew, "pass_fail": None, "pushout": None, "errors": [], "runs": {}}
         try:
@@ -238,10 +241,11 @@ def plan(corners, settings, spec):
                     constraints.append(Task("constraint", corner, table.check, edge, clock_slew,
                                             tuple(settings.data_slews), pin=table.pin, side=side))
         for arc in plans.delay_arcs(spec):
-            side = plans.side_state(spec) if arc.timing_type == "rising_edge" else ()
-            for slew in settings.delay_slews:
-                delays.append(Task("delay", corner, clock_slew=slew, loads=tuple(settings.delay_loads),
-                                   pin=arc.related_pin, side=side, arc=arc.timing_type, edges=arc.edges))
+            states = plans.delay_states(spec) if arc.timing_type == "rising_edge" else [(arc.related_pin, ())]
+            for pin, side in states:
+                for slew in settings.delay_slews:
+                    delays.append(Task("delay", corner, clock_slew=slew, loads=tuple(settings.delay_loads),
+                                       pin=pin, side=side, arc=arc.timing_type, edges=arc.edges))
         for pin in input_nets(spec):
             capacitances.append(Task("capacitance", corner, pin=pin))
     return constraints + delays + capacitances
@@ -334,14 +338,16 @@ def assemble(spec, corner_names, header, settings, tasks, outcome, planned, plan
         counts = outcome["counts"].get(name, {"simulated": 0, "cached": 0, "seconds": 0.0})
         pins = {pin: {"direction": "input", "capacitance": {}} for pin in input_nets(spec)}
         pins[spec.clock]["clock"] = True
+        for pin, kind in spec.pin_types.items():
+            pins[pin]["nextstate_type"] = kind
         pins[spec.output] = {"direction": "output", "function": "IQ"}
-        ff = {"clocked_on": spec.clock, "next_state": spec.data}
+        ff = {"clocked_on": spec.clock, "next_state": spec.next_state}
         if spec.reset:
             ff["clear"] = f"!{spec.reset}"
         by_corner[name] = {
             "cell": spec.name, "corner": name, "run_id": run_id, "area": spec.cell_area(),
             "pins": pins, "ff": ff, "required": plans.required(spec, settings.checks),
-            "delays": [], "constraints": [], "bracket_errors": [], "errors": [],
+            "delays": [], "constraints": [], "side_tables": [], "bracket_errors": [], "errors": [],
             "pass_fail": [], "runs_per_entry": {}, "settings": settings.key(),
             "scope": scope(settings, planned, plan_name), "runs": dict(counts),
         }
@@ -369,46 +375,68 @@ def assemble(spec, corner_names, header, settings, tasks, outcome, planned, plan
                 else:
                     target["pins"][task.pin]["capacitance"][edge] = entry["value"]
         elif task.kind == "delay":
-            delays.setdefault((task.corner, task.arc), {})[task.clock_slew] = found
+            delays.setdefault((task.corner, task.arc, task.pin, task.side), {})[task.clock_slew] = found
         else:
-            constraint_entries[(task.corner, task.pin, task.check, task.edge, task.clock_slew)] = [
+            constraint_entries[(task.corner, task.pin, task.check, task.side, task.edge, task.clock_slew)] = [
                 found.get(label) for label in task.labels()]
 
     for name in corner_names:
         target = by_corner[name]
         for arc in plans.delay_arcs(spec):
-            target["delays"].append(_delay_arc(arc, delays.get((name, arc.timing_type), {}), settings, target))
-        for table in plans.constraint_tables(spec, settings.checks):
+            states = plans.delay_states(spec) if arc.timing_type == "rising_edge" else [(arc.related_pin, ())]
+            found = {(pin, side): delays.get((name, arc.timing_type, pin, side), {}) for pin, side in states}
+            target["delays"].append(_delay_arc(arc, found, settings, target))
+        for (pin, check), sides in plans.written_tables(spec, settings.checks).items():
             for criterion in CRITERIA:
-                group = _constraint_group(table, criterion, settings, constraint_entries, name, target)
-                target["constraints" if criterion == "pushout" else "pass_fail"].append(group)
+                groups = [_constraint_group(plans.ConstraintTable(pin, spec.clock, check, side), criterion, settings,
+                                            constraint_entries, name, target) for side in sides]
+                target["side_tables"] += groups
+                target["constraints" if criterion == "pushout" else "pass_fail"].append(_largest_group(groups))
     return by_corner
 
 
-def _delay_arc(arc, table, settings, target):
-    """One timing arc's delay and transition tables, or None for a table with a failed entry."""
+def _state_name(pin, side):
+    """How a report names a side state: the moving pin, then the others' levels."""
+    return f"{pin} with {plans.state_label(side)}" if side else pin
+
+
+def _delay_arc(arc, states, settings, target):
+    """One timing arc's delay and transition tables, or None for a table with a failed entry.
+
+    Each entry is the slowest side state's delay with that state's transition.
+    """
     slews, loads = list(settings.delay_slews), list(settings.delay_loads)
     record = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-              "timing_sense": arc.timing_sense, "index_1": slews, "index_2": loads}
+              "timing_sense": arc.timing_sense, "index_1": slews, "index_2": loads,
+              "side_states": [_state_name(pin, side) for pin, side in states]}
     for edge in arc.edges:
         delay_name, transition_name = plans.DELAY_TABLES[edge]
-        delay_rows, transition_rows, complete = [], [], True
-        for slew in slews:
-            delay_row, transition_row = [], []
-            for load in loads:
-                entry = table.get(slew, {}).get((edge, load))
-                if entry is None or entry["errors"]:
-                    complete = False
-                    target["errors"].append({"measurement": arc.timing_type, "related_pin": arc.related_pin,
-                                             "edge": edge, "slew": slew, "load": load,
-                                             "reason": "; ".join(entry["errors"]) if entry else "not measured"})
-                    continue
-                delay_row.append(entry["value"][0])
-                transition_row.append(entry["value"][1])
-            delay_rows.append(delay_row)
-            transition_rows.append(transition_row)
-        record[delay_name] = delay_rows if complete else None
-        record[transition_name] = transition_rows if complete else None
+        delays, transitions, complete = {}, {}, True
+        for (pin, side), table in states.items():
+            label = _state_name(pin, side)
+            delay_rows, transition_rows = [], []
+            for slew in slews:
+                delay_row, transition_row = [], []
+                for load in loads:
+                    entry = table.get(slew, {}).get((edge, load))
+                    if entry is None or entry["errors"]:
+                        complete = False
+                        target["errors"].append({"measurement": arc.timing_type, "related_pin": arc.related_pin,
+                                                 "side": label, "edge": edge, "slew": slew, "load": load,
+                                                 "reason": "; ".join(entry["errors"]) if entry else "not measured"})
+                        continue
+                    delay_row.append(entry["value"][0])
+                    transition_row.append(entry["value"][1])
+                delay_rows.append(delay_row)
+                transition_rows.append(transition_row)
+            delays[label], transitions[label] = delay_rows, transition_rows
+        if not complete:
+            record[delay_name] = record[transition_name] = record[f"{delay_name}_state"] = None
+            continue
+        values, set_by = plans.largest(delays)
+        record[delay_name], record[f"{delay_name}_state"] = values, set_by
+        record[transition_name] = [[transitions[label][row][column] for column, label in enumerate(labels)]
+                                   for row, labels in enumerate(set_by)]
     return record
 
 
@@ -420,13 +448,13 @@ def _constraint_group(table, criterion, settings, constraint_entries, corner_nam
         rows, complete = [], True
         for clock_slew in settings.clock_slews:
             row = []
-            found = constraint_entries[(corner_name, table.pin, table.check, edge, clock_slew)]
+            found = constraint_entries[(corner_name, table.pin, table.check, table.side, edge, clock_slew)]
             for data_slew, entry in zip(settings.data_slews, found):
                 value = entry[criterion] if entry is not None else None
                 if value is None:
                     complete = False
                     target["bracket_errors"].append({
-                        "pin": table.pin, "timing_type": table.timing_type, "edge": edge,
+                        "pin": table.pin, "timing_type": table.timing_type, "side": dict(table.side), "edge": edge,
                         "criterion": criterion, "clock_slew": clock_slew, "data_slew": data_slew,
                         "reason": "; ".join(entry["errors"]) if entry is not None else "not measured"})
                 else:
@@ -434,6 +462,18 @@ def _constraint_group(table, criterion, settings, constraint_entries, corner_nam
                 row.append(value)
             rows.append(row)
         group[f"{edge}_constraint"] = rows if complete else None
+    return group
+
+
+def _largest_group(groups):
+    """The written group of one pin and check: entry by entry the largest over its side states."""
+    first = groups[0]
+    group = {key: first[key] for key in ("pin", "related_pin", "timing_type", "criterion", "index_1", "index_2")}
+    group["side_states"] = [plans.state_label(found["side"].items()) for found in groups]
+    for edge in EDGES:
+        kind = f"{edge}_constraint"
+        values, set_by = plans.largest({label: found[kind] for label, found in zip(group["side_states"], groups)})
+        group[kind], group[f"{kind}_state"] = values, set_by
     return group
 
 

@@ -25,23 +25,33 @@ def measure(golden, workers=1, folder="build/run/golden"):
     spec = cells.cell(golden["cell"])
     corner = golden["corner"]
     settings = characterise.default_settings(characterise.header_for(spec))
-    side = plans.side_state(spec)
     tasks = [characterise.Task("constraint", corner, point["check"], point["edge"], point["clock_slew"],
                                (point["data_slew"],), pin=point.get("pin", spec.data),
-                               side=plans.check_side_state(spec, point.get("pin", spec.data), side))
+                               side=point_side(spec, point))
              for point in golden["points"]]
     outcome = characterise.measure(spec, kit.corner(corner), tasks, settings, None, workers, folder=folder)
 
     points = []
-    for number, task in enumerate(tasks):
+    for number, (task, asked) in enumerate(zip(tasks, golden["points"])):
         for data_slew in task.labels():
             entry, reason = characterise.found_entry(outcome, number, data_slew)
             if entry is None or entry["errors"]:
-                raise GoldenError(f"{task.check} {task.edge} at {task.clock_slew}/{data_slew} ns: {reason}")
-            points.append({"pin": task.pin, "check": task.check, "edge": task.edge, "clock_slew": task.clock_slew,
-                           "data_slew": entry["data_slew"], "pushout_ns": entry["pushout"],
-                           "pass_fail_ns": entry["pass_fail"]})
+                raise GoldenError(f"{task.pin} {task.check} {task.edge} at {task.clock_slew}/{data_slew} ns: {reason}")
+            found = {"pin": task.pin, "check": task.check, "edge": task.edge, "clock_slew": task.clock_slew,
+                     "data_slew": entry["data_slew"], "pushout_ns": entry["pushout"],
+                     "pass_fail_ns": entry["pass_fail"]}
+            if "side" in asked:
+                found["side"] = dict(task.side)
+            points.append(found)
     return points
+
+
+def point_side(spec, point):
+    """The side state of a golden point: its own, or the only one its pin has."""
+    pin = point.get("pin", spec.data)
+    if "side" in point:
+        return plans.check_side_state(spec, pin, point["side"])
+    return plans.side_state(spec, pin)
 
 
 def searched(cell_name=CELL, workers=1):
@@ -62,25 +72,30 @@ def from_run(cell_name, folder="build/results", corner_name=CORNER):
     result = characterise.load(spec.name, corner_name, folder, "product")
     rows = offgrid.read(offgrid.result_path(spec.name, folder, "product"))
     points = []
-    for group in result["constraints"]:
+    groups = [group for group in result.get("side_tables", []) if group["criterion"] == "pushout"]
+    for group in groups:
         check = next(check for check, name in plans.CHECKS.items() if name == group["timing_type"])
+        label = plans.state_label(group["side"])
         clock_axis, data_axis = group["index_1"], group["index_2"]
         last = (offgrid.midpoint(clock_axis, RUN_LAST_INTERVAL[0]), offgrid.midpoint(data_axis, RUN_LAST_INTERVAL[1]))
         for edge in EDGES:
             table = group[f"{edge}_constraint"]
             if table is None:
-                raise GoldenError(f"{spec.name} {group['timing_type']} {edge}_constraint failed in the product run")
+                raise GoldenError(f"{spec.name} {group['pin']} {group['timing_type']} {edge}_constraint with {label} "
+                                  "failed in the product run")
             column, row = _index(clock_axis, RUN_GRID_POINT[0]), _index(data_axis, RUN_GRID_POINT[1])
-            points.append({"pin": group["pin"], "check": check, "edge": edge, "clock_slew": clock_axis[column],
-                           "data_slew": data_axis[row], "pushout_ns": table[column][row]})
+            points.append({"pin": group["pin"], "side": group["side"], "check": check, "edge": edge,
+                           "clock_slew": clock_axis[column], "data_slew": data_axis[row],
+                           "pushout_ns": table[column][row]})
             direct = [found for found in rows if (found["corner"], found["pin"], found["timing_type"], found["edge"],
                                                   round(found["clock_slew"], 9), round(found["data_slew"], 9))
                       == (corner_name, group["pin"], group["timing_type"], edge, round(last[0], 9), round(last[1], 9))]
-            if len(direct) != 1 or direct[0].get("value") is None:
-                raise GoldenError(f"the product run has no direct search of {spec.name} {group['timing_type']} "
-                                  f"{edge} at {last[0]:.4g}/{last[1]:.4g} ns")
-            points.append({"pin": group["pin"], "check": check, "edge": edge, "clock_slew": last[0],
-                           "data_slew": last[1], "pushout_ns": direct[0]["value"]})
+            value = direct[0].get("states", {}).get(label) if len(direct) == 1 else None
+            if value is None:
+                raise GoldenError(f"the product run has no direct search of {spec.name} {group['pin']} "
+                                  f"{group['timing_type']} {edge} with {label} at {last[0]:.4g}/{last[1]:.4g} ns")
+            points.append({"pin": group["pin"], "side": group["side"], "check": check, "edge": edge,
+                           "clock_slew": last[0], "data_slew": last[1], "pushout_ns": value})
     if not points:
         raise GoldenError(f"the product run of {spec.name} holds no constraint table")
     return {"generator": f"bistable golden --write FILE --cell {spec.name} --from-run (product run {result['run_id']})",
@@ -100,14 +115,15 @@ def check_coverage(golden, cell_name):
     settings = characterise.default_settings(characterise.header_for(spec), spec=spec)
     last = (offgrid.midpoint(settings.clock_slews, RUN_LAST_INTERVAL[0]),
             offgrid.midpoint(settings.data_slews, RUN_LAST_INTERVAL[1]))
-    found = {(point.get("pin", spec.data), point["check"], point["edge"], round(point["clock_slew"], 9),
-              round(point["data_slew"], 9)) for point in golden["points"]}
+    found = {(point.get("pin", spec.data), point_side(spec, point), point["check"], point["edge"],
+              round(point["clock_slew"], 9), round(point["data_slew"], 9)) for point in golden["points"]}
     for table in plans.constraint_tables(spec):
         for edge in EDGES:
             for where, (clock_slew, data_slew) in (("grid", RUN_GRID_POINT), ("last interval", last)):
-                if (table.pin, table.check, edge, round(clock_slew, 9), round(data_slew, 9)) not in found:
+                if (table.pin, table.side, table.check, edge, round(clock_slew, 9), round(data_slew, 9)) not in found:
                     raise GoldenError(f"the golden file of {spec.name} has no {where} point of {table.pin} "
-                                      f"{table.timing_type} with {'rising' if edge == 'rise' else 'falling'} data")
+                                      f"{table.timing_type} with {plans.state_label(table.side)} and "
+                                      f"{'rising' if edge == 'rise' else 'falling'} data")
 
 
 def _index(axis, value):
@@ -123,13 +139,14 @@ def read(path):
         raise GoldenError(f"{path} is missing")
     try:
         golden = json.loads(path.read_text())
-        cells.cell(golden["cell"])
+        spec = cells.cell(golden["cell"])
         kit.corner(golden["corner"])
         points = golden["points"]
         tolerance = float(golden["tolerance_ps"])
         for point in points:
             if point["check"] not in plans.CHECKS or point["edge"] not in EDGES:
                 raise ValueError(f"a point has check {point['check']!r} and edge {point['edge']!r}")
+            point_side(spec, point)
             for key in ("clock_slew", "data_slew", "pushout_ns"):
                 float(point[key])
     except (ValueError, KeyError, TypeError) as error:
@@ -142,11 +159,14 @@ def read(path):
 def compare(expected, measured, tolerance_ps):
     """Lines naming every golden value that moved by more than the tolerance, or is missing."""
     def key(point):
-        return (point.get("pin", "D"), point.get("check", "setup"), point["edge"], round(point["clock_slew"], 9),
-                round(point["data_slew"], 9))
+        side = plans.state_label(point["side"]) if "side" in point else ""
+        return (point.get("pin", "D"), side, point.get("check", "setup"), point["edge"],
+                round(point["clock_slew"], 9), round(point["data_slew"], 9))
 
     def name(point):
-        return f"{point.get('check', 'setup')} {point['edge']} at {point['clock_slew']:.7g}/{point['data_slew']:.7g} ns"
+        side = f" with {plans.state_label(point['side'])}" if "side" in point else ""
+        return (f"{point.get('pin', 'D')}{side} {point.get('check', 'setup')} {point['edge']} at "
+                f"{point['clock_slew']:.7g}/{point['data_slew']:.7g} ns")
 
     found = {key(point): point for point in measured}
     misses = []

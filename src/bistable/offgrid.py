@@ -61,20 +61,27 @@ def library_tables(liberty, cell_name):
 
 
 def judge(direct, tables):
-    """One row a point: the direct value, the library's, the error and whether it is within the bound."""
+    """One row a point: the direct value, the library's, the error and whether it is within the bound.
+
+    A point whose search failed, or whose table the library lacks, is a row that is not
+    within, with the reason, so the gate leaves out that table alone.
+    """
     rows = []
     for point in direct:
         table = tables.get((point["pin"], point["timing_type"], point["edge"]))
+        failed = {"library_ps": None, "direct_ps": None, "error_ps": None, "allowed_ps": None, "within": False}
         if table is None:
-            raise OffGridError(f"the library has no {point['pin']} {point['timing_type']} "
-                               f"{point['edge']}_constraint table")
+            rows.append({**point, **failed, "error": f"the library has no {point['pin']} {point['timing_type']} "
+                                                     f"{point['edge']}_constraint table"})
+            continue
+        library_ps = table.lookup(point["clock_slew"], point["data_slew"]) * 1000.0
         if point["value"] is None:
-            raise OffGridError(f"the direct search at {point['clock_slew']}/{point['data_slew']} ns failed: "
-                               + point["error"])
+            rows.append({**point, **failed, "library_ps": library_ps,
+                         "error": f"the direct search failed: {point['error']}"})
+            continue
         if not math.isfinite(point["value"]):
             raise OffGridError(f"the direct search at {point['clock_slew']}/{point['data_slew']} ns gave "
                                f"{point['value']}")
-        library_ps = table.lookup(point["clock_slew"], point["data_slew"]) * 1000.0
         direct_ps = point["value"] * 1000.0
         error = library_ps - direct_ps
         rows.append({**point, "library_ps": library_ps, "direct_ps": direct_ps, "error_ps": error,
@@ -94,21 +101,55 @@ def measure(cell_name, corner_names, workers=2, folder="build/run/offgrid", chec
              for corner in corner_names for table in plans.constraint_tables(spec, checks) for edge in ("rise", "fall")
              for _, clock_slew, data_slew in found]
     outcome = characterise.measure(spec, corners[0], tasks, settings, None, workers, progress, folder)
-    direct = []
+    searches = []
     for number, task in enumerate(tasks):
         for data_slew in task.labels():
             entry, error = characterise.found_entry(outcome, number, data_slew)
-            direct.append({"corner": task.corner, "pin": task.pin, "timing_type": TIMING_TYPES[task.check],
-                           "where": kinds[(task.clock_slew, data_slew)], "edge": task.edge,
-                           "clock_slew": task.clock_slew, "data_slew": data_slew,
-                           "value": entry["pushout"] if entry is not None else None, "error": error})
-    return direct
+            searches.append({"corner": task.corner, "pin": task.pin, "timing_type": TIMING_TYPES[task.check],
+                             "where": kinds[(task.clock_slew, data_slew)], "edge": task.edge,
+                             "clock_slew": task.clock_slew, "data_slew": data_slew,
+                             "side": plans.state_label(task.side),
+                             "value": entry["pushout"] if entry is not None else None, "error": error})
+    return largest_over_states(searches)
+
+
+def largest_over_states(searches):
+    """One row a point: the largest search over the side states, as the written table takes it.
+
+    Each row keeps every state's value under "states" and names the one that set it. A
+    failed search fails its point, since its value could have been the largest.
+    """
+    points = {}
+    for search in searches:
+        key = tuple(search[name] for name in ("corner", "pin", "timing_type", "edge", "where", "clock_slew",
+                                              "data_slew"))
+        points.setdefault(key, []).append(search)
+    rows = []
+    for found in points.values():
+        row = {name: found[0][name] for name in ("corner", "pin", "timing_type", "where", "edge", "clock_slew",
+                                                 "data_slew")}
+        labels = [search["side"] for search in found]
+        if len(set(labels)) != len(labels):
+            raise OffGridError(f"side state {labels[0]} was searched twice at one point")
+        row["states"] = {search["side"]: search["value"] for search in found}
+        failed = [search for search in found if search["value"] is None]
+        if failed:
+            row.update(value=None, side=failed[0]["side"], error=f"{failed[0]['side']}: {failed[0]['error']}")
+        else:
+            top = max(found, key=lambda search: search["value"])
+            row.update(value=top["value"], side=top["side"], error="")
+        rows.append(row)
+    return rows
 
 
 def report(rows):
     lines = [f"{'corner':<14} {'arc':<12} {'edge':<5} {'point':<8} {'clock':>7} {'data':>7} {'library':>9} "
              f"{'direct':>9} {'error':>8} {'allowed':>8}"]
     for row in rows:
+        if row["direct_ps"] is None:
+            lines.append(f"{row['corner']:<14} {row['timing_type']:<12} {row['edge']:<5} {row['where']:<8} "
+                         f"{row['clock_slew']:>7.4g} {row['data_slew']:>7.4g}  FAILED: {row['error']}")
+            continue
         mark = "" if row["within"] else "  MISS"
         lines.append(f"{row['corner']:<14} {row['timing_type']:<12} {row['edge']:<5} {row['where']:<8} "
                      f"{row['clock_slew']:>7.4g} "
@@ -165,6 +206,11 @@ class Gate:
         missing = [point for point in planned if (point[0], round(point[1], 9), round(point[2], 9)) not in judged]
         if missing:
             return f"{len(missing)} of its {len(planned)} direct searches were not run"
+        failed = [row for row in rows if row["direct_ps"] is None or row["library_ps"] is None]
+        if failed:
+            row = failed[0]
+            return (f"{len(failed)} of its {len(rows)} direct searches failed, first at {row['clock_slew']:.4g}/"
+                    f"{row['data_slew']:.4g} ns: {row.get('error', 'no reason given')}")
         for row in rows:
             if abs(table.lookup(row["clock_slew"], row["data_slew"]) * 1000.0 - row["library_ps"]) > 1e-6:
                 return (f"the table differs from the one judged at {row['clock_slew']:.4g}/{row['data_slew']:.4g} ns; "
@@ -180,6 +226,7 @@ class Gate:
 
 def worst_miss(rows):
     """The row furthest past its allowed error."""
-    if not rows:
-        raise OffGridError("no rows to pick the worst miss from")
-    return max(rows, key=lambda row: abs(row["error_ps"]) - row["allowed_ps"])
+    judged = [row for row in rows if row["error_ps"] is not None]
+    if not judged:
+        raise OffGridError("no judged rows to pick the worst miss from")
+    return max(judged, key=lambda row: abs(row["error_ps"]) - row["allowed_ps"])

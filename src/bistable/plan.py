@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from bistable import cells
+from bistable import cells, logic
 from bistable.measure.bench import input_nets
 
 PLANS = ("product", "sample")
@@ -49,35 +49,135 @@ class ConstraintTable:
     def timing_type(self):
         return CHECKS[self.check]
 
-    def record(self):
-        return {"pin": self.pin, "related_pin": self.related_pin, "timing_type": self.timing_type,
-                "tables": ["rise_constraint", "fall_constraint"], "side": dict(self.side)}
+
+def state_label(side):
+    """A side state as text, such as SCD=0 SCE=0."""
+    return " ".join(f"{pin}={level}" for pin, level in sorted(dict(side).items())) or "no side pins"
 
 
-def side_state(spec):
-    """The levels of the side pins under which the data pin decides Q (RESET_B = 1)."""
-    return tuple(sorted(spec.side_pins.items()))
+def side_pins(spec, pin):
+    """The inputs other than the clock and `pin`, which a side state sets."""
+    return [name for name in input_nets(spec) if name not in (spec.clock, pin)]
+
+
+def next_q(spec, levels):
+    """The value the next clock edge stores, or 0 while the clear holds the cell."""
+    if spec.reset and levels[spec.reset] == 0:
+        return 0
+    return logic.Function(spec.next_state)(levels)
+
+
+def decides(spec, pin, side):
+    """Whether `pin` changes what the cell stores when the other inputs hold `side`."""
+    levels = dict(side)
+    return next_q(spec, {**levels, pin: 0}) != next_q(spec, {**levels, pin: 1})
+
+
+def sense(spec, pin, side):
+    """positive when the stored value follows `pin`, negative when it follows its inverse."""
+    return "positive" if next_q(spec, {**dict(side), pin: 1}) == 1 else "negative"
+
+
+def side_states(spec, pin, every=False):
+    """Every state of the other inputs in which `pin` decides Q, held pins at their level.
+
+    A kit cell's constraint tables of a data pin take the first such state only, unless
+    `every` is asked for. Its select pin keeps every state, because the kit's own SCE
+    tables lie by the larger of its two states.
+    """
+    free = [name for name in side_pins(spec, pin) if name not in spec.held_levels]
+    states = []
+    for number in range(2 ** len(free)):
+        levels = {name: (number >> (len(free) - 1 - place)) & 1 for place, name in enumerate(free)}
+        side = tuple(sorted({**levels, **spec.held_levels}.items()))
+        if decides(spec, pin, side):
+            states.append(side)
+    if not states:
+        raise SideStateError(f"{pin} of {spec.name} decides Q in no side state")
+    if spec.side_states == "first" and not every and pin not in spec.select_pins:
+        return states[:1]
+    return states
+
+
+def side_state(spec, pin=None):
+    """The only side state of `pin` (the data pin by default); a cell with several has to name one."""
+    states = side_states(spec, pin or spec.data)
+    if len(states) != 1:
+        raise SideStateError(f"{spec.name} {pin or spec.data} has {len(states)} side states, so one must be named")
+    return states[0]
 
 
 def check_side_state(spec, pin, side):
     """Refuse a side state that leaves a pin unset, names an unknown one, or lets `pin` decide nothing."""
     side = dict(side)
-    if pin not in input_nets(spec):
-        raise SideStateError(f"{spec.name} has no input {pin}")
-    unknown = sorted(set(side) - set(spec.side_pins))
+    if pin not in input_nets(spec) or pin == spec.clock:
+        raise SideStateError(f"{spec.name} has no data input {pin}")
+    if pin in spec.held_levels:
+        raise SideStateError(f"{pin} is held at {spec.held_levels[pin]} in every side state of {spec.name}")
+    expected = side_pins(spec, pin)
+    unknown = sorted(set(side) - set(expected))
     if unknown:
-        raise SideStateError(f"{spec.name} has no side pin {unknown[0]}; its side pins are "
-                             f"{', '.join(sorted(spec.side_pins)) or 'none'}")
-    missing = sorted(set(spec.side_pins) - set(side))
+        raise SideStateError(f"{spec.name} has no side pin {unknown[0]}; the side pins of {pin} are "
+                             f"{', '.join(expected) or 'none'}")
+    missing = [name for name in expected if name not in side]
     if missing:
         raise SideStateError(f"a search of {spec.name} {pin} must set {missing[0]}")
     for name, level in side.items():
-        if level not in (0, 1):
+        if level not in (0, 1) or isinstance(level, bool):
             raise SideStateError(f"{name} = {level!r} is not a logic level")
     if spec.reset and side[spec.reset] == 0:
         raise SideStateError(f"{spec.reset} = 0 holds {spec.name} in reset, a side state in which {pin} "
                              "decides nothing")
+    if not decides(spec, pin, side):
+        raise SideStateError(f"{pin} of {spec.name} decides nothing with {state_label(side)}: Q would be "
+                             f"{next_q(spec, {**side, pin: 0})} either way")
     return tuple(sorted(side.items()))
+
+
+def prime_levels(spec, pin, side, earlier, primed):
+    """Input levels at the priming edge, which writes `primed` through the input the state selects.
+
+    The state before the capture (`side`, and `pin` at its earlier level) is kept when it
+    already stores `primed`. Otherwise one data input is changed, the constrained pin first,
+    never a select or held pin.
+    """
+    levels = {**dict(side), pin: earlier}
+    if next_q(spec, levels) == primed:
+        return tuple(sorted(levels.items()))
+    others = [name for name in side_pins(spec, pin)
+              if name not in spec.select_pins and name not in spec.held_levels]
+    candidates = ([pin] if pin not in spec.select_pins else []) + sorted(others)
+    for name in candidates:
+        changed = {**levels, name: 1 - levels[name]}
+        if next_q(spec, changed) == primed:
+            return tuple(sorted(changed.items()))
+    raise SideStateError(f"no single data input of {spec.name} writes Q = {primed} from {state_label(levels)}")
+
+
+def capture_options(spec, pin, side, check, data_edge):
+    """Pin, side state, sense and priming levels of one capture of `pin`."""
+    side = check_side_state(spec, pin, side)
+    direction = sense(spec, pin, side)
+    final = 1 if data_edge == "rise" else 0
+    earlier = 1 - final
+    stored = final if check == "setup" else earlier
+    expected = stored if direction == "positive" else 1 - stored
+    return {"pin": pin, "side": side, "sense": direction,
+            "prime": prime_levels(spec, pin, side, earlier, 1 - expected)}
+
+
+def constrained_pins(spec):
+    """Inputs with setup and hold tables: every input but the clock and the held ones."""
+    return [name for name in input_nets(spec) if name != spec.clock and name not in spec.held_levels]
+
+
+def delay_states(spec):
+    """(pin, side state) pairs in which clock-to-Q is measured: each data input in each state where it decides.
+
+    Every state counts, for a kit cell too, because the written delay must be the slowest.
+    """
+    pins = [name for name in constrained_pins(spec) if name not in spec.select_pins]
+    return [(pin, side) for pin in pins for side in side_states(spec, pin, every=True)]
 
 
 def delay_arcs(spec):
@@ -88,14 +188,54 @@ def delay_arcs(spec):
 
 
 def constraint_tables(spec, checks=tuple(CHECKS)):
-    side = side_state(spec)
-    return [ConstraintTable(spec.data, spec.clock, check, side) for check in CHECKS if check in checks]
+    """One table a constrained pin, check and side state; the written table is the largest over the states."""
+    return [ConstraintTable(pin, spec.clock, check, side) for pin in constrained_pins(spec)
+            for check in CHECKS if check in checks for side in side_states(spec, pin)]
+
+
+def written_tables(spec, checks=tuple(CHECKS)):
+    """The written (pin, check) pairs with their side states, in plan order."""
+    found = {}
+    for table in constraint_tables(spec, checks):
+        found.setdefault((table.pin, table.check), []).append(table.side)
+    return found
+
+
+def largest(values_by_state):
+    """Entry by entry, the largest value over the side states and the state that set it.
+
+    `values_by_state` maps a state label to a table (rows of values, None for a failed
+    table). A failed state fails the whole table, since its entries could be the largest.
+    """
+    if not values_by_state:
+        raise PlanError("no side state to take the largest value of")
+    tables = list(values_by_state.items())
+    if any(table is None for _, table in tables):
+        return None, None
+    shape = [len(row) for row in tables[0][1]]
+    for label, table in tables:
+        if [len(row) for row in table] != shape:
+            raise PlanError(f"the table of side state {label} has another shape")
+    values, states = [], []
+    for row_number, row in enumerate(tables[0][1]):
+        value_row, state_row = [], []
+        for column in range(len(row)):
+            label, value = max(((label, table[row_number][column]) for label, table in tables),
+                               key=lambda pair: pair[1])
+            value_row.append(value)
+            state_row.append(label)
+        values.append(value_row)
+        states.append(state_row)
+    return values, states
 
 
 def required(spec, checks):
     """Every table a result of these checks must hold, as the writer requires them."""
-    return ([arc.record() for arc in delay_arcs(spec)]
-            + [table.record() for table in constraint_tables(spec, checks)])
+    records = [arc.record() for arc in delay_arcs(spec)]
+    for (pin, check), sides in written_tables(spec, checks).items():
+        records.append({"pin": pin, "related_pin": spec.clock, "timing_type": CHECKS[check],
+                        "tables": ["rise_constraint", "fall_constraint"], "side_states": [dict(side) for side in sides]})
+    return records
 
 
 def sample(path=SAMPLE_FILE):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from bistable.liberty.writer import state_note
+
 
 def run_counts(counts):
     """Mean and greatest number of runs an entry took under one criterion."""
@@ -35,6 +37,10 @@ def render(results):
                     lines.append(f"{title}: left out, see bracket errors")
                     continue
                 lines += _table(title, group["index_1"], group["index_2"], rows)
+                lines += _states(group, f"{edge}_constraint", "the largest")
+        for arc in result.get("delays", []):
+            for kind in ("cell_rise", "cell_fall"):
+                lines += _states(arc, kind, "the slowest")
         for criterion, counts in sorted(result["runs_per_entry"].items()):
             mean, most = run_counts(counts)
             lines.append(f"runs per entry, {criterion}: mean {mean:.1f}, max {most}")
@@ -46,11 +52,26 @@ def render(results):
     return "\n".join(lines)
 
 
+def _states(record, kind, which):
+    """The side states behind a table that takes each entry from several, and which entry each set."""
+    note = state_note(record, kind, which)
+    if note is None:
+        return []
+    if len(record["side_states"]) == 1:
+        return [f"{record['pin']} {record['timing_type']} {note}"]
+    states = record["side_states"]
+    lines = [f"{record['pin']} {record['timing_type']} {note}; the state that set each entry, numbered as listed:"]
+    for row in record[f"{kind}_state"]:
+        lines.append("        " + " ".join(f"{states.index(state) + 1:>8}" for state in row))
+    return lines
+
+
 def worst_offgrid(rows):
     """The direct search that used the largest share of its allowed error."""
-    if not rows:
-        raise ValueError("no direct searches to pick the worst from")
-    return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
+    judged = [row for row in rows if row["error_ps"] is not None]
+    if not judged:
+        raise ValueError("no judged direct searches to pick the worst from")
+    return max(judged, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
 
 
 def summary(results, offgrid_rows):
@@ -68,10 +89,14 @@ def summary(results, offgrid_rows):
         seconds = f"{runs['seconds'] / runs['simulated']:.3f}" if runs["simulated"] else "-"
         rows = [row for row in offgrid_rows.get(result["cell"], []) if row["corner"] == result["corner"]]
         worst = "none"
-        if rows:
+        failed = sum(1 for row in rows if row["error_ps"] is None)
+        if failed == len(rows) and rows:
+            worst = f"all {failed} failed"
+        elif rows:
             row = worst_offgrid(rows)
             worst = (f"{row['error_ps']:+.2f} of {row['allowed_ps']:.2f} at {row['clock_slew']:.4g}/"
-                     f"{row['data_slew']:.4g} ns, {row['timing_type']} {row['edge']}, {row['where']}")
+                     f"{row['data_slew']:.4g} ns, {row['timing_type']} {row['edge']}, {row['where']}"
+                     + (f"; {failed} failed" if failed else ""))
         lines.append(f"{result['cell']:<18} {result['corner']:<13} {result['run_id']:<28} {tables:>6} {entries:>7} "
                      f"{runs['simulated']:>6} {means.get('pass_fail', 0):>9.1f} {means.get('pushout', 0):>7.1f} "
                      f"{seconds:>6}  {worst}")

@@ -9,7 +9,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from bistable import kit
+from bistable import kit, verilog
 from bistable.liberty import LibertySyntaxError, read_library
 
 STA_FOLDER = Path(__file__).resolve().parents[2] / "sta"
@@ -26,7 +26,6 @@ DATA_EDGES = {"rise": "^", "fall": "v"}
 # The reports print six decimals of a nanosecond.
 SLEW_TOLERANCE = 1e-6
 
-# The script and the report reader look at reg2/CLK and reg2/D.
 CLOCK_PIN = "CLK"
 DATA_PIN = "D"
 
@@ -37,8 +36,8 @@ TWO_REGISTER = """module two_register (clk, data_in, data_out);
 
     wire stage;
 
-    {cell} reg1 (.CLK(clk), .D(data_in),{ties} .{output}(stage));
-    {cell} reg2 (.CLK(clk), .D(stage),{ties} .{output}(data_out));
+    {cell} reg1 ({launch});
+    {cell} reg2 ({capture});
 endmodule
 """
 
@@ -52,12 +51,12 @@ class ToolError(RuntimeError):
     pass
 
 
-def check_values(liberty, clock_slew, data_slew, cell=CELL, tables=None, timeout=120):
-    """Library setup and hold times OpenSTA applies at reg2 of a two-register path of `cell`.
+def check_values(liberty, clock_slew, data_slew, cell=CELL, pin=DATA_PIN, tables=None, timeout=120):
+    """Library setup and hold times OpenSTA applies at input `pin` of reg2 in a two-register path of `cell`.
 
     Returns {"setup_rising": {"rise_constraint": ns, "fall_constraint": ns},
-    "hold_rising": {...}}, where rise_constraint is the check for a rising D.
-    `tables` names the (timing type, kind) pairs the library holds for the cell, all
+    "hold_rising": {...}}, where rise_constraint is the check for a rising `pin`.
+    `tables` names the (timing type, kind) pairs the library holds on that pin, all
     four unless given; OpenSTA must time those and find no check for the others.
     """
     every = {(timing_type, kind) for timing_type in TIMING_TYPES.values() for kind in CONSTRAINT_KINDS.values()}
@@ -65,17 +64,17 @@ def check_values(liberty, clock_slew, data_slew, cell=CELL, tables=None, timeout
     if not held or held - every:
         raise ValueError(f"tables must be drawn from {sorted(every)}, not {sorted(held)}")
     liberty = existing_file(liberty, "Liberty file")
-    existing_file(TWO_REGISTER_SCRIPT, "OpenSTA script")
     clock_slew = checked_slew(clock_slew, "clock slew")
     data_slew = checked_slew(data_slew, "data slew")
-    netlist = two_register_netlist(liberty, cell)
+    netlist = two_register_netlist(liberty, cell, pin)
+    script = existing_file(TWO_REGISTER_SCRIPT, "OpenSTA script")
 
     with tempfile.TemporaryDirectory(prefix="bistable-checks-") as folder:
-        path = Path(folder) / "two_register.v"
-        path.write_text(netlist, encoding="utf-8")
-        environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(path),
-                           CLOCK_SLEW=repr(clock_slew), DATA_SLEW=repr(data_slew))
-        command = [find_tool("sta"), "-no_init", "-no_splash", "-exit", str(TWO_REGISTER_SCRIPT)]
+        folder = Path(folder)
+        (folder / "two_register.v").write_text(netlist, encoding="utf-8")
+        environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(folder / "two_register.v"),
+                           CLOCK_SLEW=repr(clock_slew), DATA_SLEW=repr(data_slew), PIN=pin)
+        command = [find_tool("sta"), "-no_init", "-no_splash", "-exit", str(script)]
         output = run_tool(command, environment, timeout, "OpenSTA")
 
     sections = _sections(output)
@@ -83,17 +82,19 @@ def check_values(liberty, clock_slew, data_slew, cell=CELL, tables=None, timeout
     for (check, edge), lines in sections.items():
         timing_type, kind = TIMING_TYPES[check], CONSTRAINT_KINDS[edge]
         if (timing_type, kind) in held:
-            values[timing_type][kind] = _check_value(check, edge, lines, clock_slew, data_slew, cell)
+            values[timing_type][kind] = _check_value(check, edge, lines, clock_slew, data_slew, cell, pin)
         elif [line.strip() for line in lines if line.strip()] != ["No paths found."]:
             raise ToolError(f"OpenSTA timed a {timing_type} check for a {'rising' if edge == 'rise' else 'falling'} "
-                            f"D at reg2 ({cell}), where the library holds no {kind}:\n" + "\n".join(lines))
+                            f"{pin} at reg2 ({cell}), where the library holds no {kind}:\n" + "\n".join(lines))
     return values
 
 
-def two_register_netlist(liberty, cell):
-    """Verilog of two `cell` registers in a row, with any clear or preset pin held inactive.
+def two_register_netlist(liberty, cell, pin=DATA_PIN):
+    """Verilog of two `cell` registers in a row, reg1 launching into input `pin` of reg2.
 
-    For bistable__dff_1 this is sta/two_register.v, the netlist of the timed path.
+    Every other input of reg2 is tied so that `pin` alone decides the next state,
+    and any clear or preset is held inactive. For bistable__dff_1 and D this is
+    sta/two_register.v, the netlist of the timed path.
     """
     try:
         library = read_library(liberty)
@@ -108,35 +109,61 @@ def two_register_netlist(liberty, cell):
     if len(ff) != 1:
         raise ToolError(f"{where} holds {len(ff)} named ff groups, not one")
     ff = ff[0]
-    pins = {pin.arguments[0]: pin.attributes for pin in group.all("pin") if pin.arguments}
+    pins = {entry.arguments[0]: entry.attributes for entry in group.all("pin") if entry.arguments}
 
-    clock, data = ff.attributes.get("clocked_on"), ff.attributes.get("next_state")
-    if (clock, data) != (CLOCK_PIN, DATA_PIN):
-        raise ToolError(f"{where} clocks {data!r} on {clock!r}; the two-register check needs "
-                        f"{DATA_PIN} on {CLOCK_PIN}")
+    clock = ff.attributes.get("clocked_on")
+    if clock != CLOCK_PIN:
+        raise ToolError(f"{where} is clocked on {clock!r}; the two-register check needs {CLOCK_PIN}")
+    try:
+        state = verilog.read_next_state(ff.attributes.get("next_state"), where)
+    except verilog.ModelError as error:
+        raise ToolError(str(error)) from None
+    if pin not in state.inputs:
+        raise ToolError(f"{where} has next_state {ff.attributes['next_state']!r}, which does not take {pin}")
 
     # clear and preset held inactive
-    ties = {}
+    held = {}
     for attribute in ("clear", "preset"):
         expression = ff.attributes.get(attribute)
         if expression is None:
             continue
-        pin, level = (expression[1:], "1'b1") if expression.startswith("!") else (expression, "1'b0")
-        if pin not in pins:
-            raise ToolError(f"{where} has {attribute} {expression!r}, not a pin or an inverted pin")
-        ties[pin] = level
-    loose = [name for name, pin in pins.items() if pin.get("direction") == "input"
-             and name not in (CLOCK_PIN, DATA_PIN, *ties)]
+        name, level = (expression[1:], "1'b1") if expression.startswith("!") else (expression, "1'b0")
+        if name not in pins or name in state.inputs:
+            raise ToolError(f"{where} has {attribute} {expression!r}, not a pin or an inverted pin "
+                            f"outside the next state")
+        held[name] = level
+
+    launch_ties = {**deciding_levels(state, state.low), **held}
+    capture_ties = {**deciding_levels(state, pin), **held}
+    loose = [name for name, attributes in pins.items()
+             if attributes.get("direction") == "input" and name not in (CLOCK_PIN, pin, *capture_ties)]
     if loose:
         raise ToolError(f"{where} has inputs {', '.join(loose)} that the two-register netlist cannot tie")
 
-    outputs = [name for name, pin in pins.items()
-               if pin.get("direction") == "output" and pin.get("function") == ff.arguments[0]]
+    outputs = [name for name, attributes in pins.items()
+               if attributes.get("direction") == "output" and attributes.get("function") == ff.arguments[0]]
     if len(outputs) != 1:
         raise ToolError(f"{where} has {len(outputs)} outputs with function {ff.arguments[0]!r}, not one")
 
-    tied = "".join(f" .{pin}({level})," for pin, level in ties.items())
-    return TWO_REGISTER.format(cell=cell, ties=tied, output=outputs[0])
+    def connections(driven, net, ties, output_net):
+        tied = [f".{name}({ties[name]})" for name in pins if name in ties]
+        return ", ".join([f".{CLOCK_PIN}(clk)", f".{driven}({net})", *tied, f".{outputs[0]}({output_net})"])
+
+    return TWO_REGISTER.format(cell=cell, launch=connections(state.low, "data_in", launch_ties, "stage"),
+                               capture=connections(pin, "stage", capture_ties, "data_out"))
+
+
+def deciding_levels(state, pin):
+    """Levels of the other next-state inputs that leave `pin` alone deciding the next state."""
+    if state.select is None:
+        return {}
+    if pin == state.select:
+        return {state.low: "1'b0", state.high: "1'b1"}
+    if pin == state.low:
+        return {state.select: "1'b0", state.high: "1'b0"}
+    if pin == state.high:
+        return {state.select: "1'b1", state.low: "1'b0"}
+    raise ValueError(f"{pin} is not an input of the next state {state.verilog}")
 
 
 def map_design(liberty, gates=kit.HEADER_LIBERTY, timeout=300):
@@ -244,8 +271,8 @@ def _sections(output):
     return sections
 
 
-def _check_value(check, edge, lines, clock_slew, data_slew, cell):
-    where = f"{TIMING_TYPES[check]} check for a {'rising' if edge == 'rise' else 'falling'} D at reg2 ({cell})"
+def _check_value(check, edge, lines, clock_slew, data_slew, cell, pin):
+    where = f"{TIMING_TYPES[check]} check for a {'rising' if edge == 'rise' else 'falling'} {pin} at reg2 ({cell})"
     text = "\n".join(lines)
     if "No paths found" in text:
         raise ToolError(f"OpenSTA found no {where}; the library may lack its {CONSTRAINT_KINDS[edge]}")
@@ -253,16 +280,16 @@ def _check_value(check, edge, lines, clock_slew, data_slew, cell):
         raise ToolError(f"the report of the {where} does not end at reg2:\n{text}")
 
     # slews at reg2
-    data_edge, reported_data_slew = _pin_slew(lines, "reg2/D", cell, where)
-    clock_edge, reported_clock_slew = _pin_slew(lines, "reg2/CLK", cell, where)
+    data_edge, reported_data_slew = _pin_slew(lines, f"reg2/{pin}", cell, where)
+    clock_edge, reported_clock_slew = _pin_slew(lines, f"reg2/{CLOCK_PIN}", cell, where)
     if data_edge != DATA_EDGES[edge]:
-        raise ToolError(f"the report of the {where} has D {data_edge} at reg2/D")
+        raise ToolError(f"the report of the {where} has {pin} {data_edge} at reg2/{pin}")
     if clock_edge != "^":
-        raise ToolError(f"the report of the {where} has a falling clock at reg2/CLK")
-    for pin, reported, assigned in (("reg2/D", reported_data_slew, data_slew),
-                                    ("reg2/CLK", reported_clock_slew, clock_slew)):
+        raise ToolError(f"the report of the {where} has a falling clock at reg2/{CLOCK_PIN}")
+    for name, reported, assigned in ((f"reg2/{pin}", reported_data_slew, data_slew),
+                                     (f"reg2/{CLOCK_PIN}", reported_clock_slew, clock_slew)):
         if abs(reported - assigned) > SLEW_TOLERANCE:
-            raise ToolError(f"the {where} used a slew of {reported} ns at {pin}, not the {assigned} ns assigned")
+            raise ToolError(f"the {where} used a slew of {reported} ns at {name}, not the {assigned} ns assigned")
 
     # check value
     label = f"library {check} time"

@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from bistable import sta
+from bistable import sta, verilog
 from bistable.liberty import read_library
 
 BUILD_FOLDER = Path(__file__).resolve().parents[2] / "build" / "lib"
+CASES = Path(__file__).resolve().parents[1] / "cases"
 LIBRARY_FOLDER = Path(os.environ.get("BISTABLE_LIBRARY_FOLDER") or BUILD_FOLDER)
 CORNERS = ["tt_025C_1v80", "tt_025C_1v40"]
 TIMING_TYPES = ("setup_rising", "hold_rising")
@@ -25,33 +26,58 @@ def built_library(corner):
 
 
 def constraint_tables(path):
-    """{cell: {(timing type, kind): Table}} of every bistable cell with setup or hold tables on D."""
+    """{cell: {pin: {(timing type, kind): Table}}} of every bistable cell with setup or hold tables.
+
+    A cell with tables on one input of its next state must have them on every input.
+    """
     found = {}
     for cell in read_library(path).all("cell"):
         name = cell.arguments[0]
         if not name.startswith("bistable__"):
             continue
-        tables = {}
+        pins = {}
         for pin in cell.all("pin"):
-            if pin.arguments[:1] != ("D",):
-                continue
-            for timing in pin.all("timing"):
-                timing_type = timing.attributes.get("timing_type")
-                if timing_type not in TIMING_TYPES:
-                    continue
-                if timing.attributes.get("related_pin") != "CLK":
-                    pytest.fail(f"{path.name} {name} has a {timing_type} group on D related to "
-                                f"{timing.attributes.get('related_pin')!r}, not CLK")
-                for kind in KINDS:
-                    for group in timing.all(kind):
-                        if (timing_type, kind) in tables:
-                            pytest.fail(f"{path.name} {name} holds two {timing_type} {kind} tables on D")
-                        tables[timing_type, kind] = group.table()
-        if tables:
-            found[name] = tables
+            tables = pin_tables(path, name, pin)
+            if tables:
+                pins[pin.arguments[0]] = tables
+        if not pins:
+            continue
+
+        # every input of the next state, and nothing else
+        ff = cell.all("ff")
+        if len(ff) != 1:
+            pytest.fail(f"{path.name} {name} holds {len(ff)} ff groups, not one")
+        inputs = verilog.read_next_state(ff[0].attributes.get("next_state"), f"{path.name} {name}").inputs
+        outside = [pin for pin in pins if pin not in inputs]
+        if outside:
+            pytest.fail(f"{path.name} {name} has setup or hold tables on {', '.join(outside)}, "
+                        f"outside its next state")
+        missing = [pin for pin in inputs if pin not in pins]
+        if missing:
+            pytest.fail(f"{path.name} {name} has setup or hold tables on {', '.join(pins)} "
+                        f"but none on {', '.join(missing)}")
+        found[name] = pins
     if not found:
-        pytest.fail(f"{path.name} holds no bistable cell with setup_rising or hold_rising tables on D")
+        pytest.fail(f"{path.name} holds no bistable cell with setup_rising or hold_rising tables")
     return found
+
+
+def pin_tables(path, cell, pin):
+    tables = {}
+    name = pin.arguments[0]
+    for timing in pin.all("timing"):
+        timing_type = timing.attributes.get("timing_type")
+        if timing_type not in TIMING_TYPES:
+            continue
+        if timing.attributes.get("related_pin") != "CLK":
+            pytest.fail(f"{path.name} {cell} has a {timing_type} group on {name} related to "
+                        f"{timing.attributes.get('related_pin')!r}, not CLK")
+        for kind in KINDS:
+            for group in timing.all(kind):
+                if (timing_type, kind) in tables:
+                    pytest.fail(f"{path.name} {cell} holds two {timing_type} {kind} tables on {name}")
+                tables[timing_type, kind] = group.table()
+    return tables
 
 
 def points(index_1, index_2):
@@ -73,19 +99,31 @@ def points(index_1, index_2):
 def test_opensta_applies_the_built_checks(corner, point):
     path = built_library(corner)
     misses = []
-    for cell, tables in constraint_tables(path).items():
-        reported = {}
-        for (timing_type, kind), table in tables.items():
-            clock_slew, data_slew = points(table.index_1, table.index_2)[point]
-            if (clock_slew, data_slew) not in reported:
-                reported[clock_slew, data_slew] = sta.check_values(path, clock_slew, data_slew, cell=cell,
-                                                                   tables=tables)
-            value = reported[clock_slew, data_slew][timing_type][kind]
-            expected = table.lookup(clock_slew, data_slew)
-            if value != pytest.approx(expected, abs=TOLERANCE):
-                misses.append(f"{corner} {cell} {timing_type} {kind} at clock {clock_slew} ns, data {data_slew} ns: "
-                              f"OpenSTA {value}, our lookup {expected}")
+    for cell, pins in constraint_tables(path).items():
+        for pin, tables in pins.items():
+            reported = {}
+            for (timing_type, kind), table in tables.items():
+                clock_slew, data_slew = points(table.index_1, table.index_2)[point]
+                if (clock_slew, data_slew) not in reported:
+                    reported[clock_slew, data_slew] = sta.check_values(path, clock_slew, data_slew, cell=cell,
+                                                                       pin=pin, tables=tables)
+                value = reported[clock_slew, data_slew][timing_type][kind]
+                expected = table.lookup(clock_slew, data_slew)
+                if value != pytest.approx(expected, abs=TOLERANCE):
+                    misses.append(f"{corner} {cell} {pin} {timing_type} {kind} at clock {clock_slew} ns, "
+                                  f"data {data_slew} ns: OpenSTA {value}, our lookup {expected}")
     assert not misses, "\n".join(misses)
+
+
+def test_scan_cell_has_every_input_checked():
+    pins = constraint_tables(CASES / "scan_flop.lib")["bistable__sdff_1"]
+    every = {(timing_type, kind) for timing_type in TIMING_TYPES for kind in KINDS}
+    assert {pin: set(tables) for pin, tables in pins.items()} == {pin: every for pin in ("D", "SCD", "SCE")}
+
+
+def test_scan_cell_without_tables_on_an_input_fails():
+    with pytest.raises(pytest.fail.Exception, match="sdff_2 has setup or hold tables on D but none on SCD, SCE"):
+        constraint_tables(CASES / "scan_flop_checks_on_d_only.lib")
 
 
 # Yosys

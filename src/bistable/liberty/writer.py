@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bistable import kit
-from bistable.plan import PLANS
+from bistable.plan import PLANS, state_label
 from bistable.liberty.tables import Table
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -266,8 +266,14 @@ def _prepare(cell, corner, partial, gate=None, leave=False):
         if check is not None and check not in scope["checks"]:
             raise LibertyError(f"{check_where} is in the result, but the scope lists checks "
                                f"{', '.join(scope['checks']) or 'none'}")
-        if (constraint["pin"], constraint.get("related_pin"), timing_type) not in required:
+        planned = required.get((constraint["pin"], constraint.get("related_pin"), timing_type))
+        if planned is None:
             raise LibertyError(f"{check_where} is not in the cell's table plan")
+        # a group without its states is taken as measured in the plan's only state
+        states = [state_label(side) for side in planned.get("side_states", [])]
+        if states and constraint.get("side_states", states[:1] if len(states) == 1 else None) != states:
+            raise LibertyError(f"{check_where} was measured in side states {constraint.get('side_states')}, "
+                               f"and the plan has {states}")
         tables = {}
         for kind in CONSTRAINT_TABLES:
             table = _table(constraint, kind, check_where)
@@ -480,6 +486,8 @@ def _cell(out, cell, max_transition):
         out.attribute("direction", direction)
         if pin.get("clock"):
             out.attribute("clock", "true")
+        if pin.get("nextstate_type"):
+            out.attribute("nextstate_type", pin["nextstate_type"])
         if direction == "input":
             capacitance = _require(pin, "capacitance", pin_where)
             rise = float(_require(capacitance, "rise", pin_where))
@@ -524,6 +532,9 @@ def _delay_timing(out, arc):
     out.attribute("timing_sense", arc.record.get("timing_sense", "non_unate"))
     out.attribute("timing_type", arc.record["timing_type"])
     for kind, table in arc.tables.items():
+        note = state_note(arc.record, kind, "the slowest")
+        if note:
+            out.comment(note)
         out.table(kind, delay_template_name(arc.shape), table)
     out.close()
 
@@ -533,8 +544,39 @@ def _constraint_timing(out, check):
     out.attribute("related_pin", f'"{check.record["related_pin"]}"')
     out.attribute("timing_type", check.record["timing_type"])
     for kind, table in check.tables.items():
+        note = state_note(check.record, kind, "the largest")
+        if note:
+            out.comment(note)
         out.table(kind, constraint_template_name(table.shape), table)
     out.close()
+
+
+def state_counts(record, kind):
+    """How many entries of a table each side state set, in the record's order of states."""
+    states = record.get("side_states") or []
+    chosen = record.get(f"{kind}_state")
+    if chosen is None:
+        return {}
+    counts = {state: 0 for state in states}
+    for row in chosen:
+        for state in row:
+            if state not in counts:
+                raise LibertyError(f"{record.get('pin')} {record.get('timing_type')} {kind} names side state "
+                                   f"{state!r}, which is not among {states}")
+            counts[state] += 1
+    return counts
+
+
+def state_note(record, kind, which):
+    """Names the side states behind a table that takes each entry from several."""
+    counts = state_counts(record, kind)
+    if len(counts) == 1:
+        [state] = counts
+        return f"{kind}: side state {state}" if "=" in state else None
+    if not counts:
+        return None
+    return f"{kind}: {which} of {len(counts)} side states, " + ", ".join(
+        f"{state} ({count} {'entry' if count == 1 else 'entries'})" for state, count in counts.items())
 
 
 def _number(value):

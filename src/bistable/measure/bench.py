@@ -246,8 +246,10 @@ def measure_capture(vectors, spec, stimulus, header, settings):
     q_start = float(np.interp(settings["ready"], time, output))
     q_final = float(output[-1])
     direction = "rise" if settings["expected"] > vdd / 2 else "fall"
+    levels = {pin: float(np.interp(settings["ready"], time, vectors[f"v({pin.lower()})"]))
+              for pin, _ in settings.get("levels", ())}
     result = {"q_start": q_start, "q_final": q_final, "clock_time": clock_time,
-              "clock_to_q": None, "transition": None}
+              "clock_to_q": None, "transition": None, "ready_levels": levels}
     if clock_time is None:
         return result
     q_middle = header.output_threshold_pct_rise / 100.0 * vdd

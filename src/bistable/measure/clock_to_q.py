@@ -1,7 +1,7 @@
 """Clock-to-Q delay and output transition over clock slew and load, and input capacitance."""
 
 from bistable.measure.bench import Stimulus, full_ramp
-from bistable.measure.layout import PRIMED_TOLERANCE, Capture, capture_stimulus, clear_stimulus
+from bistable.measure.layout import Capture, capture_stimulus, clear_stimulus, ready_error
 
 DATA_SLEW = 0.01
 SETTLE_TRIES = 4
@@ -17,31 +17,32 @@ class DelayError(RuntimeError):
     pass
 
 
-def clock_to_q(bench, header, clock_slew, load, vdd, output_edge, side=()):
-    """Delay and transition of Q for data settled well before the clock."""
-    data_edge = output_edge
-    capture = Capture("setup", data_edge, clock_slew, DATA_SLEW, load, vdd, side)
+def clock_to_q(bench, header, clock_slew, load, vdd, output_edge, side=(), pin="D", prime=None):
+    """Delay and transition of Q for data settled well before the clock, `pin` selected with `side`."""
+    capture = Capture("setup", output_edge, clock_slew, DATA_SLEW, load, vdd, side, pin, "positive", prime)
     offset = capture.relaxed_offset(header)
     return settled_delay(bench, lambda settle: capture_stimulus(capture, offset, header, settle,
                                                                  step=delay_step(load)),
                          capture.primed, capture.expected, f"{output_edge} delay at {clock_slew} ns, {load} pF",
-                         load, vdd)
+                         load, vdd, capture.ready_levels())
 
 
 def clear_to_q(bench, header, reset, slew, load, vdd):
     """Delay and fall transition of Q from a falling reset pin, CLK held low and Q primed to 1."""
     return settled_delay(bench, lambda settle: clear_stimulus(reset, slew, load, vdd, header, settle,
                                                               step=delay_step(load)),
-                         vdd, 0.0, f"clear delay at {slew} ns, {load} pF", load, vdd)
+                         vdd, 0.0, f"clear delay at {slew} ns, {load} pF", load, vdd,
+                         {"CLK": 0.0, "D": vdd, reset: vdd})
 
 
-def settled_delay(bench, stimulus_for, primed, expected, what, load, vdd):
+def settled_delay(bench, stimulus_for, primed, expected, what, load, vdd, levels):
     # Q must finish its edge inside the window, so a slow edge gets a longer one
     settle = 0.5 + 30.0 * load / vdd
     for _ in range(SETTLE_TRIES):
         result = bench.run(stimulus_for(settle))
-        if abs(result["q_start"] - primed) > PRIMED_TOLERANCE * vdd:
-            raise DelayError(f"Q was not primed for the {what}")
+        problem = ready_error(result, levels, primed, vdd)
+        if problem:
+            raise DelayError(f"the run of the {what} was not primed: {problem}")
         if result["transition"] is not None and abs(result["q_final"] - expected) <= 0.01 * vdd:
             return result["clock_to_q"], result["transition"]
         settle *= 2

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from scipy.optimize import toms748
 
-from bistable.measure.layout import PRIMED_TOLERANCE, capture_stimulus, load_wait
+from bistable.measure.layout import capture_stimulus, load_wait, ready_error
 
 # resolutions and windows, ns
 PASS_FAIL_RESOLUTION = 0.00025
@@ -83,8 +83,9 @@ class ConstraintSearch:
         stimulus = capture_stimulus(self.capture, offset, self.header, self.settle)
         result = self.bench.run(stimulus)
         vdd = self.capture.vdd
-        if abs(result["q_start"] - self.capture.primed) > PRIMED_TOLERANCE * vdd:
-            raise PrimingError(f"{self.describe()}: Q was {result['q_start']:.3f} V before the edge at offset {offset} ns")
+        problem = ready_error(result, self.capture.ready_levels(), self.capture.primed, vdd)
+        if problem:
+            raise PrimingError(f"{self.describe()}: {problem}, at offset {offset} ns")
         captured = abs(result["q_final"] - self.capture.expected) <= CAPTURE_TOLERANCE * vdd
         delay = result["clock_to_q"] if captured else None
         if captured and delay is None:
@@ -95,7 +96,8 @@ class ConstraintSearch:
 
     def describe(self):
         capture = self.capture
-        return (f"{capture.check} {capture.data_edge} data, clock slew {capture.clock_slew} ns, "
+        side = "".join(f" {pin}={level}" for pin, level in capture.side)
+        return (f"{capture.pin}{side} {capture.check} {capture.data_edge} data, clock slew {capture.clock_slew} ns, "
                 f"data slew {capture.data_slew} ns, {capture.vdd} V")
 
     # relaxed reference

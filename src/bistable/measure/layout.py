@@ -27,7 +27,10 @@ class Capture:
     """One capture: the constrained pin's edge `offset` ns from the clock edge.
 
     Setup offsets are positive when data comes first, hold offsets when data
-    comes after the clock, both between 50% crossings.
+    comes after the clock, both between 50% crossings. `side` holds the other
+    inputs' logic levels before the capture, `sense` whether Q follows the pin or
+    its inverse there, and `prime` every input's level at the priming edge. Without
+    `prime` the pin itself carries the primed value, as in a D flip-flop.
     """
 
     check: str
@@ -37,12 +40,21 @@ class Capture:
     load: float
     vdd: float
     side: tuple = ()
+    pin: str = "D"
+    sense: str = "positive"
+    prime: tuple | None = None
 
     def __post_init__(self):
         if self.check not in ("setup", "hold"):
             raise ValueError(f"unknown check {self.check}")
         if self.data_edge not in ("rise", "fall"):
             raise ValueError(f"unknown data edge {self.data_edge}")
+        if self.sense not in ("positive", "negative"):
+            raise ValueError(f"unknown sense {self.sense}")
+        if self.prime is None and self.sense != "positive":
+            raise ValueError(f"{self.pin} of negative sense cannot carry the primed value itself")
+        if self.prime is not None and set(dict(self.prime)) != {self.pin, *dict(self.side)}:
+            raise ValueError(f"priming levels {dict(self.prime)} do not set exactly {self.pin} and the side pins")
 
     @property
     def final_level(self):
@@ -54,12 +66,23 @@ class Capture:
 
     @property
     def expected(self):
-        """Q after the edge: the new data for setup, the old data for hold."""
-        return self.final_level if self.check == "setup" else self.earlier_level
+        """Q after the edge: what the new level selects for setup, the old one for hold."""
+        level = self.final_level if self.check == "setup" else self.earlier_level
+        return level if self.sense == "positive" else self.vdd - level
 
     @property
     def primed(self):
-        return self.earlier_level if self.check == "setup" else self.final_level
+        return self.vdd - self.expected
+
+    def priming_levels(self):
+        """Every input but the clock at the priming edge, in volts."""
+        if self.prime is None:
+            return {self.pin: self.primed, **{pin: level * self.vdd for pin, level in self.side}}
+        return {pin: level * self.vdd for pin, level in self.prime}
+
+    def ready_levels(self):
+        """Every input at the ready time, in volts: the clock low, the pin at its earlier level, the side state."""
+        return {"CLK": 0.0, self.pin: self.earlier_level, **{pin: level * self.vdd for pin, level in self.side}}
 
     def relaxed_offset(self, header):
         return full_ramp(self.data_slew, header) / 2 + RELAXED_GAP + full_ramp(self.clock_slew, header) / 2
@@ -93,9 +116,29 @@ def last_ramp_end(clock_start, clock_ramp, data_start, data_ramp):
     return max(clock_start + clock_ramp, data_start + data_ramp)
 
 
-def side_waves(side, vdd):
-    """Steady levels of the pins that are neither clock nor constrained data."""
-    return tuple((pin, ((0.0, level * vdd), (1.0, level * vdd))) for pin, level in side)
+def side_waves(side, priming, vdd, fast):
+    """The pins that are neither clock nor constrained data: their priming level, then their side level."""
+    waves = []
+    for pin, level in side:
+        start, steady = priming[pin], level * vdd
+        if start == steady:
+            waves.append((pin, ((0.0, steady), (1.0, steady))))
+        else:
+            waves.append((pin, ((0.0, start), (DATA_PRIME, start), (DATA_PRIME + fast, steady))))
+    return tuple(waves)
+
+
+def ready_error(result, levels, primed, vdd):
+    """Why a run was not in its primed state at the ready time, or None: Q and every input are checked."""
+    if abs(result["q_start"] - primed) > PRIMED_TOLERANCE * vdd:
+        return f"Q was {result['q_start']:.3f} V at the ready time, not {primed:.3f} V"
+    found = result.get("ready_levels")
+    if found is None or set(found) != set(levels):
+        return f"the run reports inputs {sorted(found or ())} at the ready time, not {sorted(levels)}"
+    for pin, level in sorted(levels.items()):
+        if abs(found[pin] - level) > PRIMED_TOLERANCE * vdd:
+            return f"{pin} was {found[pin]:.3f} V at the ready time, not {level:.3f} V"
+    return None
 
 
 def capture_stimulus(capture, offset, header, settle, step=MAX_STEP_NS):
@@ -113,15 +156,15 @@ def capture_stimulus(capture, offset, header, settle, step=MAX_STEP_NS):
     data_start = data_middle - data_ramp / 2
     stop = last_ramp_end(clock_start, clock_ramp, data_start, data_ramp) + settle
 
-    # priming edge stores the opposite of the expected value
-    prime_level = capture.primed
+    # priming edge stores the opposite of the expected value, then every input moves to its level
+    priming = capture.priming_levels()
     clock = ((0.0, 0.0), (PRIME_RISE, 0.0), (PRIME_RISE + fast, vdd), (PRIME_FALL, vdd),
              (PRIME_FALL + fast, 0.0), (clock_start, 0.0), (clock_start + clock_ramp, vdd))
-    data = ((0.0, prime_level), (DATA_PRIME, prime_level), (DATA_PRIME + fast, capture.earlier_level),
+    data = ((0.0, priming[capture.pin]), (DATA_PRIME, priming[capture.pin]), (DATA_PRIME + fast, capture.earlier_level),
             (data_start, capture.earlier_level), (data_start + data_ramp, capture.final_level))
-    waves = (("CLK", clock), ("D", data)) + side_waves(capture.side, vdd)
+    waves = (("CLK", clock), (capture.pin, data)) + side_waves(capture.side, priming, vdd, fast)
     measure = (("kind", "capture"), ("clock_edge", "rise"), ("expected", capture.expected),
-               ("primed", prime_level), ("ready", ready))
+               ("primed", capture.primed), ("ready", ready), ("levels", tuple(sorted(capture.ready_levels().items()))))
     return Stimulus(vdd=vdd, load=capture.load, waves=waves, stop=stop, measure=measure, step=step)
 
 
@@ -135,6 +178,6 @@ def clear_stimulus(reset, slew, load, vdd, header, settle, step=MAX_STEP_NS):
     data = ((0.0, vdd), (1.0, vdd))
     falling = ((0.0, vdd), (ready, vdd), (ready + ramp, 0.0))
     measure = (("kind", "capture"), ("clock_edge", "fall"), ("related", reset), ("expected", 0.0),
-               ("primed", vdd), ("ready", ready))
+               ("primed", vdd), ("ready", ready), ("levels", (("CLK", 0.0), ("D", vdd), (reset, vdd))))
     return Stimulus(vdd=vdd, load=load, waves=(("CLK", clock), ("D", data), (reset, falling)),
                     stop=ready + ramp + settle, measure=measure, step=step)
