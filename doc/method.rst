@@ -68,7 +68,7 @@ The kit header (``sky130_fd_sc_hd__tt_025C_1v80.lib``, read up to its first cell
      - 1.40 V
      - 25 C
 
-A slew of s ns is a straight full-swing ramp of s / 0.6 ns, the way the kit's driver waveform is drawn. Setup and hold tables have the related (clock) slew on index_1 and the constrained (data) slew on index_2. Both axes are the kit's eight slews plus 1.0 ns, because the last interval of 0.65 to 1.5 ns was too wide. On the kit's eight slews, interpolation at a clock slew of 1.075 ns and a data slew of 0.035 ns missed a direct search by 2.4, 4.7 and 3.9 ps at 1.80 V, against the 2 ps (or 5%) allowed, in the off-grid run of 20:39 UTC on 2026-12-19, made before the first commit. With 1.0 ns on the clock axis alone, one point in the last interval of both axes still missed at 1.40 V (hold, falling data, 7.4 ps against 4.7 ps), so the data axis gained it too. Both axes now have nine slews. Clock-to-Q tables use the counterpart's seven by seven axes.
+A slew of s ns is a straight full-swing ramp of s / 0.6 ns, the way the kit's driver waveform is drawn. Setup and hold tables have the related (clock) slew on index_1 and the constrained (data) slew on index_2. Both axes are the kit's eight slews plus 1.0 ns, because the last interval of 0.65 to 1.5 ns was too wide. On the kit's eight slews, interpolation at a clock slew of 1.075 ns and a data slew of 0.035 ns missed a direct search by 2.4, 4.7 and 3.9 ps at 1.80 V, against the 2 ps (or 5%) allowed, in the off-grid run of 20:39 UTC on 2026-12-19, made before the first commit. With 1.0 ns on the clock axis alone, one point in the last interval of both axes still missed at 1.40 V (hold, falling data, 7.4 ps against 4.7 ps), so the data axis gained it too. Both axes now have nine slews. The scan cells' clock axis has a tenth, 0.825 ns. In ``make library`` of commit ``cceeb67`` (runs ``20261220T1148Z-cceeb67``) the SCE hold table with rising SCE at 1.40 V was looked up at a clock slew of 0.8254 ns and an SCE slew of 0.0381 ns 3.34 ps above the direct search (3.35 ps for ``_2``), against 3.16 ps allowed, and both tables were left out. Its two side states cross between the 0.65 and 1.0 ns clock slews (D = 0 and SCD = 1 is larger at 0.65 ns, D = 1 and SCD = 0 at 1.0 ns), so the largest of them has a kink there that a bilinear lookup overestimates. Clock-to-Q tables use the counterpart's seven by seven axes.
 
 Testbench
 ---------
@@ -148,7 +148,7 @@ The clear arc (``timing_type : clear``, ``timing_sense : positive_unate``) is me
 Runs, the cache and results
 ---------------------------
 
-A characterisation is cut into tasks, which come from the table plan of the cell's kind (``src/bistable/plan.py``). A constraint task is one row of a table (one corner, constrained pin, side state, check, data edge and clock slew), searched along its data slews in order, because each search starts from a guess taken from the entries before it. A delay task is one input slew of one arc with every load and the arc's Q edges (both for clock-to-Q, the falling one for the clear arc), and a capacitance task is one input pin with both edges, the other inputs resting low and RESET_B high. The parent process hands each worker one task at a time, longest first, and the worker sends back every table entry as soon as it is finished, together with the runs it simulated for it. Those runs reach the cache at once. A worker that dies is replaced, and its task is handed out once more with the runs of its finished entries, which then come back from those runs without a simulation, so the values equal those of an unbroken run. A task whose worker dies a second time fails, and its unfinished entries are listed with the reason. Ctrl-C stops the workers and keeps what the cache holds, so the same command run again simulates only what is missing. The progress bar counts table entries against their total.
+A characterisation is cut into tasks, which come from the table plan of the cell's kind (``src/bistable/plan.py``). A constraint task is one row of a table (one corner, constrained pin, side state, check, data edge and clock slew), searched along its data slews in order, because each search starts from a guess taken from the entries before it. A delay task is one input slew of one arc in one side state with every load and the arc's Q edges (both for clock-to-Q, the falling one for the clear arc), and a capacitance task is one input pin with both edges, the other inputs resting low and RESET_B high. The parent process hands each worker one task at a time, longest first, and the worker sends back every table entry as soon as it is finished, together with the runs it simulated for it. Those runs reach the cache at once. A worker that dies is replaced, and its task is handed out once more with the runs of its finished entries, which then come back from those runs without a simulation, so the values equal those of an unbroken run. A task whose worker dies a second time fails, and its unfinished entries are listed with the reason. Ctrl-C stops the workers and keeps what the cache holds, so the same command run again simulates only what is missing. The progress bar counts table entries against their total.
 
 The cache key of a run is a SHA-256 hash over everything the scalar result depends on.
 
@@ -292,7 +292,7 @@ CI cannot afford the product library on two cores, so it builds a fixed sample, 
 
 RUNREF_CITIME
 
-The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit ``62a853a`` and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
+The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit RUNREF_CI and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
 
 .. list-table::
    :header-rows: 1
@@ -301,12 +301,12 @@ The libraries agree with ngspice where we checked them. The first four rows are 
      - Result
    * - ``signoff run`` of ``signoff/bistable.toml`` (logic, liberty, arcs, rebuilt, faults) and of ``signoff/library.toml``
      - SIGNOFF PASS, with delays and slews on and between grid points within 5% or 2 ps
-   * - ``bistable offgrid``, 72 direct searches of each cell at both corners
+   * - ``bistable offgrid``, 72 direct searches of each plain or reset cell and 432 of each scan cell at both corners
      - every point within 5% or 2 ps of the library's lookup, the worst of each cell as in the table above
    * - ``tests/built/test_timed_path.py``, two-register minimum period of ``bistable__dff_1``
      - OpenSTA within 10% of ngspice at both corners and clock slews of 0.1224745 and 0.5 ns
    * - ``tests/built/test_built_sta.py``
-     - OpenSTA's setup and hold check values equal our lookup of the file, at a grid point, off the grid in both axes and in the last interval, for every cell with constraint tables (``bistable__dff_1`` in CI, all four cells in ``make library``), and Yosys maps the plain register of ``sta/small.v`` to ``bistable__dff_1`` and its register with an active-low asynchronous reset to ``bistable__dffr_1``
+     - OpenSTA's setup and hold check values equal our lookup of the file, at a grid point, off the grid in both axes and in the last interval, for every cell with constraint tables and each of its constrained pins (``bistable__dff_1`` in CI, all six cells in ``make library``, with D, SCD and SCE of the scan cells each tied so that it decides the stored value). Yosys maps the plain register of ``sta/small.v`` to ``bistable__dff_1`` and its register with an active-low asynchronous reset to ``bistable__dffr_1``, and infers no scan cell, which scan insertion places
    * - ``tests/test_engine.py``, a plain ngspice deck without our bench
      - at 0.1224745 ns slews, 50 fF and 1.80 V, for setup and hold with rising and falling data, the flip-flop keeps the right value 1 ps on the safe side of our pass-fail value and loses it 1 ps on the other, and its clock-to-Q is under 1.1 times the deck's own relaxed clock-to-Q 1 ps on the safe side of our pushout value and over it (or fails) 1 ps on the other (table below)
 

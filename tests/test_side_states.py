@@ -260,3 +260,11 @@ def test_the_writer_refuses_a_group_of_other_side_states():
                         "delay_slews": [0.01], "delay_loads": [0.001]}}
     with pytest.raises(LibertyError, match="measured in side states \\['D=0 SCD=1'\\], and the plan has"):
         _prepare(result, kit.corner("tt_025C_1v80"), partial=True)
+
+
+def test_the_scan_cells_clock_axis_splits_the_interval_where_the_sce_states_cross():
+    settings = characterise.default_settings(characterise.header_for(scan()), spec=scan())
+    plain = characterise.default_settings(characterise.header_for(scan()), spec=cells.cell("bistable__dff_1"))
+    assert settings.clock_slews == tuple(sorted(plain.clock_slews + (0.825,)))
+    assert settings.data_slews == plain.data_slews
+    assert len(offgrid.points(settings.clock_slews, settings.data_slews)) == 9

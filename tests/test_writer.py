@@ -656,3 +656,23 @@ def test_the_gate_leaves_out_a_table_and_names_it(tmp_path, header):
     assert left == [{"cell": "bistable__dff_1", "corner": "tt_025C_1v80", "table": "D hold_rising fall_constraint",
                      "reason": "off by 3 ps"}]
     assert "D hold_rising fall_constraint left out: off by 3 ps" in path.read_text()
+
+
+def test_a_clock_axis_longer_than_the_data_axis(tmp_path, header):
+    # the scan cells' clock axis has one slew more than their data axis
+    result = complete_result(header, "tt_025C_1v80")
+    data = list(header.slew_axis)
+    clock = sorted(data + [0.825])
+    for constraint in result["constraints"]:
+        constraint.update(index_1=clock, index_2=data, rise_constraint=plane(clock, data, 0.05, -0.02, 0.15),
+                          fall_constraint=plane(clock, data, 0.11, -0.04, 0.35))
+    result["scope"].update(constraint_slews=clock, data_slews=data)
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
+    setup = read_library(path).group("cell", "bistable__dff_1").group("pin", "D").all("timing")[0]
+    table = setup.all("rise_constraint")[0].table()
+    assert (len(table.index_1), len(table.index_2)) == (len(data) + 1, len(data))
+
+    # a data axis other than the scope's is refused
+    result["scope"]["data_slews"] = clock
+    with pytest.raises(LibertyError, match="index_2 .* but the scope gives data_slews"):
+        write_library(tmp_path / "other.lib", header, "tt_025C_1v80", [result])

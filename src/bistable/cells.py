@@ -31,6 +31,7 @@ class CellSpec:
     select_pins: tuple = ()
     pin_types: dict = field(default_factory=dict)
     side_states: str = "all"
+    extra_clock_slews: tuple = ()
 
     def cell_area(self):
         """Our own cells carry an estimate; a kit cell's area comes from the kit's LEF."""
@@ -56,6 +57,11 @@ RESET_LEVELS = {"RESET_B": 1}
 SCAN = {"next_state": "(D&!SCE) | (SCD&SCE)", "select_pins": ("SCE",),
         "pin_types": {"D": "data", "SCD": "scan_in", "SCE": "scan_enable"}}
 
+# The two side states of SCE cross between the 0.65 and 1.0 ns clock slews at 1.40 V,
+# and the kink in their largest was looked up 3.3 ps high there, so the scan cells'
+# clock axis gains the middle of that interval.
+SCAN_CLOCK_SLEWS = (0.825,)
+
 
 def _own(name, counterpart, sites, **options):
     return CellSpec(name=name, netlist=ROOT / "cells" / f"{name}.spice", counterpart=counterpart,
@@ -69,8 +75,10 @@ CELLS = {
                              held_levels=RESET_LEVELS),
     "bistable__dffr_2": _own("bistable__dffr_2", "sky130_fd_sc_hd__dfrtp_2", 21, kind="dffr", reset="RESET_B",
                              held_levels=RESET_LEVELS),
-    "bistable__sdff_1": _own("bistable__sdff_1", "sky130_fd_sc_hd__sdfxtp_1", 20, kind="sdff", **SCAN),
-    "bistable__sdff_2": _own("bistable__sdff_2", "sky130_fd_sc_hd__sdfxtp_2", 21, kind="sdff", **SCAN),
+    "bistable__sdff_1": _own("bistable__sdff_1", "sky130_fd_sc_hd__sdfxtp_1", 20, kind="sdff",
+                             extra_clock_slews=SCAN_CLOCK_SLEWS, **SCAN),
+    "bistable__sdff_2": _own("bistable__sdff_2", "sky130_fd_sc_hd__sdfxtp_2", 21, kind="sdff",
+                             extra_clock_slews=SCAN_CLOCK_SLEWS, **SCAN),
 }
 
 # A kit cell is checked on the kit's three slews and, for its constraint tables, in

@@ -312,7 +312,8 @@ def entry_count(tasks):
 
 
 def default_settings(header, constraint_load=None, spec=None, plan_name="product"):
-    """The planned grids of a cell: the kit's slews plus 1.0 ns, or the kit's own three for a kit cell.
+    """The planned grids of a cell: the kit's slews plus 1.0 ns (and the cell's own added clock slews),
+    or the kit's own three for a kit cell.
 
     The CI sample plan leaves out the constraint checks of a cell it holds to golden points.
     """
@@ -320,8 +321,9 @@ def default_settings(header, constraint_load=None, spec=None, plan_name="product
         axis = tuple(kit.CONSTRAINT_SLEWS)
     else:
         axis = tuple(sorted(set(header.slew_axis) | set(EXTRA_SLEWS)))
+    clock_axis = tuple(sorted(set(axis) | set(spec.extra_clock_slews))) if spec is not None else axis
     checks = plans.planned_checks(spec, plan_name) if spec is not None else tuple(CHECKS)
-    settings = Settings(clock_slews=axis, data_slews=axis,
+    settings = Settings(clock_slews=clock_axis, data_slews=axis,
                         delay_slews=tuple(header.delay_index_1), delay_loads=tuple(header.delay_index_2),
                         degrade_pct=header.degrade_pct, checks=checks)
     if constraint_load is not None:

@@ -93,7 +93,7 @@ def measure(cell_name, corner_names, workers=2, folder="build/run/offgrid", chec
             where=("grid", "between"), progress=None):
     spec = cells.cell(cell_name)
     corners = characterise.check_corners(list(corner_names))
-    settings = characterise.default_settings(characterise.header_for(spec))
+    settings = characterise.default_settings(characterise.header_for(spec), spec=spec)
     found = points(settings.clock_slews, settings.data_slews, where)
     kinds = {(clock_slew, data_slew): kind for kind, clock_slew, data_slew in found}
     tasks = [characterise.Task("constraint", corner, table.check, edge, clock_slew, (data_slew,), pin=table.pin,

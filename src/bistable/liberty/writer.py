@@ -288,8 +288,10 @@ def _prepare(cell, corner, partial, gate=None, leave=False):
                 gated_out.append((f"{constraint['pin']} {timing_type} {kind}",
                                   f"its characterisation failed, with {count} bracket errors"))
                 continue
-            for axis, index in (("index_1", table.index_1), ("index_2", table.index_2)):
-                _same_axis(index, scope["constraint_slews"], f"{check_where} {kind} {axis}", "constraint_slews")
+            for axis, index, scope_axis in (("index_1", table.index_1, "constraint_slews"),
+                                            ("index_2", table.index_2, "data_slews")):
+                scope_axis = scope_axis if scope_axis in scope else "constraint_slews"
+                _same_axis(index, scope[scope_axis], f"{check_where} {kind} {axis}", scope_axis)
             reason = gate(name, constraint["pin"], timing_type, kind, table) if gate is not None else None
             if reason is not None:
                 gated_out.append((f"{constraint['pin']} {timing_type} {kind}", reason))
