@@ -175,7 +175,7 @@ Before anything is simulated, the command checks every cell and corner name, the
 The product library
 -------------------
 
-``make library`` of commit ``62a853a`` ran from 08:20 to 08:45 UTC on 2026-12-20 in a clean clone, held to six cores with ``taskset`` while a two-core ``.ci/run`` used the other two. It characterised the four cells at both corners on the full grids in 20.3 minutes, with no bracket error and no failed delay or capacitance entry. Each cell's results carry its own run identifier, ``20261220T0824Z-62a853a`` for ``bistable__dff_1``, ``0829Z`` for ``_2``, ``0835Z`` for ``bistable__dffr_1`` and ``0840Z`` for ``_2``. ``bistable offgrid`` then searched every setup and hold table at its three kit grid points and six points between grid points, 288 searches in 3.4 minutes, and all were within 5% or 2 ps of the staging library's lookup, so the gated write left nothing out. ``tests/built`` checked the gate, OpenSTA's check values on two-register paths of all four cells and the Yosys mapping on the written library, and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 36 of 36 items, logic 16 of 16, arcs 132 of 132). The whole command took 24.6 minutes. ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken.
+``make library`` of commit ``9be21d3`` ran from 12:07 to 12:33 UTC on 2026-12-20 in a clean clone, held to six cores with ``taskset`` while part of a two-core CI run (its sample and reference steps) used the other two. It took 25.7 minutes, with no bracket error and no failed delay or capacitance entry, and each cell's results carry its own run identifier (``20261220T1207Z-9be21d3`` for the plain and reset cells, ``1212Z`` for ``bistable__sdff_1`` and ``1216Z`` for ``_2``). Most runs came from the cache. The characterisations of the same cells between 10:14 and 11:46 UTC, on a working tree whose ``measure`` package, engine and netlists were those of the commit, had filled it (the cache key holds their sources and the netlists' bytes, so every hit is a run of this code), and this run simulated only the scan cells' new 0.825 ns clock row, 13,787 runs. The plain and reset cells' tables equal those of the product run of commit ``62a853a`` to the last written digit, so their runs and time a run in the table below are that run's (the summary prints runs found in the cache as 0). The scan cells' runs are those their tables took, in the earlier characterisation and this one together, and their time a run is that of the new clock row. ``bistable offgrid`` then searched every setup and hold table at its three kit grid points and six points between grid points, in every side state, 1,152 searches, and the largest over the states was within 5% or 2 ps of the staging library's lookup at all 720 points, so the gated write left nothing out. ``tests/built`` checked the gate, OpenSTA's check values on two-register paths into every constrained pin of all six cells and the Yosys mapping on the written library, and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 50 of 50 items, logic 24 of 24, arcs 228 of 228). ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken.
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +234,32 @@ The product library
      - 10.6 and 6.1
      - 0.181
      - +1.10 of 2.52, setup rising data, 0.825 / 0.038
+   * - ``bistable__sdff_1``
+     - ``tt_025C_1v80``
+     - 34,595
+     - 10.3 and 5.5
+     - 0.178
+     - -1.28 of 2.24, hold falling data, 1.25 / 0.038
+   * - ``bistable__sdff_1``
+     - ``tt_025C_1v40``
+     - 36,177
+     - 10.6 and 6.0
+     - 0.175
+     - +1.24 of 2.00, setup falling data, 1.25 / 0.038
+   * - ``bistable__sdff_2``
+     - ``tt_025C_1v80``
+     - 34,502
+     - 10.3 and 5.4
+     - 0.205
+     - -1.22 of 2.23, hold falling data, 1.25 / 0.038
+   * - ``bistable__sdff_2``
+     - ``tt_025C_1v40``
+     - 36,106
+     - 10.6 and 6.0
+     - 0.226
+     - +2.11 of 3.46, setup rising data, 1.25 / 0.038
 
-Each cell has four constraint tables a corner (setup and hold, rising and falling data) of 81 entries, the clock-to-Q arc's four tables and, for the reset cells, the clear arc's two. The values of ``bistable__dff_1`` equal those of the earlier runs ``20261219T2141Z-850bc16`` and ``20261220T0129Z-c8a1ac0`` to the last written digit. ``doc/results.rst`` holds every table of the two drive 1 cells under both criteria, and ``bistable report`` prints any of them from ``build/results/product``. Three entries of each pushout table give their shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
+The plain and reset cells have four constraint tables a corner (setup and hold, rising and falling data) of 81 entries, the clock-to-Q arc's four tables and, for the reset cells, the clear arc's two. The scan cells have twelve written constraint tables a corner of 90 entries, each the largest of two measured tables, and the clock-to-Q arc's four. The values of ``bistable__dff_1`` equal those of the earlier runs ``20261219T2141Z-850bc16`` and ``20261220T0129Z-c8a1ac0`` to the last written digit. ``doc/results.rst`` holds every table of the two drive 1 cells under both criteria, and ``bistable report`` prints any of them from ``build/results/product``. Three entries of each pushout table give their shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
 
 .. list-table::
    :header-rows: 1
@@ -279,16 +303,74 @@ Each cell has four constraint tables a corner (setup and hold, rising and fallin
 
 The reset cell needs more setup than ``bistable__dff_1``, because the master's NOR, with its two PMOS devices in series, drives ``master_b`` more slowly than an inverter does. Its clear takes 81.3 ps at a 0.01 ns RESET_B slew and 0.5 fF, 169.8 ps at 0.1224745 ns and 9.4 fF, and 993.4 ps at 1.5 ns and 175 fF at 1.80 V.
 
+The scan cell needs more setup on D than ``bistable__dff_1`` and holds less, because ``data_b`` is driven through two devices in series and carries four drains. Its clock-to-Q at 0.1224745 ns and 9 fF, the slowest of its four states, is 260.5 ps (rising Q) and 239.9 ps (falling Q) at 1.80 V, within 0.2 ps of ``bistable__dff_1``'s 260.4 ps and 239.8 ps, since the master, slave and output are the same. SCD is within a few ps of D, since its branch of the mux is the same. SCE is another matter. With D = 1 and SCD = 0 a rising SCE must turn a stored 1 into a 0, and with D = 0 and SCD = 1 a stored 0 into a 1, and the two states set different entries of the same table.
+
+.. list-table:: ``bistable__sdff_1`` at ``tt_025C_1v80``, largest over the side states (ps)
+   :header-rows: 1
+
+   * - Pin
+     - Table
+     - Edge of the pin
+     - 0.01, 0.1224745 and 1.5 ns
+   * - D
+     - setup
+     - rising
+     - 77.8, 83.3, 192.4
+   * - D
+     - setup
+     - falling
+     - 129.5, 127.9, 285.3
+   * - D
+     - hold
+     - rising
+     - -56.5, -70.7, -187.7
+   * - D
+     - hold
+     - falling
+     - -71.0, -80.0, -250.0
+   * - SCD
+     - setup
+     - rising
+     - 73.2, 81.6, 192.4
+   * - SCD
+     - setup
+     - falling
+     - 131.7, 129.1, 285.2
+   * - SCD
+     - hold
+     - rising
+     - -52.5, -69.2, -187.7
+   * - SCD
+     - hold
+     - falling
+     - -73.2, -81.0, -249.7
+   * - SCE
+     - setup
+     - rising
+     - 145.1, 138.8, 157.4
+   * - SCE
+     - setup
+     - falling
+     - 115.9, 135.8, 312.8
+   * - SCE
+     - hold
+     - rising
+     - -39.0, -56.5, -113.9
+   * - SCE
+     - hold
+     - falling
+     - -46.5, -54.1, -198.3
+
 Falling data needs more setup than rising data at 57 of the 81 entries at 1.80 V and at 56 at 1.40 V, because the data inverter switches at 0.865 V, below half the supply. With a slow clock and fast data it is the other way round. At 1.80 V rising data needs more from a clock slew of 0.28 ns with data slews up to 0.05 ns, and at a 1.5 ns clock slew with data slews up to 0.65 ns. At 1.40 V it needs more from a clock slew of 0.5 ns with data slews up to 0.12 ns, and at a 1.5 ns clock slew at every data slew.
 
-Each library carries the limits of the kit's own files. ``default_max_transition`` and every pin's ``max_transition`` are 1.5 ns, the last slew of every axis, so no lookup of a slew extrapolates. Q's ``max_capacitance`` is the largest load at which its rise and fall transitions stay within 1.5 ns at every clock slew, interpolated on the load axis. At 1.80 V that is the last load of each cell's axis (0.162, 0.303, 0.175 and 0.322 pF for ``bistable__dff_1``, ``_2``, ``bistable__dffr_1`` and ``_2``), and at 1.40 V it is 0.1145, 0.2288, 0.1145 and 0.2287 pF.
+Each library carries the limits of the kit's own files. ``default_max_transition`` and every pin's ``max_transition`` are 1.5 ns, the last slew of every axis, so no lookup of a slew extrapolates. Q's ``max_capacitance`` is the largest load at which its rise and fall transitions stay within 1.5 ns at every clock slew, interpolated on the load axis. At 1.80 V that is the last load of each cell's axis (0.162, 0.303, 0.175, 0.322, 0.163 and 0.309 pF for ``bistable__dff_1``, ``_2``, ``bistable__dffr_1``, ``_2``, ``bistable__sdff_1`` and ``_2``), and at 1.40 V it is 0.1145, 0.2288, 0.1145, 0.2287, 0.1145 and 0.2288 pF.
 
 The drive 2 cells are faster at heavy loads, as a sense check that would catch swapped netlists. ``tests/test_reset.py``, run on commit ``62a853a``, gave a clock-to-Q at 0.1224745 ns and 175 fF of 1174.8 ps (rising Q) and 775.5 ps (falling Q) for ``bistable__dff_1`` against 714.3 ps and 525.0 ps for ``_2``, and 1191.9 ps and 789.2 ps for ``bistable__dffr_1`` against 732.8 ps and 538.9 ps for ``_2``.
 
 The CI sample
 -------------
 
-CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 63,900, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T0835Z-62a853a``, and ``tests/cases/golden_sdff_1.json`` in the same way from the product run RUNREF_SDFF. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell and 48 for the scan cell. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
+CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 63,900, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T0835Z-62a853a``, and ``tests/cases/golden_sdff_1.json`` in the same way from the product run ``20261220T1212Z-9be21d3``. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell and 48 for the scan cell. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
 
 RUNREF_CITIME
 
