@@ -50,7 +50,7 @@ Every device is ``sky130_fd_pr__nfet_01v8`` or ``pfet_01v8`` at L = 0.15 um, wit
 Corners and grids
 -----------------
 
-The kit header (``sky130_fd_sc_hd__tt_025C_1v80.lib``, read up to its first cell) gives the units, the 50% delay thresholds, the 20% and 80% slew thresholds with a derate of 1.0, and the eight slews of its driver waveform, 0.01 to 1.5 ns. From each cell's counterpart (``sky130_fd_sc_hd__dfxtp_1``, ``dfxtp_2``, ``dfrtp_1`` and ``dfrtp_2``) we read only the index vectors of its clock-to-Q tables (seven clock slews by seven loads, 0.5 fF to 162 fF for ``dfxtp_1`` and 175 fF for ``dfrtp_1``, and larger loads at drive 2) and its pushout percentage of 10. The clear arc uses the same seven slews of RESET_B and the same loads. No table value of the kit is read.
+The kit header (``sky130_fd_sc_hd__tt_025C_1v80.lib``, read up to its first cell) gives the units, the 50% delay thresholds, the 20% and 80% slew thresholds with a derate of 1.0, and the eight slews of its driver waveform, 0.01 to 1.5 ns. From each cell's counterpart (``sky130_fd_sc_hd__dfxtp_1``, ``dfxtp_2``, ``dfrtp_1``, ``dfrtp_2``, ``sdfxtp_1`` and ``sdfxtp_2``) we read only the index vectors of its clock-to-Q tables (seven clock slews by seven loads, 0.5 fF to 162 fF for ``dfxtp_1`` and 175 fF for ``dfrtp_1``, and larger loads at drive 2) and its pushout percentage of 10. The clear arc uses the same seven slews of RESET_B and the same loads. No table value of the kit is read.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ The scan cell therefore has 24 constraint tables a corner: three pins, setup and
 
 SCE is searched like a data pin, but Q follows it or its inverse. With D = 0 and SCD = 1 a rising SCE stores 1, and with D = 1 and SCD = 0 it stores 0, so the expected and primed values of Q come from ``next_state``, not from the edge of the pin. A run writes the primed Q through the cell's own mux. The priming clock edge sees the state before the capture when that state already stores the primed value. Otherwise one data input is changed for the priming edge, the constrained pin first and never a select or held pin, so the priming goes through whichever input SCE selects. Every input then moves to its level before the capture at 0.35 ns, while CLK is high and the master is closed. At the ready time the run checks Q and every input, each within 1% of VDD of its planned level. For a hold search of SCE rising with D = 1 and SCD = 0, for example, D is 0 at the priming edge and stores a 0, D returns to 1, and the run expects Q to stay at 1 while SCE rises after the clock.
 
-``tests/test_scan_runs.py`` primes four such runs from a testbench whose operating point is pushed towards a stored 0 and, in a second session, towards a stored 1 (``.nodeset`` on ``master``, ``master_b``, ``slave`` and ``slave_b``). The two start from opposite values of Q and reach the same primed state within 1% of VDD on Q and all four latch nodes. The same test compares one SCE setup entry with a plain ngspice deck written without our bench, at 0.1224745 ns slews, 5 fF and 1.80 V, with D = 1 and SCD = 0. Six copies of the cell share one clock, one with a relaxed SCE and five with SCE 3, 1.5 and 0 ps either side of our pushout value, and the deck's own pushout point is interpolated between them. In that test run on commit RUNREF the search gave 138.85 ps and the plain deck 138.78 ps, with relaxed clock-to-Q of 224.56 ps and 224.15 ps. The test requires 1 ps.
+``tests/test_scan_runs.py`` primes four such runs from a testbench whose operating point is pushed towards a stored 0 and, in a second session, towards a stored 1 (``.nodeset`` on ``master``, ``master_b``, ``slave`` and ``slave_b``). The two start from opposite values of Q and reach the same primed state within 1% of VDD on Q and all four latch nodes. The same test compares one SCE setup entry with a plain ngspice deck written without our bench, at 0.1224745 ns slews, 5 fF and 1.80 V, with D = 1 and SCD = 0. Six copies of the cell share one clock, one with a relaxed SCE and five with SCE 3, 1.5 and 0 ps either side of our pushout value, and the deck's own pushout point is interpolated between them. In that test run on commit ``b0504a6`` the search gave 138.85 ps and the plain deck 138.78 ps, with relaxed clock-to-Q of 224.56 ps and 224.15 ps. The test requires 1 ps.
 
 Clock-to-Q is measured in every state that passes data through D or SCD (four for the scan cell), and each entry is the slowest of them, with that state's transition. A reset cell's clock-to-Q is measured with RESET_B = 1.
 
@@ -372,9 +372,9 @@ The CI sample
 
 CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 63,900, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T0835Z-62a853a``, and ``tests/cases/golden_sdff_1.json`` in the same way from the product run ``20261220T1212Z-9be21d3``. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell and 48 for the scan cell. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
 
-RUNREF_CITIME
+A clean clone's ``.ci/run`` of commit ``b0504a6``, held to two cores with ``taskset`` and an empty HOME on an otherwise idle machine, passed in 53.4 minutes, over the 50 minutes that the plan allows on two cores. Its steps took 0.7 minutes to set up, 6.4 for the unit tests, 23.7 for the sample (11.0 to characterise ``bistable__dff_1`` with 10,707 runs, 3.0 for the 333 delay runs of ``bistable__dffr_1``, 7.0 for the 896 of ``bistable__sdff_1``, and 2.6 for the direct searches and the writes), 13.1 for the extraction and the three reference cells (9.0 for the 3,375 runs of ``sdfxtp_1``), 6.1 for the golden points (8 and 48) and the checks on the built libraries, and 3.3 for sign-off. Commit ``62a853a`` took 35.1 minutes while a product run used the other six cores. Most of what the scan cell added is clock-to-Q runs. Such a run takes a 1 ps step below 10 fF and 3 ps above over its whole window, about 1 s of processor time against 0.13 s for a search run, and the sample and the reference now hold some 2,000 of them. A coarser step before the measured edge would cut them, but it changes the ``measure`` package and so the whole product library must be run again, which this change did not do. The miss stands on ``signoff/pending``.
 
-The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit RUNREF_CI and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
+The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit ``b0504a6`` and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +427,7 @@ The kit's ``sky130_fd_sc_hd__dfxtp_1``, ``sky130_fd_sc_hd__dfrtp_1`` and ``sky13
 
 The constraint tables of ``sdfxtp_1`` take one side state for D (SCD = 0, SCE = 0) and one for SCD (D = 0, SCE = 1), and both states for SCE, with the larger written. The kit's tables carry no ``when``, so they must hold in every state, and its SCE tables lie by the larger state. At clock and data slews of 0.01 ns and 1.80 V our searches of the kit's extracted ``sdfxtp_1`` gave an SCE setup (rising) of 274.8 ps with D = 1 and SCD = 0 and 143.6 ps with D = 0 and SCD = 1, against the kit's 259.6 ps, and an SCE hold of -81.7 ps with D = 0 and SCD = 1 and -154.0 ps with the other state, against the kit's -81.0 ps (the side tables of the reference run below, in ``build/results/product/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.json``). For D and SCD the other data input moves any entry of our own ``bistable__sdff_1`` by at most 0.3 ps in the product run below, against 86 to 227 ps for SCE, so one state stands for both there.
 
-In the clean clone's ``.ci/run`` of commit RUNREF_CI (runs RUNREF_REF) the median errors against the kit's tables were as follows. The figures of ``dfxtp_1`` and ``dfrtp_1`` are the same as in the runs of commit ``62a853a``.
+In the clean clone's ``.ci/run`` of commit ``b0504a6`` (runs ``20261220T1310Z-b0504a6``, ``1312Z`` and ``1321Z``) the median errors against the kit's tables were as follows. The figures of ``dfxtp_1`` and ``dfrtp_1`` are the same as in the runs of commit ``62a853a``.
 
 .. list-table::
    :header-rows: 1
