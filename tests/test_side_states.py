@@ -268,3 +268,23 @@ def test_the_scan_cells_clock_axis_splits_the_interval_where_the_sce_states_cros
     assert settings.clock_slews == tuple(sorted(plain.clock_slews + (0.825,)))
     assert settings.data_slews == plain.data_slews
     assert len(offgrid.points(settings.clock_slews, settings.data_slews)) == 9
+
+
+def test_the_notes_count_the_entries_each_state_set():
+    from bistable import report
+    from bistable.liberty.writer import LibertyError, state_counts, state_note
+
+    record = {"pin": "SCE", "timing_type": "setup_rising", "side_states": ["D=0 SCD=1", "D=1 SCD=0"],
+              "rise_constraint_state": [["D=1 SCD=0", "D=0 SCD=1"], ["D=1 SCD=0", "D=1 SCD=0"]]}
+    assert state_counts(record, "rise_constraint") == {"D=0 SCD=1": 1, "D=1 SCD=0": 3}
+    assert state_note(record, "rise_constraint", "the largest") == (
+        "rise_constraint: the largest of 2 side states, D=0 SCD=1 (1 entry), D=1 SCD=0 (3 entries)")
+    assert report._states(record, "rise_constraint", "the largest")[1:] == [
+        "        " + f"{2:>8} {1:>8}", "        " + f"{2:>8} {2:>8}"]
+
+    # a single named state is said as such, and a state outside the list is refused
+    single = {"pin": "D", "timing_type": "setup_rising", "side_states": ["SCD=0 SCE=0"],
+              "rise_constraint_state": [["SCD=0 SCE=0"]]}
+    assert state_note(single, "rise_constraint", "the largest") == "rise_constraint: side state SCD=0 SCE=0"
+    with pytest.raises(LibertyError, match="names side state 'D=1 SCD=1'"):
+        state_counts({**record, "rise_constraint_state": [["D=1 SCD=1"]]}, "rise_constraint")
