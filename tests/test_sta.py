@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from bistable import cells, kit, plan, sta, verilog
+from bistable import cells, kit, logic, plan, sta, verilog
 from bistable.liberty import Table, read_library, write_library
 
 COUNTERPART = "sky130_fd_sc_hd__dfxtp_1"
@@ -308,23 +308,21 @@ def test_scan_netlist_ties_the_other_inputs(pin, capture):
     assert f"    bistable__sdff_1 reg2 {capture};\n" in netlist
 
 
-def liberty_next_state(expression, levels):
-    def level(literal):
-        literal = literal.strip()
-        return not levels[literal[1:]] if literal.startswith("!") else levels[literal]
-
-    terms = [term.strip().strip("()").split("&") for term in expression.split("|")]
-    return any(all(level(literal) for literal in term) for term in terms)
-
-
 @pytest.mark.parametrize("pin", SCAN_PINS)
 def test_ties_leave_the_constrained_pin_deciding(pin):
     expression = read_library(SCAN).group("cell", "bistable__sdff_1").group("ff").attributes["next_state"]
-    state = verilog.read_next_state(expression, "scan_flop.lib")
-    ties = {name: level == "1'b1" for name, level in sta.deciding_levels(state, pin).items()}
+    ties = {name: int(level == "1'b1") for name, level in sta.deciding_levels(expression, pin).items()}
     assert sorted([pin, *ties]) == sorted(SCAN_PINS)
-    for level in (False, True):
-        assert liberty_next_state(expression, {**ties, pin: level}) is level
+    for level in (0, 1):
+        assert logic.Function(expression)({**ties, pin: level}) == level
+
+
+def test_ties_of_a_pin_the_next_state_never_follows_fail():
+    with pytest.raises(sta.ToolError, match="follows A under no levels"):
+        sta.deciding_levels("!A & B", "A")
+    with pytest.raises(sta.ToolError, match="does not take C"):
+        sta.deciding_levels("A & B", "C")
+    assert sta.deciding_levels("D", "D") == {}
 
 
 def test_pin_outside_the_next_state_raises():

@@ -41,6 +41,18 @@ class Function:
             raise LogicError(f"{self.expression!r} needs a level for {missing[0]}")
         return self._value(self.tree, levels)
 
+    def following(self, pin):
+        """Levels of the other pins, in counting order, under which the function equals `pin`."""
+        if pin not in self.pins:
+            raise LogicError(f"{self.expression!r} does not take {pin}")
+        others = [name for name in self.pins if name != pin]
+        found = []
+        for number in range(2 ** len(others)):
+            levels = {name: (number >> (len(others) - 1 - place)) & 1 for place, name in enumerate(others)}
+            if self({**levels, pin: 0}) == 0 and self({**levels, pin: 1}) == 1:
+                found.append(levels)
+        return found
+
     # parsing
     def _peek(self):
         return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)

@@ -136,8 +136,9 @@ def largest_over_states(searches):
         if failed:
             row.update(value=None, side=failed[0]["side"], error=f"{failed[0]['side']}: {failed[0]['error']}")
         else:
-            top = max(found, key=lambda search: search["value"])
-            row.update(value=top["value"], side=top["side"], error="")
+            # the written table's own rule, so a tie goes to the same state
+            [[value]], [[side]] = plans.largest({search["side"]: [[search["value"]]] for search in found})
+            row.update(value=value, side=side, error="")
         rows.append(row)
     return rows
 

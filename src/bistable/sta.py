@@ -9,7 +9,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from bistable import kit, verilog
+from bistable import kit, logic, verilog
 from bistable.liberty import LibertySyntaxError, read_library
 
 STA_FOLDER = Path(__file__).resolve().parents[2] / "sta"
@@ -133,8 +133,8 @@ def two_register_netlist(liberty, cell, pin=DATA_PIN):
                             f"outside the next state")
         held[name] = level
 
-    launch_ties = {**deciding_levels(state, state.low), **held}
-    capture_ties = {**deciding_levels(state, pin), **held}
+    launch_ties = {**deciding_levels(ff.attributes["next_state"], state.low), **held}
+    capture_ties = {**deciding_levels(ff.attributes["next_state"], pin), **held}
     loose = [name for name, attributes in pins.items()
              if attributes.get("direction") == "input" and name not in (CLOCK_PIN, pin, *capture_ties)]
     if loose:
@@ -153,17 +153,15 @@ def two_register_netlist(liberty, cell, pin=DATA_PIN):
                                capture=connections(pin, "stage", capture_ties, "data_out"))
 
 
-def deciding_levels(state, pin):
-    """Levels of the other next-state inputs that leave `pin` alone deciding the next state."""
-    if state.select is None:
-        return {}
-    if pin == state.select:
-        return {state.low: "1'b0", state.high: "1'b1"}
-    if pin == state.low:
-        return {state.select: "1'b0", state.high: "1'b0"}
-    if pin == state.high:
-        return {state.select: "1'b1", state.low: "1'b0"}
-    raise ValueError(f"{pin} is not an input of the next state {state.verilog}")
+def deciding_levels(next_state, pin):
+    """Ties of the other next-state inputs under which the next state follows `pin`: the first such levels."""
+    try:
+        found = logic.Function(next_state).following(pin)
+    except logic.LogicError as error:
+        raise ToolError(str(error)) from None
+    if not found:
+        raise ToolError(f"the next state {next_state!r} follows {pin} under no levels of its other inputs")
+    return {name: "1'b1" if level else "1'b0" for name, level in found[0].items()}
 
 
 def map_design(liberty, gates=kit.HEADER_LIBERTY, timeout=300):
