@@ -1,5 +1,6 @@
 """Simulation jobs that tests run in spawned processes, one ngspice session each."""
 
+import time
 from dataclasses import replace
 from pathlib import Path
 
@@ -48,6 +49,8 @@ def perform(bench, header, kind, *arguments):
         return missing_source(bench, header)
     if kind == "clear":
         return clock_to_q.clear_to_q(bench, header, bench.spec.reset, *arguments)
+    if kind == "delay":
+        return clock_to_q.clock_to_q(bench, header, *arguments)
     raise ValueError(f"unknown task {kind}")
 
 
@@ -74,6 +77,31 @@ def constraint_search(bench, header, check, data_edge, clock_slew, data_slew, vd
     pushout = search.pushout(pass_fail)
     return {check: pass_fail, "pushout": pushout, "runs": runs, "pushout_runs": search.runs - runs,
             "relaxed_clock_to_q": search.relaxed.clock_to_q}
+
+
+def whole_window_delay(bench, header, clock_slew, load, vdd, output_edge, step):
+    """Clock-to-Q and transition with one fine step over the whole window and no breakpoints."""
+    capture = Capture("setup", output_edge, clock_slew, clock_to_q.DATA_SLEW, load, vdd)
+    offset = capture.relaxed_offset(header)
+    return clock_to_q.settled_delay(
+        bench, lambda settle: capture_stimulus(capture, offset, header, settle, step=step), capture.primed,
+        capture.expected, f"{output_edge} delay at {clock_slew} ns, {load} pF", load, vdd, capture.ready_levels())
+
+
+def delay_pairs(folder, cases):
+    """Each case's paced clock-to-Q beside the whole-window one, and the processor time of each kind of run."""
+    bench, header = open_bench(folder)
+    found = []
+    for clock_slew, load, vdd, output_edge, step in cases:
+        pair = {}
+        for name, run in (("paced", lambda: clock_to_q.clock_to_q(bench, header, clock_slew, load, vdd, output_edge)),
+                          ("whole", lambda: whole_window_delay(bench, header, clock_slew, load, vdd, output_edge,
+                                                               step))):
+            runs, start = bench.simulated, time.process_time()
+            pair[name] = run()
+            pair[f"{name}_seconds"] = (time.process_time() - start) / max(1, bench.simulated - runs)
+        found.append(pair)
+    return found
 
 
 def ready_margin(bench, header, output_edge, vdd, load, clock_slew, extra=30.0):

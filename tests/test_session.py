@@ -111,3 +111,30 @@ def test_ngspice_reason_reaches_the_error(tmp_path):
     assert len(lines) == 1, completed.stdout
     assert "could not find a valid modelname" in lines[0]
     assert "x1.xn" in lines[0].lower() and "w= 0.36" in lines[0]
+
+
+# library override
+
+def test_a_library_override_that_names_no_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("BISTABLE_LIBNGSPICE", str(tmp_path / "nonexistent.so"))
+    with pytest.raises(engine.SpiceError, match="names no file"):
+        engine._load_library()
+
+
+def test_an_empty_library_override_fails(monkeypatch):
+    monkeypatch.setenv("BISTABLE_LIBNGSPICE", "")
+    with pytest.raises(engine.SpiceError, match="names no file"):
+        engine._load_library()
+
+
+def test_a_library_override_that_is_no_library_fails(monkeypatch, tmp_path):
+    garbled = tmp_path / "libngspice.so"
+    garbled.write_text("not a shared library\n")
+    monkeypatch.setenv("BISTABLE_LIBNGSPICE", str(garbled))
+    with pytest.raises(engine.SpiceError, match="does not load"):
+        engine._load_library()
+
+
+def test_without_an_override_the_system_library_loads(monkeypatch):
+    monkeypatch.delenv("BISTABLE_LIBNGSPICE", raising=False)
+    assert engine._load_library() is not None

@@ -22,6 +22,13 @@ MAX_STEP_NS = 0.01
 
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
+# ngspice keeps one maximum step for a whole run, so a run that needs a fine step over
+# a few edges only gets it from breakpoints instead. A pulse of zero amplitude on the
+# ground source sets them (a PULSE corner every spacing, NP periods long) and leaves VGND
+# at exactly 0 V. Every other run sets that pulse after its stop, where it sets none.
+PACER = "vvgnd"
+PACER_CORNERS = 3
+
 
 class StimulusError(RuntimeError):
     pass
@@ -54,6 +61,7 @@ class Stimulus:
     stop: float
     measure: tuple
     step: float = MAX_STEP_NS
+    fine: tuple = ()
 
     def __post_init__(self):
         waves = tuple((name, tuple((float(time), float(level)) for time, level in points))
@@ -64,12 +72,17 @@ class Stimulus:
         measure = tuple((key, float(value) if isinstance(value, (int, float)) and not isinstance(value, bool)
                          else value) for key, value in self.measure)
         object.__setattr__(self, "measure", measure)
+        fine = tuple(float(value) for value in self.fine)
+        if fine and (len(fine) != 3 or not all(math.isfinite(value) for value in fine)
+                     or not 0 <= fine[0] < fine[1] or not fine[2] > 0):
+            raise StimulusError(f"a fine window is a start, a stop and a positive spacing in ns, not {self.fine!r}")
+        object.__setattr__(self, "fine", fine)
 
     def parameters(self):
         return {
             "vdd": self.vdd, "load": self.load,
             "waves": {name: [list(point) for point in points] for name, points in self.waves},
-            "stop": self.stop, "step": self.step, "measure": dict(self.measure),
+            "stop": self.stop, "step": self.step, "fine": list(self.fine), "measure": dict(self.measure),
         }
 
 
@@ -163,6 +176,18 @@ def apply(session, spec, stimulus):
             raise StimulusError(f"source {net} has non-increasing times {times}")
         flat = " ".join(f"{spice_number(time * 1e-9)} {spice_number(level)}" for time, level in points)
         session.command(f"alter @v{net.lower()}[pwl] = [ {flat} ]")
+    session.command(f"alter @{PACER}[pulse] = [ {' '.join(spice_number(value) for value in pacer_pulse(stimulus))} ]")
+
+
+def pacer_pulse(stimulus):
+    """PULSE values of the pacer: a corner every spacing over the fine window, or one corner after the stop."""
+    if stimulus.fine:
+        start, stop, spacing = stimulus.fine
+        periods = math.ceil((stop - start) / (PACER_CORNERS * spacing))
+    else:
+        start, spacing, periods = stimulus.stop + 1.0, 0.001, 1
+    times = [start] + [spacing] * PACER_CORNERS + [PACER_CORNERS * spacing]
+    return [0.0, 0.0] + [time * 1e-9 for time in times] + [periods]
 
 
 class Bench:

@@ -1,16 +1,29 @@
 """Clock-to-Q delay and output transition over clock slew and load, and input capacitance."""
 
+from dataclasses import replace
+
 from bistable.measure.bench import Stimulus, full_ramp
-from bistable.measure.layout import Capture, capture_stimulus, clear_stimulus, ready_error
+from bistable.measure.layout import NOMINAL_VDD, Capture, capture_stimulus, clear_stimulus, ready_error
 
 DATA_SLEW = 0.01
 SETTLE_TRIES = 4
 
-# Q edges at the smallest loads take about 15 ps, so the 10 ps step of the
-# constraint runs would put two samples on them; these runs take a finer one.
-FINE_STEP_LOAD = 0.01
-FINE_STEP = 0.001
-MEDIUM_STEP = 0.003
+# Q edges at the smallest loads take about 15 ps, which the 10 ps step of the
+# constraint runs would cross in two samples. These runs keep that step and add
+# breakpoints over the related edge and the Q edge. ngspice takes about four steps
+# between two breakpoints, the longest 0.4 of the gap, so 3.5 ps and 7.5 ps apart
+# give steps of at most 1.4 ps below 10 fF and 3 ps above.
+LIGHT_LOAD = 0.01
+LIGHT_SPACING = 0.0035
+HEAVY_SPACING = 0.0075
+
+# fine window, ns: from a fifth of the related ramp until Q has finished its edge,
+# which comes later on a slow ramp, a heavy load and a low supply
+WINDOW_LEAD = 0.02
+WINDOW_START_SHARE = 0.2
+WINDOW_TAIL = 0.28
+WINDOW_TAIL_SHARE = 0.2
+WINDOW_PER_PF = 10.0
 
 
 class DelayError(RuntimeError):
@@ -21,16 +34,14 @@ def clock_to_q(bench, header, clock_slew, load, vdd, output_edge, side=(), pin="
     """Delay and transition of Q for data settled well before the clock, `pin` selected with `side`."""
     capture = Capture("setup", output_edge, clock_slew, DATA_SLEW, load, vdd, side, pin, "positive", prime)
     offset = capture.relaxed_offset(header)
-    return settled_delay(bench, lambda settle: capture_stimulus(capture, offset, header, settle,
-                                                                 step=delay_step(load)),
+    return settled_delay(bench, lambda settle: paced(capture_stimulus(capture, offset, header, settle), "CLK"),
                          capture.primed, capture.expected, f"{output_edge} delay at {clock_slew} ns, {load} pF",
                          load, vdd, capture.ready_levels())
 
 
 def clear_to_q(bench, header, reset, slew, load, vdd):
     """Delay and fall transition of Q from a falling reset pin, CLK held low and Q primed to 1."""
-    return settled_delay(bench, lambda settle: clear_stimulus(reset, slew, load, vdd, header, settle,
-                                                              step=delay_step(load)),
+    return settled_delay(bench, lambda settle: paced(clear_stimulus(reset, slew, load, vdd, header, settle), reset),
                          vdd, 0.0, f"clear delay at {slew} ns, {load} pF", load, vdd,
                          {"CLK": 0.0, "D": vdd, reset: vdd})
 
@@ -49,8 +60,19 @@ def settled_delay(bench, stimulus_for, primed, expected, what, load, vdd, levels
     raise DelayError(f"Q did not complete its edge for the {what}, {vdd} V")
 
 
-def delay_step(load):
-    return FINE_STEP if load < FINE_STEP_LOAD else MEDIUM_STEP
+def fine_window(start, ramp, load, vdd):
+    """Start, stop and breakpoint spacing, in ns, that pace a related edge from `start` and the Q edge after it."""
+    scale = NOMINAL_VDD / vdd
+    middle = start + ramp / 2
+    stop = middle + WINDOW_TAIL * scale + WINDOW_TAIL_SHARE * ramp + WINDOW_PER_PF * load * scale ** 2
+    spacing = LIGHT_SPACING if load < LIGHT_LOAD else HEAVY_SPACING
+    return max(0.0, start + WINDOW_START_SHARE * ramp - WINDOW_LEAD), stop, spacing
+
+
+def paced(stimulus, related):
+    """The stimulus with a fine window over the last ramp of `related` and the Q edge that follows it."""
+    (start, _), (end, _) = dict(stimulus.waves)[related][-2:]
+    return replace(stimulus, fine=fine_window(start, end - start, stimulus.load, stimulus.vdd))
 
 
 def pin_capacitance(bench, header, pin, others, vdd, slew, direction):

@@ -57,8 +57,16 @@ _REASON_LENGTH = 400
 
 
 def _load_library():
+    # a set variable is the only candidate, so a wrong path never falls back to another library
     override = os.environ.get("BISTABLE_LIBNGSPICE")
-    candidates = [override] if override else []
+    if override is not None:
+        if not Path(override).is_file():
+            raise SpiceError(f"BISTABLE_LIBNGSPICE is {override!r}, which names no file")
+        try:
+            return ctypes.CDLL(override)
+        except OSError as error:
+            raise SpiceError(f"BISTABLE_LIBNGSPICE {override} does not load: {error}") from None
+    candidates = []
     found = ctypes.util.find_library("ngspice")
     if found:
         candidates.append(found)
