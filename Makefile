@@ -41,7 +41,9 @@ library: setup
 	  $(BISTABLE) liberty --plan product --staging --leave-out $(foreach cell,$(CELLS),--cell $(cell)) \
 	    --corner $$corner || exit 1; \
 	done
+	# a cell's old direct searches go first, so a search that does not finish gates nothing
 	for cell in $(CELLS); do \
+	  rm -f build/results/product/$$cell.offgrid.json; \
 	  $(BISTABLE) offgrid --plan product --keep-going --cell $$cell $(CORNER_FLAGS) $(WORKER_FLAG) --quiet \
 	    || echo "bistable offgrid of $$cell did not finish; its tables stay out"; \
 	done

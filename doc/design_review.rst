@@ -254,7 +254,7 @@ The reset flip-flop brought table plans for each kind of cell, a product plan an
      - The staging write of ``make library`` used ``--leave-out`` without a pending list, so any left-out cell made it exit 1 and stopped the run before the direct searches. A bracket error in one constraint table was enough, because the whole cell was left out for it, delay arcs included.
      - high
      - A staging copy reports what it leaves out and exits 0, and only the gated write checks the pending list. A constraint table whose characterisation failed is left out as a table under its own key, and only a failed delay arc or pin leaves out the whole cell.
-     - ``tests/test_left_out.py`` writes a staging copy without the failed cell and exit 0, and a gated library that leaves out one failed setup table, keeps the cell and exits 1 until the table's key stands on the list.
+     - ``tests/test_left_out.py`` writes a staging copy without the failed cell and exit 0. The gated write that leaves out one failed setup table exits 1 and writes no file until the table's key stands on the list, and then keeps the cell without that table.
    * - R34
      - ``make library`` ran all of ``tests/built``, which includes the Yosys mapping with the reference library that only ``make reference`` writes, so a clean ``make library`` failed before sign-off. With ``bistable__dffr_1`` left out, Yosys maps the reset register to ``bistable__dffr_2`` and the mapping test fails.
      - high

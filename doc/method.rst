@@ -82,7 +82,11 @@ Each capture run goes through the same steps.
 3. The measured clock ramp and data ramp follow. For setup, data's 50% crossing comes ``offset`` ns before the clock's, and for hold ``offset`` ns after it. The later of the two ramps starts at the ready time at the earliest.
 4. The run ends a settle time after both ramps. The settle time is three times the relaxed clock-to-Q, at least 0.6 ns.
 
-The maximum time step is 10 ps for searches. Against a 1 ps step it moves the relaxed clock-to-Q at the 5 fF load of the searches by 0.47 ps at 1.80 V and 0.09 ps at 1.40 V, and at 50 fF by 0.30 ps and 0.02 ps (``tests/test_engine.py::test_step_error``, 0.1224745 ns slews, run on commit ``5e618e6``). The test holds every case under 0.5 ps, which the 5 fF case at 1.80 V only just meets. Clock-to-Q tables take 1 ps below 10 fF and 3 ps above, because Q edges at the smallest loads last about 15 ps.
+The maximum time step is 10 ps for searches. Against a 1 ps step it moves the relaxed clock-to-Q at the 5 fF load of the searches by 0.47 ps at 1.80 V and 0.09 ps at 1.40 V, and at 50 fF by 0.30 ps and 0.02 ps (``tests/test_engine.py::test_step_error``, 0.1224745 ns slews, run on commit ``5e618e6``). The test holds every case under 0.5 ps, which the 5 fF case at 1.80 V only just meets.
+
+Clock-to-Q and clear runs need a finer step over their edges, because Q edges at the smallest loads last about 15 ps, but ngspice keeps one maximum step for a whole transient. These runs therefore keep the 10 ps step and take breakpoints over a window instead. Every run sets a pulse of zero amplitude on the ground source ``Vvgnd`` (``alter @vvgnd[pulse]``), with a corner every 3.5 ps below 10 fF and every 7.5 ps above, over the window from a fifth of the way up the clock (or RESET_B) ramp to its 50% point plus 0.28 ns x (1.8 / VDD), a fifth of the ramp and 10 ns/pF x load x (1.8 / VDD)\ :sup:`2`. ngspice cuts the step to a tenth of the gap at each breakpoint and doubles it from there, so it takes about four steps between corners, the longest 1.4 ps and 3 ps. VGND stays at exactly 0 V. A run without a window (a search or a capacitance run) sets the pulse's only corner 1 ns after its stop, where it sets no breakpoint. ``tests/test_delay_step.py`` runs one search stimulus with the deck's plain DC ground source, with that late pulse, and again after a paced run in the same session, and requires the three waveforms to be equal to the last bit, so the searches are those of the deck before the window.
+
+Before the window, these runs took a 1 ps step below 10 fF and 3 ps above over their whole window. ``tests/test_delay_step.py`` compares the paced run with that whole-window step at a 0.01 ns clock slew and 0.5 fF, at 1.5 ns and 162 fF (both 1.80 V), and at 0.1224745 ns and 9 fF at 1.40 V, for a rising and a falling Q, and holds delay and transition within 0.1 ps.
 
 Criteria
 --------
@@ -161,7 +165,7 @@ The cache key of a run is a SHA-256 hash over everything the scalar result depen
      - process section, temperature and the paths of the models and the netlist
    * - the netlist's bytes
      - an edited netlist at an unchanged path must miss
-   * - every source, the load, the window, the step and the measurement asked for
+   * - every source, the load, the window, the step, the breakpoint window and the measurement asked for
      - a run sets all of them, so nothing carries over from the run before
    * - ngspice's full version banner and the session's option lines
      - another build or option of the simulator must miss

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bistable import cells, kit, plan
-from bistable.measure.bench import Bench, StimulusError, analysis_line, apply, circuit_text
+from bistable.measure.bench import Bench, StimulusError, analysis_line, apply, circuit_text, spice_number
 from bistable.measure.constraint import RELAXED_SETTLE, ConstraintSearch
 from bistable.measure import clock_to_q, layout
 from bistable.measure.layout import Capture, capture_stimulus
@@ -101,6 +101,32 @@ def delay_pairs(folder, cases):
             pair[name] = run()
             pair[f"{name}_seconds"] = (time.process_time() - start) / max(1, bench.simulated - runs)
         found.append(pair)
+    return found
+
+
+def unpaced_vectors(folder):
+    """Q of one search run with the deck's plain DC ground source, with the pacer set after the stop, and
+    again after a paced clock-to-Q run in the same session."""
+    bench, header = open_bench(folder)
+    capture = Capture("setup", "rise", SLEW, SLEW, 0.005, kit.corner(CORNER).vdd)
+    stimulus = capture_stimulus(capture, capture.relaxed_offset(header) / 8, header, RELAXED_SETTLE)
+    names = ["time", "v(q)"]
+    session = bench.session
+
+    # the first run of the session sets every input source but leaves Vvgnd as the deck has it
+    plain = stimulus.parameters()["waves"]
+    session.command(f"alter vvpwr dc = {spice_number(stimulus.vdd)}")
+    session.command(f"alter cload = {spice_number(stimulus.load * 1e-12)}")
+    for net, points in sorted(plain.items()):
+        flat = " ".join(f"{spice_number(time * 1e-9)} {spice_number(level)}" for time, level in points)
+        session.command(f"alter @v{net.lower()}[pwl] = [ {flat} ]")
+    found = {"plain": session.transient(analysis_line(stimulus), names)}
+
+    apply(session, bench.spec, stimulus)
+    found["unpaced"] = session.transient(analysis_line(stimulus), names)
+    clock_to_q.clock_to_q(bench, header, SLEW, 0.009, capture.vdd, "rise")
+    apply(session, bench.spec, stimulus)
+    found["after_paced"] = session.transient(analysis_line(stimulus), names)
     return found
 
 

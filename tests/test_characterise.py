@@ -124,3 +124,38 @@ def test_the_sample_plan_of_a_golden_cell_has_no_constraint_checks():
     assert characterise.scope(sample, product)["complete"] is False
     tasks = characterise.plan(["tt_025C_1v80"], sample, spec)
     assert [task for task in tasks if task.kind == "constraint"] == []
+
+
+# the search settings belong to a result's scope
+@pytest.mark.parametrize("load, complete", [(0.005, True), (0.05, False), (0.005 * (1 + 1e-9), False),
+                                            (0.005 * (1 - 1e-9), False)])
+def test_a_run_at_another_load_than_its_plan_is_not_complete(load, complete):
+    header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+    planned = characterise.default_settings(header)
+    scope = characterise.scope(characterise.default_settings(header, load), planned)
+    assert scope["complete"] is complete
+    assert scope["constraint_load_pf"] == load and scope["degrade_pct"] == planned.degrade_pct == 10.0
+
+
+@pytest.mark.parametrize("percent", [9.0, 20.0])
+def test_a_run_at_another_pushout_percentage_is_not_complete(percent):
+    header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+    planned = characterise.default_settings(header)
+    settings = characterise.default_settings(header)
+    settings.degrade_pct = percent
+    scope = characterise.scope(settings, planned)
+    assert not scope["complete"] and scope["degrade_pct"] == percent
+
+
+def test_a_run_at_another_load_never_replaces_a_complete_result(tmp_path):
+    header = kit.read_header(kit.HEADER_LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+    planned = characterise.default_settings(header)
+    product = characterise.result_path("bistable__dff_1", "tt_025C_1v80", tmp_path, "product")
+    product.parent.mkdir(parents=True)
+    product.write_text('{"scope": {"plan": "product", "complete": true}}')
+
+    complete = characterise.scope(characterise.default_settings(header, 0.05), planned)["complete"]
+    with pytest.raises(characterise.ResultsError, match="complete run and this run is partial"):
+        characterise.Claim("bistable__dff_1", ["tt_025C_1v80"], tmp_path, complete)
+    complete = characterise.scope(characterise.default_settings(header, 0.005), planned)["complete"]
+    characterise.Claim("bistable__dff_1", ["tt_025C_1v80"], tmp_path, complete).release()

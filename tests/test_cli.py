@@ -11,7 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from bistable import cells, characterise, cli
+from bistable import cells, characterise, cli, kit
+from bistable.liberty import read_library
+from test_writer import three_by_three_result
 
 CELL = "bistable__dff_1"
 CORNER = "tt_025C_1v80"
@@ -53,6 +55,7 @@ def rows(path):
     (["--corner", CORNER, "--grid", "9"], "--grid 9"),
     (["--corner", CORNER, "--delay-grid", "7"], "--delay-grid 7"),
     (["--corner", CORNER, "--grid", "2", "2"], "one point twice"),
+    (["--corner", CORNER, "--kit-points", "--grid", "99"], "--kit-points and --grid 99"),
     (["--corner", CORNER, "--workers", "0"], "--workers 0"),
     (["--corner", CORNER, "--constraint-load", "-0.005"], "--constraint-load"),
 ])
@@ -170,8 +173,11 @@ def test_a_netlist_ngspice_cannot_load_is_named_with_its_reason(tmp_path):
 
 def interrupt_after(command, entries, environment):
     """Start the command in its own process group and send the group SIGINT once `entries` are done."""
+    # A runner started in the background hands its children SIGINT ignored, so the child
+    # takes the default action back before it starts Python.
     process = subprocess.Popen(command, stderr=subprocess.PIPE, stdout=subprocess.PIPE, env=environment,
-                               start_new_session=True)
+                               start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     seen = b""
     while True:
         chunk = os.read(process.stderr.fileno(), 4096)
@@ -278,3 +284,76 @@ def test_report_accepts_what_characterise_wrote(small_run, tmp_path):
     assert completed.returncode == 0, completed.stderr
     assert "setup_rising D rise data, pushout" in output.read_text()
     assert cells.cell(CELL).name in output.read_text()
+
+
+# a liberty write that fails leaves the old library: a 3 by 3 partial result without direct
+# searches, so --leave-out takes all four constraint tables out
+
+LEFT_OUT = [f"brief:library:{CELL}/{CORNER}/D/{timing_type}/{kind}"
+            for timing_type in ("setup_rising", "hold_rising") for kind in ("rise_constraint", "fall_constraint")]
+
+
+@pytest.fixture(params=["--output", "default path"])
+def old_library(request, tmp_path, monkeypatch):
+    header = kit.read_header(kit.HEADER_LIBERTY, cells.cell(CELL).counterpart)
+    characterise.save(three_by_three_result(header, CORNER), tmp_path / "results")
+    monkeypatch.chdir(tmp_path)
+    if request.param == "--output":
+        library = named = tmp_path / "X.lib"
+        options = ["--output", str(library)]
+    else:
+        named = Path("build") / "lib" / f"bistable__{CORNER}.lib"
+        library = tmp_path / named
+        library.parent.mkdir(parents=True)
+        options = []
+    shutil.copyfile(ROOT / "liberty" / f"bistable__{CORNER}.lib", library)
+    command = ["--results", str(tmp_path / "results"), "liberty", "--cell", CELL, "--corner", CORNER, "--partial",
+               "--leave-out", *options]
+    return library, named, command
+
+
+def test_a_failed_liberty_write_leaves_the_old_library(old_library, capsys):
+    library, named, command = old_library
+    before = library.read_bytes()
+    code = cli.main(command)
+    captured = capsys.readouterr()
+    assert code == 1
+    assert library.read_bytes() == before
+    assert not library.with_name(library.name + ".partial").exists()
+    assert "wrote" not in captured.out
+    assert [line for line in captured.out.splitlines() if line.startswith("not on")] == [
+        f"not on the pending list: {key}" for key in LEFT_OUT]
+    assert captured.err == (f"bistable: {named} not written: 4 of the 4 items left out are not on a pending list, "
+                            "and none was given with --pending\n")
+
+
+def test_a_pending_list_one_row_short_leaves_the_old_library(old_library, tmp_path, capsys):
+    library, named, command = old_library
+    before = library.read_bytes()
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{key}  no direct searches yet\n" for key in LEFT_OUT[:3]))
+    code = cli.main([*command, "--pending", str(pending)])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert library.read_bytes() == before
+    assert captured.out.splitlines()[-1] == f"not on {pending}: {LEFT_OUT[3]}"
+    assert captured.err == f"bistable: {named} not written: 1 of the 4 items left out are not on {pending}\n"
+
+
+def test_a_liberty_write_that_passes_replaces_the_library(old_library, tmp_path, capsys):
+    library, named, command = old_library
+    before = library.read_bytes()
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{key}  no direct searches yet\n" for key in LEFT_OUT))
+    code = cli.main([*command, "--pending", str(pending)])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert library.read_bytes() != before
+    assert captured.out.splitlines()[-1] == f"wrote {named}"
+    assert not library.with_name(library.name + ".partial").exists()
+
+    text = library.read_text()
+    assert [cell.arguments[0] for cell in read_library(library).all("cell")] == [CELL]
+    assert "every table of every cell" not in text and "no table left out" not in text
+    assert "/* product library written with --partial and --leave-out, which may leave tables or cells out: " in text
+    assert "/* left out: 4 tables of 1 written cell, named in the cell comments */" in text

@@ -163,3 +163,11 @@ def test_every_run_sets_the_pacer_last():
 
 def test_the_pacer_is_the_ground_source_of_the_deck():
     assert f"\n{PACER.capitalize()} vgnd 0 0\n" in (bench.DECKS / "sequential.sp").read_text()
+
+
+def test_an_unpaced_run_is_the_run_of_the_plain_ground_source(tmp_path):
+    with ProcessPoolExecutor(max_workers=1, mp_context=get_context("spawn")) as pool:
+        found = pool.submit(spice_worker.unpaced_vectors, str(tmp_path / "worker")).result(timeout=JOB_SECONDS)
+    for name in ("unpaced", "after_paced"):
+        for vector in ("time", "v(q)"):
+            assert found[name][vector].tolist() == found["plain"][vector].tolist(), (name, vector)

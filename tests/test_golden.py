@@ -113,11 +113,13 @@ def scan_run(folder, drop=None):
             key = (table.pin, table.timing_type, edge)
             rows.setdefault(key, {"corner": golden.CORNER, "pin": table.pin, "timing_type": table.timing_type,
                                   "edge": edge, "where": "between", "clock_slew": last[0], "data_slew": last[1],
-                                  "library_ps": 0.0, "within": True, "states": {}})
+                                  "library_ps": 0.0, "within": True, "table_hash": "0" * 64, "states": {}})
             rows[key]["states"][plan.state_label(table.side)] = 0.5 + number + edge_number
         groups.append(group)
     result = {"cell": spec.name, "corner": golden.CORNER, "run_id": "20261220T1100Z-test",
-              "settings": {"constraint_load": 0.005}, "side_tables": groups, "constraints": []}
+              "settings": {"constraint_load": 0.005, "degrade_pct": 10.0}, "side_tables": groups, "constraints": [],
+              "scope": {"plan": "product", "complete": True, "checks": ["setup", "hold"], "constraint_slews": axis,
+                        "data_slews": axis, "constraint_load_pf": 0.005, "degrade_pct": 10.0}}
     path = characterise.result_path(spec.name, golden.CORNER, folder, "product")
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(result))
@@ -147,4 +149,96 @@ def test_golden_points_of_every_side_state_from_a_product_run(tmp_path):
 def test_a_failed_side_table_stops_the_golden_file(tmp_path):
     spec = scan_run(tmp_path, drop=("SCD", "rise"))
     with pytest.raises(golden.GoldenError, match="bistable__sdff_1 SCD setup_rising rise_constraint with D=0 SCE=1 failed"):
+        golden.from_run(spec.name, tmp_path)
+
+
+# the file's own load, and the project's tolerance
+def fake_measure(seen, pushout=0.06):
+    def measure(spec, corner, tasks, settings, cache, workers, progress=None, folder="build/run"):
+        seen.update(spec=spec, corner=corner, tasks=tasks, settings=settings, cache=cache)
+        entries = {number: {slew: {"data_slew": slew, "pushout": pushout, "pass_fail": pushout - 0.005, "errors": []}
+                            for slew in task.data_slews} for number, task in enumerate(tasks)}
+        return {"entries": entries, "failures": {}, "counts": {}}
+    return measure
+
+
+@pytest.mark.parametrize("load", [0.005, 0.05])
+def test_golden_points_are_searched_at_the_files_load(monkeypatch, load):
+    seen = {}
+    monkeypatch.setattr(characterise, "measure", fake_measure(seen))
+    expected, _ = golden.read("tests/cases/golden_setup.json")
+    measured = golden.measure({**expected, "constraint_load_pf": load})
+    assert seen["settings"].constraint_load == load and seen["settings"].degrade_pct == 10.0
+    assert seen["cache"] is None and seen["corner"].name == "tt_025C_1v80"
+    assert [(task.check, task.edge, task.clock_slew, task.data_slews) for task in seen["tasks"]] == [
+        (point["check"], point["edge"], point["clock_slew"], (point["data_slew"],)) for point in expected["points"]]
+    assert len(measured) == 4
+
+    # a file that gives its pushout percentage is searched at it
+    golden.measure({**expected, "constraint_load_pf": load, "degrade_pct": 20.0})
+    assert seen["settings"].degrade_pct == 20.0
+
+
+def test_golden_measure_without_a_load_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "measure", fake_measure({}))
+    expected, _ = golden.read("tests/cases/golden_setup.json")
+    del expected["constraint_load_pf"]
+    with pytest.raises(golden.GoldenError, match="has no constraint_load_pf"):
+        golden.measure(expected)
+
+
+@pytest.mark.parametrize("name", ["golden_setup", "golden_dffr_1", "golden_sdff_1"])
+def test_committed_files_are_at_our_tolerance_and_load(name):
+    expected, tolerance = golden.read(f"tests/cases/{name}.json")
+    assert tolerance == golden.TOLERANCE_PS == 1.0
+    assert expected["constraint_load_pf"] == 0.005
+
+
+def rewritten(tmp_path, **changes):
+    found = json.loads(open("tests/cases/golden_setup.json").read())
+    found.update(changes)
+    for name in [name for name, value in changes.items() if value is None]:
+        del found[name]
+    path = tmp_path / "golden.json"
+    path.write_text(json.dumps(found))
+    return path
+
+
+@pytest.mark.parametrize("stated", [2.0, 1.0000001, 0.5, "1.0", True])
+def test_a_file_with_its_own_tolerance_fails(tmp_path, stated):
+    with pytest.raises(golden.GoldenError, match="golden points are held to 1.0 ps") as caught:
+        golden.read(rewritten(tmp_path, tolerance_ps=stated))
+    assert "\n" not in str(caught.value)
+
+
+def test_a_file_without_a_tolerance_is_held_to_ours(tmp_path):
+    assert golden.read(rewritten(tmp_path, tolerance_ps=None))[1] == 1.0
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"constraint_load_pf": None}, "has no constraint_load_pf"),
+    ({"constraint_load_pf": "0.005"}, "constraint_load_pf '0.005', not a positive number"),
+    ({"constraint_load_pf": 0}, "constraint_load_pf 0, not a positive number"),
+    ({"constraint_load_pf": -0.005}, "not a positive number"),
+    ({"degrade_pct": float("inf")}, "degrade_pct inf, not a positive number"),
+])
+def test_a_file_without_a_sound_load_fails(tmp_path, changes, message):
+    with pytest.raises(golden.GoldenError, match=message) as caught:
+        golden.read(rewritten(tmp_path, **changes))
+    assert "\n" not in str(caught.value)
+
+
+def test_golden_points_from_a_run_carry_its_load(tmp_path):
+    spec = scan_run(tmp_path)
+    path = characterise.result_path(spec.name, golden.CORNER, tmp_path, "product")
+    result = json.loads(path.read_text())
+    result["scope"].update(constraint_load_pf=0.05, degrade_pct=20.0)
+    path.write_text(json.dumps(result))
+    found = golden.from_run(spec.name, tmp_path)
+    assert (found["constraint_load_pf"], found["degrade_pct"], found["tolerance_ps"]) == (0.05, 20.0, 1.0)
+
+    # a result whose scope lacks its load gives no golden file
+    del result["scope"]["constraint_load_pf"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(offgrid.OffGridError, match="has no constraint_load_pf in its scope"):
         golden.from_run(spec.name, tmp_path)

@@ -52,17 +52,17 @@ def test_left_out_items_must_stand_on_the_pending_list(results, tmp_path, capsys
     assert "not on" in printed, captured.err
     assert "brief:library:bistable__dff_1/tt_025C_1v80/D/hold_rising/fall_constraint" in printed
     assert "bistable__dffr_1/tt_025C_1v80/present" not in printed.split("not on", 1)[1]
-
-    library = read_library(output)
-    assert [cell.arguments[0] for cell in library.all("cell")] == ["bistable__dff_1"]
-    (hold,) = [timing for timing in library.group("cell", "bistable__dff_1").group("pin", "D").all("timing")
-               if timing.attributes["timing_type"] == "hold_rising"]
-    assert [group.kind for group in hold.groups] == ["rise_constraint"]
+    assert not output.exists()
 
     pending.write_text(pending.read_text()
                        + "brief:library:bistable__dff_1/tt_025C_1v80/D/hold_rising/fall_constraint  4 ps off\n")
     code, _ = liberty(results, tmp_path, "--pending", str(pending))
     assert code == 0
+    library = read_library(output)
+    assert [cell.arguments[0] for cell in library.all("cell")] == ["bistable__dff_1"]
+    (hold,) = [timing for timing in library.group("cell", "bistable__dff_1").group("pin", "D").all("timing")
+               if timing.attributes["timing_type"] == "hold_rising"]
+    assert [group.kind for group in hold.groups] == ["rise_constraint"]
 
 
 def test_without_leave_out_a_failed_cell_stops_the_library(results, tmp_path, capsys):
@@ -102,6 +102,12 @@ def test_a_failed_constraint_table_leaves_out_the_table_only(results, tmp_path, 
     assert code == 1
     assert "bistable__dff_1 D setup_rising rise_constraint: its characterisation failed, with 1 bracket errors" in printed
     assert "not on" in printed and printed.count("brief:library:") == 1
+    assert not output.exists()
+
+    pending.write_text(pending.read_text()
+                       + "brief:library:bistable__dff_1/tt_025C_1v80/D/setup_rising/rise_constraint  bracket error\n")
+    code, output = liberty(results, tmp_path, "--pending", str(pending))
+    assert code == 0
     data = read_library(output).group("cell", "bistable__dff_1").group("pin", "D")
     kinds = {timing.attributes["timing_type"]: [group.kind for group in timing.groups] for timing in data.all("timing")}
     assert kinds == {"setup_rising": ["fall_constraint"], "hold_rising": ["rise_constraint"]}

@@ -102,7 +102,8 @@ def test_garbled_run_counts_fail(counts):
 def result_with_counts(pass_fail, pushout):
     return {"cell": "bistable__dff_1", "corner": "tt_025C_1v80", "run_id": "test",
             "settings": {"constraint_load": 0.005, "degrade_pct": 10.0},
-            "pass_fail": [], "constraints": [], "bracket_errors": [],
+            "pass_fail": [], "constraints": [], "bracket_errors": [], "delays": [], "pins": {}, "errors": [],
+            "scope": {"plan": "product", "complete": True},
             "runs": {"simulated": 0, "seconds": 0.0},
             "runs_per_entry": {"pass_fail": pass_fail, "pushout": pushout}}
 
@@ -189,3 +190,133 @@ def test_summary_counts_failed_direct_searches():
     assert report.summary([result], {"bistable__sdff_1": [failed]}).splitlines()[1].endswith("all 1 failed")
     with pytest.raises(ValueError, match="no judged"):
         report.worst_offgrid([failed])
+
+
+# every table of a result
+
+SLEWS = [0.01, 1.5]
+LOADS = [0.0005, 0.2]
+
+
+def reset_cell_result():
+    result = result_with_counts([10, 12], [5, 6])
+    result["cell"] = "bistable__dffr_1"
+    result["constraints"] = [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "criterion": "pushout",
+                              "index_1": SLEWS, "index_2": SLEWS, "side_states": ["no side pins"],
+                              "rise_constraint": [[0.081, 0.082], [0.083, 0.084]],
+                              "fall_constraint": [[0.091, 0.092], [0.093, 0.094]]}]
+    result["delays"] = [
+        {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "index_1": SLEWS, "index_2": LOADS,
+         "side_states": ["D"], "cell_rise": [[0.311, 0.312], [0.313, 0.314]],
+         "cell_fall": [[0.291, 0.292], [0.293, 0.294]], "rise_transition": [[0.051, 0.052], [0.053, 0.054]],
+         "fall_transition": [[0.041, 0.042], [0.043, 0.044]]},
+        {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "index_1": SLEWS, "index_2": LOADS,
+         "side_states": ["RESET_B"], "cell_fall": [[0.171, 0.172], [0.173, 0.174]],
+         "fall_transition": [[0.031, 0.032], [0.033, 0.034]]},
+    ]
+    result["pins"] = {"CLK": {"direction": "input", "clock": True, "capacitance": {"rise": 0.0018, "fall": 0.0017}},
+                      "D": {"direction": "input", "capacitance": {"rise": 0.0016, "fall": 0.0015}},
+                      "RESET_B": {"direction": "input", "capacitance": {"rise": 0.0021}},
+                      "Q": {"direction": "output", "function": "IQ"}}
+    result["errors"] = [{"measurement": "capacitance", "pin": "RESET_B", "edge": "fall", "reason": "no crossing"}]
+    return result
+
+
+def test_every_table_kind_appears_with_its_units():
+    text = report.render([reset_cell_result()])
+    constraint = "(ps; rows clock slew, columns data slew, ns)"
+    clock, clear = (f"(ps; rows {pin} slew in ns, columns load in pF)" for pin in ("CLK", "RESET_B"))
+    lines = text.splitlines()
+    for title, first in [(f"setup_rising D rise data, pushout {constraint}", 81.0),
+                         (f"setup_rising D fall data, pushout {constraint}", 91.0),
+                         (f"rising_edge CLK to Q cell_rise {clock}", 311.0),
+                         (f"rising_edge CLK to Q cell_fall {clock}", 291.0),
+                         (f"rising_edge CLK to Q rise_transition {clock}", 51.0),
+                         (f"rising_edge CLK to Q fall_transition {clock}", 41.0),
+                         (f"clear RESET_B to Q cell_fall {clear}", 171.0),
+                         (f"clear RESET_B to Q fall_transition {clear}", 31.0)]:
+        assert title in lines, title
+        row = lines[lines.index(title) + 2].split()
+        assert [float(value) for value in row] == [0.01, first, first + 1.0]
+    assert "clear RESET_B to Q cell_rise" not in text
+    assert "CLK capacitance: rise 1.80 fF, fall 1.70 fF" in text
+    assert "D capacitance: rise 1.60 fF, fall 1.50 fF" in text
+    assert "RESET_B capacitance: rise 2.10 fF, fall failed" in text
+    assert "Q capacitance" not in text
+    assert "failed entry: " in text and "no crossing" in text
+
+
+def test_a_failed_delay_table_is_named():
+    result = reset_cell_result()
+    result["delays"][0]["cell_rise"] = result["delays"][0]["rise_transition"] = None
+    text = report.render([result])
+    assert "rising_edge CLK to Q cell_rise: left out, see the failed entries" in text
+    assert "rising_edge CLK to Q rise_transition: left out, see the failed entries" in text
+    assert "rising_edge CLK to Q cell_fall (ps; rows CLK slew in ns, columns load in pF)" in text
+
+
+PARTIAL_SCOPE = {"plan": "product", "complete": False, "checks": ["setup"], "constraint_slews": [0.05313, 1.5],
+                 "data_slews": [0.05313, 1.5], "delay_slews": [1.5], "delay_loads": [0.2],
+                 "constraint_load_pf": 0.005, "degrade_pct": 10.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_partial_result_says_so_first(order):
+    partial, whole = reset_cell_result(), reset_cell_result()
+    partial["scope"] = PARTIAL_SCOPE
+    whole["cell"] = "bistable__dff_1"
+    lines = report.render([partial, whole][::order]).splitlines()
+    headers = [line for line in lines if line.startswith("== ")]
+    assert "== bistable__dffr_1 at tt_025C_1v80, run test, partial" in headers
+    assert "== bistable__dff_1 at tt_025C_1v80, run test" in headers
+    first = lines.index("== bistable__dffr_1 at tt_025C_1v80, run test, partial")
+    assert lines[first + 1] == ("partial result of the product plan, holding checks setup, clock slews 0.05313 1.5 ns, "
+                                "data slews 0.05313 1.5 ns, delay slews 1.5 ns, loads 0.2 pF, search load 5 fF, "
+                                "pushout 10%")
+    assert sum("partial" in line for line in lines) == 2
+
+
+@pytest.mark.parametrize("scope", [None, {}, {"complete": "no"}, {"complete": 0}, []],
+                         ids=["missing", "empty", "text", "number", "list"])
+def test_a_result_without_a_readable_scope_fails(scope):
+    result = reset_cell_result()
+    if scope is None:
+        del result["scope"]
+    else:
+        result["scope"] = scope
+    with pytest.raises(report.ReportError, match="bistable__dffr_1 at tt_025C_1v80") as raised:
+        report.render([result])
+    assert "\n" not in str(raised.value)
+
+
+@pytest.mark.parametrize("key", ["delays", "pins", "errors"])
+def test_a_result_without_its_tables_fails(key):
+    result = reset_cell_result()
+    del result[key]
+    with pytest.raises(report.ReportError, match=f"hold no {key}"):
+        report.render([result])
+
+
+def scan_group(pin, states, criterion="pushout"):
+    return {"pin": pin, "related_pin": "CLK", "timing_type": "setup_rising", "criterion": criterion,
+            "index_1": SLEWS, "index_2": SLEWS, "side_states": states,
+            "rise_constraint": [[0.1, 0.2], [0.3, 0.4]], "fall_constraint": None}
+
+
+def test_rst_captions_name_the_pin_and_side_states():
+    result = result_with_counts([10], [5])
+    result["cell"] = "bistable__sdff_1"
+    result["constraints"] = [scan_group("D", ["SCD=0 SCE=0", "SCD=1 SCE=0"]), scan_group("SCD", ["D=0 SCE=1"])]
+    result["pass_fail"] = [scan_group("SCE", ["D=0 SCD=1", "D=1 SCD=0"], "pass_fail")]
+    lines = report.render_rst([result]).splitlines()
+    assert ".. csv-table:: D setup_rising, rise data, pushout, largest of SCD=0 SCE=0 and SCD=1 SCE=0" in lines
+    assert ".. csv-table:: SCD setup_rising, rise data, pushout, side state D=0 SCE=1" in lines
+    assert ".. csv-table:: SCE setup_rising, rise data, pass-fail, largest of D=0 SCD=1 and D=1 SCD=0" in lines
+    assert ("D setup_rising, fall data, pushout, largest of SCD=0 SCE=0 and SCD=1 SCE=0: "
+            "left out after a bracket error.") in lines
+
+
+def test_rst_caption_of_a_cell_without_side_pins():
+    result = result_with_counts([10], [5])
+    result["constraints"] = [scan_group("D", ["no side pins"])]
+    assert ".. csv-table:: D setup_rising, rise data, pushout" in report.render_rst([result]).splitlines()

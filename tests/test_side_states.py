@@ -48,6 +48,26 @@ def test_a_function_needs_every_level():
     assert logic.Function("A ^ B")({"A": 1, "B": 1}) == 0
 
 
+# Liberty binds ^ tighter than & and *, and those tighter than | and +; at the levels given,
+# the other grouping of each expression has the other value
+@pytest.mark.parametrize("expression, liberty, other, levels", [
+    ("A & B ^ C", "A & (B ^ C)", "(A & B) ^ C", {"A": 0, "B": 0, "C": 1}),
+    ("A ^ B & C", "(A ^ B) & C", "A ^ (B & C)", {"A": 1, "B": 0, "C": 0}),
+    ("A * B ^ C", "A * (B ^ C)", "(A * B) ^ C", {"A": 0, "B": 1, "C": 1}),
+    ("A ^ B * C", "(A ^ B) * C", "A ^ (B * C)", {"A": 1, "B": 1, "C": 0}),
+    ("!A ^ B & C", "(!A ^ B) & C", "!A ^ (B & C)", {"A": 0, "B": 1, "C": 0}),
+    ("A ^ B | C", "(A ^ B) | C", "A ^ (B | C)", {"A": 1, "B": 0, "C": 1}),
+    ("A | B & C", "A | (B & C)", "(A | B) & C", {"A": 1, "B": 0, "C": 0}),
+    ("A & B + C", "(A & B) + C", "A & (B + C)", {"A": 0, "B": 0, "C": 1}),
+])
+def test_liberty_operator_order(expression, liberty, other, levels):
+    function = logic.Function(expression)
+    assert function(levels) == logic.Function(liberty)(levels) != logic.Function(other)(levels)
+    for number in range(8):
+        every = {pin: (number >> place) & 1 for place, pin in enumerate("ABC")}
+        assert function(every) == logic.Function(liberty)(every), every
+
+
 # state selection
 def test_each_constrained_pin_gets_the_states_in_which_it_decides():
     spec = scan()
@@ -257,7 +277,8 @@ def test_the_writer_refuses_a_group_of_other_side_states():
               "constraints": [record],
               "required": [found for found in plan.required(spec, ("setup",)) if "side_states" in found],
               "scope": {"plan": "product", "complete": True, "checks": ["setup"], "constraint_slews": [0.01, 1.5],
-                        "delay_slews": [0.01], "delay_loads": [0.001]}}
+                        "delay_slews": [0.01], "delay_loads": [0.001],
+                        "constraint_load_pf": 0.005, "degrade_pct": 10.0}}
     with pytest.raises(LibertyError, match="measured in side states \\['D=0 SCD=1'\\], and the plan has"):
         _prepare(result, kit.corner("tt_025C_1v80"), partial=True)
 

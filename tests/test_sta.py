@@ -82,7 +82,8 @@ def made_up_result(header):
         "constraints": constraints,
         "bracket_errors": [],
         "scope": {"plan": "product", "complete": True, "checks": ["setup", "hold"], "constraint_slews": slews,
-                  "delay_slews": clock, "delay_loads": load},
+                  "delay_slews": clock, "delay_loads": load, "constraint_load_pf": 0.005,
+                  "degrade_pct": 10.0},
     }
 
 
@@ -435,3 +436,54 @@ def test_missing_tool_raises(library, tmp_path, monkeypatch):
 def test_negative_slew_is_refused(library):
     with pytest.raises(ValueError, match="clock slew"):
         sta.check_values(library, -0.1, 0.1)
+
+
+# tables left out of a library and the pending list
+
+def every_table(pins):
+    return {pin: set(CHECKS) for pin in pins}
+
+
+def keys_of(pins, cell="bistable__sdff_1", corner=CORNER):
+    return {sta.pending_table_key(cell, corner, pin, timing_type, kind) for pin in pins for timing_type, kind in CHECKS}
+
+
+def test_pending_key_is_the_one_bistable_liberty_asks_for():
+    from bistable import cli
+
+    item = {"cell": "bistable__sdff_1", "corner": CORNER, "table": "SCE hold_rising fall_constraint"}
+    key = sta.pending_table_key("bistable__sdff_1", CORNER, "SCE", "hold_rising", "fall_constraint")
+    assert key == cli.pending_key(item)
+
+
+def test_every_table_present_needs_no_row():
+    assert sta.unlisted_tables("bistable__sdff_1", CORNER, SCAN_PINS, every_table(SCAN_PINS), set()) == {}
+
+
+def test_an_input_gated_out_whole_passes_with_its_rows():
+    found = every_table(("D", "SCD"))
+    assert sta.unlisted_tables("bistable__sdff_1", CORNER, SCAN_PINS, found, keys_of(["SCE"])) == {}
+
+
+@pytest.mark.parametrize("change", ["one row short", "other corner", "other cell", "other pin"])
+def test_an_input_gated_out_without_every_row_fails(change):
+    rows = keys_of(["SCE"])
+    short = sta.pending_table_key("bistable__sdff_1", CORNER, "SCE", "setup_rising", "rise_constraint")
+    rows = {"one row short": rows - {short},
+            "other corner": keys_of(["SCE"], corner="tt_025C_1v40"),
+            "other cell": keys_of(["SCE"], cell="bistable__sdff_2"),
+            "other pin": keys_of(["SCD"])}[change]
+    unlisted = sta.unlisted_tables("bistable__sdff_1", CORNER, SCAN_PINS, every_table(("D", "SCD")), rows)
+    assert list(unlisted) == ["SCE"]
+    if change == "one row short":
+        assert unlisted["SCE"] == [short]
+    else:
+        assert sorted(unlisted["SCE"]) == sorted(keys_of(["SCE"]))
+
+
+def test_one_table_missing_without_a_row_fails():
+    found = every_table(SCAN_PINS)
+    found["D"].discard(("hold_rising", "fall_constraint"))
+    key = sta.pending_table_key("bistable__sdff_1", CORNER, "D", "hold_rising", "fall_constraint")
+    assert sta.unlisted_tables("bistable__sdff_1", CORNER, SCAN_PINS, found, set()) == {"D": [key]}
+    assert sta.unlisted_tables("bistable__sdff_1", CORNER, SCAN_PINS, found, {key}) == {}

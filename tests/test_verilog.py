@@ -1,8 +1,10 @@
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from bistable import sta, verilog
+from bistable import cells, plan, sta, verilog
 from bistable.liberty import read_library
 
 SAMPLE = "liberty/bistable__tt_025C_1v80.lib"
@@ -151,9 +153,10 @@ def test_reset_flop_model():
     assert ("    specify\n"
             "        (posedge CLK => (Q +: D)) = (0.2830, 0.2630);\n"
             "        (negedge RESET_B => (Q +: RESET_B)) = (0.2330);\n"
-            "        $setuphold(posedge CLK, D, 0.1030, 0.0430, notifier);\n"
+            "        $setuphold(posedge CLK, D &&& RESET_B, 0.1030, 0.0430, notifier);\n"
             "    endspecify\n") in text
     assert "    reg notifier;\n" in text
+    assert "`ifndef SYNTHESIS\n" in text and "    always @(notifier)\n        #0 Q <= 1'bx;\n`endif\n" in text
 
 
 def test_reset_flop_without_checks_gets_no_setuphold():
@@ -275,9 +278,9 @@ def test_scan_flop_model():
     assert "    always @(posedge CLK)\n        Q <= SCE ? SCD : D;\n" in text
     assert ("    specify\n"
             "        (posedge CLK => (Q +: SCE ? SCD : D)) = (0.3396, 0.2937);\n"
-            "        $setuphold(posedge CLK, D, 0.1980, -0.0227, notifier);\n"
-            "        $setuphold(posedge CLK, SCD, 0.2089, -0.0476, notifier);\n"
-            "        $setuphold(posedge CLK, SCE, 0.2737, -0.0463, notifier);\n"
+            "        $setuphold(posedge CLK, D &&& !SCE, 0.1980, -0.0227, notifier);\n"
+            "        $setuphold(posedge CLK, SCD &&& SCE, 0.2089, -0.0476, notifier);\n"
+            "        $setuphold(posedge CLK, SCE &&& (D != SCD), 0.2737, -0.0463, notifier);\n"
             "    endspecify\n") in text
 
 
@@ -341,3 +344,104 @@ def test_scan_flop_without_one_setup_group_fails(tmp_path):
 def test_input_outside_the_next_state_fails(tmp_path):
     path = edited(tmp_path, 'next_state : "(D&!SCE) | (SCD&SCE)";', 'next_state : "D";', SCAN)
     one_line_failure(path, "bistable__sdff_1", "has inputs CLK, D, SCD, SCE, and its ff group uses CLK, D$")
+
+
+# simulation in Icarus Verilog
+
+ICARUS_NOTE = "warning: Timing checks are not supported."
+PORT = re.compile(r"^    input  wire (\w+),$", re.MULTILINE)
+CHECK = re.compile(r"^        \$setuphold\(posedge CLK, (\w+)(?: &&& (.+?))?, [-0-9.]+, [-0-9.]+, notifier\);$",
+                   re.MULTILINE)
+
+
+def icarus(tmp_path, *sources):
+    """Compile with Icarus, refusing every message but its note that timing checks are not run."""
+    program = tmp_path / "simulation.vvp"
+    compiled = subprocess.run([sta.find_tool("iverilog"), "-g2005", "-gspecify", "-Wall", "-o", str(program),
+                               *map(str, sources)], capture_output=True, text=True, timeout=120)
+    messages = [line for line in (compiled.stdout + compiled.stderr).splitlines()
+                if not line.rstrip().endswith(ICARUS_NOTE)]
+    assert compiled.returncode == 0 and not messages, "\n".join(messages)
+    return program
+
+
+def simulate(tmp_path, model, bench):
+    (tmp_path / "model.v").write_text(model)
+    (tmp_path / "bench.v").write_text(bench)
+    program = icarus(tmp_path, tmp_path / "model.v", tmp_path / "bench.v")
+    run = subprocess.run([sta.find_tool("vvp"), "-n", str(program)], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout.splitlines()
+
+
+@pytest.mark.parametrize("model", sorted(Path("verilog").glob("*.v")), ids=lambda path: path.stem)
+def test_committed_model_compiles_in_icarus(model, tmp_path):
+    icarus(tmp_path, model)
+
+
+def signal_ports(model):
+    """The input ports, without the power pins of USE_POWER_PINS."""
+    return PORT.findall(model.split("`endif\n", 1)[1])
+
+
+def bench_head(model, cell):
+    ports = signal_ports(model)
+    connections = ", ".join(f".{port}({port})" for port in ports + ["Q"])
+    return ["`timescale 1ns / 1ps", "`default_nettype none", "", "module bench;",
+            f"    reg {', '.join(ports)};", "    wire Q;", "    integer number;", "",
+            f"    {cell} model ({connections});", ""]
+
+
+# Icarus parses timing checks but never runs them, so the bench toggles the notifier at
+# a clock edge, as a checking simulator does on a setup violation. It does so once
+# before and once after the edge in the same time step.
+VIOLATIONS = """    initial begin
+        CLK = 0; D = 1;{levels}
+        #5 CLK = 1; #5 $display("%b", Q); CLK = 0; D = 0;
+        #5 CLK = 1; model.notifier = model.notifier !== 1'b1; #5 $display("%b", Q); CLK = 0;
+        #5 CLK = 1; #5 $display("%b", Q); CLK = 0; D = 1;
+        #5 model.notifier = model.notifier !== 1'b1; CLK = 1; #5 $display("%b", Q); CLK = 0;
+        #5 CLK = 1; #5 $display("%b", Q);
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("liberty, cell", [(SAMPLE, "bistable__dff_1"), (FLOPS, "bistable__dff_1"),
+                                           (FLOPS, "bistable__dffr_1"), (SCAN, "bistable__sdff_1")])
+def test_a_timing_violation_makes_q_unknown(liberty, cell, tmp_path):
+    model = verilog.render(liberty, cell)
+    levels = {"RESET_B": 1, "SCD": 0, "SCE": 0}
+    settings = "".join(f" {pin} = {level};" for pin, level in levels.items() if pin in signal_ports(model))
+    bench = "\n".join(bench_head(model, cell)) + "\n" + VIOLATIONS.format(levels=settings)
+    assert simulate(tmp_path, model, bench) == ["1", "x", "0", "x", "1"]
+
+
+# The bench's registers carry the port names, so each check's condition, read from the
+# model, takes the same value in the bench as in the model.
+@pytest.mark.parametrize("liberty, cell, checked", [(SCAN, "bistable__sdff_1", ["D", "SCD", "SCE"]),
+                                                    (FLOPS, "bistable__dffr_1", ["D"])])
+def test_each_check_applies_only_while_its_pin_decides(liberty, cell, checked, tmp_path):
+    model = verilog.render(liberty, cell)
+    conditions = dict(CHECK.findall(model))
+    assert sorted(conditions) == checked
+    spec = cells.cell(cell)
+    others = [pin for pin in signal_ports(model) if pin != spec.clock]
+    values = " ".join(["%b"] * (len(others) + len(checked)))
+    lines = bench_head(model, cell) + [
+        "    initial begin",
+        f"        {spec.clock} = 0;",
+        f"        for (number = 0; number < {2 ** len(others)}; number = number + 1) begin",
+        f"            {{{', '.join(others)}}} = number;",
+        f"            #1 $display(\"{values}\", {', '.join(others + [conditions[pin] for pin in checked])});",
+        "        end",
+        "    end",
+        "endmodule", ""]
+    found = simulate(tmp_path, model, "\n".join(lines))
+    assert len(found) == 2 ** len(others)
+    for line in found:
+        bits = [int(bit) for bit in line.split()]
+        levels = dict(zip(others, bits))
+        for pin, enabled in zip(checked, bits[len(others):]):
+            side = {name: level for name, level in levels.items() if name != pin}
+            assert enabled == plan.decides(spec, pin, side), (pin, levels)

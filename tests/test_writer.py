@@ -1,12 +1,16 @@
 import copy
+import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bistable import cells, kit, plan
 from bistable.liberty import (
+    CONSTRAINT_TABLES,
+    DELAY_TABLES,
     LibertyError,
     Table,
     constraint_template_name,
@@ -16,8 +20,10 @@ from bistable.liberty import (
     transition_limit,
     write_library,
 )
+from bistable.liberty.writer import replace_file
 
 COUNTERPART = "sky130_fd_sc_hd__dfxtp_1"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -74,7 +80,7 @@ def made_up_result(header, corner_name):
             {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "pass_fail"},
         ],
         "scope": {"plan": "product", "complete": True, "checks": ["setup", "hold"], "constraint_slews": slews,
-                  "delay_slews": clock, "delay_loads": load},
+                  "delay_slews": clock, "delay_loads": load, "constraint_load_pf": 0.005, "degrade_pct": 10.0},
     }
 
 
@@ -96,6 +102,18 @@ def narrow_result(header, corner_name):
                  fall_constraint=plane(slews, slews, 0.11, -0.04, 0.35))
     result["constraints"] = [setup]
     result["scope"].update(complete=False, checks=["setup"], constraint_slews=slews)
+    return result
+
+
+def three_by_three_result(header, corner_name):
+    # setup and hold on the kit's 3 by 3 points, a partial run with every table present
+    result = complete_result(header, corner_name)
+    slews = list(kit.CONSTRAINT_SLEWS)
+    for constraint in result["constraints"]:
+        constraint.update(index_1=slews, index_2=slews,
+                          rise_constraint=plane(slews, slews, 0.05, -0.02, 0.15),
+                          fall_constraint=plane(slews, slews, 0.11, -0.04, 0.35))
+    result["scope"].update(complete=False, constraint_slews=slews)
     return result
 
 
@@ -365,6 +383,13 @@ GARBLED_SCOPES = {
     "decreasing slews": lambda scope, slews: dict(scope, constraint_slews=slews[::-1]),
     "slews of another grid": lambda scope, slews: dict(scope, constraint_slews=list(kit.CONSTRAINT_SLEWS)),
     "loads of another grid": lambda scope, slews: dict(scope, delay_loads=scope["delay_loads"][:-1]),
+    "load absent": lambda scope, slews: {key: value for key, value in scope.items() if key != "constraint_load_pf"},
+    "load as text": lambda scope, slews: dict(scope, constraint_load_pf="0.005"),
+    "load negative": lambda scope, slews: dict(scope, constraint_load_pf=-0.005),
+    "load not finite": lambda scope, slews: dict(scope, constraint_load_pf=float("nan")),
+    "percentage absent": lambda scope, slews: {key: value for key, value in scope.items() if key != "degrade_pct"},
+    "percentage zero": lambda scope, slews: dict(scope, degrade_pct=0),
+    "percentage true": lambda scope, slews: dict(scope, degrade_pct=True),
 }
 
 
@@ -374,6 +399,32 @@ def test_garbled_scope_is_refused(tmp_path, header, case, partial):
     result = complete_result(header, "tt_025C_1v80")
     result["scope"] = GARBLED_SCOPES[case](result["scope"], list(header.slew_axis))
     assert "scope" in refusal(tmp_path, header, result, partial=partial)
+
+
+@pytest.mark.parametrize("setting, value, shown", [
+    ("constraint_load_pf", 0.05, "at a constraint load of 0.05 pF"),
+    ("constraint_load_pf", 0.005000001, "at a constraint load of 0.005000001 pF"),
+    ("constraint_load_pf", 0.004999999, "at a constraint load of 0.004999999 pF"),
+    ("degrade_pct", 20.0, "and a 20% pushout"),
+])
+def test_a_result_searched_at_other_settings_is_written_only_when_partial(tmp_path, header, setting, value, shown):
+    result = complete_result(header, "tt_025C_1v80")
+    result["scope"][setting] = value
+
+    # refused even under a scope that calls itself complete
+    message = refusal(tmp_path, header, result)
+    assert shown in message and "its plan at 0.005 pF and 10%" in message
+    result["scope"]["complete"] = False
+    assert shown in refusal(tmp_path, header, result)
+
+    path = write_library(tmp_path / "other.lib", header, "tt_025C_1v80", [result], partial=True)
+    assert read_library(path).group("cell", "bistable__dff_1").group("pin", "D").all("timing")
+
+
+def test_a_result_at_the_plans_settings_is_written(tmp_path, header):
+    result = complete_result(header, "tt_025C_1v80")
+    assert (result["scope"]["constraint_load_pf"], result["scope"]["degrade_pct"]) == (0.005, 10.0)
+    write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
 
 
 # limits
@@ -676,3 +727,207 @@ def test_a_clock_axis_longer_than_the_data_axis(tmp_path, header):
     result["scope"]["data_slews"] = clock
     with pytest.raises(LibertyError, match="index_2 .* but the scope gives data_slews"):
         write_library(tmp_path / "other.lib", header, "tt_025C_1v80", [result])
+
+
+# a refused write, and what a file says it holds
+
+def header_comments(text):
+    return [line[3:-3] for line in text.split("\nlibrary (", 1)[0].splitlines()]
+
+
+def comments(text):
+    return [line.strip()[3:-3] for line in text.splitlines() if line.strip().startswith("/*")]
+
+
+def gate_out(*tables):
+    def gate(cell, pin, timing_type, kind, table):
+        return "no direct searches between grid points" if (timing_type, kind) in tables else None
+    return gate
+
+
+def test_a_refused_result_leaves_the_old_file(tmp_path, header):
+    path = tmp_path / "lib.lib"
+    path.write_text("the last good library\n")
+    with pytest.raises(LibertyError):
+        write_library(path, header, "tt_025C_1v80", [made_up_result(header, "tt_025C_1v80")])
+    assert path.read_text() == "the last good library\n"
+    assert [item.name for item in tmp_path.iterdir()] == ["lib.lib"]
+
+
+def test_replace_file_replaces_a_file_whole(tmp_path):
+    path = tmp_path / "lib" / "lib.lib"
+    path.parent.mkdir()
+    path.write_text("the last good library\n")
+    assert replace_file(path, "library (\"new\") {\n}\n") == path
+    assert path.read_text() == "library (\"new\") {\n}\n"
+    assert [item.name for item in path.parent.iterdir()] == ["lib.lib"]
+
+
+def test_a_complete_library_says_it_holds_every_table(tmp_path, header):
+    text = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [complete_result(header, "tt_025C_1v80")],
+                         note="product library", left=[]).read_text()
+    assert header_comments(text)[1:] == ["product library", "every planned table of every cell is written"]
+
+
+def test_tables_the_gate_leaves_out_are_counted_and_named(tmp_path, header):
+    left = []
+    gate = gate_out(("hold_rising", "fall_constraint"), ("setup_rising", "rise_constraint"))
+    text = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [complete_result(header, "tt_025C_1v80")],
+                         gate=gate, left=left).read_text()
+    assert header_comments(text)[1:] == ["left out: 2 tables of 1 written cell, named in the cell comments"]
+    assert "D setup_rising rise_constraint left out: no direct searches between grid points" in comments(text)
+    assert "D hold_rising fall_constraint left out: no direct searches between grid points" in comments(text)
+    assert "every planned table" not in text and "no table left out" not in text
+    assert len(left) == 2
+
+
+def test_a_partial_library_whose_tables_the_gate_took_never_says_none_left_out(tmp_path, header):
+    def gate(cell, pin, timing_type, kind, table):
+        return "no direct searches between grid points"
+
+    text = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [three_by_three_result(header, "tt_025C_1v80")],
+                         partial=True, gate=gate, left=[]).read_text()
+    assert "no table left out" not in text
+    assert header_comments(text)[1:] == [
+        "partial characterisation of bistable__dff_1, on the grids and checks given in the cell comments",
+        "left out: 4 tables of 1 written cell, named in the cell comments"]
+    (note,) = [line for line in comments(text) if line.startswith("partial characterisation:")]
+    assert note.endswith("; left out: D setup_rising rise_constraint, D setup_rising fall_constraint, "
+                         "D hold_rising rise_constraint, D hold_rising fall_constraint")
+    assert read_library(tmp_path / "lib.lib").group("cell", "bistable__dff_1").group("pin", "D").all("timing") == []
+
+
+def test_a_partial_cell_names_what_it_lacks_and_what_the_gate_took(tmp_path, header):
+    text = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [narrow_result(header, "tt_025C_1v80")],
+                         partial=True, gate=gate_out(("setup_rising", "rise_constraint")), left=[]).read_text()
+    assert ("; left out: D hold_rising rise_constraint, D hold_rising fall_constraint, "
+            "D setup_rising rise_constraint */") in text
+    assert header_comments(text)[-1] == "left out: 3 tables of 1 written cell, named in the cell comments"
+
+
+def test_a_cell_left_out_whole_is_counted_and_named_in_the_header(tmp_path, header):
+    failed = reset_result(header, "tt_025C_1v80")
+    failed["delays"][1]["cell_fall"] = None
+    text = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80",
+                         [failed, complete_result(header, "tt_025C_1v80")],
+                         gate=gate_out(("hold_rising", "fall_constraint")), left=[]).read_text()
+    lines = header_comments(text)
+    assert lines[1] == "left out: 1 table of 1 written cell, named in the cell comments, and 1 whole cell"
+    assert lines[2].startswith("bistable__dffr_1 left out whole: ") and "no cell_fall" in lines[2]
+    assert len(lines) == 3
+
+
+def test_a_gated_table_without_leave_out_is_refused(tmp_path, header):
+    message = refusal(tmp_path, header, complete_result(header, "tt_025C_1v80"),
+                      gate=gate_out(("setup_rising", "fall_constraint")))
+    assert "D setup_rising fall_constraint did not pass its direct searches" in message
+    assert not (tmp_path / "lib.lib").exists()
+
+
+# templates against their names and their tables
+
+TEMPLATE_NAME = re.compile(r"(?:delay|constraint)_(\d+)x(\d+)")
+
+
+def template_mismatches(library):
+    """Templates whose index lengths differ from their names, and tables their template does not fit."""
+    shapes, mismatches = {}, []
+    for template in library.all("lu_table_template"):
+        name = template.arguments[0]
+        match = TEMPLATE_NAME.fullmatch(name)
+        if match is None:
+            mismatches.append(f"{name} has no shape in its name")
+            continue
+        shapes[name] = (int(match[1]), int(match[2]))
+        lengths = (len(index(template, "index_1")), len(index(template, "index_2")))
+        if lengths != shapes[name]:
+            mismatches.append(f"{name} has index lengths {lengths}")
+
+    tables = [group for group in every_group(library) if group.kind in (*DELAY_TABLES, *CONSTRAINT_TABLES)]
+    if not tables:
+        mismatches.append("no table to check the templates against")
+    for table in tables:
+        name = table.arguments[0]
+        if name not in shapes:
+            mismatches.append(f"{table.kind} names {name}, which is not a template of the file")
+            continue
+        (rows,) = table.complex("values")
+        lengths = (len(index(table, "index_1")), len(index(table, "index_2")))
+        columns = sorted({len(row.split(",")) for row in rows})
+        if lengths != shapes[name] or len(rows) != shapes[name][0] or columns != [shapes[name][1]]:
+            mismatches.append(f"{table.kind} on {name} has indices of {lengths} and {len(rows)} rows of {columns}")
+    return mismatches
+
+
+def index(group, name):
+    (arguments,) = group.complex(name)
+    return [part for argument in arguments for part in argument.split(",") if part.strip()]
+
+
+def every_group(group):
+    for child in group.groups:
+        yield child
+        yield from every_group(child)
+
+
+def longer_clock_result(header, corner_name):
+    result = complete_result(header, corner_name)
+    data = list(header.slew_axis)
+    clock = sorted(data + [0.825])
+    for constraint in result["constraints"]:
+        constraint.update(index_1=clock, index_2=data, rise_constraint=plane(clock, data, 0.05, -0.02, 0.15),
+                          fall_constraint=plane(clock, data, 0.11, -0.04, 0.35))
+    result["scope"].update(constraint_slews=clock, data_slews=data)
+    return result
+
+
+@pytest.mark.parametrize("build", ["whole", "narrow beside whole", "clock axis longer"])
+def test_template_lengths_match_their_names_and_tables(tmp_path, header, build):
+    results = {"whole": [complete_result(header, "tt_025C_1v80")],
+               "narrow beside whole": [narrow_result(header, "tt_025C_1v80"), reset_result(header, "tt_025C_1v80")],
+               "clock axis longer": [longer_clock_result(header, "tt_025C_1v80")]}[build]
+    library = read_library(write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", results, partial=True))
+    templates = {"whole": 2, "narrow beside whole": 3, "clock axis longer": 2}[build]
+    assert len(library.all("lu_table_template")) == templates
+    assert template_mismatches(library) == []
+
+
+@pytest.mark.parametrize("name", ["bistable__tt_025C_1v80.lib", "bistable__tt_025C_1v40.lib"])
+def test_committed_template_lengths_match_their_names_and_tables(name):
+    assert template_mismatches(read_library(ROOT / "liberty" / name)) == []
+
+
+# Each case edits one line of a written file. The first two give a template the index_1
+# of range(1, shape[0]) and range(1, shape[0] + 2), one entry either side of its name.
+GARBLED_TEMPLATES = {
+    "index_1 one short": ('index_1 ("1, 2, 3, 4, 5, 6, 7, 8");', 'index_1 ("1, 2, 3, 4, 5, 6, 7");',
+                          ["constraint_8x8 has index lengths (7, 8)"]),
+    "index_1 one long": ('index_1 ("1, 2, 3, 4, 5, 6, 7, 8");', 'index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");',
+                         ["constraint_8x8 has index lengths (9, 8)"]),
+    "index_2 one short": ('index_2 ("1, 2, 3, 4, 5, 6, 7");', 'index_2 ("1, 2, 3, 4, 5, 6");',
+                          ["delay_7x7 has index lengths (7, 6)"]),
+    "table on another template": ('rise_constraint ("constraint_8x8")', 'rise_constraint ("delay_7x7")',
+                                  ["rise_constraint on delay_7x7 has indices of (8, 8) and 8 rows of [8]"]),
+    "table on no template": ('rise_constraint ("constraint_8x8")', 'rise_constraint ("constraint_9x9")',
+                             ["rise_constraint names constraint_9x9, which is not a template of the file"]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED_TEMPLATES))
+def test_template_check_finds_a_garbled_template(tmp_path, header, case):
+    old, new, expected = GARBLED_TEMPLATES[case]
+    path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [complete_result(header, "tt_025C_1v80")])
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    assert template_mismatches(read_library(path)) == expected
+
+
+def test_template_check_fails_without_tables_or_with_a_name_it_cannot_read(tmp_path):
+    path = tmp_path / "lib.lib"
+    path.write_text('library ("x") {\n    lu_table_template ("delay_7x7") {\n'
+                    '        index_1 ("1, 2, 3, 4, 5, 6, 7");\n        index_2 ("1, 2, 3, 4, 5, 6, 7");\n    }\n}\n')
+    assert template_mismatches(read_library(path)) == ["no table to check the templates against"]
+    path.write_text(path.read_text().replace("delay_7x7", "delay_seven"))
+    assert template_mismatches(read_library(path)) == ["delay_seven has no shape in its name",
+                                                       "no table to check the templates against"]

@@ -23,6 +23,13 @@ module bistable__dff_1 (
     always @(posedge CLK)
         Q <= D;
 
+`ifndef SYNTHESIS
+    // #0 lets the clock edge's own update of Q land first, so a setup violation
+    // leaves Q unknown whichever order the simulator runs the two in.
+    always @(notifier)
+        #0 Q <= 1'bx;
+`endif
+
     specify
         (posedge CLK => (Q +: D)) = (0.2604, 0.2398);
         $setuphold(posedge CLK, D, 0.0783, -0.0345, notifier);

@@ -56,12 +56,22 @@ class Settings:
                 "data_slews": list(self.data_slews), "delay_slews": list(self.delay_slews),
                 "delay_loads": list(self.delay_loads)}
 
+    def search(self):
+        """The settings of the setup and hold searches, as a result's scope records them."""
+        return {"constraint_load_pf": self.constraint_load, "degrade_pct": self.degrade_pct}
+
 
 def scope(settings, planned, plan_name="product"):
-    """The grids and checks of a run, and whether they cover the ones its plan has for the cell."""
+    """The grids, checks and search settings of a run, and whether they are the ones its plan has for the cell.
+
+    A run at another constraint load or pushout percentage is not complete, so it never
+    replaces a complete result and is written only as a partial one.
+    """
     grids, whole = settings.grids(), planned.grids()
-    complete = all(_same(grids[name], whole[name]) for name in whole)
-    return {"plan": plan_name, "complete": complete, **grids}
+    search, planned_search = settings.search(), planned.search()
+    complete = (all(_same(grids[name], whole[name]) for name in whole)
+                and all(_same([search[name]], [planned_search[name]]) for name in planned_search))
+    return {"plan": plan_name, "complete": complete, **grids, **search}
 
 
 def _same(values, others):

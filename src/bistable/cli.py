@@ -2,15 +2,14 @@
 
 import argparse
 import json
-import os
 import sqlite3
 import sys
 from pathlib import Path
 
 from tqdm import tqdm
 
-from bistable import cells, characterise, golden, kit, offgrid, pending, plan as plans, report, verilog
-from bistable.liberty import write_library
+from bistable import cells, characterise, golden, kit, offgrid, pending, plan as plans, report, sta, verilog
+from bistable.liberty.writer import render_library, replace_file
 from bistable.spice import pool
 from bistable.spice.cache import Cache
 
@@ -85,6 +84,9 @@ def command_characterise(arguments):
     header = characterise.header_for(spec)
     planned = characterise.default_settings(header, spec=spec, plan_name=arguments.plan)
     settings = characterise.default_settings(header, arguments.constraint_load, spec=spec, plan_name=arguments.plan)
+    if arguments.kit_points and arguments.grid is not None:
+        raise UsageError(f"--kit-points and --grid {' '.join(map(str, arguments.grid))} both choose the constraint "
+                         "slews; give one of them")
     if arguments.kit_points:
         settings.clock_slews = settings.data_slews = tuple(kit.CONSTRAINT_SLEWS)
     elif arguments.grid is not None:
@@ -99,7 +101,7 @@ def command_characterise(arguments):
             raise UsageError(f"--check {outside[0]}: the {arguments.plan} plan of {spec.name} has no "
                              f"{outside[0]} tables")
         settings.checks = tuple(dict.fromkeys(arguments.check))
-    complete = characterise.scope(settings, planned)["complete"]
+    complete = characterise.scope(settings, planned, arguments.plan)["complete"]
 
     cache = Cache(arguments.cache)
     with characterise.Claim(spec.name, arguments.corner, arguments.results, complete, arguments.plan):
@@ -134,10 +136,17 @@ def command_liberty(arguments):
     # constraint tables pass only through their direct searches, except in a staging copy
     # and in the reference library of kit cells, which is compared with the kit's own tables
     gate = None
-    note = {"product": "product library: every table of every cell, each setup and hold table written only after "
-                       "its direct searches between grid points passed",
-            "sample": "CI sample library of cells/sample.toml: setup and hold tables only of the cells it lists with "
-                      "them, each written only after its direct searches between grid points passed"}[arguments.plan]
+    title = {"product": "product library", "sample": "CI sample library of cells/sample.toml"}[arguments.plan]
+    holds = {"product": "every table of every cell, ",
+             "sample": "setup and hold tables only of the cells it lists with them, "}[arguments.plan]
+    options = " and ".join(option for option, given in (("--partial", arguments.partial),
+                                                        ("--leave-out", arguments.leave_out)) if given)
+    if options:
+        # the writer counts what was left out on the line after this note
+        title += f" written with {options}, which may leave tables or cells out"
+        holds = "" if arguments.plan == "product" else holds
+    note = (f"{title}: {holds}each setup and hold table written only after its direct searches between grid points "
+            "passed")
     if all(spec.library == "reference" for spec in specs):
         note = "kit cells on the kit's own constraint points, for the comparison with the kit's tables"
     elif arguments.staging:
@@ -157,23 +166,26 @@ def command_liberty(arguments):
                 print(f"no direct searches of {result['cell']}: {error}")
         gate = offgrid.Gate(rows, corner.name)
     left = [] if arguments.leave_out else None
-    write_library(path, header, corner, results, library_name=name, partial=arguments.partial, gate=gate,
-                  left=left, note=note)
-    print(f"wrote {path}")
-    if not left:
-        return 0
+    text = render_library(header, corner, results, library_name=name, partial=arguments.partial, gate=gate,
+                          left=left, note=note)
 
     # every table or cell left out of a library that is not a staging copy must stand on
-    # the pending list with its reason
-    for item in left:
+    # the pending list with its reason, and the old file stays until it does
+    for item in left or []:
         print(f"left out of {path.name}: {item['cell']} {item['table'] or '(the whole cell)'}: {item['reason']}")
-    if arguments.staging:
-        return 0
-    keys = {key for key, _ in pending.read(arguments.pending)} if arguments.pending else set()
-    absent = [pending_key(item) for item in left if pending_key(item) not in keys]
-    for key in absent:
-        print(f"not on {arguments.pending or 'the pending list'}: {key}")
-    return 1 if absent else 0
+    if left and not arguments.staging:
+        keys = {key for key, _ in pending.read(arguments.pending)} if arguments.pending else set()
+        absent = [pending_key(item) for item in left if pending_key(item) not in keys]
+        for key in absent:
+            print(f"not on {arguments.pending or 'the pending list'}: {key}")
+        if absent:
+            where = arguments.pending or "a pending list, and none was given with --pending"
+            raise pending.PendingError(f"{path} not written: {len(absent)} of the {len(left)} items left out are "
+                                       f"not on {where}")
+
+    replace_file(path, text)
+    print(f"wrote {path}")
+    return 0
 
 
 def pending_key(item):
@@ -181,7 +193,7 @@ def pending_key(item):
     if item["table"] is None:
         return f"library:liberty:{item['cell']}/{item['corner']}/present"
     pin, timing_type, kind = item["table"].split()
-    return f"brief:library:{item['cell']}/{item['corner']}/{pin}/{timing_type}/{kind}"
+    return sta.pending_table_key(item["cell"], item["corner"], pin, timing_type, kind)
 
 
 def command_golden(arguments):
@@ -191,8 +203,8 @@ def command_golden(arguments):
         else:
             kit.check_installed()
             written = golden.searched(arguments.cell)
-        Path(arguments.write).write_text(json.dumps(written, indent=1) + "\n")
-        print(f"wrote {arguments.write}")
+        path = replace_file(arguments.write, json.dumps(written, indent=1) + "\n")
+        print(f"wrote {path}")
         return 0
     expected, tolerance = golden.read(arguments.check)
     if arguments.cell_of_sample:
@@ -202,10 +214,12 @@ def command_golden(arguments):
     misses = golden.compare(expected["points"], measured, tolerance)
     for line in misses:
         print(line)
+    load = f"at a constraint load of {expected['constraint_load_pf']} pF"
     if misses:
-        print(f"golden {expected['cell']} moved: {len(misses)} values more than {tolerance} ps from {arguments.check}")
+        print(f"golden {expected['cell']} moved {load}: {len(misses)} values more than {tolerance} ps from "
+              f"{arguments.check}")
         return 1
-    print(f"golden {expected['cell']} holds: {len(expected['points'])} points within {tolerance} ps")
+    print(f"golden {expected['cell']} holds {load}: {len(expected['points'])} points within {tolerance} ps")
     return 0
 
 
@@ -222,20 +236,30 @@ def command_offgrid(arguments):
         if not libraries[corner].exists():
             raise FileNotFoundError(f"{libraries[corner]} is missing: write the library first")
 
-    checks = tuple(dict.fromkeys(arguments.check or offgrid.TIMING_TYPES))
+    # the results give the axes, load and percentage; the staging tables must be on the same axes
+    results = {corner: characterise.load(spec.name, corner, arguments.results, arguments.plan)
+               for corner in arguments.corner}
+    tables = {}
+    for corner, result in results.items():
+        tables[corner] = offgrid.library_tables(libraries[corner], spec.name)
+        offgrid.check_axes(tables[corner], result, libraries[corner])
+    path = offgrid.result_path(spec.name, arguments.results, arguments.plan)
+    if path.exists():
+        offgrid.read(path)
+
+    checks = tuple(dict.fromkeys(arguments.check)) if arguments.check else None
     where = tuple(dict.fromkeys(arguments.where or ("grid", "between")))
     progress = Progress(None, f"{spec.name} direct searches", arguments.quiet)
     try:
-        direct = offgrid.measure(spec.name, arguments.corner, arguments.workers, checks=checks, where=where,
+        direct = offgrid.measure(spec.name, results, arguments.workers, checks=checks, where=where,
                                  progress=progress)
     finally:
         progress.close()
     rows = []
     for corner in arguments.corner:
-        tables = offgrid.library_tables(libraries[corner], spec.name)
-        rows += offgrid.judge([point for point in direct if point["corner"] == corner], tables)
-    offgrid.save(rows, offgrid.result_path(spec.name, arguments.results, arguments.plan),
-                 ", ".join(str(path) for path in libraries.values()))
+        rows += [{**row, "liberty": str(libraries[corner])}
+                 for row in offgrid.judge([point for point in direct if point["corner"] == corner], tables[corner])]
+    offgrid.save(rows, path)
     print(offgrid.report(rows))
     misses = [row for row in rows if not row["within"]]
     print(f"constraints against direct searches: {len(rows) - len(misses)} of {len(rows)} points within "
@@ -282,12 +306,8 @@ def command_report(arguments):
     else:
         text = report.render(results)
     if arguments.output:
-        # the old file stays until the new one is whole
-        output = Path(arguments.output)
-        partial = output.with_name(output.name + ".partial")
-        partial.write_text(text + "\n")
-        os.replace(partial, output)
-        print(f"wrote {output}")
+        path = replace_file(arguments.output, text + "\n")
+        print(f"wrote {path}")
     else:
         print(text)
     return 0

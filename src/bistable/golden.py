@@ -1,6 +1,7 @@
 """Golden constraint points: a few searches re-run from an empty cache against committed values."""
 
 import json
+import math
 from pathlib import Path
 
 from bistable import cells, characterise, kit, offgrid, plan as plans
@@ -21,10 +22,14 @@ class GoldenError(RuntimeError):
 
 
 def measure(golden, workers=1, folder="build/run/golden"):
-    """Search every point of a golden file in fresh workers with no cache rows."""
+    """Search every point of a golden file in fresh workers with no cache rows, at the file's own
+    constraint load (and pushout percentage, where it gives one)."""
     spec = cells.cell(golden["cell"])
     corner = golden["corner"]
-    settings = characterise.default_settings(characterise.header_for(spec))
+    load = search_setting(golden, "constraint_load_pf")
+    settings = characterise.default_settings(characterise.header_for(spec), load)
+    if "degrade_pct" in golden:
+        settings.degrade_pct = search_setting(golden, "degrade_pct")
     tasks = [characterise.Task("constraint", corner, point["check"], point["edge"], point["clock_slew"],
                                (point["data_slew"],), pin=point.get("pin", spec.data),
                                side=point_side(spec, point))
@@ -46,6 +51,16 @@ def measure(golden, workers=1, folder="build/run/golden"):
     return points
 
 
+def search_setting(golden, name):
+    """A search setting of a golden file, which must be a positive number."""
+    value = golden.get(name)
+    if value is None:
+        raise GoldenError(f"the golden file of {golden.get('cell')} has no {name}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise GoldenError(f"the golden file of {golden.get('cell')} has {name} {value!r}, not a positive number")
+    return float(value)
+
+
 def point_side(spec, point):
     """The side state of a golden point: its own, or the only one its pin has."""
     pin = point.get("pin", spec.data)
@@ -59,17 +74,19 @@ def searched(cell_name=CELL, workers=1):
     spec = cells.cell(cell_name)
     points = [{"check": "setup", "edge": edge, "clock_slew": clock_slew, "data_slew": data_slew}
               for edge in EDGES for clock_slew, data_slew in POINTS]
-    golden = {"cell": spec.name, "corner": CORNER, "points": points}
     settings = characterise.default_settings(characterise.header_for(spec))
+    golden = {"cell": spec.name, "corner": CORNER, "constraint_load_pf": settings.constraint_load,
+              "degrade_pct": settings.degrade_pct, "points": points}
     return {"generator": f"bistable golden --write FILE --cell {spec.name}", "cell": spec.name, "corner": CORNER,
-            "constraint_load_pf": settings.constraint_load, "tolerance_ps": TOLERANCE_PS,
-            "points": measure(golden, workers)}
+            "constraint_load_pf": settings.constraint_load, "degrade_pct": settings.degrade_pct,
+            "tolerance_ps": TOLERANCE_PS, "points": measure(golden, workers)}
 
 
 def from_run(cell_name, folder="build/results", corner_name=CORNER):
     """Golden points of every constraint table of a product run: a grid entry and a direct search in the last interval."""
     spec = cells.cell(cell_name)
     result = characterise.load(spec.name, corner_name, folder, "product")
+    load, percent = offgrid.search_settings(result, spec.name, corner_name)
     rows = offgrid.read(offgrid.result_path(spec.name, folder, "product"))
     points = []
     groups = [group for group in result.get("side_tables", []) if group["criterion"] == "pushout"]
@@ -100,8 +117,7 @@ def from_run(cell_name, folder="build/results", corner_name=CORNER):
         raise GoldenError(f"the product run of {spec.name} holds no constraint table")
     return {"generator": f"bistable golden --write FILE --cell {spec.name} --from-run (product run {result['run_id']})",
             "cell": spec.name, "corner": corner_name, "run_id": result["run_id"],
-            "constraint_load_pf": result["settings"]["constraint_load"], "tolerance_ps": TOLERANCE_PS,
-            "points": points}
+            "constraint_load_pf": load, "degrade_pct": percent, "tolerance_ps": TOLERANCE_PS, "points": points}
 
 
 def check_coverage(golden, cell_name):
@@ -142,7 +158,6 @@ def read(path):
         spec = cells.cell(golden["cell"])
         kit.corner(golden["corner"])
         points = golden["points"]
-        tolerance = float(golden["tolerance_ps"])
         for point in points:
             if point["check"] not in plans.CHECKS or point["edge"] not in EDGES:
                 raise ValueError(f"a point has check {point['check']!r} and edge {point['edge']!r}")
@@ -153,7 +168,19 @@ def read(path):
         raise GoldenError(f"{path} is garbled: {error}") from error
     if not points:
         raise GoldenError(f"{path} holds no points")
-    return golden, tolerance
+
+    # the tolerance is ours; a file may repeat it but never set another
+    stated = golden.get("tolerance_ps", TOLERANCE_PS)
+    if isinstance(stated, bool) or stated != TOLERANCE_PS:
+        raise GoldenError(f"{path} states a tolerance of {stated!r} ps, and golden points are held to "
+                          f"{TOLERANCE_PS} ps")
+    try:
+        search_setting(golden, "constraint_load_pf")
+        if "degrade_pct" in golden:
+            search_setting(golden, "degrade_pct")
+    except GoldenError as error:
+        raise GoldenError(f"{path}: {error}") from None
+    return golden, TOLERANCE_PS
 
 
 def compare(expected, measured, tolerance_ps):

@@ -24,7 +24,7 @@ def tokens(expression):
 
 
 class Function:
-    """A parsed expression: `!` and postfix `'` negate, `&` and `*` bind tighter than `^`, then `|` and `+`."""
+    """A parsed expression in Liberty's order: `!` and postfix `'` negate, then `^`, `&` and `*`, `|` and `+`."""
 
     def __init__(self, expression):
         self.expression = expression
@@ -72,13 +72,13 @@ class Function:
         return node
 
     def _or(self):
-        return self._binary("|+", self._xor, "or")
-
-    def _xor(self):
-        return self._binary("^", self._and, "xor")
+        return self._binary("|+", self._and, "or")
 
     def _and(self):
-        return self._binary("&*", self._not, "and")
+        return self._binary("&*", self._xor, "and")
+
+    def _xor(self):
+        return self._binary("^", self._not, "xor")
 
     def _not(self):
         if self._peek() == ("operator", "!"):

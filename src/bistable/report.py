@@ -7,6 +7,14 @@ import numpy as np
 
 from bistable.liberty.writer import state_note
 
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SCOPE_AXES = (("constraint_slews", "clock slews", "ns"), ("data_slews", "data slews", "ns"),
+              ("delay_slews", "delay slews", "ns"), ("delay_loads", "loads", "pF"))
+
+
+class ReportError(ValueError):
+    pass
+
 
 def run_counts(counts):
     """Mean and greatest number of runs an entry took under one criterion."""
@@ -16,8 +24,8 @@ def run_counts(counts):
     return counts.mean(), counts.max()
 
 
-def _table(title, index_1, index_2, rows, scale=1000.0, unit="ps"):
-    lines = [f"{title} ({unit}; rows clock slew, columns data slew, ns)",
+def _table(title, index_1, index_2, rows, scale=1000.0, unit="ps", axes="rows clock slew, columns data slew, ns"):
+    lines = [f"{title} ({unit}; {axes})",
              "        " + " ".join(f"{value:>8.4g}" for value in index_2)]
     for slew, row in zip(index_1, rows):
         cells = " ".join(f"{value * scale:8.1f}" if value is not None else "       -" for value in row)
@@ -28,7 +36,16 @@ def _table(title, index_1, index_2, rows, scale=1000.0, unit="ps"):
 def render(results):
     lines = []
     for result in results:
-        lines.append(f"== {result['cell']} at {result['corner']}, run {result['run_id']}")
+        scope = _part(result, "scope")
+        if not isinstance(scope, dict) or not isinstance(scope.get("complete"), bool):
+            raise ReportError(f"the results of {result['cell']} at {result['corner']} have no complete flag in "
+                              f"their scope: {scope!r}")
+        partial = "" if scope["complete"] else ", partial"
+        lines.append(f"== {result['cell']} at {result['corner']}, run {result['run_id']}{partial}")
+        if partial:
+            lines.append(_scope_line(scope))
+
+        # setup and hold
         for group in result["pass_fail"] + result["constraints"]:
             for edge in ("rise", "fall"):
                 rows = group.get(f"{edge}_constraint")
@@ -38,9 +55,31 @@ def render(results):
                     continue
                 lines += _table(title, group["index_1"], group["index_2"], rows)
                 lines += _states(group, f"{edge}_constraint", "the largest")
-        for arc in result.get("delays", []):
-            for kind in ("cell_rise", "cell_fall"):
-                lines += _states(arc, kind, "the slowest")
+
+        # clock-to-Q, transitions and the clear arc
+        for arc in _part(result, "delays"):
+            name = f"{arc['timing_type']} {arc['related_pin']} to {arc['pin']}"
+            for kind in ARC_TABLES:
+                if kind not in arc:
+                    continue
+                if arc[kind] is None:
+                    lines.append(f"{name} {kind}: left out, see the failed entries")
+                    continue
+                lines += _table(f"{name} {kind}", arc["index_1"], arc["index_2"], arc[kind],
+                                axes=f"rows {arc['related_pin']} slew in ns, columns load in pF")
+                if kind.startswith("cell_"):
+                    lines += _states(arc, kind, "the slowest")
+
+        # input capacitance
+        for pin, record in _part(result, "pins").items():
+            if record.get("direction") != "input":
+                continue
+            found = record.get("capacitance") or {}
+            values = [f"{edge} {found[edge] * 1000:.2f} fF" if found.get(edge) is not None else f"{edge} failed"
+                      for edge in ("rise", "fall")]
+            lines.append(f"{pin} capacitance: {', '.join(values)}")
+
+        # runs and failures
         for criterion, counts in sorted(result["runs_per_entry"].items()):
             mean, most = run_counts(counts)
             lines.append(f"runs per entry, {criterion}: mean {mean:.1f}, max {most}")
@@ -49,7 +88,28 @@ def render(results):
             lines.append(f"time per run: {runs['seconds'] / runs['simulated']:.3f} s over {runs['simulated']} runs")
         for error in result["bracket_errors"]:
             lines.append(f"bracket error: {error}")
+        for error in _part(result, "errors"):
+            lines.append(f"failed entry: {error}")
     return "\n".join(lines)
+
+
+def _part(result, key):
+    if key not in result:
+        raise ReportError(f"the results of {result.get('cell')} at {result.get('corner')} hold no {key}")
+    return result[key]
+
+
+def _scope_line(scope):
+    """What a partial result holds: its plan, checks, grids and search settings."""
+    parts = [f"checks {' and '.join(scope.get('checks') or []) or 'none'}"]
+    for key, name, unit in SCOPE_AXES:
+        if key in scope:
+            parts.append(f"{name} {' '.join(f'{value:.4g}' for value in scope[key])} {unit}")
+    if "constraint_load_pf" in scope:
+        parts.append(f"search load {scope['constraint_load_pf'] * 1000:g} fF")
+    if "degrade_pct" in scope:
+        parts.append(f"pushout {scope['degrade_pct']:g}%")
+    return f"partial result of the {scope.get('plan', 'product')} plan, holding {', '.join(parts)}"
 
 
 def _states(record, kind, which):
@@ -113,6 +173,17 @@ def _csv_table(title, index_1, index_2, rows, scale=1000.0):
     return lines + [""]
 
 
+def _caption(group, edge):
+    """Pin, check, data edge and criterion of a table, and the side states it takes its entries from."""
+    caption = f"{group['pin']} {group['timing_type']}, {edge} data, {group['criterion'].replace('_', '-')}"
+    states = [state for state in group.get("side_states") or [] if "=" in state]
+    if len(states) == 1:
+        caption += f", side state {states[0]}"
+    elif states:
+        caption += f", largest of {', '.join(states[:-1])} and {states[-1]}"
+    return caption
+
+
 def render_rst(results, medians=None, source=None, drift=None):
     lines = ["Results of the last product run", "===============================", "",
              f"Generated by ``make results`` (``bistable report --format rst``) from {source or 'build/results'}; do not edit.",
@@ -135,7 +206,7 @@ def render_rst(results, medians=None, source=None, drift=None):
         for group in result["constraints"] + result["pass_fail"]:
             for edge in ("rise", "fall"):
                 rows = group.get(f"{edge}_constraint")
-                caption = f"{group['timing_type']}, {edge} data, {group['criterion'].replace('_', '-')}"
+                caption = _caption(group, edge)
                 if rows is None:
                     lines += [f"{caption}: left out after a bracket error.", ""]
                     continue

@@ -164,6 +164,27 @@ def deciding_levels(next_state, pin):
     return {name: "1'b1" if level else "1'b0" for name, level in found[0].items()}
 
 
+def pending_table_key(cell, corner, pin, timing_type, kind):
+    """The pending row of a setup or hold table left out of a library, as `bistable liberty` names it."""
+    return f"brief:library:{cell}/{corner}/{pin}/{timing_type}/{kind}"
+
+
+def unlisted_tables(cell, corner, inputs, found, pending_keys):
+    """Pending keys of the setup and hold tables on `inputs` that neither the library nor the pending list holds.
+
+    `found` maps a pin to the (timing type, kind) pairs the library holds on it. Returns
+    {pin: [key, ...]} with only the pins that lack such a table.
+    """
+    unlisted = {}
+    for pin in inputs:
+        for timing_type in TIMING_TYPES.values():
+            for kind in CONSTRAINT_KINDS.values():
+                key = pending_table_key(cell, corner, pin, timing_type, kind)
+                if (timing_type, kind) not in found.get(pin, ()) and key not in pending_keys:
+                    unlisted.setdefault(pin, []).append(key)
+    return unlisted
+
+
 def map_design(liberty, gates=kit.HEADER_LIBERTY, timeout=300):
     """Cell counts of sta/small.v mapped with our registers and the kit's gates."""
     liberty = existing_file(liberty, "Liberty file")

@@ -70,6 +70,13 @@ class NextState:
     def verilog(self):
         return self.low if self.select is None else f"{self.select} ? {self.high} : {self.low}"
 
+    def condition(self, pin):
+        """The timing check condition under which `pin` decides what is stored, or None for a single pin."""
+        if self.select is None:
+            return None
+        return {self.low: f"!{self.select}", self.high: self.select,
+                self.select: f"({self.low} != {self.high})"}[pin]
+
 
 def read_next_state(expression, where):
     """NextState of a next_state such as "D" or "(D&!SCE) | (SCD&SCE)"; any other form is a ModelError."""
@@ -148,6 +155,17 @@ def render(liberty, cell_name):
                   f"        {output} <= {state.verilog};"]
     lines.append("")
 
+    # Q goes unknown on a timing violation. Yosys defines SYNTHESIS, so synthesis sees the
+    # register alone.
+    if checked:
+        lines += ["`ifndef SYNTHESIS",
+                  f"    // #0 lets the clock edge's own update of {output} land first, so a setup violation",
+                  f"    // leaves {output} unknown whichever order the simulator runs the two in.",
+                  "    always @(notifier)",
+                  f"        #0 {output} <= 1'bx;",
+                  "`endif",
+                  ""]
+
     # specify
     lines += ["    specify",
               f"        (posedge {clock} => ({output} +: {state.verilog})) = "
@@ -156,7 +174,14 @@ def render(liberty, cell_name):
         lines.append(f"        (negedge {reset} => ({output} +: {reset})) = ({delays['clear']});")
     for pin in checked:
         setup, hold = (values[timing_type][pin] for timing_type in CHECKS)
-        lines.append(f"        $setuphold(posedge {clock}, {pin}, {setup:.4f}, {hold:.4f}, notifier);")
+        # a pin is checked only while it decides what is stored, so never during a clear
+        conditions = [found for found in (state.condition(pin), reset) if found]
+        data = pin
+        if len(conditions) == 1:
+            data = f"{pin} &&& {conditions[0]}"
+        elif conditions:
+            data = f"{pin} &&& ({' && '.join(conditions)})"
+        lines.append(f"        $setuphold(posedge {clock}, {data}, {setup:.4f}, {hold:.4f}, notifier);")
 
     header = HEADER.format(source=Path(liberty).as_posix(), guard=f"{cell_name.upper()}_V", cell=cell_name)
     return header + "\n".join(lines) + "\n" + FOOTER

@@ -3,10 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from bistable import sta, verilog
+from bistable import pending, sta, verilog
 from bistable.liberty import read_library
 
-BUILD_FOLDER = Path(__file__).resolve().parents[2] / "build" / "lib"
+ROOT = Path(__file__).resolve().parents[2]
+BUILD_FOLDER = ROOT / "build" / "lib"
+PENDING = ROOT / "signoff" / "pending"
 CASES = Path(__file__).resolve().parents[1] / "cases"
 LIBRARY_FOLDER = Path(os.environ.get("BISTABLE_LIBRARY_FOLDER") or BUILD_FOLDER)
 CORNERS = ["tt_025C_1v80", "tt_025C_1v40"]
@@ -25,13 +27,21 @@ def built_library(corner):
     return path
 
 
-def constraint_tables(path):
+def constraint_tables(path, pending_keys=None):
     """{cell: {pin: {(timing type, kind): Table}}} of every bistable cell with setup or hold tables.
 
-    A cell with tables on one input of its next state must have them on every input.
+    A cell with tables on one input of its next state must have every table on every input,
+    unless the pending list (signoff/pending, or `pending_keys`) names the missing table.
     """
+    if pending_keys is None:
+        pending_keys = {key for key, _ in pending.read(PENDING)}
+    library = read_library(path)
+    conditions = library.all("operating_conditions")
+    if len(conditions) != 1 or not conditions[0].arguments:
+        pytest.fail(f"{path.name} holds {len(conditions)} operating_conditions groups, not one named corner")
+    corner = conditions[0].arguments[0]
     found = {}
-    for cell in read_library(path).all("cell"):
+    for cell in library.all("cell"):
         name = cell.arguments[0]
         if not name.startswith("bistable__"):
             continue
@@ -52,10 +62,17 @@ def constraint_tables(path):
         if outside:
             pytest.fail(f"{path.name} {name} has setup or hold tables on {', '.join(outside)}, "
                         f"outside its next state")
-        missing = [pin for pin in inputs if pin not in pins]
+        unlisted = sta.unlisted_tables(name, corner, inputs, {pin: set(tables) for pin, tables in pins.items()},
+                                       pending_keys)
+        missing = [pin for pin in inputs if pin not in pins and pin in unlisted]
         if missing:
             pytest.fail(f"{path.name} {name} has setup or hold tables on {', '.join(pins)} "
-                        f"but none on {', '.join(missing)}")
+                        f"but none on {', '.join(missing)}, and the pending list does not name "
+                        f"{sum(len(unlisted[pin]) for pin in missing)} of them")
+        if unlisted:
+            keys = [key for pin in inputs for key in unlisted.get(pin, [])]
+            pytest.fail(f"{path.name} {name} lacks {len(keys)} setup or hold tables that the pending list "
+                        f"does not name: {', '.join(keys)}")
         found[name] = pins
     if not found:
         pytest.fail(f"{path.name} holds no bistable cell with setup_rising or hold_rising tables")
@@ -124,6 +141,29 @@ def test_scan_cell_has_every_input_checked():
 def test_scan_cell_without_tables_on_an_input_fails():
     with pytest.raises(pytest.fail.Exception, match="sdff_2 has setup or hold tables on D but none on SCD, SCE"):
         constraint_tables(CASES / "scan_flop_checks_on_d_only.lib")
+
+
+def left_out(cell, pins):
+    return {sta.pending_table_key(cell, "tt_025C_1v80", pin, timing_type, kind)
+            for pin in pins for timing_type in TIMING_TYPES for kind in KINDS}
+
+
+def test_scan_inputs_gated_out_and_pending_pass():
+    keys = left_out("bistable__sdff_2", ["SCD", "SCE"])
+    pins = constraint_tables(CASES / "scan_flop_checks_on_d_only.lib", keys)["bistable__sdff_2"]
+    assert sorted(pins) == ["D"]
+
+
+def test_a_gated_table_off_the_pending_list_fails():
+    keys = left_out("bistable__sdff_2", ["SCD", "SCE"])
+    dropped = "brief:library:bistable__sdff_2/tt_025C_1v80/SCE/hold_rising/fall_constraint"
+    with pytest.raises(pytest.fail.Exception, match="none on SCE, and the pending list does not name 1 of them"):
+        constraint_tables(CASES / "scan_flop_checks_on_d_only.lib", keys - {dropped})
+
+    # the same rows at the other corner name no table of this library
+    other = {key.replace("tt_025C_1v80", "tt_025C_1v40") for key in keys}
+    with pytest.raises(pytest.fail.Exception, match="none on SCD, SCE, and the pending list does not name 8 of them"):
+        constraint_tables(CASES / "scan_flop_checks_on_d_only.lib", other)
 
 
 # Yosys

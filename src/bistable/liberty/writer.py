@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bistable import kit
+from bistable import cells, characterise, kit
 from bistable.plan import PLANS, state_label
 from bistable.liberty.tables import Table
 
@@ -40,29 +40,55 @@ def constraint_template_name(shape):
 
 
 def write_library(path, header, corner, cells, library_name=None, partial=False, gate=None, left=None, note=None):
-    """Write one corner's results.
+    """Write one corner's results; the arguments are those of render_library."""
+    text = render_library(header, corner, cells, library_name, partial, gate, left, note)
+    return replace_file(path, text)
+
+
+def replace_file(path, text):
+    """Write text to path through a temporary file beside it, so the old file stays until the new one is whole."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    unfinished = path.with_name(path.name + ".partial")
+    try:
+        unfinished.write_text(text, encoding="utf-8")
+        os.replace(unfinished, path)
+    except BaseException:
+        unfinished.unlink(missing_ok=True)
+        raise
+    return path
+
+
+def render_library(header, corner, cells, library_name=None, partial=False, gate=None, left=None, note=None):
+    """The Liberty text of one corner's results.
 
     partial=True lets constraint tables be left out, and says so in the file. gate, when
     given, is called as gate(cell, pin, timing_type, kind, table) for every constraint table and
     returns None for a table that passed its direct searches, or the reason it is left
-    out. With a list as `left`, a constraint table that failed is left out, a cell that
-    cannot be written is left out whole, each is named there with the reason, and the
-    other cells are written; without one either is an error.
+    out. With a list as `left`, a constraint table that failed or was gated out is left out,
+    a cell that cannot be written is left out whole, each is named there with the reason, and
+    the other cells are written; without one either is an error. Nothing is written to disk,
+    so a caller can judge `left` before replacing a file.
     """
     if isinstance(corner, str):
         corner = kit.corner(corner)
     _check_units(header)
     name = library_name or f"bistable__{corner.name}"
-    prepared = []
+    prepared, dropped = [], []
     for cell in cells:
         try:
             found = _prepare(cell, corner, partial, gate, left is not None)
         except LibertyError as error:
             if left is None:
                 raise
-            left.append({"cell": cell.get("cell") if isinstance(cell, dict) else None, "corner": corner.name,
-                         "table": None, "reason": str(error)})
+            cell_name = cell.get("cell") if isinstance(cell, dict) else None
+            dropped.append((cell_name, str(error)))
+            left.append({"cell": cell_name, "corner": corner.name, "table": None, "reason": str(error)})
             continue
+        if left is None and found.gated_out:
+            table, reason = found.gated_out[0]
+            raise LibertyError(f"{found.where} {table} did not pass its direct searches ({reason}), and leaving "
+                               "tables out was not asked for")
         if left is not None:
             left += [{"cell": found.name, "corner": corner.name, "table": table, "reason": reason}
                      for table, reason in found.gated_out]
@@ -80,19 +106,47 @@ def write_library(path, header, corner, cells, library_name=None, partial=False,
                 "; do not edit.")
     if note:
         out.comment(note)
+    for line in _contents_note(prepared, dropped):
+        out.comment(line)
     out.open("library", name)
     _library_attributes(out, header, corner, max_transition)
     _templates(out, prepared)
     for cell in prepared:
         _cell(out, cell, max_transition)
     out.close()
+    return out.text()
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    unfinished = path.with_name(path.name + ".partial")
-    unfinished.write_text(out.text(), encoding="utf-8")
-    os.replace(unfinished, path)
-    return path
+
+def _contents_note(prepared, dropped):
+    """Header lines that count what the file leaves out; the cells' own comments name each table."""
+    tables = [(cell.name, table) for cell in prepared for table in _left_out_tables(cell)]
+    incomplete = [cell.name for cell in prepared if not cell.scope["complete"]]
+    lines = []
+    if incomplete:
+        lines.append(f"partial characterisation of {', '.join(incomplete)}, on the grids and checks given in the "
+                     "cell comments")
+    if not tables and not dropped:
+        lines.append("no table or cell left out" if incomplete else "every planned table of every cell is written")
+        return lines
+
+    parts = []
+    if tables:
+        cells_with = len({cell_name for cell_name, _ in tables})
+        parts.append(f"{_count(len(tables), 'table')} of {_count(cells_with, 'written cell')}, named in the cell "
+                     "comments")
+    if dropped:
+        parts.append(_count(len(dropped), "whole cell"))
+    lines.append("left out: " + ", and ".join(parts))
+    lines += [f"{cell_name} left out whole: {reason}" for cell_name, reason in dropped]
+    return lines
+
+
+def _left_out_tables(cell):
+    return [*cell.left_out, *(table for table, _ in cell.gated_out)]
+
+
+def _count(number, noun):
+    return f"{number} {noun if number == 1 else noun + 's'}"
 
 
 def transition_limit(delay_ends, constraint_ends):
@@ -201,6 +255,18 @@ def _prepare(cell, corner, partial, gate=None, leave=False):
     if _require(cell, "corner", where) != corner.name:
         raise LibertyError(f"cell {name} was characterised at {cell['corner']}, not {corner.name}")
     scope = _scope(cell, where)
+    if not partial:
+        # the plan's load and percentage, which a result's complete flag alone does not prove
+        try:
+            spec = cells.cell(name)
+        except cells.CellError as error:
+            raise LibertyError(f"{where}: {error}") from None
+        planned = characterise.default_settings(characterise.header_for(spec), spec=spec).search()
+        if any(abs(scope[setting] - value) > 1e-12 * max(1.0, abs(value)) for setting, value in planned.items()):
+            raise LibertyError(f"{where} was searched at a constraint load of {_number(scope['constraint_load_pf'])} "
+                               f"pF and a {_number(scope['degrade_pct'])}% pushout, its plan at "
+                               f"{_number(planned['constraint_load_pf'])} pF and {_number(planned['degrade_pct'])}%, "
+                               "and partial was not asked for")
     if not partial and scope["complete"] is not True:
         absent = "".join(f", no {check} check" for check in CHECKS if check not in scope["checks"])
         slews = len(scope["constraint_slews"])
@@ -340,6 +406,12 @@ def _scope(cell, where):
         if (values is None or values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values))
                 or np.any(np.diff(values) <= 0)):
             raise LibertyError(f"{where} scope {axis} is {scope.get(axis)!r}, not an increasing list of numbers")
+    for setting in ("constraint_load_pf", "degrade_pct"):
+        value = scope.get(setting)
+        if value is None:
+            raise LibertyError(f"{where} scope has no {setting}, so the searches' settings are unknown")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise LibertyError(f"{where} scope {setting} is {value!r}, not a positive number")
     return scope
 
 
@@ -457,6 +529,9 @@ def _cell(out, cell, max_transition):
         out.comment(_partial_note(cell))
     for table, reason in cell.gated_out:
         out.comment(f"{table} left out: {reason}")
+    if cell.checks:
+        out.comment(f"setup and hold searched with {_number(cell.scope['constraint_load_pf'])} pF on Q and a "
+                    f"{_number(cell.scope['degrade_pct'])}% clock-to-Q pushout")
     out.attribute("area", _number(_require(result, "area", where)))
 
     # power pins
@@ -520,11 +595,13 @@ def _cell(out, cell, max_transition):
 def _partial_note(cell):
     scope = cell.scope
     slews = scope["constraint_slews"]
+    data_slews = scope.get("data_slews", slews)
     note = (f"partial characterisation: checks {', '.join(scope['checks']) or 'none'} on constraint slews "
-            f"{', '.join(_number(slew) for slew in slews)} ns ({len(slews)} by {len(slews)}), clock-to-Q on "
+            f"{', '.join(_number(slew) for slew in slews)} ns ({len(slews)} by {len(data_slews)}), clock-to-Q on "
             f"{len(scope['delay_slews'])} slews by {len(scope['delay_loads'])} loads")
-    if cell.left_out:
-        return f"{note}; left out: {', '.join(cell.left_out)}"
+    left_out = _left_out_tables(cell)
+    if left_out:
+        return f"{note}; left out: {', '.join(left_out)}"
     return f"{note}; no table left out"
 
 

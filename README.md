@@ -43,7 +43,7 @@ Both commands set up `.venv` on a fresh machine first.
 | path | contents |
 |---|---|
 | `build/results/PLAN/CELL__CORNER.json` | every measured table of one cell at one corner, both criteria, with the run's identifier, its grids and run counts; PLAN is `product` or `sample` |
-| `build/results/PLAN/CELL.offgrid.json` | the direct searches between grid points that gate the cell's setup and hold tables |
+| `build/results/PLAN/CELL.offgrid.json` | the direct searches between grid points that gate the cell's setup and hold tables, each row with a hash of the whole table it judged; a run on one corner or check replaces only the rows of the tables it searched |
 | `build/lib/staging/` | ungated copies that the direct searches judge; never a release |
 | `build/lib/bistable__CORNER.lib` | the library of the last `make library` or `make test`, one a corner (both write the same path, which the sign-off limits name) |
 | `build/lib/reference__tt_025C_1v80.lib` | the kit's `dfxtp_1`, `dfrtp_1` and `sdfxtp_1` as we characterise them, for the comparison with the kit's tables |
@@ -56,11 +56,11 @@ A result is looked at with `bistable report`, which prints every table, the runs
 
 Cells are named as in the table above (and `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_1` and `sky130_fd_sc_hd__sdfxtp_1` for the reference), and corners are `tt_025C_1v80` and `tt_025C_1v40`.
 
-A run that is stopped with Ctrl-C, or loses a worker, keeps every finished table entry in the cache, so running the same command again simulates only the rest. A run on part of the grid or of the checks (`--grid`, `--delay-grid`, `--check`, or `--kit-points` for our own cells) is partial. It never replaces the result of a whole run of the same plan, and `bistable liberty` writes a library from it only when asked with `--partial`. Any expected error ends the command with one line naming its cause, and `bistable --debug` prints the traceback as well.
+A run that is stopped with Ctrl-C, or loses a worker, keeps every finished table entry in the cache, so running the same command again simulates only the rest. A run on part of the grid or of the checks (`--grid`, `--delay-grid`, `--check`, or `--kit-points` for our own cells), or with another `--constraint-load` than the plan's 5 fF, is partial. It never replaces the result of a whole run of the same plan, and `bistable liberty` writes a library from it only when asked with `--partial`. Any expected error ends the command with one line naming its cause, and `bistable --debug` prints the traceback as well. A command that fails leaves the file it would have written as it was.
 
 ## Tools it needs
 
-ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Python 3.11 with numpy, scipy, scikit-learn, tqdm and pytest, which `make` installs from PyPI.
+ngspice 45 with libngspice (`BISTABLE_LIBNGSPICE` may name the shared library, and then it must exist), OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Python 3.11 with numpy, scipy, scikit-learn, tqdm and pytest, which `make` installs from PyPI.
 
 ## Sign-off
 
