@@ -79,24 +79,36 @@ def constraint_search(bench, header, check, data_edge, clock_slew, data_slew, vd
             "relaxed_clock_to_q": search.relaxed.clock_to_q}
 
 
-def whole_window_delay(bench, header, clock_slew, load, vdd, output_edge, step):
+def delay_capture(spec, clock_slew, load, vdd, output_edge):
+    """The clock-to-Q capture of the cell's first data-path state, as characterise measures it."""
+    pin, side = plan.delay_states(spec)[0]
+    options = plan.capture_options(spec, pin, side, "setup", output_edge)
+    return Capture("setup", output_edge, clock_slew, clock_to_q.DATA_SLEW, load, vdd, options["side"], options["pin"],
+                   "positive", options["prime"])
+
+
+def whole_window_delay(bench, header, capture, step):
     """Clock-to-Q and transition with one fine step over the whole window and no breakpoints."""
-    capture = Capture("setup", output_edge, clock_slew, clock_to_q.DATA_SLEW, load, vdd)
+    output_edge, clock_slew, load, vdd = capture.data_edge, capture.clock_slew, capture.load, capture.vdd
     offset = capture.relaxed_offset(header)
     return clock_to_q.settled_delay(
         bench, lambda settle: capture_stimulus(capture, offset, header, settle, step=step), capture.primed,
         capture.expected, f"{output_edge} delay at {clock_slew} ns, {load} pF", load, vdd, capture.ready_levels())
 
 
-def delay_pairs(folder, cases):
-    """Each case's paced clock-to-Q beside the whole-window one, and the processor time of each kind of run."""
-    bench, header = open_bench(folder)
+def delay_pairs(folder, cases, cell_name=CELL):
+    """Each case's paced clock-to-Q beside the whole-window one, the processor time of each kind of run, and
+    the paced window's stop against the clock's 50% point."""
+    bench, header = open_bench(folder, cell_name=cell_name)
     found = []
     for clock_slew, load, vdd, output_edge, step in cases:
-        pair = {}
-        for name, run in (("paced", lambda: clock_to_q.clock_to_q(bench, header, clock_slew, load, vdd, output_edge)),
-                          ("whole", lambda: whole_window_delay(bench, header, clock_slew, load, vdd, output_edge,
-                                                               step))):
+        capture = delay_capture(bench.spec, clock_slew, load, vdd, output_edge)
+        stimulus = clock_to_q.paced(capture_stimulus(capture, capture.relaxed_offset(header), header, 1.0), "CLK")
+        (start, _), (end, _) = dict(stimulus.waves)["CLK"][-2:]
+        pair = {"window_after_clock": stimulus.fine[1] - (start + end) / 2}
+        for name, run in (("paced", lambda: clock_to_q.clock_to_q(bench, header, clock_slew, load, vdd, output_edge,
+                                                                  capture.side, capture.pin, capture.prime)),
+                          ("whole", lambda: whole_window_delay(bench, header, capture, step))):
             runs, start = bench.simulated, time.process_time()
             pair[name] = run()
             pair[f"{name}_seconds"] = (time.process_time() - start) / max(1, bench.simulated - runs)

@@ -17,9 +17,10 @@ LIMIT_PS = 0.1
 SMALLEST_LOAD = 0.0005
 LARGEST_LOAD = 0.162058
 CASES = {
-    "fast clock, smallest load, 1.80 V": (0.01, SMALLEST_LOAD, 1.8, 0.001),
-    "slow clock, largest load, 1.80 V": (1.5, LARGEST_LOAD, 1.8, 0.003),
-    "middle clock, 9 fF, 1.40 V": (0.1224745, 0.00900162, 1.4, 0.001),
+    "fast clock, smallest load, 1.80 V": ("bistable__dff_1", 0.01, SMALLEST_LOAD, 1.8, 0.001),
+    "slow clock, largest load, 1.80 V": ("bistable__dff_1", 1.5, LARGEST_LOAD, 1.8, 0.003),
+    "middle clock, 9 fF, 1.40 V": ("bistable__dff_1", 0.1224745, 0.00900162, 1.4, 0.001),
+    "slowest cell, fast clock, smallest load, 1.40 V": ("bistable__dffr_2", 0.01, SMALLEST_LOAD, 1.4, 0.001),
 }
 EDGES = ("rise", "fall")
 
@@ -43,10 +44,16 @@ def step_misses(pair, limit_ps=LIMIT_PS):
 @pytest.fixture(scope="module")
 def pairs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("delay_step")
-    cases = [(*CASES[name][:3], edge, CASES[name][3]) for name in CASES for edge in EDGES]
-    with ProcessPoolExecutor(max_workers=1, mp_context=get_context("spawn")) as pool:
-        found = pool.submit(spice_worker.delay_pairs, str(folder / "worker"), cases).result(timeout=JOB_SECONDS)
-    return dict(zip([(name, edge) for name in CASES for edge in EDGES], found))
+    jobs = {}
+    with ProcessPoolExecutor(max_workers=2, mp_context=get_context("spawn"), max_tasks_per_child=1) as pool:
+        for cell in sorted({case[0] for case in CASES.values()}):
+            names = [name for name, case in CASES.items() if case[0] == cell]
+            cases = [(*CASES[name][1:4], edge, CASES[name][4]) for name in names for edge in EDGES]
+            jobs[cell] = (names, pool.submit(spice_worker.delay_pairs, str(folder / cell), cases, cell))
+        found = {}
+        for names, job in jobs.values():
+            found.update(zip([(name, edge) for name in names for edge in EDGES], job.result(timeout=JOB_SECONDS)))
+    return found
 
 
 @pytest.mark.parametrize("edge", EDGES)
@@ -57,6 +64,9 @@ def test_paced_run_matches_the_whole_window_step(pairs, name, edge):
           f"{(pair['paced'][1] - pair['whole'][1]) * 1e3:+.3f} ps; {pair['paced_seconds']:.3f} s a paced run, "
           f"{pair['whole_seconds']:.3f} s a whole-window run")
     assert step_misses(pair) == []
+
+    # An RC edge passes 80% 0.66 of its 20% to 80% time after 50%, so this bounds Q's 80% crossing.
+    assert pair["paced"][0] + 0.7 * pair["paced"][1] < pair["window_after_clock"]
 
 
 @pytest.mark.parametrize("offset_ps", [0.2, -0.2, 0.11, -0.11])

@@ -3,16 +3,18 @@
 from dataclasses import replace
 
 from bistable.measure.bench import Stimulus, full_ramp
-from bistable.measure.layout import NOMINAL_VDD, Capture, capture_stimulus, clear_stimulus, ready_error
+from bistable.measure.layout import (NOMINAL_VDD, PRIME_WAIT_PER_PF, Capture, capture_stimulus, clear_stimulus,
+                                     ready_error)
 
 DATA_SLEW = 0.01
+SETTLE = 0.5
 SETTLE_TRIES = 4
 
 # Q edges at the smallest loads take about 15 ps, which the 10 ps step of the
 # constraint runs would cross in two samples. These runs keep that step and add
-# breakpoints over the related edge and the Q edge. ngspice takes about four steps
-# between two breakpoints, the longest 0.4 of the gap, so 3.5 ps and 7.5 ps apart
-# give steps of at most 1.4 ps below 10 fF and 3 ps above.
+# breakpoints over the related edge and the Q edge. ngspice restarts at a tenth of
+# its last step after each breakpoint and doubles from there, so it takes about four
+# steps between two, the longest about 0.53 of the gap: 1.9 ps below 10 fF and 4 ps above.
 LIGHT_LOAD = 0.01
 LIGHT_SPACING = 0.0035
 HEAVY_SPACING = 0.0075
@@ -21,7 +23,7 @@ HEAVY_SPACING = 0.0075
 # which comes later on a slow ramp, a heavy load and a low supply
 WINDOW_LEAD = 0.02
 WINDOW_START_SHARE = 0.2
-WINDOW_TAIL = 0.28
+WINDOW_TAIL = 0.32
 WINDOW_TAIL_SHARE = 0.2
 WINDOW_PER_PF = 10.0
 
@@ -47,8 +49,9 @@ def clear_to_q(bench, header, reset, slew, load, vdd):
 
 
 def settled_delay(bench, stimulus_for, primed, expected, what, load, vdd, levels):
-    # Q must finish its edge inside the window, so a slow edge gets a longer one
-    settle = 0.5 + 30.0 * load / vdd
+    # Q must end within 1% of its rail inside the run. The 1% tail of a heavy load lasts
+    # as long as the priming wait, which grows with the load and with (1.8 / VDD) squared.
+    settle = SETTLE + PRIME_WAIT_PER_PF * load * (NOMINAL_VDD / vdd) ** 2
     for _ in range(SETTLE_TRIES):
         result = bench.run(stimulus_for(settle))
         problem = ready_error(result, levels, primed, vdd)
