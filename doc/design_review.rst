@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each row below is a case that broke the plan, with the fix we took and the test or run that covers it. R1 to R12 come from that first review, R13 to R16 from the review of later changes to the plan, R17 to R19 from the second review of the plan, R20 to R27 from the review of the plan as revised after the first cell was built, and R28 to R32 from the review of the rebuilt job control and results rules. A row whose part is not built yet names the part that will cover it, and that part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each row below is a case that broke the plan, with the fix we took and the test or run that covers it. R1 to R12 come from that first review, R13 to R16 from the review of later changes to the plan, R17 to R19 from the second review of the plan, R20 to R27 from the review of the plan as revised after the first cell was built, and R28 to R32 from the review of the rebuilt job control and results rules. Later sections hold the reviews of later changes. A row whose part is not built yet names the part that will cover it, and that part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -320,3 +320,43 @@ The scan flip-flop brought side states that are enumerated from the cell's ``nex
      - low
      - The states measured are named in ``doc/method.rst`` and in the reference library's comments.
      - The reference library written by ``make reference``.
+
+Review of the repairs before the enable and latch cells
+-------------------------------------------------------
+
+This change paces clock-to-Q and clear runs with breakpoints instead of a fine step over their whole window, puts the constraint load and pushout percentage into a result's scope, merges the direct searches and hashes each judged table, and keeps a library in place when its write fails. R62 comes from the review of the revised plan's surrogate and CI budget, with R60 to R64. A fresh reviewer, given only the requirements, the plan and a description of this change, then worked cases through it, ran paced runs of ``bistable__dff_2`` and ``bistable__dffr_2`` against whole-window runs at 1.80 V and 1.40 V (all within 0.044 ps), and found the faults in rows R44 to R47. The scope and claim rules, the merge and the gate, and the order of the failed write held in the reviewer's reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R62
+     - The two-core CI sums to about 46 minutes of runs before set-up, pytest, faults and sign-off once the reset cell's surrogate tables and the other cells' delay tables are in, and the enable and latch cells take it past 60. Some 2,000 clock-to-Q runs of the sample and the reference take about 1 s each, because they step at 1 ps or 3 ps over their whole window.
+     - high
+     - Clock-to-Q and clear runs keep the 10 ps step of the searches and take breakpoints from a zero-amplitude pulse on the ground source over the related edge and the Q edge only. The enable and latch cells enter CI only after this change.
+     - ``tests/test_delay_step.py`` (paced against whole-window runs within 0.1 ps at four points, and a case 0.11 ps off fails) and the two-core ``.ci/run`` quoted in ``doc/method.rst``.
+   * - R44
+     - ``bistable golden --write --from-run`` took the last-interval values from the off-grid rows without looking at their table hash. After a ``make library`` stopped between its characterisation and its direct searches, the old rows would be written as golden values under the new run's identifier.
+     - medium
+     - ``golden.from_run`` compares each row's hash with the hash of the table the run wrote, and refuses the file with one line when they differ.
+     - ``tests/test_golden.py``, with a stale row and with a table changed after its direct searches.
+   * - R45
+     - A clock-to-Q run of a heavy load ended before Q was within 1% of its rail and ran again with twice the time. On ``bistable__dffr_1`` that happened at 9 of 49 rising entries at 1.80 V and 18 of 49 at 1.40 V, so the mean run took 0.34 to 0.46 s of processor time on one core against about 0.3 s intended.
+     - medium
+     - The first run waits 0.5 ns plus 30 ns per pF scaled by (1.8 / VDD)\ :sup:`2`, as the priming does, which covers a 1% tail of 162 fF at 1.40 V.
+     - The time a run of the delay tables before and after, quoted in ``doc/method.rst``.
+   * - R46
+     - The stated longest step inside the window (0.4 of the breakpoint spacing, 1.4 ps and 3 ps) was wrong. The time vectors of paced runs show 1.82 ps and 3.98 ps, because ngspice restarts from a tenth of its last step, not of the gap.
+     - low
+     - The comment and ``doc/method.rst`` give the measured 0.53 of the spacing (1.9 ps and 4 ps). The accuracy was measured with those steps, so the spacing stays.
+     - ``tests/test_delay_step.py``.
+   * - R47
+     - For ``bistable__dffr_2`` at 1.40 V, a 0.01 ns clock slew, 0.5 fF and a rising Q, Q's 80% point fell 1.2 ps after the end of the window. The delay still agreed within 0.018 ps, but nothing tested that corner.
+     - low
+     - The window ends 0.32 ns (scaled by 1.8 / VDD) after the clock's 50% point instead of 0.28 ns.
+     - ``tests/test_delay_step.py`` runs that case and requires Q's 80% point inside the window at every point it runs.

@@ -3,6 +3,7 @@ import json
 import pytest
 
 from bistable import cells, characterise, golden, offgrid, plan
+from bistable.liberty import Table
 
 
 def point(edge, pushout, pass_fail, clock=0.01, data=0.01):
@@ -97,7 +98,7 @@ def test_the_setup_golden_file_does_not_cover_the_reset_cell():
 
 
 # golden points of a scan cell from a product run
-def scan_run(folder, drop=None):
+def scan_run(folder, drop=None, stale=None):
     spec = cells.cell("bistable__sdff_1")
     settings = characterise.default_settings(characterise.header_for(spec), spec=spec)
     axis = list(settings.clock_slews)
@@ -116,8 +117,21 @@ def scan_run(folder, drop=None):
                                   "library_ps": 0.0, "within": True, "table_hash": "0" * 64, "states": {}})
             rows[key]["states"][plan.state_label(table.side)] = 0.5 + number + edge_number
         groups.append(group)
+
+    # the written tables, and the hash of each in its rows, as bistable offgrid stores it
+    written = []
+    for pin_check in {(group["pin"], group["timing_type"]) for group in groups}:
+        largest = characterise._largest_group([group for group in groups
+                                               if (group["pin"], group["timing_type"]) == pin_check])
+        written.append(largest)
+        for edge in golden.EDGES:
+            if largest[f"{edge}_constraint"] is not None:
+                rows[(*pin_check, edge)]["table_hash"] = offgrid.table_hash(
+                    Table(axis, axis, largest[f"{edge}_constraint"]))
+    if stale:
+        rows[stale]["table_hash"] = "0" * 64
     result = {"cell": spec.name, "corner": golden.CORNER, "run_id": "20261220T1100Z-test",
-              "settings": {"constraint_load": 0.005, "degrade_pct": 10.0}, "side_tables": groups, "constraints": [],
+              "settings": {"constraint_load": 0.005, "degrade_pct": 10.0}, "side_tables": groups, "constraints": written,
               "scope": {"plan": "product", "complete": True, "checks": ["setup", "hold"], "constraint_slews": axis,
                         "data_slews": axis, "constraint_load_pf": 0.005, "degrade_pct": 10.0}}
     path = characterise.result_path(spec.name, golden.CORNER, folder, "product")
@@ -241,4 +255,21 @@ def test_golden_points_from_a_run_carry_its_load(tmp_path):
     del result["scope"]["constraint_load_pf"]
     path.write_text(json.dumps(result))
     with pytest.raises(offgrid.OffGridError, match="has no constraint_load_pf in its scope"):
+        golden.from_run(spec.name, tmp_path)
+
+
+def test_golden_points_need_direct_searches_of_the_tables_the_run_wrote(tmp_path):
+    spec = scan_run(tmp_path, stale=("SCE", "hold_rising", "fall"))
+    with pytest.raises(golden.GoldenError, match="SCE hold_rising fall judged another table than the product run"):
+        golden.from_run(spec.name, tmp_path)
+
+
+def test_golden_points_refuse_a_table_changed_after_its_direct_searches(tmp_path):
+    spec = scan_run(tmp_path)
+    path = characterise.result_path(spec.name, golden.CORNER, tmp_path, "product")
+    result = json.loads(path.read_text())
+    (group,) = [group for group in result["constraints"] if (group["pin"], group["timing_type"]) == ("D", "setup_rising")]
+    group["rise_constraint"][2][5] += 0.05
+    path.write_text(json.dumps(result))
+    with pytest.raises(golden.GoldenError, match="D setup_rising rise judged another table"):
         golden.from_run(spec.name, tmp_path)

@@ -5,6 +5,7 @@ import math
 from pathlib import Path
 
 from bistable import cells, characterise, kit, offgrid, plan as plans
+from bistable.liberty import Table
 
 CELL = "bistable__dff_1"
 CORNER = "tt_025C_1v80"
@@ -88,6 +89,10 @@ def from_run(cell_name, folder="build/results", corner_name=CORNER):
     result = characterise.load(spec.name, corner_name, folder, "product")
     load, percent = offgrid.search_settings(result, spec.name, corner_name)
     rows = offgrid.read(offgrid.result_path(spec.name, folder, "product"))
+    written = {(group["pin"], group["timing_type"], edge): Table(group["index_1"], group["index_2"],
+                                                                group[f"{edge}_constraint"])
+               for group in result.get("constraints", []) if group.get("criterion") == "pushout"
+               for edge in EDGES if group.get(f"{edge}_constraint") is not None}
     points = []
     groups = [group for group in result.get("side_tables", []) if group["criterion"] == "pushout"]
     for group in groups:
@@ -111,6 +116,13 @@ def from_run(cell_name, folder="build/results", corner_name=CORNER):
             if value is None:
                 raise GoldenError(f"the product run has no direct search of {spec.name} {group['pin']} "
                                   f"{group['timing_type']} {edge} with {label} at {last[0]:.4g}/{last[1]:.4g} ns")
+
+            # the direct search must have judged the table this run wrote, not one of an earlier run
+            judged = written.get((group["pin"], group["timing_type"], edge))
+            if judged is None or direct[0].get("table_hash") != offgrid.table_hash(judged):
+                raise GoldenError(f"the direct searches of {spec.name} {group['pin']} {group['timing_type']} {edge} "
+                                  f"judged another table than the product run {result['run_id']} wrote; run "
+                                  "bistable offgrid on it again")
             points.append({"pin": group["pin"], "side": group["side"], "check": check, "edge": edge,
                            "clock_slew": last[0], "data_slew": last[1], "pushout_ns": value})
     if not points:
