@@ -29,7 +29,7 @@ def test_next_state_selects_d_or_scd(levels, stored):
 @pytest.mark.parametrize("expression, message", [
     ("(D&!SCE", "unclosed parenthesis|ends too early"),
     ("D & # SCE", "not a Liberty operator"),
-    ("D SCE", "where the expression should end"),
+    ("D SCE)", "where the expression should end"),
     ("", "ends too early"),
 ])
 def test_a_garbled_function_fails(expression, message):
@@ -45,6 +45,14 @@ def test_a_function_needs_every_level():
     with pytest.raises(logic.LogicError, match="not a logic level"):
         function({"D": 1, "SCD": 0, "SCE": 0.5})
     assert logic.Function("A' + B * 1")({"A": 1, "B": 1}) == 1
+
+
+@pytest.mark.parametrize("levels", [{"A": a, "B": b, "C": c} for a in (0, 1) for b in (0, 1) for c in (0, 1)])
+def test_a_space_between_operands_is_and(levels):
+    assert logic.Function("A B")(levels) == logic.Function("A&B")(levels)
+    assert logic.Function("A B | C")(levels) == logic.Function("(A&B) | C")(levels)
+    assert logic.Function("A !B")(levels) == logic.Function("A&!B")(levels)
+    assert logic.Function("A (B | C)")(levels) == logic.Function("A&(B | C)")(levels)
     assert logic.Function("A ^ B")({"A": 1, "B": 1}) == 0
 
 

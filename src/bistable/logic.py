@@ -24,7 +24,7 @@ def tokens(expression):
 
 
 class Function:
-    """A parsed expression in Liberty's order: `!` and postfix `'` negate, then `^`, `&` and `*`, `|` and `+`."""
+    """A parsed expression in Liberty's order: `!` and postfix `'` negate, then `^`, `&`, `*` and a space, `|` and `+`."""
 
     def __init__(self, expression):
         self.expression = expression
@@ -75,7 +75,11 @@ class Function:
         return self._binary("|+", self._and, "or")
 
     def _and(self):
-        return self._binary("&*", self._xor, "and")
+        # Liberty reads two operands side by side, as in "A B", as A & B
+        node = self._binary("&*", self._xor, "and")
+        while self._peek()[0] in ("name", "constant") or self._peek() in (("operator", "("), ("operator", "!")):
+            node = ("and", node, self._binary("&*", self._xor, "and"))
+        return node
 
     def _xor(self):
         return self._binary("^", self._not, "xor")
