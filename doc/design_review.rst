@@ -353,7 +353,7 @@ This change paces clock-to-Q and clear runs with breakpoints instead of a fine s
    * - R46
      - The stated longest step inside the window (0.4 of the breakpoint spacing, 1.4 ps and 3 ps) was wrong. The time vectors of paced runs show 1.82 ps and 3.98 ps, because ngspice restarts from a tenth of its last step, not of the gap.
      - low
-     - The comment and ``doc/method.rst`` give the measured 0.53 of the spacing (1.9 ps and 4 ps). The accuracy was measured with those steps, so the spacing stays.
+     - The comment and ``doc/method.rst`` give the measured 0.53 of the spacing (2.1 ps below 10 fF with the 4 ps spacing that replaced 3.5 ps, and 4 ps above). The accuracy is measured with those steps against the whole-window runs.
      - ``tests/test_delay_step.py``.
    * - R47
      - For ``bistable__dffr_2`` at 1.40 V, a 0.01 ns clock slew, 0.5 fF and a rising Q, Q's 80% point fell 1.2 ps after the end of the window. The delay still agreed within 0.018 ps, but nothing tested that corner.

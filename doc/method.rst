@@ -84,7 +84,7 @@ Each capture run goes through the same steps.
 
 The maximum time step is 10 ps for searches. Against a 1 ps step it moves the relaxed clock-to-Q at the 5 fF load of the searches by 0.47 ps at 1.80 V and 0.09 ps at 1.40 V, and at 50 fF by 0.30 ps and 0.02 ps (``tests/test_engine.py::test_step_error``, 0.1224745 ns slews, run on commit ``5e618e6``). The test holds every case under 0.5 ps, which the 5 fF case at 1.80 V only just meets.
 
-Clock-to-Q and clear runs need a finer step over their edges, because Q edges at the smallest loads last about 15 ps, but ngspice keeps one maximum step for a whole transient. These runs therefore keep the 10 ps step and take breakpoints over a window instead. Every run sets a pulse of zero amplitude on the ground source ``Vvgnd`` (``alter @vvgnd[pulse]``), with a corner every 3.5 ps below 10 fF and every 7.5 ps above, over the window from a fifth of the way up the clock (or RESET_B) ramp to its 50% point plus 0.32 ns x (1.8 / VDD), a fifth of the ramp and 10 ns/pF x load x (1.8 / VDD)\ :sup:`2`. At each breakpoint ngspice restarts at a tenth of its last step and doubles it from there, so it takes about four steps between corners, the longest about 1.9 ps and 4 ps. VGND stays at exactly 0 V. A run without a window (a search or a capacitance run) sets the pulse's only corner 1 ns after its stop, where it sets no breakpoint. ``tests/test_delay_step.py`` runs one search stimulus with the deck's plain DC ground source, with that late pulse, and again after a paced run in the same session, and requires the three waveforms to be equal to the last bit, so the searches are those of the deck before the window.
+Clock-to-Q and clear runs need a finer step over their edges, because Q edges at the smallest loads last about 15 ps, but ngspice keeps one maximum step for a whole transient. These runs therefore keep the 10 ps step and take breakpoints over a window instead. Every run sets a pulse of zero amplitude on the ground source ``Vvgnd`` (``alter @vvgnd[pulse]``), with a corner every 4 ps below 10 fF and every 7.5 ps above, over the window from a fifth of the way up the clock (or RESET_B) ramp to its 50% point plus 0.32 ns x (1.8 / VDD), a fifth of the ramp and 10 ns/pF x load x (1.8 / VDD)\ :sup:`2`. At each breakpoint ngspice restarts at a tenth of its last step and doubles it from there, so it takes about four steps between corners, the longest about 2.1 ps and 4 ps. VGND stays at exactly 0 V. A run without a window (a search or a capacitance run) sets the pulse's only corner 1 ns after its stop, where it sets no breakpoint. ``tests/test_delay_step.py`` runs one search stimulus with the deck's plain DC ground source, with that late pulse, and again after a paced run in the same session, and requires the three waveforms to be equal to the last bit, so the searches are those of the deck before the window.
 
 Before the window, these runs took a 1 ps step below 10 fF and 3 ps above over their whole window. ``tests/test_delay_step.py`` compares the paced run with that whole-window step at a 0.01 ns clock slew and 0.5 fF, at 1.5 ns and 162 fF (both 1.80 V), and at 0.1224745 ns and 9 fF at 1.40 V, for a rising and a falling Q, and holds delay and transition within 0.1 ps. It does the same for ``bistable__dffr_2`` at 0.01 ns, 0.5 fF and 1.40 V, where Q's edge ends latest after the clock among the smallest loads, and requires Q's 80% point to fall inside the window in every case. A clock-to-Q or clear run ends 0.5 ns plus 30 ns per pF of load, scaled by (1.8 / VDD)\ :sup:`2`, after the last ramp, which is the time a heavy load's Q takes to come within 1% of its rail. A run whose Q is not there yet is repeated with twice the time, up to four times.
 

@@ -14,9 +14,9 @@ SETTLE_TRIES = 4
 # constraint runs would cross in two samples. These runs keep that step and add
 # breakpoints over the related edge and the Q edge. ngspice restarts at a tenth of
 # its last step after each breakpoint and doubles from there, so it takes about four
-# steps between two, the longest about 0.53 of the gap: 1.9 ps below 10 fF and 4 ps above.
+# steps between two, the longest about 0.53 of the gap: 2.1 ps below 10 fF and 4 ps above.
 LIGHT_LOAD = 0.01
-LIGHT_SPACING = 0.0035
+LIGHT_SPACING = 0.004
 HEAVY_SPACING = 0.0075
 
 # fine window, ns: from a fifth of the related ramp until Q has finished its edge,
