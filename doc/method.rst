@@ -108,7 +108,7 @@ Searches
 
 Each table entry is one search object, and its runs serve both criteria. It first runs the relaxed point, then bisects for pass-fail to 0.25 ps, then finds the pushout point with a TOMS 748 root finder on clock-to-Q minus its limit to 0.1 ps. Both ends of the pushout bracket are captures, one over and one under the limit, because a failed capture has no clock-to-Q. A bracket starts 10 ps either side of a guess, which is the neighbouring entry of the same row, and widens by doubling. Each criterion may use at most 30 runs. A search that cannot bracket, or runs out of runs, is listed as a bracket error with its reason, and ``bistable liberty`` refuses to write a library that lacks its table. Only a narrow fault build, which measures part of the grid on purpose, writes with ``--partial``, and its file names every table it leaves out.
 
-The Q load of every setup and hold search is 5 fF. We chose it on the kit's nine constraint points of ``dfxtp_1`` at ``tt_025C_1v80``, characterised on the kit's extracted layout at 1.7, 5, 15 and 50 fF in four runs made between 20:26 and 20:38 UTC on 2026-12-19, before the first commit and with a shorter priming wait than today's. The median error against the kit's tables was 10.8%, 10.7%, 11.1% and 11.6%, so the choice hardly matters there, and 5 fF (about three D inputs) also keeps the priming wait short.
+The Q load of every setup and hold search is 5 fF. We chose it on the kit's nine constraint points of ``dfxtp_1`` at ``tt_025C_1v80``, characterised on the kit's extracted layout at 1.7, 5, 15 and 50 fF in four runs made between 20:26 and 20:38 UTC on 2026-12-19, before the first commit and with a shorter priming wait than today's. The median error against the kit's tables was 10.8%, 10.7%, 11.1% and 11.6%, so the choice hardly matters there, and 5 fF (about three D inputs) also keeps the priming wait short. The load and the pushout percentage are recorded in each result's scope, every Liberty cell with setup and hold tables names them in a comment, and ``bistable offgrid`` and ``bistable golden`` search at the load and percentage of the result or golden file they check. The load moves setup by a few ps, within what the gate between grid points allows, so a table searched at another load would pass that gate. A run at another load is therefore partial.
 
 Side states and the clear arc
 -----------------------------
@@ -174,7 +174,9 @@ The cache key of a run is a SHA-256 hash over everything the scalar result depen
    * - the source of the ``measure`` package, the Q load of the searches and the pushout percentage
      - the cached scalars come from our Python measurement code
 
-Before anything is simulated, the command checks every cell and corner name, the grid indices, the PDK files and the cache file, and it locks the results file of each corner, so a second run that would write the same file stops at once. A run on part of the grid or of the checks is partial. It refuses to start where a whole run's results would be replaced, and ``bistable liberty`` writes a library from it only with ``--partial``.
+Before anything is simulated, the command checks every cell and corner name, the grid indices, the PDK files and the cache file, and it locks the results file of each corner, so a second run that would write the same file stops at once. A run on part of the grid or of the checks, or at another constraint load or pushout percentage, is partial. It refuses to start where a whole run's results would be replaced, and ``bistable liberty`` writes a library from it only with ``--partial``. ``bistable liberty`` renders the whole file and checks every left-out table against the pending list before it replaces the old file, so a write that fails leaves the old library as it was, and the file's header counts what it leaves out.
+
+``bistable offgrid`` takes its points from the axes of the result it checks and merges its rows into ``build/results/PLAN/CELL.offgrid.json``, so a run on one corner or one check replaces only the rows of the tables it searched. Each row carries a SHA-256 hash of the whole table it judged, as the writer prints it to ten significant digits, and the gate of the Liberty writer passes a table only when its hash is the judged one, so a table that changed at any entry after its searches is left out. ``make library`` deletes a cell's rows before searching it again.
 
 The product library
 -------------------
