@@ -88,6 +88,26 @@ Clock-to-Q and clear runs need a finer step over their edges, because Q edges at
 
 Before the window, these runs took a 1 ps step below 10 fF and 3 ps above over their whole window. ``tests/test_delay_step.py`` compares the paced run with that whole-window step at a 0.01 ns clock slew and 0.5 fF, at 1.5 ns and 162 fF (both 1.80 V), and at 0.1224745 ns and 9 fF at 1.40 V, for a rising and a falling Q, and holds delay and transition within 0.1 ps. It does the same for ``bistable__dffr_2`` at 0.01 ns, 0.5 fF and 1.40 V, where Q's edge ends latest after the clock among the smallest loads, and requires Q's 80% point to fall inside the window in every case. A clock-to-Q or clear run ends 0.5 ns plus 30 ns per pF of load, scaled by (1.8 / VDD)\ :sup:`2`, after the last ramp, which is the time a heavy load's Q takes to come within 1% of its rail. A run whose Q is not there yet is repeated with twice the time, up to four times.
 
+We compared the two ways on every delay table. The CI sample plan was pointed at all six cells without constraint tables in two scratch clones, one of commit ``b335a59`` (whole-window step) and one of commit ``3053d48`` (window), and each characterised the clock-to-Q, transition, clear and capacitance tables of all six cells at both corners with two workers. The two sets of tables differ by at most 0.076 ps (the clear arc of ``bistable__dffr_2`` at 1.40 V), and the pin capacitances not at all. The same commits then ran the delay-only cells of the real CI sample, ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners, with one worker each, side by side on two cores while the other six ran the product library below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Runs
+     - Time
+     - Time a run
+   * - ``b335a59``, whole-window step
+     - 1,229
+     - 929 s
+     - 0.756 s
+   * - ``3053d48``, window
+     - 1,106
+     - 487 s
+     - 0.440 s
+
+The time a run is the worker's wall time from one table entry to the next, so it includes the capacitance runs and the measurement. The run count fell because a heavy load's first run now waits long enough. Processor time alone, measured run by run over the whole clock-to-Q grid of one side state at both corners in a single process (with eight other simulation processes on the machine's eight cores), had a median of 0.253 s a run for ``bistable__dff_1`` and 0.348 s for ``bistable__dffr_2``, the heaviest cell.
+
 Criteria
 --------
 

@@ -711,13 +711,8 @@ def test_the_gate_leaves_out_a_table_and_names_it(tmp_path, header):
 
 def test_a_clock_axis_longer_than_the_data_axis(tmp_path, header):
     # the scan cells' clock axis has one slew more than their data axis
-    result = complete_result(header, "tt_025C_1v80")
-    data = list(header.slew_axis)
-    clock = sorted(data + [0.825])
-    for constraint in result["constraints"]:
-        constraint.update(index_1=clock, index_2=data, rise_constraint=plane(clock, data, 0.05, -0.02, 0.15),
-                          fall_constraint=plane(clock, data, 0.11, -0.04, 0.35))
-    result["scope"].update(constraint_slews=clock, data_slews=data)
+    result = longer_clock_result(header, "tt_025C_1v80")
+    data, clock = result["scope"]["data_slews"], result["scope"]["constraint_slews"]
     path = write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
     setup = read_library(path).group("cell", "bistable__dff_1").group("pin", "D").all("timing")[0]
     table = setup.all("rise_constraint")[0].table()
