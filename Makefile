@@ -16,7 +16,7 @@ REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_s
 # the CI sample is listed in cells/sample.toml
 SAMPLE = $(shell $(BIN)/python -m bistable.plan $(1))
 
-.PHONY: setup library test unit sample reference extract built signoff pending narrow results clean
+.PHONY: setup library test unit sample reference extract built signoff pending narrow narrow-check results clean
 
 # each step of the CI log starts with its name and the UTC time
 STEP = @echo "== $@ started $$(date -u +%H:%M:%S)"
@@ -129,6 +129,10 @@ narrow: setup
 	$(BISTABLE) --results build/narrow characterise --cell bistable__dff_1 --corner tt_025C_1v80 \
 	  --check setup --kit-points --delay-grid 0 3 6 --cache build/narrow.sqlite --quiet
 	$(BISTABLE) --results build/narrow liberty --cell bistable__dff_1 --corner tt_025C_1v80 --partial --staging
+
+# the swapped-edge fault's check: the narrow build, then a direct search at each of its grid points
+narrow-check: narrow
+	$(BISTABLE) --results build/narrow offgrid --cell bistable__dff_1 --corner tt_025C_1v80 --check setup --where grid
 
 # doc/results.rst from the drive 1 cells of the last product run and the reference comparison
 results: setup
