@@ -235,6 +235,7 @@ def test_a_file_without_a_tolerance_is_held_to_ours(tmp_path):
     ({"constraint_load_pf": 0}, "constraint_load_pf 0, not a positive number"),
     ({"constraint_load_pf": -0.005}, "not a positive number"),
     ({"degrade_pct": float("inf")}, "degrade_pct inf, not a positive number"),
+    ({"degrade_pct": None}, "has no degrade_pct"),
 ])
 def test_a_file_without_a_sound_load_fails(tmp_path, changes, message):
     with pytest.raises(golden.GoldenError, match=message) as caught:

@@ -31,7 +31,7 @@ module bistable__dff_1 (
 `endif
 
     specify
-        (posedge CLK => (Q +: D)) = (0.2604, 0.2398);
+        (posedge CLK => (Q +: D)) = (0.2603, 0.2398);
         $setuphold(posedge CLK, D, 0.0783, -0.0345, notifier);
     endspecify
 

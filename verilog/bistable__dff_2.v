@@ -23,8 +23,15 @@ module bistable__dff_2 (
     always @(posedge CLK)
         Q <= D;
 
+`ifndef SYNTHESIS
+    // #0 lets the clock edge's own update of Q land first, so a setup violation
+    // leaves Q unknown whichever order the simulator runs the two in.
+    always @(notifier)
+        #0 Q <= 1'bx;
+`endif
+
     specify
-        (posedge CLK => (Q +: D)) = (0.2644, 0.2543);
+        (posedge CLK => (Q +: D)) = (0.2644, 0.2542);
         $setuphold(posedge CLK, D, 0.0780, -0.0347, notifier);
     endspecify
 

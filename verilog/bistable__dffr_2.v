@@ -27,10 +27,17 @@ module bistable__dffr_2 (
         else
             Q <= D;
 
+`ifndef SYNTHESIS
+    // #0 lets the clock edge's own update of Q land first, so a setup violation
+    // leaves Q unknown whichever order the simulator runs the two in.
+    always @(notifier)
+        #0 Q <= 1'bx;
+`endif
+
     specify
         (posedge CLK => (Q +: D)) = (0.2826, 0.2673);
         (negedge RESET_B => (Q +: RESET_B)) = (0.1819);
-        $setuphold(posedge CLK, D, 0.0925, -0.0422, notifier);
+        $setuphold(posedge CLK, D &&& RESET_B, 0.0925, -0.0422, notifier);
     endspecify
 
 endmodule

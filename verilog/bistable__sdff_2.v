@@ -25,11 +25,18 @@ module bistable__sdff_2 (
     always @(posedge CLK)
         Q <= SCE ? SCD : D;
 
+`ifndef SYNTHESIS
+    // #0 lets the clock edge's own update of Q land first, so a setup violation
+    // leaves Q unknown whichever order the simulator runs the two in.
+    always @(notifier)
+        #0 Q <= 1'bx;
+`endif
+
     specify
-        (posedge CLK => (Q +: SCE ? SCD : D)) = (0.2648, 0.2546);
-        $setuphold(posedge CLK, D, 0.1275, -0.0708, notifier);
-        $setuphold(posedge CLK, SCD, 0.1288, -0.0693, notifier);
-        $setuphold(posedge CLK, SCE, 0.1385, -0.0543, notifier);
+        (posedge CLK => (Q +: SCE ? SCD : D)) = (0.2648, 0.2545);
+        $setuphold(posedge CLK, D &&& !SCE, 0.1275, -0.0708, notifier);
+        $setuphold(posedge CLK, SCD &&& SCE, 0.1288, -0.0693, notifier);
+        $setuphold(posedge CLK, SCE &&& (D != SCD), 0.1385, -0.0543, notifier);
     endspecify
 
 endmodule

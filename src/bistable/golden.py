@@ -24,13 +24,12 @@ class GoldenError(RuntimeError):
 
 def measure(golden, workers=1, folder="build/run/golden"):
     """Search every point of a golden file in fresh workers with no cache rows, at the file's own
-    constraint load (and pushout percentage, where it gives one)."""
+    constraint load and pushout percentage."""
     spec = cells.cell(golden["cell"])
     corner = golden["corner"]
     load = search_setting(golden, "constraint_load_pf")
     settings = characterise.default_settings(characterise.header_for(spec), load)
-    if "degrade_pct" in golden:
-        settings.degrade_pct = search_setting(golden, "degrade_pct")
+    settings.degrade_pct = search_setting(golden, "degrade_pct")
     tasks = [characterise.Task("constraint", corner, point["check"], point["edge"], point["clock_slew"],
                                (point["data_slew"],), pin=point.get("pin", spec.data),
                                side=point_side(spec, point))
@@ -188,8 +187,7 @@ def read(path):
                           f"{TOLERANCE_PS} ps")
     try:
         search_setting(golden, "constraint_load_pf")
-        if "degrade_pct" in golden:
-            search_setting(golden, "degrade_pct")
+        search_setting(golden, "degrade_pct")
     except GoldenError as error:
         raise GoldenError(f"{path}: {error}") from None
     return golden, TOLERANCE_PS
