@@ -201,7 +201,7 @@ Before anything is simulated, the command checks every cell and corner name, the
 The product library
 -------------------
 
-``make library`` of commit ``9be21d3`` ran from 12:07 to 12:33 UTC on 2026-12-20 in a clean clone, held to six cores with ``taskset`` while part of a two-core CI run (its sample and reference steps) used the other two. It took 25.7 minutes, with no bracket error and no failed delay or capacitance entry, and each cell's results carry its own run identifier (``20261220T1207Z-9be21d3`` for the plain and reset cells, ``1212Z`` for ``bistable__sdff_1`` and ``1216Z`` for ``_2``). Most runs came from the cache. The characterisations of the same cells between 10:14 and 11:46 UTC, on a working tree whose ``measure`` package, engine and netlists were those of the commit, had filled it (the cache key holds their sources and the netlists' bytes, so every hit is a run of this code), and this run simulated only the scan cells' new 0.825 ns clock row, 13,787 runs. The plain and reset cells' tables equal those of the product run of commit ``62a853a`` to the last written digit, so their runs and time a run in the table below are that run's (the summary prints runs found in the cache as 0). The scan cells' runs are those their tables took, in the earlier characterisation and this one together, and their time a run is that of the new clock row. ``bistable offgrid`` then searched every setup and hold table at its three kit grid points and six points between grid points, in every side state, 1,152 searches, and the largest over the states was within 5% or 2 ps of the staging library's lookup at all 720 points, so the gated write left nothing out. ``tests/built`` checked the gate, OpenSTA's check values on two-register paths into every constrained pin of all six cells and the Yosys mapping on the written library, and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 50 of 50 items, logic 24 of 24, arcs 228 of 228). ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken.
+``make library`` of commit ``3053d48``, the first with the window of the clock-to-Q runs, ran from 19:10 to 20:44 UTC on 2026-12-20 in a clean clone from an empty cache, held to six cores with ``taskset`` while the other two ran a CI run of the same code and the before and after comparison of the delay tables above. It took 94 minutes, with no bracket error and no failed delay or capacitance entry, and each cell's results carry its own run identifier (``20261220T1914Z-3053d48`` for ``bistable__dff_1``, ``1918Z``, ``1922Z`` and ``1928Z`` for ``_2`` and the reset cells, ``1957Z`` and ``2029Z`` for the scan cells). The constraint tables of ``bistable__dff_1`` equal those of the committed sample library of the earlier runs at all 648 entries to the last written digit, and the golden points of ``bistable__dffr_1`` and ``bistable__sdff_1`` written from this run equal the committed ones from the runs of ``62a853a`` and ``9be21d3``, so the searches did not move. The clock-to-Q and transition tables of ``bistable__dff_1`` are within 0.074 ps of that sample library. ``bistable offgrid`` then searched every setup and hold table at its three kit grid points and six points between grid points, in every side state, 1,152 searches, and the largest over the states was within 5% or 2 ps of the staging library's lookup at all 720 points, so the gated write left nothing out. ``tests/built`` checked the gate, OpenSTA's check values on two-register paths into every constrained pin of all six cells and the Yosys mapping on the written library, and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 50 of 50 items, logic 24 of 24, arcs 228 of 228). ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken. Its time a run is the mean over searches and delay runs together.
 
 .. list-table::
    :header-rows: 1
@@ -214,78 +214,78 @@ The product library
      - Worst direct search (ps of allowed, clock / data slew in ns)
    * - ``bistable__dff_1``
      - ``tt_025C_1v80``
-     - 5,249
+     - 5,242
      - 10.3 and 5.5
-     - 0.119
+     - 0.123
      - +1.22 of 2.18, setup falling data, 1.25 / 0.038
    * - ``bistable__dff_1``
      - ``tt_025C_1v40``
-     - 5,458
+     - 5,441
      - 10.6 and 5.9
-     - 0.135
+     - 0.132
      - +1.59 of 5.34, setup falling data, 0.825 / 0.038
    * - ``bistable__dff_2``
      - ``tt_025C_1v80``
      - 5,215
      - 10.3 and 5.5
-     - 0.137
+     - 0.109
      - +1.19 of 2.19, setup falling data, 1.25 / 0.038
    * - ``bistable__dff_2``
      - ``tt_025C_1v40``
      - 5,443
      - 10.6 and 5.9
-     - 0.157
+     - 0.118
      - +1.02 of 3.33, setup rising data, 0.825 / 0.038
    * - ``bistable__dffr_1``
      - ``tt_025C_1v80``
-     - 5,275
+     - 5,266
      - 10.3 and 5.4
-     - 0.166
+     - 0.136
      - +1.17 of 2.00, setup falling data, 1.25 / 0.038
    * - ``bistable__dffr_1``
      - ``tt_025C_1v40``
-     - 5,540
+     - 5,522
      - 10.6 and 6.0
-     - 0.193
+     - 0.152
      - +1.11 of 2.52, setup rising data, 0.825 / 0.038
    * - ``bistable__dffr_2``
      - ``tt_025C_1v80``
      - 5,262
      - 10.3 and 5.4
-     - 0.180
+     - 0.143
      - +1.15 of 2.00, setup falling data, 1.25 / 0.038
    * - ``bistable__dffr_2``
      - ``tt_025C_1v40``
      - 5,537
      - 10.6 and 6.1
-     - 0.181
+     - 0.178
      - +1.10 of 2.52, setup rising data, 0.825 / 0.038
    * - ``bistable__sdff_1``
      - ``tt_025C_1v80``
-     - 34,595
+     - 34,567
      - 10.3 and 5.5
-     - 0.178
+     - 0.137
      - -1.28 of 2.24, hold falling data, 1.25 / 0.038
    * - ``bistable__sdff_1``
      - ``tt_025C_1v40``
-     - 36,177
+     - 36,109
      - 10.6 and 6.0
-     - 0.175
+     - 0.161
      - +1.24 of 2.00, setup falling data, 1.25 / 0.038
    * - ``bistable__sdff_2``
      - ``tt_025C_1v80``
      - 34,502
      - 10.3 and 5.4
-     - 0.205
+     - 0.149
      - -1.22 of 2.23, hold falling data, 1.25 / 0.038
    * - ``bistable__sdff_2``
      - ``tt_025C_1v40``
      - 36,106
      - 10.6 and 6.0
-     - 0.226
+     - 0.170
      - +2.11 of 3.46, setup rising data, 1.25 / 0.038
 
-The plain and reset cells have four constraint tables a corner (setup and hold, rising and falling data) of 81 entries, the clock-to-Q arc's four tables and, for the reset cells, the clear arc's two. The scan cells have twelve written constraint tables a corner of 90 entries, each the largest of two measured tables, and the clock-to-Q arc's four. The values of ``bistable__dff_1`` equal those of the earlier runs ``20261219T2141Z-850bc16`` and ``20261220T0129Z-c8a1ac0`` to the last written digit. ``doc/results.rst`` holds every table of the two drive 1 cells under both criteria, and ``bistable report`` prints any of them from ``build/results/product``. Three entries of each pushout table give their shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
+The plain and reset cells have four constraint tables a corner (setup and hold, rising and falling data) of 81 entries, the clock-to-Q arc's four tables and, for the reset cells, the clear arc's two. The scan cells have twelve written constraint tables a corner of 90 entries, each the largest of two measured tables, and the clock-to-Q arc's four. ``doc/results.rst`` holds every table of the two drive 1 cells under both criteria, and ``bistable report`` prints any of them from ``build/results/product``. Three entries of each pushout table give their shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
 
 .. list-table::
    :header-rows: 1
@@ -327,9 +327,9 @@ The plain and reset cells have four constraint tables a corner (setup and hold, 
      - -28.5, -37.8, -151.4
      - -40.5, -49.0, -173.1
 
-The reset cell needs more setup than ``bistable__dff_1``, because the master's NOR, with its two PMOS devices in series, drives ``master_b`` more slowly than an inverter does. Its clear takes 81.3 ps at a 0.01 ns RESET_B slew and 0.5 fF, 169.8 ps at 0.1224745 ns and 9.4 fF, and 993.4 ps at 1.5 ns and 175 fF at 1.80 V.
+The reset cell needs more setup than ``bistable__dff_1``, because the master's NOR, with its two PMOS devices in series, drives ``master_b`` more slowly than an inverter does. Its clear takes 81.3 ps at a 0.01 ns RESET_B slew and 0.5 fF, 169.8 ps at 0.1224745 ns and 9.4 fF, and 993.3 ps at 1.5 ns and 175 fF at 1.80 V.
 
-The scan cell needs more setup on D than ``bistable__dff_1`` and holds less, because ``data_b`` is driven through two devices in series and carries four drains. Its clock-to-Q at 0.1224745 ns and 9 fF, the slowest of its four states, is 260.5 ps (rising Q) and 239.9 ps (falling Q) at 1.80 V, within 0.2 ps of ``bistable__dff_1``'s 260.4 ps and 239.8 ps, since the master, slave and output are the same. SCD is within a few ps of D, since its branch of the mux is the same. SCE is another matter. With D = 1 and SCD = 0 a rising SCE must turn a stored 1 into a 0, and with D = 0 and SCD = 1 a stored 0 into a 1, and the two states set different entries of the same table.
+The scan cell needs more setup on D than ``bistable__dff_1`` and holds less, because ``data_b`` is driven through two devices in series and carries four drains. Its clock-to-Q at 0.1224745 ns and 9 fF, the slowest of its four states, is 260.4 ps (rising Q) and 239.8 ps (falling Q) at 1.80 V, within 0.1 ps of ``bistable__dff_1``'s 260.3 ps and 239.8 ps, since the master, slave and output are the same. SCD is within a few ps of D, since its branch of the mux is the same. SCE is another matter. With D = 1 and SCD = 0 a rising SCE must turn a stored 1 into a 0, and with D = 0 and SCD = 1 a stored 0 into a 1, and the two states set different entries of the same table.
 
 .. list-table:: ``bistable__sdff_1`` at ``tt_025C_1v80``, largest over the side states (ps)
    :header-rows: 1
