@@ -304,7 +304,7 @@ The scan flip-flop brought side states that are enumerated from the cell's ``nex
      - The two-core CI time with the scan cell in the sample was not measured. Estimated from the last measurement, it came to 47 to 50 minutes against the 50 allowed. The plan's count of 44 tables a drive and corner is 48 (24, 12 and three times 4), about 257,000 runs for the full library rather than 245,000.
      - medium
      - The clean clone's two-core ``.ci/run`` is measured and quoted with its step times in ``doc/method.rst``, and the product run's figures with it. It took 53.4 minutes, so the estimate held and the 50 minutes are missed. The miss stands on ``signoff/pending`` with its cause (some 2,000 clock-to-Q runs at about 1 s each) and the fix, a coarser step before the measured edge, which needs the whole product library run again.
-     - The two-core ``.ci/run`` of commit ``b0504a6`` quoted in ``doc/method.rst``, and ``brief:ci:two_core_time`` on ``signoff/pending``.
+     - The two-core ``.ci/run`` of commit ``b0504a6`` (53.4 minutes), and after the breakpoint window of the clock-to-Q runs that of commit ``b58497b`` (39.1 minutes), both quoted in ``doc/method.rst``. The row ``brief:ci:two_core_time`` stood on ``signoff/pending`` between the two.
    * - R41
      - ``signoff/bistable.toml`` and ``signoff/library.toml`` named the scan cells before their Verilog models, the golden file, the sample entry and the sample Liberty copies existed.
      - low

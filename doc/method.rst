@@ -106,7 +106,7 @@ We compared the two ways on every delay table. The CI sample plan was pointed at
      - 487 s
      - 0.440 s
 
-The time a run is the worker's wall time from one table entry to the next, so it includes the capacitance runs and the measurement. The run count fell because a heavy load's first run now waits long enough. Processor time alone, measured run by run over the whole clock-to-Q grid of one side state at both corners in a single process (with eight other simulation processes on the machine's eight cores), had a median of 0.253 s a run for ``bistable__dff_1`` and 0.348 s for ``bistable__dffr_2``, the heaviest cell.
+The time a run is the worker's wall time from one table entry to the next, so it includes the capacitance runs and the measurement. The run count fell because a heavy load's first run now waits long enough. Processor time alone was measured run by run over the whole clock-to-Q grid of one side state at both corners (196 runs), one process a cell and four at a time on the machine's eight cores, on commit ``b58497b``. The median run took 0.238 s for ``bistable__dff_1``, 0.304 s for ``bistable__sdff_1``, 0.314 s for ``bistable__dffr_1`` and 0.315 s for ``bistable__dffr_2``, against under 0.3 s asked, so the three larger cells miss it by up to 5% and stand on ``signoff/pending``. A 20 ps maximum step outside the window would have cut the runs further, but it aborted a run of ``bistable__dffr_1`` with a time step too small, as the two-register path deck's runs do when the step grid lands just short of a source corner.
 
 Criteria
 --------
@@ -396,11 +396,11 @@ The drive 2 cells are faster at heavy loads, as a sense check that would catch s
 The CI sample
 -------------
 
-CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 63,900, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T0835Z-62a853a``, and ``tests/cases/golden_sdff_1.json`` in the same way from the product run ``20261220T1212Z-9be21d3``. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell and 48 for the scan cell. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
+CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 63,900, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T1922Z-3053d48``, and ``tests/cases/golden_sdff_1.json`` in the same way from the product run ``20261220T1957Z-3053d48``. Their values equal those the files held from the runs of ``62a853a`` and ``9be21d3``, and each file states the Q load and pushout percentage of its searches, which ``bistable golden`` uses. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell and 48 for the scan cell. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
 
-A clean clone's ``.ci/run`` of commit ``b0504a6``, held to two cores with ``taskset`` and an empty HOME on an otherwise idle machine, passed in 53.4 minutes, over the 50 minutes that the plan allows on two cores. Its steps took 0.7 minutes to set up, 6.4 for the unit tests, 23.7 for the sample (11.0 to characterise ``bistable__dff_1`` with 10,707 runs, 3.0 for the 333 delay runs of ``bistable__dffr_1``, 7.0 for the 896 of ``bistable__sdff_1``, and 2.6 for the direct searches and the writes), 13.1 for the extraction and the three reference cells (9.0 for the 3,375 runs of ``sdfxtp_1``), 6.1 for the golden points (8 and 48) and the checks on the built libraries, and 3.3 for sign-off. Commit ``62a853a`` took 35.1 minutes while a product run used the other six cores. Most of what the scan cell added is clock-to-Q runs. Such a run takes a 1 ps step below 10 fF and 3 ps above over its whole window, about 1 s of processor time against 0.13 s for a search run, and the sample and the reference now hold some 2,000 of them. A coarser step before the measured edge would cut them, but it changes the ``measure`` package and so the whole product library must be run again, which this change did not do. The miss stands on ``signoff/pending``.
+A clean clone's ``.ci/run`` of commit ``b58497b``, held to two cores with ``taskset`` and an empty HOME on an otherwise idle machine (the eight-core machine of this project's sessions), passed in 39.1 minutes, within the 50 minutes that the plan allows on two cores. Its steps took 0.5 minutes to set up, 5.4 for the unit tests, 15.8 for the sample (9.8 to characterise ``bistable__dff_1`` with 10,683 runs, 1.4 for the 306 delay runs of ``bistable__dffr_1``, 3.0 for the 800 of ``bistable__sdff_1``, and 1.6 for the direct searches, the writes and the extraction), 8.6 for the three reference cells (5.7 for the 3,311 runs of ``sdfxtp_1``), 5.7 for the golden points (8 and 48) and the checks on the built libraries, and 3.1 for sign-off, of which the three faults took 2.2. The run of commit ``b0504a6`` on the same machine took 53.4 minutes, with 3.0 and 7.0 minutes for the delay runs of the reset and scan cells and 9.0 for ``sdfxtp_1``. Most of the difference is the window of the clock-to-Q runs described under Testbench, and the rest the heavy loads' runs that no longer repeat.
 
-The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit ``b0504a6`` and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
+The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit ``b58497b`` and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
 
 .. list-table::
    :header-rows: 1
@@ -453,7 +453,7 @@ The kit's ``sky130_fd_sc_hd__dfxtp_1``, ``sky130_fd_sc_hd__dfrtp_1`` and ``sky13
 
 The constraint tables of ``sdfxtp_1`` take one side state for D (SCD = 0, SCE = 0) and one for SCD (D = 0, SCE = 1), and both states for SCE, with the larger written. The kit's tables carry no ``when``, so they must hold in every state, and its SCE tables lie by the larger state. At clock and data slews of 0.01 ns and 1.80 V our searches of the kit's extracted ``sdfxtp_1`` gave an SCE setup (rising) of 274.8 ps with D = 1 and SCD = 0 and 143.6 ps with D = 0 and SCD = 1, against the kit's 259.6 ps, and an SCE hold of -81.7 ps with D = 0 and SCD = 1 and -154.0 ps with the other state, against the kit's -81.0 ps (the side tables of the reference run below, in ``build/results/product/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.json``). For D and SCD the other data input moves any entry of our own ``bistable__sdff_1`` by at most 0.3 ps in the product run below, against 86 to 227 ps for SCE, so one state stands for both there.
 
-In the clean clone's ``.ci/run`` of commit ``b0504a6`` (runs ``20261220T1310Z-b0504a6``, ``1312Z`` and ``1321Z``) the median errors against the kit's tables were as follows. The figures of ``dfxtp_1`` and ``dfrtp_1`` are the same as in the runs of commit ``62a853a``.
+In the clean clone's ``.ci/run`` of commit ``b58497b`` (runs ``20261220T2119Z-b58497b``, ``2121Z`` and ``2126Z``) the median errors against the kit's tables were as follows. The delay and constraint medians are those of the run of commit ``b0504a6`` before the window, and the slew medians are up to 0.2 points above theirs (7.3% against 7.1% together), since the window moves a transition by up to 0.076 ps.
 
 .. list-table::
    :header-rows: 1
@@ -471,10 +471,10 @@ In the clean clone's ``.ci/run`` of commit ``b0504a6`` (runs ``20261220T1310Z-b0
      - 3.3% of 343
      - 10%, with slews
    * - slew
-     - 8.2% of 98
-     - 7.2% of 147
+     - 8.3% of 98
+     - 7.3% of 147
      - 5.3% of 98
-     - 7.1% of 343
+     - 7.3% of 343
      - 10%, with delays
    * - setup and hold, pushout
      - 10.7% of 36
@@ -483,4 +483,4 @@ In the clean clone's ``.ci/run`` of commit ``b0504a6`` (runs ``20261220T1310Z-b0
      - 11.3% of 180
      - 20% for the class, see below
 
-The constraint median misses 10%, and the reason is measured. From a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grows 28.7 ps more than ngspice gives on the kit's own extracted layout of ``dfxtp_1`` (28.1 ps for ``dfrtp_1`` and 28.3 ps for ``sdfxtp_1``, mean of rise and fall at the smallest load), as if the kit's cells saw the clock later on a slow ramp. The same lateness moves the kit's setup down and its hold up as the clock slows. For ``dfxtp_1`` at a 0.01 ns clock slew our pushout setup is 7 to 46 ps above the kit's and our hold 2 ps below to 20 ps above it, and at 1.5 ns our setup is 22 to 71 ps above and our hold 10 to 33 ps below. Taking that drift out of our entries (setup minus, hold plus the drift at each clock slew) brings the median to 7.7% for ``dfxtp_1``, 8.7% for ``dfrtp_1`` and 10.1% for ``sdfxtp_1``. ``make results`` computes these figures from the sign-off command's comparison file into ``doc/results.rst``. The Q load of the searches does not explain it, since 1.7 to 50 fF gave 10.7% to 11.6% for ``dfxtp_1``. The constraint class therefore has a median bound of 20%, twice the 10% for extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml``, which the sign-off command judges over the three cells together.
+The constraint median misses 10%, and the reason is measured. From a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grows 28.7 ps more than ngspice gives on the kit's own extracted layout of ``dfxtp_1`` (28.0 ps for ``dfrtp_1`` and 28.3 ps for ``sdfxtp_1``, mean of rise and fall at the smallest load), as if the kit's cells saw the clock later on a slow ramp. The same lateness moves the kit's setup down and its hold up as the clock slows. For ``dfxtp_1`` at a 0.01 ns clock slew our pushout setup is 7 to 46 ps above the kit's and our hold 2 ps below to 20 ps above it, and at 1.5 ns our setup is 22 to 71 ps above and our hold 10 to 33 ps below. Taking that drift out of our entries (setup minus, hold plus the drift at each clock slew) brings the median to 7.7% for ``dfxtp_1``, 8.7% for ``dfrtp_1`` and 10.1% for ``sdfxtp_1``. ``make results`` computes these figures from the sign-off command's comparison file into ``doc/results.rst``. The Q load of the searches does not explain it, since 1.7 to 50 fF gave 10.7% to 11.6% for ``dfxtp_1``. The constraint class therefore has a median bound of 20%, twice the 10% for extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml``, which the sign-off command judges over the three cells together.
