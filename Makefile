@@ -89,8 +89,10 @@ sample: setup
 	done
 	$(BISTABLE) report --plan sample $(foreach cell,$(call SAMPLE,cells),--cell $(cell)) $(CORNER_FLAGS)
 
-extract:
+# the kit counterparts' extracted netlists, with sa and sb from the kit's layout
+extract: setup
 	signoff extract signoff/reference.toml
+	$(BISTABLE) stress annotate
 
 # kit counterparts on their extracted layout, at the nominal corner; constraints
 # on the kit's own three slews
@@ -102,6 +104,8 @@ reference: setup extract
 	done
 	$(BISTABLE) liberty $(foreach cell,$(REFERENCE_CELLS),--cell $(cell)) --corner tt_025C_1v80
 	$(BISTABLE) report $(foreach cell,$(REFERENCE_CELLS),--cell $(cell)) --corner tt_025C_1v80
+	# the stress rule of our own netlists, against the layout on these cells
+	$(BISTABLE) stress check --cache $(CACHE) $(WORKER_FLAG) --output build/stress_check.txt
 
 # golden points of the sample cells without constraint tables, then the checks of the built library
 built: setup

@@ -37,6 +37,11 @@ class CellSpec:
         """Our own cells carry an estimate; a kit cell's area comes from the kit's LEF."""
         return self.area if self.area is not None else kit.lef_area(self.name)
 
+    def data_inputs(self):
+        """The pins whose level is stored: D, and the scan input of a scan cell."""
+        return tuple(dict.fromkeys([self.data] + [pin for pin, kind in self.pin_types.items()
+                                                  if kind in ("data", "scan_in")]))
+
     def ports(self):
         """Port names of the subcircuit, in order, read from the netlist."""
         if not self.netlist.exists():
@@ -82,9 +87,13 @@ CELLS = {
 }
 
 # A kit cell is checked on the kit's three slews and, for its constraint tables, in
-# the first side state only.
+# the first side state only. Its netlist is the one that signoff extract writes, with
+# sa and sb from the kit's layout (bistable stress annotate).
+ANNOTATED = ROOT / "build" / "annotated"
+
+
 def _kit(name, **options):
-    return CellSpec(name=name, netlist=ROOT / "build" / "extracted" / f"{name}.spice", counterpart=name,
+    return CellSpec(name=name, netlist=ANNOTATED / f"{name}.spice", counterpart=name,
                     library="reference", constraint_grid="kit", side_states="first", **options)
 
 

@@ -126,11 +126,11 @@ def header_for(spec):
 class Worker:
     """One ngspice session holding the cell's testbench, measuring tasks that the pool hands it."""
 
-    def __init__(self, cell_name, corner_name, settings, rows, folder):
+    def __init__(self, spec, corner_name, settings, rows, folder):
         from bistable.spice.engine import Session
 
         os.environ["OMP_NUM_THREADS"] = "1"
-        spec = cells.cell(cell_name)
+        cell_name = spec.name
         self.header = header_for(spec)
         self.settings = settings
         corner = kit.corner(corner_name)
@@ -277,8 +277,9 @@ def check_corners(corner_names):
 
 
 def characterise(cell_name, corner_names, cache, workers=None, progress=None, settings=None, folder="build/run",
-                 plan_name="product"):
-    spec = cells.cell(cell_name)
+                 plan_name="product", spec=None):
+    """One cell's results; spec, when given, is the cell with another netlist, for a study."""
+    spec = spec or cells.cell(cell_name)
     corners = check_corners(list(corner_names))
     header = header_for(spec)
     planned = default_settings(header, spec=spec, plan_name=plan_name)
@@ -304,7 +305,7 @@ def measure(spec, corner, tasks, settings, cache, workers, progress=None, folder
             progress(event)
 
     store = (lambda new_rows: cache.store(prefix, new_rows)) if cache is not None else None
-    entries, failures = pool.run(tasks, Worker, (spec.name, corner.name, settings, rows, folder), workers,
+    entries, failures = pool.run(tasks, Worker, (spec, corner.name, settings, rows, folder), workers,
                                  note, store)
     return {"entries": entries, "failures": failures, "counts": counts}
 

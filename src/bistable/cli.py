@@ -12,6 +12,7 @@ from bistable import cells, characterise, golden, kit, offgrid, pending, plan as
 from bistable.liberty.writer import render_library, replace_file
 from bistable.spice import pool
 from bistable.spice.cache import Cache
+from bistable.stress import check as stress_check, netlist as stress_netlist, rule as stress_rule
 
 LIBRARY_FOLDER = Path("build/lib")
 STAGING_FOLDER = LIBRARY_FOLDER / "staging"
@@ -315,6 +316,88 @@ def command_report(arguments):
 
 # errors
 
+def command_stress(arguments):
+    return STRESS_ACTIONS[arguments.action](arguments)
+
+
+def stress_annotate(arguments):
+    """The extracted netlist of each kit cell, with sa and sb from its layout."""
+    for name in arguments.cell or sorted(cells.REFERENCE_CELLS):
+        spec = cells.cell(name)
+        if spec.library != "reference":
+            raise UsageError(f"{name} has no layout; bistable stress own gives our cells their sa and sb")
+        source = stress_check.EXTRACTED / f"{name}.spice"
+        if not source.exists():
+            raise FileNotFoundError(f"{source} is missing; make extract writes it")
+        text = source.read_text()
+        values = stress_netlist.layout_values(name, source)
+        annotated = stress_netlist.annotate(text, values)
+        stress_netlist.check(annotated)
+        replace_file(spec.netlist, annotated)
+        print(f"wrote {spec.netlist}: sa and sb of {len(values)} devices from the layout of {name}")
+    return 0
+
+
+def stress_derive(arguments):
+    """The rule table from the reference cells' layouts."""
+    samples = []
+    for name in sorted(cells.REFERENCE_CELLS):
+        source = stress_check.EXTRACTED / f"{name}.spice"
+        if not source.exists():
+            raise FileNotFoundError(f"{source} is missing; make extract writes it")
+        samples.append((source.read_text(), cells.cell(name).data_inputs(),
+                        stress_netlist.read_layout(name, source)["devices"]))
+    table = stress_rule.derive(samples)
+    output = arguments.output or arguments.rule
+    replace_file(output, stress_rule.render(table, sorted(cells.REFERENCE_CELLS)))
+    print(f"wrote {output}")
+    return 0
+
+
+def stress_own(arguments):
+    """Our own netlists with the rule's sa and sb, or a check that they carry them."""
+    table = stress_rule.load(arguments.rule)
+    stale = []
+    for name in arguments.cell or sorted(cells.CELLS):
+        spec = cells.cell(name)
+        if spec.library == "reference":
+            raise UsageError(f"{name} is a kit cell; bistable stress annotate reads its sa and sb from its layout")
+        text = spec.netlist.read_text()
+        bare = stress_netlist.strip(text)
+        annotated = stress_netlist.annotate(bare, stress_rule.values(bare, table, spec.data_inputs()))
+        stress_netlist.check(annotated)
+        if annotated == text:
+            continue
+        if arguments.check:
+            stale.append(name)
+        else:
+            replace_file(spec.netlist, annotated)
+            print(f"wrote {spec.netlist}")
+    if stale:
+        raise UsageError(f"sa and sb of {', '.join(stale)} differ from the rule's; bistable stress own writes them")
+    return 0
+
+
+def stress_rule_check(arguments):
+    kit.check_installed()
+    names = arguments.cell or sorted(cells.REFERENCE_CELLS)
+    compared = stress_check.run(names, Cache(arguments.cache), arguments.workers, folder=arguments.run_folder,
+                                table=stress_rule.load(arguments.rule))
+    lines, failed = stress_check.report(compared)
+    print("\n".join(lines))
+    if arguments.output:
+        replace_file(arguments.output, "\n".join(lines + failed) + "\n")
+    if failed:
+        for line in failed:
+            print(line)
+        raise stress_check.CheckError(f"the stress rule misses the layout at {len(failed)} entries, first: {failed[0]}")
+    print("every entry within its bound")
+    return 0
+
+
+STRESS_ACTIONS = {"annotate": stress_annotate, "derive": stress_derive, "own": stress_own, "check": stress_rule_check}
+
+
 def expected(error):
     """Errors of our own, of files and of the cache, which a user can act on from their message."""
     module = type(error).__module__
@@ -419,6 +502,19 @@ def parser():
     between.add_argument("--keep-going", action="store_true",
                          help="exit 0 on a miss; the gated library then leaves the missed table out")
     between.set_defaults(handler=command_offgrid)
+
+    stress = commands.add_parser("stress", help="sa and sb: from the kit's layouts, by the rule, and the rule's check")
+    stress.add_argument("action", choices=sorted(STRESS_ACTIONS),
+                        help="annotate: kit cells from their layout; derive: the rule from the kit's layouts; "
+                             "own: our netlists by the rule; check: the rule against the layout on the kit cells")
+    stress.add_argument("--cell", action="append", help="cell, repeatable (default: every cell the action takes)")
+    stress.add_argument("--rule", default=str(stress_rule.RULE_FILE), help="rule table (default cells/stress_rule.toml)")
+    stress.add_argument("--output", help="derive: the rule table to write; check: a report file")
+    stress.add_argument("--check", action="store_true", help="own: fail if a netlist differs from the rule, write nothing")
+    stress.add_argument("--cache", default="build/cache.sqlite", help="check: SQLite run cache")
+    stress.add_argument("--workers", type=int, default=None, help="check: worker processes")
+    stress.add_argument("--run-folder", default="build/run", help="check: where each worker keeps its run folder")
+    stress.set_defaults(handler=command_stress)
 
     model = commands.add_parser("verilog", help="write functional Verilog with specify values from a library")
     model.add_argument("--cell", action="append", required=True, help="cell to write, repeatable")

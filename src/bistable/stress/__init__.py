@@ -1,0 +1,1 @@
+"""Layout-dependent stress: sa and sb of every device."""
