@@ -16,7 +16,7 @@ REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_s
 # the CI sample is listed in cells/sample.toml
 SAMPLE = $(shell $(BIN)/python -m bistable.plan $(1))
 
-.PHONY: setup library test unit sample reference extract built signoff pending narrow narrow-check results clean
+.PHONY: setup library test unit sample reference extract built signoff pending narrow narrow-check stress-narrow-check results clean
 
 # each step of the CI log starts with its name and the UTC time
 STEP = @echo "== $@ started $$(date -u +%H:%M:%S)"
@@ -126,6 +126,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# the single-finger stress fault's check: the rule against the layout on dfxtp_1's clock-to-Q at
+# 1.40 V, where the stress terms move delays most
+stress-narrow-check: setup extract
+	$(BISTABLE) stress check --cell sky130_fd_sc_hd__dfxtp_1 --delays-only --corner tt_025C_1v40 \
+	  --cache $(CACHE) $(WORKER_FLAG)
 
 # narrow build for fault runs: setup of one cell on the kit's 3 by 3 points, one corner, empty cache
 narrow: setup

@@ -59,6 +59,14 @@ def test_stepped_edge_gives_the_width_average(hand):
     assert device["sb"] == pytest.approx(1.05)
 
 
+def test_diffusion_that_stops_at_the_gate_counts_as_zero(hand):
+    device = one_device(hand, "narrow")
+    assert (device["w"], device["l"]) == (0.64, 0.15)
+    assert device["sa"] == pytest.approx(effective([(0.42, 0.5), (0.22, 0.0)]), abs=1e-4)
+    assert device["sa"] == pytest.approx(0.0997, abs=1e-4)
+    assert device["sb"] == pytest.approx(1.35)
+
+
 def test_shared_strip_gives_each_gate_its_own_distances(hand):
     found = sorted(netlist.read_layout("shared", gds=hand)["devices"], key=lambda device: device["x"])
     assert [(device["sa"], device["sb"]) for device in found] == [
@@ -382,3 +390,42 @@ def test_interpreter_has_klayout():
     run = subprocess.run([netlist.interpreter(), "-c", "import klayout.db"], capture_output=True,
                          env=dict(os.environ))
     assert run.returncode == 0
+
+
+def test_committed_rule_is_what_the_kit_layouts_give(tmp_path):
+    folder = tmp_path / "extracted"
+    names = sorted(cells.REFERENCE_CELLS)
+    subprocess.run(["signoff", "extract", "signoff/reference.toml", *names, "--to", str(folder),
+                    "--out", str(tmp_path / "log")], cwd=ROOT, check=True, capture_output=True)
+    samples = []
+    for name in names:
+        path = folder / f"{name}.spice"
+        samples.append((path.read_text(), cells.cell(name).data_inputs(),
+                        netlist.read_layout(name, path)["devices"]))
+    assert rule.render(rule.derive(samples), names) == rule.RULE_FILE.read_text()
+
+
+# the command
+
+def test_own_netlists_pass_the_command_check(capsys):
+    from bistable import cli
+    assert cli.main(["stress", "own", "--check"]) == 0
+
+
+def test_a_netlist_off_the_rule_fails_the_command_check(tmp_path, monkeypatch, capsys):
+    from bistable import cli
+    spec = cells.cell("bistable__dff_1")
+    copy = tmp_path / "bistable__dff_1.spice"
+    copy.write_text(spec.netlist.read_text().replace("sa=0.2616", "sa=0.29", 1))
+    monkeypatch.setitem(cells.CELLS, "bistable__dff_1", replace(spec, netlist=copy))
+    before = copy.read_text()
+    assert cli.main(["stress", "own", "--check", "--cell", "bistable__dff_1"]) == 1
+    assert capsys.readouterr().err.strip() == ("bistable: sa and sb of bistable__dff_1 differ from the rule's; "
+                                               "bistable stress own writes them")
+    assert copy.read_text() == before
+
+
+def test_annotate_refuses_our_own_cell(capsys):
+    from bistable import cli
+    assert cli.main(["stress", "annotate", "--cell", "bistable__dff_1"]) == 1
+    assert capsys.readouterr().err.count("\n") == 1

@@ -381,9 +381,11 @@ def stress_own(arguments):
 def stress_rule_check(arguments):
     kit.check_installed()
     names = arguments.cell or sorted(cells.REFERENCE_CELLS)
+    characterise.check_corners([arguments.corner])
     compared = stress_check.run(names, Cache(arguments.cache), arguments.workers, folder=arguments.run_folder,
-                                table=stress_rule.load(arguments.rule))
-    lines, failed = stress_check.report(compared)
+                                table=stress_rule.load(arguments.rule), corner=arguments.corner,
+                                delays_only=arguments.delays_only)
+    lines, failed = stress_check.report(compared, arguments.corner)
     print("\n".join(lines))
     if arguments.output:
         replace_file(arguments.output, "\n".join(lines + failed) + "\n")
@@ -514,6 +516,9 @@ def parser():
     stress.add_argument("--cache", default="build/cache.sqlite", help="check: SQLite run cache")
     stress.add_argument("--workers", type=int, default=None, help="check: worker processes")
     stress.add_argument("--run-folder", default="build/run", help="check: where each worker keeps its run folder")
+    stress.add_argument("--corner", default=stress_check.CORNER, help=f"check: corner ({corners}; default "
+                                                                        f"{stress_check.CORNER})")
+    stress.add_argument("--delays-only", action="store_true", help="check: clock-to-Q and transitions only")
     stress.set_defaults(handler=command_stress)
 
     model = commands.add_parser("verilog", help="write functional Verilog with specify values from a library")

@@ -50,11 +50,13 @@ def rule_netlist(cell_name, table, inputs, folder=RULE_FOLDER):
     return path
 
 
-def study_settings(spec):
+def study_settings(spec, delays_only=False):
     header = characterise.header_for(spec)
     settings = characterise.default_settings(header, spec=spec)
     settings.delay_slews = tuple(header.delay_index_1[index] for index in DELAY_POINTS)
     settings.delay_loads = tuple(header.delay_index_2[index] for index in DELAY_POINTS)
+    if delays_only:
+        settings.checks = ()
     return settings
 
 
@@ -109,25 +111,27 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row[3] - row[2]) / row[4])
 
 
-def run(cell_names, cache, workers=None, progress=None, folder="build/run", table=None):
+def run(cell_names, cache, workers=None, progress=None, folder="build/run", table=None, corner=CORNER,
+        delays_only=False):
     """Characterise each cell on both netlists and compare; returns {cell: rows}."""
-    table = table or rule.load()
+    if table is None:
+        table = rule.load()
     compared = {}
     for name in cell_names:
         spec = cells.cell(name)
         if spec.library != "reference":
             raise CheckError(f"{name} has no layout; the rule is checked on the kit's reference cells")
-        settings = study_settings(spec)
+        settings = study_settings(spec, delays_only)
         ruled_spec = dataclasses.replace(spec, netlist=rule_netlist(name, table, spec.data_inputs()))
-        layout = characterise.characterise(name, [CORNER], cache, workers, progress, settings, folder, spec=spec)
-        ruled = characterise.characterise(name, [CORNER], cache, workers, progress, settings, folder,
+        layout = characterise.characterise(name, [corner], cache, workers, progress, settings, folder, spec=spec)
+        ruled = characterise.characterise(name, [corner], cache, workers, progress, settings, folder,
                                           spec=ruled_spec)
-        compared[name] = compare(layout[CORNER], ruled[CORNER])
+        compared[name] = compare(layout[corner], ruled[corner])
     return compared
 
 
-def report(compared):
-    lines = [f"stress rule against layout, {CORNER}; bounds: delays {DELAY_RELATIVE:.0%} or {FLOOR_PS:g} ps, "
+def report(compared, corner=CORNER):
+    lines = [f"stress rule against layout, {corner}; bounds: delays {DELAY_RELATIVE:.0%} or {FLOOR_PS:g} ps, "
              f"constraints {CONSTRAINT_RELATIVE:.0%} or {FLOOR_PS:g} ps + {SLEW_SHARE:.0%} of the clock and of the "
              "data transition"]
     failed = []

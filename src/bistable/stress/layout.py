@@ -90,7 +90,7 @@ def side_distances(diffusion, gate, dbu):
         slices.append(((high - low) * dbu, left * dbu, right * dbu))
         middle = (low + high) // 2
         probes.append((back * db.Point(box.left - 1, middle), back * db.Point(box.right + 1, middle)))
-    return slices, probes
+    return slices, probes, box.width() * dbu
 
 
 def _reach(diffusion, window, edge, low, high, at_right):
@@ -107,13 +107,13 @@ def _reach(diffusion, window, edge, low, high, at_right):
 
 
 def effective(slices, length):
-    """BSIM4's width-weighted distances: 1/(s + L/2) averaged over the width."""
+    """BSIM4's width-weighted distances: 1/(s + L/2) averaged over the width.
+
+    A slice where the diffusion stops at the gate edge counts with s = 0.
+    """
     width = sum(piece[0] for piece in slices)
     values = []
     for side in (1, 2):
-        if any(piece[side] <= 0 for piece in slices):
-            values.append(0.0)
-            continue
         inverse = sum(piece[0] / (piece[side] + length / 2) for piece in slices) / width
         values.append(1.0 / inverse - length / 2)
     return width, values[0], values[1]
@@ -192,13 +192,16 @@ def layout_devices(layout, top):
     for circuit in l2n.netlist().each_circuit():
         for device in circuit.each_device():
             gate = gate_of(device, gates, dbu)
-            slices, probes = side_distances(diffusion, gate, dbu)
+            slices, probes, length = side_distances(diffusion, gate, dbu)
             sides = [_probe(l2n, source_drain[device.device_class().name], [pair[side] for pair in probes])
                      for side in (0, 1)]
-            width, sa, sb = effective(slices, device.parameter("L"))
+            width, sa, sb = effective(slices, length)
+            if min(sa, sb) <= 0:
+                raise LayoutError(f"gate at {device.trans.disp.x:.3f}, {device.trans.disp.y:.3f} has no diffusion "
+                                  "on one side")
             found.append({"device": device, "type": device.device_class().name.lower(),
                           "x": round(device.trans.disp.x, 4), "y": round(device.trans.disp.y, 4),
-                          "w": round(width, 4), "l": round(device.parameter("L"), 4),
+                          "w": round(width, 4), "l": round(length, 4),
                           "sa": round(sa, 4), "sb": round(sb, 4), "side_nets": sides,
                           "slices": [[round(value, 4) for value in piece] for piece in slices]})
     return l2n, found

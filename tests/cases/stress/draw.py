@@ -40,6 +40,12 @@ def main(path):
     box(turned, diff, 0.0, 0.0, 0.5, 2.0)
     box(turned, poly, -0.2, 0.6, 0.7, 0.75)
 
+    # the left diffusion narrows flush at the gate: 0.5 um over 0.42 of the width, none over 0.22
+    narrow = layout.create_cell("narrow")
+    box(narrow, diff, 0.0, 0.0, 0.5, 0.42)
+    box(narrow, diff, 0.5, 0.0, 2.0, 0.64)
+    box(narrow, poly, 0.5, -0.2, 0.65, 0.84)
+
     # diffusion without poly
     bare = layout.create_cell("bare")
     box(bare, diff, 0.0, 0.0, 2.0, 0.5)

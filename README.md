@@ -1,6 +1,6 @@
 # bistable-setup-surrogate
 
-We characterise our own sequential cells, built from sky130_fd_pr devices, by transistor-level simulation and write Liberty that OpenSTA and Yosys read. Setup and hold are found by searching the data-to-clock offset under two criteria, pass-fail and a 10% clock-to-Q pushout, on the kit's slew grid at the nominal 1.80 V supply and at a reduced 1.40 V supply. The method is checked against the kit's own `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_1` and `sky130_fd_sc_hd__sdfxtp_1`, characterised by the same code on their extracted layouts. `doc/method.rst` explains the testbench, the criteria and the search, with the figures of the last product run.
+We characterise our own sequential cells, built from sky130_fd_pr devices, by transistor-level simulation and write Liberty that OpenSTA and Yosys read. Setup and hold are found by searching the data-to-clock offset under two criteria, pass-fail and a 10% clock-to-Q pushout, on the kit's slew grid at the nominal 1.80 V supply and at a reduced 1.40 V supply. The method is checked against the kit's own `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_1` and `sky130_fd_sc_hd__sdfxtp_1`, characterised by the same code on their extracted layouts. Every transistor carries `sa` and `sb`, the distances from its gate to the ends of its diffusion, since the sky130 models' stress terms move our tables by tens of picoseconds: the kit's cells take them from the kit's layout, and our own, which have no layout, from a rule derived from the kit's layouts (`cells/stress_rule.toml`). `doc/method.rst` explains the testbench, the criteria and the search, with the figures of the last product run.
 
 The package drives libngspice 45 through ctypes. A worker process sources the sky130 combined model library and one cell's testbench once, then runs thousands of transients against it. Every run's scalar results are cached in SQLite under a hash of everything the run depends on, including the netlist's bytes and our measurement code, and each table entry reaches the cache as soon as it is finished.
 
@@ -34,7 +34,9 @@ Both commands set up `.venv` on a fresh machine first.
 | command | what it does |
 |---|---|
 | `make library` | the product library: characterises every built cell at both corners on the full grids, with the run cache in `build/cache.sqlite`, searches every setup and hold table between grid points, writes `build/lib/bistable__tt_025C_1v80.lib` and `bistable__tt_025C_1v40.lib` from what passed, checks them with OpenSTA and Yosys, and runs `signoff run signoff/library.toml` |
-| `make test` | unit tests, the CI sample of `cells/sample.toml`, the kit's `dfxtp_1`, `dfrtp_1` and `sdfxtp_1` at `tt_025C_1v80` on their extracted layouts, the golden points and the checks on the built libraries (direct setup and hold searches, OpenSTA check values, Yosys mapping, a timed two-register path), `signoff run` of the sample and reference configurations, and a print of `signoff/pending` |
+| `make test` | unit tests, the CI sample of `cells/sample.toml`, the kit's `dfxtp_1`, `dfrtp_1` and `sdfxtp_1` at `tt_025C_1v80` on their extracted layouts with `sa` and `sb` from the kit's layout, the stress rule's check against that layout, the golden points and the checks on the built libraries (direct setup and hold searches, OpenSTA check values, Yosys mapping, a timed two-register path), `signoff run` of the sample and reference configurations, and a print of `signoff/pending` |
+
+`bistable stress` handles `sa` and `sb`: `annotate` adds the kit layout's values to the netlists of `signoff extract` (in `build/annotated/`), `derive` writes the rule from the kit's layouts, `own` writes the rule's values into our netlists in `cells/` (with `--check`, it only fails when they differ), and `check` characterises each kit cell with the rule's values in place of its layout's and compares the two.
 
 `WORKERS=N` sets the number of worker processes (default: the cores this process may use). The `bistable` command is installed in `.venv/bin`, and `bistable COMMAND --help` lists its options. `make results` writes `doc/results.rst` from the drive 1 cells of the last product run and the reference comparison, and `bistable report --plan product --summary` prints one line a cell and corner with its runs, time a run and worst direct search.
 
@@ -47,6 +49,8 @@ Both commands set up `.venv` on a fresh machine first.
 | `build/lib/staging/` | ungated copies that the direct searches judge; never a release |
 | `build/lib/bistable__CORNER.lib` | the library of the last `make library` or `make test`, one a corner (both write the same path, which the sign-off limits name) |
 | `build/lib/reference__tt_025C_1v80.lib` | the kit's `dfxtp_1`, `dfrtp_1` and `sdfxtp_1` as we characterise them, for the comparison with the kit's tables |
+| `build/annotated/`, `build/rule/` | the kit cells' extracted netlists with `sa` and `sb` from their layout (what the reference run and `signoff/reference.toml` simulate), and with the rule's values instead (what `bistable stress check` compares) |
+| `build/stress_check.txt` | the rule's check: the worst entry of each kit cell against its bound, and any entry past it |
 | `build/signoff/` | the sign-off command's reports |
 | `liberty/` | committed copies of the CI sample library from the run that `doc/method.rst` quotes; `signoff run` requires a fresh sample build to equal them within 1% or 0.5 ps |
 
@@ -60,7 +64,7 @@ A run that is stopped with Ctrl-C, or loses a worker, keeps every finished table
 
 ## Tools it needs
 
-ngspice 45 with libngspice (`BISTABLE_LIBNGSPICE` may name the shared library, and then it must exist), OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Python 3.11 with numpy, scipy, scikit-learn, tqdm and pytest, which `make` installs from PyPI.
+ngspice 45 with libngspice (`BISTABLE_LIBNGSPICE` may name the shared library, and then it must exist), OpenSTA (`sta`), Yosys, a Python interpreter with KLayout's `klayout` module named by `$PYTHON_EXE` (default `/opt/eda/bin/python3`) for the layout reader, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Python 3.11 with numpy, scipy, scikit-learn, tqdm and pytest, which `make` installs from PyPI.
 
 ## Sign-off
 
