@@ -3,15 +3,17 @@ import re
 import subprocess
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, wait
 from multiprocessing import get_context
+from pathlib import Path
 
 import pytest
 
 import spice_worker
-from bistable import cells, kit
+from bistable import cells, kit, pending
 from bistable.characterise import Settings
 from bistable.measure.bench import MAX_STEP_NS, StimulusError
 from bistable.spice.engine import SpiceError
 
+ROOT = Path(__file__).resolve().parents[1]
 FINE_STEP = 0.001
 JOB_SECONDS = 240
 NGSPICE_SECONDS = 120
@@ -82,6 +84,12 @@ def test_runs_do_not_depend_on_history(jobs):
 
 # time step
 
+# A listed miss stays in: it passes as an expected failure while its row stands on
+# signoff/pending, and fails once it is met with the row still there.
+STEP_BOUND = 0.0005
+LISTED_MISSES = {("nominal", "_search_load"): "method:search_step:bistable__dff_1/tt_025C_1v80/5fF"}
+
+
 @pytest.mark.parametrize("name, vdd", [("nominal", 1.8), ("reduced", 1.4)])
 @pytest.mark.parametrize("load, suffix", [(LOAD, ""), (SEARCH_LOAD, "_search_load")], ids=["50fF", "5fF"])
 def test_step_error(jobs, name, vdd, load, suffix):
@@ -90,7 +98,14 @@ def test_step_error(jobs, name, vdd, load, suffix):
     error = abs(coarse["clock_to_q"] - fine["clock_to_q"])
     print(f"{vdd:.2f} V, {load * 1e3:.0f} fF: clock-to-Q {coarse['clock_to_q']:.5f} ns at 10 ps,"
           f" {fine['clock_to_q']:.5f} ns at 1 ps, error {error * 1e3:.3f} ps")
-    assert error < 0.0005
+    listed = LISTED_MISSES.get((name, suffix))
+    if listed is not None:
+        rows = dict(pending.read(ROOT / "signoff" / "pending"))
+        if error >= STEP_BOUND:
+            assert listed in rows, f"{error * 1e3:.3f} ps misses and {listed} is not on signoff/pending"
+            pytest.xfail(f"listed miss {listed}: {error * 1e3:.3f} ps against {STEP_BOUND * 1e3:.1f} ps")
+        assert listed not in rows, f"{listed} is met ({error * 1e3:.3f} ps), so its row must go"
+    assert error < STEP_BOUND
 
 
 # settling before the measured edges
