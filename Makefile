@@ -56,6 +56,9 @@ library: setup
 	BISTABLE_PLAN=product $(BIN)/python -m pytest -q tests/built/test_gated.py tests/built/test_built_sta.py \
 	  -k "not sample_cells and not reference_library"
 	signoff run signoff/library.toml
+	# the stress rule against the layout at the reduced supply, which CI leaves to this run
+	$(MAKE) extract
+	$(BISTABLE) stress check --corner tt_025C_1v40 --cache $(CACHE) $(WORKER_FLAG) --output build/stress_check_1v40.txt
 
 test: setup
 	$(MAKE) unit

@@ -174,7 +174,7 @@ The plan was revised once ``bistable__dff_1`` was built. The revision took in th
      - Rise and fall data swapped inside the testbench. ``bistable offgrid --where grid`` searches through the same testbench code, so it agrees with the swapped table, and the sign-off command's rough constraint check passes it as well.
      - medium
      - Golden setup points for rising and falling data, compared with committed values, catch a swap in the testbench, and a unit test checks that a rising-data deck ramps D upward. The planted fault swaps the tables where they are assembled, and the direct check still catches it.
-     - ``bistable golden --check tests/cases/golden_setup.json`` searches setup of ``bistable__dff_1`` at 1.80 V for both data edges at two points from an empty cache and holds each value to 1 ps of the committed one. The two edges differ there by 9.8 to 23.7 ps. The command is the own test of the long-feedback ``[[fault]]`` in ``signoff/bistable.toml``, so the faults check requires it to pass on a clean copy. ``tests/test_stimulus.py`` checks that the stimulus of a rising-data capture ramps D upward and that of a falling-data capture downward, for setup and hold, with unequal clock and data slews.
+     - ``bistable golden --check tests/cases/golden_setup.json`` searches setup of ``bistable__dff_1`` at 1.80 V for both data edges at two points from an empty cache and holds each value to 1 ps of the committed one. The two edges differ there by 15.4 to 23.6 ps in the file as written for the netlists with ``sa`` and ``sb``. The command is the own test of the long-feedback ``[[fault]]`` in ``signoff/bistable.toml``, so the faults check requires it to pass on a clean copy. ``tests/test_stimulus.py`` checks that the stimulus of a rising-data capture ramps D upward and that of a falling-data capture downward, for setup and hold, with unequal clock and data slews.
    * - R24
      - At the reference point a 3% setup change is about 4 ps, while the bound of 5% or 2 ps allows about 6 ps. An aged surrogate that ignores AGE, or is given the AGE of the other level, therefore passes.
      - medium
@@ -360,3 +360,63 @@ This change paces clock-to-Q and clear runs with breakpoints instead of a fine s
      - low
      - The window ends 0.32 ns (scaled by 1.8 / VDD) after the clock's 50% point instead of 0.28 ns.
      - ``tests/test_delay_step.py`` runs that case and requires Q's 80% point inside the window at every point it runs.
+
+Review of the layout-dependent stress work
+------------------------------------------
+
+Every device now carries ``sa`` and ``sb``. The kit's reference cells take them from the kit's layout through our own reader, our cells from a rule derived from those layouts, and ``bistable stress check`` holds the rule against the layout on the reference cells. R70 to R72 come from the review of the revised plan. A fresh reviewer, given only the requirements, the plan and a description of this change, then read the reader on nine kit cells, derived the rule again (equal to the committed table), ran single-device decks, and found the faults in rows R48 to R53. The reviewer's device currents are single-device figures, not cell runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R70
+     - Our own cells with no stress and with ``sa = sb = 0.29`` um differ by up to 176 ps in setup, and both pass every check, because every check simulates the same netlist. The kit's ``dfxtp_1`` puts its devices on shared strips (an inner NMOS at 1.32 and 2.86 um), far from the isolated single finger.
+     - gate that cannot fail
+     - Our netlists carry the values of a rule derived from the kit's layouts by each side's node kind and its device's other side (``cells/stress_rule.toml``). The rule, applied to each reference cell's extracted netlist in place of its layout values, must reproduce the layout run within the bound of ``src/bistable/stress/check.py``, and CI fails when it does not.
+     - ``bistable stress check`` in ``make reference`` (CI, 1.80 V) and in ``make library`` (1.40 V), the single-finger fault in ``signoff/bistable.toml``, and ``tests/test_stress.py``.
+   * - R71
+     - A device with nf = 2 and ``sa``, ``sb`` but no ``sd`` draws the same current as one with no stress parameters at all (335.86 uA, W = 0.84, Vgs = Vds = 1.8 V), so a drive 2 stage written with fingers would silently lose the stress its drive 1 prior has.
+     - wrong result written
+     - Each finger is its own device (the drive 2 output stages are two devices in parallel). The netlist check fails on nf > 1 without ``sd`` and on ``sa`` or ``sb`` not above zero.
+     - ``tests/test_stress.py`` (both failing cases, and every netlist in ``cells/``), and ``bistable stress annotate`` and ``own``, which refuse to write a netlist that fails it.
+   * - R72
+     - A diffusion edge that is not straight (the W = 0.64 NMOS of ``dfxtp_1``: 0.25 um over 0.22 um of width, 0.85 over 0.06, 2.40 over 0.36) gives 0.25 or 2.40 um by "the distance to the edge", against 0.65 um by BSIM4's width-weighted definition.
+     - minor
+     - The reader cuts each gate's width at every diffusion vertex and takes BSIM4's width-weighted mean of 1/(s + L/2).
+     - ``tests/test_stress.py``, on that device (0.646 um from its three slices) and on a hand-drawn L-shaped diffusion.
+   * - R48
+     - The first statement of the check's setup and hold bound justified a slew term by a shift of the data input inverter's switching point. Worked out on that inverter alone, layout against rule values shift it by 2.2 mV on ``dfxtp_1`` and 2.8 mV on ``dfrtp_1`` at 1.80 V, 3.1 and 3.9 ps at a 1.5 ns slew, a quarter of the 15 ps term. The brief's wider bounds are one figure a class, twice its own at most.
+     - gate that cannot fail
+     - The bound is now 10% (twice the brief's 5%) or 2 ps plus 1% of the entry's clock and of its data transition, and its reason is measured on whole cells: moving the rail contact of one input stage of ``dfxtp_1`` within the distances the kit itself draws (0.26 to 0.53 um for the data stage, 0.68 to 0.26 um for the clock stage) moved setup and hold by 0.5 to 5.0 ps at a 0.01 ns data transition and 14 to 24.5 ps at 1.5 ns (the data stage), and by 0.2 to 1.2 ps at a 0.01 ns clock transition and 16.6 to 20.0 ps at 1.5 ns (the clock stage), 0.9 to 1.6% of the 1.5 ns transition. A rule that does not know which of the kit's drawings a cell would get cannot be held tighter. The brief's clause bounds a written model against direct runs of the same netlist. This check compares two netlists, so its bound is the one the work asks us to state, and we kept it per entry rather than per class because the measured spread grows with the transition. The check still fails the netlist without stress and the single-finger rule.
+     - The redraw runs in ``doc/method.rst``, the check's bound tests in ``tests/test_stress.py``, and the single-finger fault.
+   * - R49
+     - The check ran only at 1.80 V, while our tables are written at 1.40 V with the same rule values. The relative current change of the rule's distances against the layout's is about 1.3 to 1.5 times larger at 1.40 V (NMOS W = 0.65: 1.49% against 2.21%; PMOS W = 1.0: 3.66% against 4.79%).
+     - gate that cannot fail
+     - ``make library`` runs ``bistable stress check --corner tt_025C_1v40`` on the three reference cells. CI keeps the 1.80 V check only, for time, and its single-finger fault runs at 1.40 V.
+     - The product run quoted in ``doc/method.rst``.
+   * - R50
+     - Our junction areas still assume an isolated contacted diffusion on each side, while the rule puts the devices on shared strips. Against the kit's ``dfxtp_1`` (12 and 12 devices of nearly the same total width) our NMOS junction area is 39% larger and its perimeter 46% larger, and the PMOS 40% and 47%, about 2.4 fF of junction capacitance a cell by the reviewer's single-diffusion AC run.
+     - wrong result written
+     - None yet. The rule would need junction areas and perimeters by node kind from the kit's extracted netlists as well, and the check would then have to substitute them. It stands on ``signoff/pending`` with this estimate.
+     - ``signoff/pending`` (``review:stress:junction_areas``).
+   * - R51
+     - The rule is derived from the three reference cells and checked on the same three, all drive 1. Derived from two and scored on the third, the device error in 1/(s + L/2) rises from 0.79, 0.54 and 0.56 to 0.92, 0.59 and 0.62 per um (RMS). Classes our reset cells use (NMOS ``multi.rail``, ``rail.multi`` and ``pair.end``) have fewer than three kit sides and take their node kind's mean. In the kit's ``dfxtp_2`` the output fingers are drawn at 0.68 and 0.68 and at 1.10 and 0.26 um, where the rule gives our drive 2 output 0.92 and 0.74 um (NMOS).
+     - gate that cannot fail
+     - The rule file marks every class that falls back to its node kind, and ``doc/method.rst`` names the ones our cells use. A held-out check and ``dfxtp_2`` and ``dfrtp_2`` in the check are not built, for CI time, and stand on ``signoff/pending``.
+     - ``signoff/pending`` (``review:stress:held_out``).
+   * - R52
+     - Nothing showed that the check can fail on a wrong rule. At the output NMOS of ``dfxtp_1`` every drawable distance from 0.26 to 6 um moves its current by -2.1% to +5.1%, and at 0.162 pF much of the fall delay is the load, so those entries pass whatever the rule gives that device.
+     - gate that cannot fail
+     - A planted fault gives every side the isolated single finger's 0.29 um. ``make stress-narrow-check`` runs the check on the clock-to-Q of ``dfxtp_1`` at 1.40 V, where the fault misses at 14 of 36 entries (worst 1.62 of its bound) and the rule passes (worst 0.22).
+     - ``tests/faults/single_finger_stress.patch`` in ``signoff/bistable.toml``.
+   * - R53
+     - A gate whose diffusion narrows flush at one gate edge (W = 0.64 with 0.42 um of diffusion on the left) had sa = 0 for the slice without diffusion and the reader gave sa = 0.0, which the netlist check refuses, and L = 0.181 from KLayout's device parameters.
+     - minor
+     - A slice with no diffusion counts with s = 0 in BSIM4's weighted mean, and L is the gate's length along its channel.
+     - ``tests/test_stress.py``, a drawn gate of that shape (0.0997 um by BSIM4's formula).

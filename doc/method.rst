@@ -45,7 +45,133 @@ The drive 2 cells ``bistable__dff_2``, ``bistable__dffr_2`` and ``bistable__sdff
      - 0.65 n, 1.0 p (twice each at drive 2)
      - output inverter
 
-Every device is ``sky130_fd_pr__nfet_01v8`` or ``pfet_01v8`` at L = 0.15 um, with diffusion areas and perimeters for a single finger with 0.29 um of contacted diffusion on each side. In the scan mux the node between two stacked devices is an uncontacted 0.21 um strip instead, half of it to each device. The widths are 0.42, 0.65, 0.84, 1.0 and 1.4 um, and ``tests/test_cell.py`` shows a nonzero substrate current at each of them, which the ageing flow will need. The netlists have no layout, so each Liberty area is our estimate in unithd sites: 16 for ``bistable__dff_1`` (24 devices), 17 for ``_2``, 20 and 21 for the reset cells (30 and 32 devices), and 20 and 21 for the scan cells (32 and 34 devices).
+Every device is ``sky130_fd_pr__nfet_01v8`` or ``pfet_01v8`` at L = 0.15 um, with diffusion areas and perimeters for a single finger with 0.29 um of contacted diffusion on each side, and ``sa`` and ``sb`` from the stress rule below. In the scan mux the node between two stacked devices is an uncontacted 0.21 um strip instead, half of it to each device. The widths are 0.42, 0.65, 0.84, 1.0 and 1.4 um, and ``tests/test_cell.py`` shows a nonzero substrate current at each of them, which the ageing flow will need. The netlists have no layout, so each Liberty area is our estimate in unithd sites: 16 for ``bistable__dff_1`` (24 devices), 17 for ``_2``, 20 and 21 for the reset cells (30 and 32 devices), and 20 and 21 for the scan cells (32 and 34 devices).
+
+Layout-dependent stress
+-----------------------
+
+Every device carries ``sa`` and ``sb``, the distances from its two gate edges to the ends of its diffusion. BSIM4's stress model is off without them, while the sky130 models carry its parameters (``saref`` 1.04 to 1.81 um), and on the kit's ``dfxtp_1`` it moves clock-to-Q by up to 100 ps and setup and hold by up to 48 ps (table below). Where a diffusion edge is not straight, BSIM4's width-weighted definition applies: 1/(sa + L/2) is the mean of 1/(s + L/2) over the gate's width. No device has more than one finger, so none needs ``sd``, and the netlist test refuses a device with nf > 1 and no ``sd``, or with ``sa`` or ``sb`` not above zero.
+
+The kit's reference cells take the values from the kit's layout. ``bistable stress annotate`` reads each cell from ``sky130_fd_sc_hd.gds`` with KLayout's own extraction (under ``$PYTHON_EXE``), cuts each gate's width into slices at every vertex of the diffusion within it, measures the diffusion that runs on from each gate edge through any neighbouring gates to the end of the strip, and takes the weighted mean. KLayout's netlist comparer pairs each gate with a device of the netlist that ``signoff extract`` writes, and the values are appended to that netlist's device lines in ``build/annotated/``, with nothing else changed. ``signoff/reference.toml`` names these netlists, so the sign-off command simulates what we characterised. On ``dfxtp_1`` the clock input NMOS gets 0.26 and 0.68 um, and the W = 0.64 NMOS, whose left edge lies 0.25 um away over 0.22 um of its width, 0.845 um over 0.06 um and 2.405 um over 0.36 um, gets 0.646 um on that side.
+
+Our cells have no layout, so they take their values from a rule derived from the kit's layouts, ``cells/stress_rule.toml``, which ``bistable stress derive`` writes and ``bistable stress own`` applies. Each source or drain node of a device is counted over the devices of its type. A node of this device alone is the end of a strip, a supply is a rail, and a node shared by two devices or by more is a pair or a multi node. The rail of a data input's stage (gate on D or SCD) is an edge, because the kit draws those stages at the cell's edge with the rail contact ending the strip (0.26 to 0.53 um in all six such devices of the three cells), while a reset or scan-enable device shares its rail mid-strip (up to 3.4 um). A side's class is its own node's kind and that of the device's other side, and it takes the distance that gives the kit's three layouts the same mean of 1/(s + L/2) over the class, since BSIM4's shifts are linear in that inverse. A class with fewer than three kit sides takes the mean of every side with its own node kind. The classes our cells use are these.
+
+.. list-table:: Stress rule (um), as our netlists use it
+   :header-rows: 1
+
+   * - Side, other side
+     - NMOS
+     - PMOS
+     - Where in our cells
+   * - end, rail
+     - 0.262
+     - 0.261
+     - the output node of an inverter that drives only gates
+   * - rail, end
+     - 0.667
+     - 0.662
+     - the rail of that inverter
+   * - edge, pair
+     - 0.339
+     - 0.263
+     - the rail of the data input stage
+   * - pair, edge
+     - 1.672
+     - 2.559
+     - the data input stage's output
+   * - rail, pair
+     - 0.738
+     - 0.587
+     - the rail of an inverter or stack whose output joins one other device
+   * - pair, rail
+     - 0.923
+     - 1.060
+     - that output
+   * - pair, pair
+     - 1.699
+     - 1.357
+     - transmission gates and the inner devices of stacks
+   * - pair, multi and multi, pair
+     - 1.175 and 0.632
+     - 1.209 and 0.773
+     - the scan mux and the reset cells' latch nodes
+   * - rail, multi and multi, rail
+     - 0.700 and 0.632
+     - none
+     - the reset cells' master NOR (node kind's mean)
+   * - end, pair and pair, end
+     - 0.262 and 1.378
+     - none
+     - the reset cells' slave NAND (node kind's mean)
+
+The rule moves the tables of ``bistable__dff_1`` by tens of picoseconds at slow slews and heavy loads, and by a few at the middle of the grid. These are the product runs of commit ``3053d48`` (no ``sa`` or ``sb``) and of commit ``f117831`` (``20261220T2322Z-f117831``), pushout criterion, in ps.
+
+.. list-table:: ``bistable__dff_1`` without stress and with the rule (ps)
+   :header-rows: 1
+
+   * - Table
+     - Point (clock slew, load or data slew)
+     - ``tt_025C_1v80``
+     - ``tt_025C_1v40``
+   * - clock-to-Q, rising Q
+     - 0.01 ns, 0.5 fF
+     - 171.7 to 173.4
+     - 293.3 to 298.8
+   * - clock-to-Q, rising Q
+     - 1.5 ns, 0.5 fF
+     - 333.0 to 370.4
+     - 719.7 to 758.7
+   * - clock-to-Q, rising Q
+     - 1.5 ns, 162 fF
+     - 1228.4 to 1184.9
+     - 2167.6 to 2031.2
+   * - clock-to-Q, falling Q
+     - 1.5 ns, 162 fF
+     - 844.1 to 892.5
+     - 1463.9 to 1525.8
+   * - setup, rising data
+     - 0.1224745 ns, 0.1224745 ns
+     - 60.2 to 58.0
+     - 96.1 to 92.0
+   * - setup, falling data
+     - 1.5 ns, 1.5 ns
+     - 210.1 to 145.4
+     - 244.1 to 161.2
+   * - hold, rising data
+     - 1.5 ns, 1.5 ns
+     - -142.0 to -122.8
+     - -228.3 to -205.0
+   * - hold, falling data
+     - 1.5 ns, 1.5 ns
+     - -165.5 to -108.6
+     - -151.4 to -82.7
+
+Over the whole 9 by 9 tables setup with falling data moved by -64.7 to -1.9 ps at 1.80 V and -82.9 to -4.5 ps at 1.40 V, and hold with falling data by +0.7 to +56.9 and -0.2 to +68.7 ps, against up to -128 and -176 ps and +122 and +172 ps that the plan gives for the isolated single finger (``sa = sb = 0.29`` um).
+
+Our junction areas and perimeters still assume an isolated contacted diffusion of 0.29 um on each side, so they describe another layout than ``sa`` and ``sb`` do. ``signoff/pending`` holds that.
+
+The rule is checked where a layout exists. ``bistable stress check`` characterises each reference cell twice, on its layout-annotated netlist and on the same netlist with the rule's values instead, at the kit's three constraint slews and at the 0.01, 0.1224745 and 1.5 ns clock slews and smallest, middle and largest loads of its clock-to-Q tables. Clock-to-Q and transitions must agree within 5% or 2 ps. Setup and hold must agree within 10% or 2 ps plus 1% of the entry's clock transition and 1% of its data transition. The rule cannot know which of the kit's drawings a cell would get, and the kit's drawings differ: moving the rail contact of ``dfxtp_1``'s data input stage from 0.26 to 0.525 um (both drawn by the kit, in ``dfxtp_1`` and ``dfrtp_1``) moved its setup and hold by 0.5 to 5.0 ps at a 0.01 ns data transition, 4.7 to 9.2 ps at 0.5 ns and 14.0 to 24.5 ps at 1.5 ns, and moving its clock input stage's rail contact from 0.68 to 0.26 um moved them by 0.2 to 1.2 ps, 5.1 to 6.5 ps and 16.6 to 20.0 ps at those clock transitions. Each slew term is about what one such redraw of the matching input stage does, 0.9 to 1.6% of a 1.5 ns transition. CI runs the check at 1.80 V in ``make reference`` and fails when it misses, and ``make library`` runs it at 1.40 V. A planted fault that gives every side the isolated single finger's 0.29 um misses at 14 of the 36 clock-to-Q entries of ``dfxtp_1`` at 1.40 V (worst 1.62 of its bound), where the rule passes at 0.22.
+
+.. list-table:: ``dfxtp_1`` at ``tt_025C_1v80``: the layout's stress against none, and the rule against the layout (ps)
+   :header-rows: 1
+
+   * - Tables
+     - Layout against none
+     - Rule against layout
+   * - clock-to-Q, rising Q
+     - -100.0 to +35.5
+     - -2.5 to -0.7
+   * - clock-to-Q, falling Q
+     - -9.3 to +36.7
+     - -0.5 to -0.3
+   * - rise transition
+     - -142.5 to -0.8
+     - -2.1 to 0.0
+   * - setup and hold, pushout
+     - -47.7 to +38.2
+     - -5.0 to +4.3
+
+Those two tables come from characterising the three variants of ``dfxtp_1`` with the reference flow of the working tree that became commit ``49f4137``, on 2026-12-20 between 22:45 and 23:05 UTC, with the kit netlists' folder set in a scratch copy. The redraws were run in the same way.
 
 Corners and grids
 -----------------
@@ -449,11 +575,11 @@ The sign-off command compares setup and hold only roughly (the cell must work at
 Reference cells
 ---------------
 
-The kit's ``sky130_fd_sc_hd__dfxtp_1``, ``sky130_fd_sc_hd__dfrtp_1`` and ``sky130_fd_sc_hd__sdfxtp_1`` are characterised by the same code on the netlists that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances. Their constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and their clock-to-Q and the clear arc of ``dfrtp_1`` on the full seven by seven grids. Clock-to-Q of ``sdfxtp_1`` is the slowest of its four states, as for our scan cell.
+The kit's ``sky130_fd_sc_hd__dfxtp_1``, ``sky130_fd_sc_hd__dfrtp_1`` and ``sky130_fd_sc_hd__sdfxtp_1`` are characterised by the same code on the netlists that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances, and with ``sa`` and ``sb`` from the kit's layout (see Layout-dependent stress). Their constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and their clock-to-Q and the clear arc of ``dfrtp_1`` on the full seven by seven grids. Clock-to-Q of ``sdfxtp_1`` is the slowest of its four states, as for our scan cell.
 
-The constraint tables of ``sdfxtp_1`` take one side state for D (SCD = 0, SCE = 0) and one for SCD (D = 0, SCE = 1), and both states for SCE, with the larger written. The kit's tables carry no ``when``, so they must hold in every state, and its SCE tables lie by the larger state. At clock and data slews of 0.01 ns and 1.80 V our searches of the kit's extracted ``sdfxtp_1`` gave an SCE setup (rising) of 274.8 ps with D = 1 and SCD = 0 and 143.6 ps with D = 0 and SCD = 1, against the kit's 259.6 ps, and an SCE hold of -81.7 ps with D = 0 and SCD = 1 and -154.0 ps with the other state, against the kit's -81.0 ps (the side tables of the reference run below, in ``build/results/product/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.json``). For D and SCD the other data input moves any entry of our own ``bistable__sdff_1`` by at most 0.3 ps in the product run below, against 86 to 227 ps for SCE, so one state stands for both there.
+The constraint tables of ``sdfxtp_1`` take one side state for D (SCD = 0, SCE = 0) and one for SCD (D = 0, SCE = 1), and both states for SCE, with the larger written. The kit's tables carry no ``when``, so they must hold in every state, and its SCE tables lie by the larger state. At clock and data slews of 0.01 ns and 1.80 V our searches of the kit's extracted ``sdfxtp_1`` gave an SCE setup (rising) of 274.9 ps with D = 1 and SCD = 0 and 139.7 ps with D = 0 and SCD = 1, against the kit's 259.6 ps, and an SCE hold of -80.8 ps with D = 0 and SCD = 1 and -157.7 ps with the other state, against the kit's -81.0 ps (the side tables of the reference run below, in ``build/results/product/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.json``). For D and SCD the other data input moves any entry of our own ``bistable__sdff_1`` by at most 0.3 ps in the product run below, against 86 to 227 ps for SCE, so one state stands for both there.
 
-In the clean clone's ``.ci/run`` of commit ``b58497b`` (runs ``20261220T2119Z-b58497b``, ``2121Z`` and ``2126Z``) the median errors against the kit's tables were as follows. The delay and constraint medians are those of the run of commit ``b0504a6`` before the window, and the slew medians are up to 0.2 points above theirs (7.3% against 7.1% together), since the window moves a transition by up to 0.076 ps.
+In the reference step of a clean clone of commit ``fe6d0f0`` (runs ``20261220T2348Z-fe6d0f0``, ``2350Z`` and ``2358Z``) and its ``signoff run signoff/reference.toml``, which ended with SIGNOFF PASS, the median errors against the kit's tables were as follows.
 
 .. list-table::
    :header-rows: 1
@@ -465,22 +591,22 @@ In the clean clone's ``.ci/run`` of commit ``b58497b`` (runs ``20261220T2119Z-b5
      - Together
      - Bound
    * - delay
-     - 3.3% of 98
-     - 3.3% of 147
-     - 3.0% of 98
-     - 3.3% of 343
+     - 3.1% of 98
+     - 3.6% of 147
+     - 2.5% of 98
+     - 3.1% of 343
      - 10%, with slews
    * - slew
-     - 8.3% of 98
-     - 7.3% of 147
-     - 5.3% of 98
-     - 7.3% of 343
+     - 5.0% of 98
+     - 4.1% of 147
+     - 1.8% of 98
+     - 3.5% of 343
      - 10%, with delays
    * - setup and hold, pushout
-     - 10.7% of 36
-     - 12.0% of 36
-     - 12.4% of 108
-     - 11.3% of 180
-     - 20% for the class, see below
+     - 5.4% of 36
+     - 6.1% of 36
+     - 8.9% of 108
+     - 6.5% of 180
+     - 10%
 
-The constraint median misses 10%, and the reason is measured. From a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grows 28.7 ps more than ngspice gives on the kit's own extracted layout of ``dfxtp_1`` (28.0 ps for ``dfrtp_1`` and 28.3 ps for ``sdfxtp_1``, mean of rise and fall at the smallest load), as if the kit's cells saw the clock later on a slow ramp. The same lateness moves the kit's setup down and its hold up as the clock slows. For ``dfxtp_1`` at a 0.01 ns clock slew our pushout setup is 7 to 46 ps above the kit's and our hold 2 ps below to 20 ps above it, and at 1.5 ns our setup is 22 to 71 ps above and our hold 10 to 33 ps below. Taking that drift out of our entries (setup minus, hold plus the drift at each clock slew) brings the median to 7.7% for ``dfxtp_1``, 8.7% for ``dfrtp_1`` and 10.1% for ``sdfxtp_1``. ``make results`` computes these figures from the sign-off command's comparison file into ``doc/results.rst``. The Q load of the searches does not explain it, since 1.7 to 50 fF gave 10.7% to 11.6% for ``dfxtp_1``. The constraint class therefore has a median bound of 20%, twice the 10% for extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml``, which the sign-off command judges over the three cells together.
+Without ``sa`` and ``sb`` these medians were 10.7%, 12.0%, 12.4% and 11.3% for setup and hold and 8.3%, 7.3%, 5.3% and 7.3% for slews (the CI run of commit ``b58497b``), and the constraint median stood under a class bound of 20%. The reason was that from a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grew about 28 ps more than ngspice gave on the kit's extracted netlists (28.7 ps for ``dfxtp_1``, 28.0 ps for ``dfrtp_1`` and 28.3 ps for ``sdfxtp_1``, mean of rise and fall at the smallest load), which moved the kit's setup down and its hold up as the clock slowed. The stress terms were that drift. With the layout's ``sa`` and ``sb`` the kit's clock-to-Q grows only 1.1, 0.8 and 0.9 ps more than ours, and taking even that out of our entries changes the constraint medians by less than 0.4 points (5.5%, 5.9% and 8.6%). ``make results`` computes these figures from the sign-off command's comparison file into ``doc/results.rst``. The constraint class is now held to the 10% of extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml`` that the sign-off command judges over the three cells together.

@@ -18,7 +18,7 @@ LENGTH = 0.15
 
 
 def effective(slices):
-    """BSIM4's width-weighted distance, by hand."""
+    """BSIM4's width-weighted distance, written out apart from the reader."""
     width = sum(share for share, _ in slices)
     return 1.0 / (sum(share / (distance + LENGTH / 2) for share, distance in slices) / width) - LENGTH / 2
 

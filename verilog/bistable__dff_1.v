@@ -31,8 +31,8 @@ module bistable__dff_1 (
 `endif
 
     specify
-        (posedge CLK => (Q +: D)) = (0.2603, 0.2398);
-        $setuphold(posedge CLK, D, 0.0783, -0.0345, notifier);
+        (posedge CLK => (Q +: D)) = (0.2597, 0.2375);
+        $setuphold(posedge CLK, D, 0.0734, -0.0313, notifier);
     endspecify
 
 endmodule

@@ -26,8 +26,8 @@ module bistable__dffr_1 (
             Q <= D;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.2787, 0.2538);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.1698);
+        (posedge CLK => (Q +: D)) = (0.2777, 0.2556);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.1709);
     endspecify
 
 endmodule

@@ -24,7 +24,7 @@ module bistable__sdff_1 (
         Q <= SCE ? SCD : D;
 
     specify
-        (posedge CLK => (Q +: SCE ? SCD : D)) = (0.2605, 0.2399);
+        (posedge CLK => (Q +: SCE ? SCD : D)) = (0.2599, 0.2377);
     endspecify
 
 endmodule

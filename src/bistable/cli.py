@@ -382,9 +382,10 @@ def stress_rule_check(arguments):
     kit.check_installed()
     names = arguments.cell or sorted(cells.REFERENCE_CELLS)
     characterise.check_corners([arguments.corner])
-    compared = stress_check.run(names, Cache(arguments.cache), arguments.workers, folder=arguments.run_folder,
-                                table=stress_rule.load(arguments.rule), corner=arguments.corner,
-                                delays_only=arguments.delays_only)
+    compared = stress_check.run(names, Cache(arguments.cache), arguments.workers,
+                                lambda label, total: Progress(total, label, arguments.quiet),
+                                folder=arguments.run_folder, table=stress_rule.load(arguments.rule),
+                                corner=arguments.corner, delays_only=arguments.delays_only)
     lines, failed = stress_check.report(compared, arguments.corner)
     print("\n".join(lines))
     if arguments.output:
@@ -519,6 +520,7 @@ def parser():
     stress.add_argument("--corner", default=stress_check.CORNER, help=f"check: corner ({corners}; default "
                                                                         f"{stress_check.CORNER})")
     stress.add_argument("--delays-only", action="store_true", help="check: clock-to-Q and transitions only")
+    stress.add_argument("--quiet", action="store_true", help="check: no progress bar")
     stress.set_defaults(handler=command_stress)
 
     model = commands.add_parser("verilog", help="write functional Verilog with specify values from a library")

@@ -9,7 +9,7 @@ the arcs check holds our delay tables to. A setup or hold value must agree withi
 slew terms are the size of a redraw within the kit's own style: moving the rail
 contact of dfxtp_1's data input stage from 0.26 to 0.53 um, or of its clock input
 stage from 0.68 to 0.26 um, both distances the kit draws elsewhere, moves its setup
-and hold by 1.3 to 1.6% of the data or the clock transition.
+and hold by 0.9 to 1.6% of a 1.5 ns data or clock transition.
 """
 
 import dataclasses
@@ -113,7 +113,11 @@ def worst(rows):
 
 def run(cell_names, cache, workers=None, progress=None, folder="build/run", table=None, corner=CORNER,
         delays_only=False):
-    """Characterise each cell on both netlists and compare; returns {cell: rows}."""
+    """Characterise each cell on both netlists and compare; returns {cell: rows}.
+
+    progress, when given, is called as progress(label, total) before each run and
+    returns the callback of that run, with a close method.
+    """
     if table is None:
         table = rule.load()
     compared = {}
@@ -123,10 +127,19 @@ def run(cell_names, cache, workers=None, progress=None, folder="build/run", tabl
             raise CheckError(f"{name} has no layout; the rule is checked on the kit's reference cells")
         settings = study_settings(spec, delays_only)
         ruled_spec = dataclasses.replace(spec, netlist=rule_netlist(name, table, spec.data_inputs()))
-        layout = characterise.characterise(name, [corner], cache, workers, progress, settings, folder, spec=spec)
-        ruled = characterise.characterise(name, [corner], cache, workers, progress, settings, folder,
-                                          spec=ruled_spec)
-        compared[name] = compare(layout[corner], ruled[corner])
+        found = {}
+        for variant, variant_spec in (("layout", spec), ("rule", ruled_spec)):
+            bar = None
+            if progress is not None:
+                total = characterise.entry_count(characterise.plan([corner], settings, variant_spec))
+                bar = progress(f"{name} {variant}", total)
+            try:
+                found[variant] = characterise.characterise(name, [corner], cache, workers, bar, settings, folder,
+                                                           spec=variant_spec)
+            finally:
+                if bar is not None:
+                    bar.close()
+        compared[name] = compare(found["layout"][corner], found["rule"][corner])
     return compared
 
 

@@ -47,14 +47,6 @@ def load_cell(gds, cell):
     return layout, top
 
 
-def region(layout, top, name):
-    layer, datatype = LAYERS[name]
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
-
-
 def side_distances(diffusion, gate, dbu):
     """Width slices of one gate and, for each, the diffusion reach on either side.
 
