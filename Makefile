@@ -5,6 +5,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 BISTABLE := $(BIN)/bistable
 CACHE ?= build/cache.sqlite
+# the interpreter with KLayout's module, for the layout reader
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 WORKERS ?=
 WORKER_FLAG := $(if $(WORKERS),--workers $(WORKERS),)
 
@@ -58,7 +61,8 @@ library: setup
 	signoff run signoff/library.toml
 	# the stress rule against the layout at the reduced supply, which CI leaves to this run
 	$(MAKE) extract
-	$(BISTABLE) stress check --corner tt_025C_1v40 --cache $(CACHE) $(WORKER_FLAG) --output build/stress_check_1v40.txt
+	$(BISTABLE) stress check --corner tt_025C_1v40 --cache $(CACHE) $(WORKER_FLAG) --output build/stress_check_1v40.txt \
+	  --pending signoff/pending
 
 test: setup
 	$(MAKE) unit

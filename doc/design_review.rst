@@ -398,8 +398,8 @@ Every device now carries ``sa`` and ``sb``. The kit's reference cells take them 
    * - R49
      - The check ran only at 1.80 V, while our tables are written at 1.40 V with the same rule values. The relative current change of the rule's distances against the layout's is about 1.3 to 1.5 times larger at 1.40 V (NMOS W = 0.65: 1.49% against 2.21%; PMOS W = 1.0: 3.66% against 4.79%).
      - gate that cannot fail
-     - ``make library`` runs ``bistable stress check --corner tt_025C_1v40`` on the three reference cells. CI keeps the 1.80 V check only, for time, and its single-finger fault runs at 1.40 V.
-     - The product run quoted in ``doc/method.rst``.
+     - ``make library`` runs ``bistable stress check --corner tt_025C_1v40`` on the three reference cells. CI keeps the 1.80 V check only, for time, and its single-finger fault runs at 1.40 V. At 1.40 V the rule missed ``dfrtp_1`` at 9 of 90 entries (Q's rise at 175 fF by up to 6.4% against 5%), which stands on ``signoff/pending`` with its figures, and passed the other two.
+     - The 1.40 V check of commit ``fe6d0f0`` quoted in ``doc/method.rst``, and ``tests/test_stress.py`` for the listed miss.
    * - R50
      - Our junction areas still assume an isolated contacted diffusion on each side, while the rule puts the devices on shared strips. Against the kit's ``dfxtp_1`` (12 and 12 devices of nearly the same total width) our NMOS junction area is 39% larger and its perimeter 46% larger, and the PMOS 40% and 47%, about 2.4 fF of junction capacitance a cell by the reviewer's single-diffusion AC run.
      - wrong result written

@@ -429,3 +429,39 @@ def test_annotate_refuses_our_own_cell(capsys):
     from bistable import cli
     assert cli.main(["stress", "annotate", "--cell", "bistable__dff_1"]) == 1
     assert capsys.readouterr().err.count("\n") == 1
+
+
+# misses on the pending list
+
+def test_listed_misses_split_by_the_pending_list():
+    layout = result(DELAYS, SETUPS)
+    passing = check.compare(layout, result(DELAYS, SETUPS))
+    missing = check.compare(layout, result([[DELAYS[0][0] + 15.1, DELAYS[0][1]], DELAYS[1]], SETUPS))
+    compared = {"kit_a": missing, "kit_b": passing, "kit_c": missing}
+    rows = [(check.pending_key("kit_a", "tt_025C_1v40"), "misses"), (check.pending_key("kit_b", "tt_025C_1v40"), "x")]
+    listed, unlisted, stale = check.listed_misses(compared, "tt_025C_1v40", rows)
+    assert listed == ["kit_a"]
+    assert unlisted == ["kit_c"]
+    assert stale == ["stress:check:kit_b/tt_025C_1v40"]
+    # a row of the other corner lists nothing
+    assert check.listed_misses(compared, "tt_025C_1v80", rows) == ([], ["kit_a", "kit_c"], [])
+
+
+@pytest.mark.parametrize("rows, code, last", [
+    ("stress:check:kit_a/tt_025C_1v40  misses\n", 0, "every entry within its bound, or a listed miss"),
+    ("", 1, "bistable: the stress rule misses the layout at 1 entries, first: kit_a Q rising_edge cell_rise"),
+    ("stress:check:kit_a/tt_025C_1v40  misses\nstress:check:kit_b/tt_025C_1v40  misses\n", 1,
+     "bistable: stress:check:kit_b/tt_025C_1v40 stands on"),
+])
+def test_the_command_takes_listed_misses_from_the_pending_list(rows, code, last, tmp_path, monkeypatch, capsys):
+    from bistable import cli
+    layout = result(DELAYS, SETUPS)
+    compared = {"kit_a": check.compare(layout, result([[DELAYS[0][0] + 15.1, DELAYS[0][1]], DELAYS[1]], SETUPS)),
+                "kit_b": check.compare(layout, result(DELAYS, SETUPS))}
+    monkeypatch.setattr(check, "run", lambda *arguments, **options: compared)
+    pending_file = tmp_path / "pending"
+    pending_file.write_text(rows)
+    assert cli.main(["stress", "check", "--corner", "tt_025C_1v40", "--pending", str(pending_file)]) == code
+    captured = capsys.readouterr()
+    output = (captured.err if code else captured.out).strip().splitlines()
+    assert output[-1].startswith(last)

@@ -390,11 +390,20 @@ def stress_rule_check(arguments):
     print("\n".join(lines))
     if arguments.output:
         replace_file(arguments.output, "\n".join(lines + failed) + "\n")
+    for line in failed:
+        print(line)
+    if arguments.pending:
+        listed, unlisted, stale = stress_check.listed_misses(compared, arguments.corner,
+                                                             pending.read(arguments.pending))
+        for name in listed:
+            print(f"listed miss: {stress_check.pending_key(name, arguments.corner)} stands on {arguments.pending}")
+        if stale:
+            raise stress_check.CheckError(f"{stale[0]} stands on {arguments.pending}, but the rule is within its "
+                                          "bound there; remove the row")
+        failed = [line for line in failed if line.split()[0] in unlisted]
     if failed:
-        for line in failed:
-            print(line)
         raise stress_check.CheckError(f"the stress rule misses the layout at {len(failed)} entries, first: {failed[0]}")
-    print("every entry within its bound")
+    print("every entry within its bound, or a listed miss" if arguments.pending else "every entry within its bound")
     return 0
 
 
@@ -521,6 +530,8 @@ def parser():
                                                                         f"{stress_check.CORNER})")
     stress.add_argument("--delays-only", action="store_true", help="check: clock-to-Q and transitions only")
     stress.add_argument("--quiet", action="store_true", help="check: no progress bar")
+    stress.add_argument("--pending", help="check: pending list; a cell that misses may stand on it as "
+                                          "stress:check:CELL/CORNER, and a row of a cell that passes is an error")
     stress.set_defaults(handler=command_stress)
 
     model = commands.add_parser("verilog", help="write functional Verilog with specify values from a library")

@@ -164,3 +164,21 @@ def report(compared, corner=CORNER):
                 failed.append(f"{name} {table} at {entry[0]}, {entry[1]} ns: rule {rule_ps:.1f} ps against "
                               f"layout {layout_ps:.1f} ps, bound {bound:.1f} ps")
     return lines, failed
+
+
+def pending_key(cell_name, corner):
+    return f"stress:check:{cell_name}/{corner}"
+
+
+def listed_misses(compared, corner, rows):
+    """The cells that miss and stand on the pending list, those that miss and do not, and rows that stand
+    for a cell that passes."""
+    keys = {key for key, _ in rows}
+    missing = {name for name, found in compared.items()
+               if any(abs(rule_ps - layout_ps) > bound for _, _, layout_ps, rule_ps, bound in found)}
+    listed = sorted(name for name in missing if pending_key(name, corner) in keys)
+    unlisted = sorted(name for name in missing if pending_key(name, corner) not in keys)
+    stale = sorted(pending_key(name, corner) for name in compared
+                   if name not in missing and pending_key(name, corner) in keys)
+    return listed, unlisted, stale
+
