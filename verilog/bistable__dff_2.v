@@ -31,8 +31,8 @@ module bistable__dff_2 (
 `endif
 
     specify
-        (posedge CLK => (Q +: D)) = (0.2644, 0.2542);
-        $setuphold(posedge CLK, D, 0.0780, -0.0347, notifier);
+        (posedge CLK => (Q +: D)) = (0.2689, 0.2486);
+        $setuphold(posedge CLK, D, 0.0732, -0.0316, notifier);
     endspecify
 
 endmodule

@@ -35,9 +35,9 @@ module bistable__dffr_2 (
 `endif
 
     specify
-        (posedge CLK => (Q +: D)) = (0.2826, 0.2673);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.1819);
-        $setuphold(posedge CLK, D &&& RESET_B, 0.0925, -0.0422, notifier);
+        (posedge CLK => (Q +: D)) = (0.2871, 0.2668);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.1806);
+        $setuphold(posedge CLK, D &&& RESET_B, 0.0878, -0.0381, notifier);
     endspecify
 
 endmodule

@@ -33,10 +33,10 @@ module bistable__sdff_2 (
 `endif
 
     specify
-        (posedge CLK => (Q +: SCE ? SCD : D)) = (0.2648, 0.2545);
-        $setuphold(posedge CLK, D &&& !SCE, 0.1275, -0.0708, notifier);
-        $setuphold(posedge CLK, SCD &&& SCE, 0.1288, -0.0693, notifier);
-        $setuphold(posedge CLK, SCE &&& (D != SCD), 0.1385, -0.0543, notifier);
+        (posedge CLK => (Q +: SCE ? SCD : D)) = (0.2693, 0.2490);
+        $setuphold(posedge CLK, D &&& !SCE, 0.1201, -0.0699, notifier);
+        $setuphold(posedge CLK, SCD &&& SCE, 0.1213, -0.0685, notifier);
+        $setuphold(posedge CLK, SCE &&& (D != SCD), 0.1374, -0.0530, notifier);
     endspecify
 
 endmodule

@@ -290,8 +290,9 @@ def reference_cells(path):
     return list(dict.fromkeys(row.get("cell") for _, row in rows))
 
 
-# The kit's clock-to-Q grows with clock slew faster than ngspice gives on the kit's own
-# layout; this measures that drift and what it does to the constraint median.
+# Without sa and sb the kit's clock-to-Q grew with clock slew about 28 ps faster than
+# ngspice gave on the kit's own layout; this measures that drift and what it does to
+# the constraint median.
 
 def clock_drift(path, delay_slews, constraint_slews, cell=None):
     """Kit minus own clock-to-Q at the smallest load, relative to the fastest clock, mean of rise and fall (ps).
