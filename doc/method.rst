@@ -327,7 +327,7 @@ Before anything is simulated, the command checks every cell and corner name, the
 The product library
 -------------------
 
-``make library`` of commit ``3053d48``, the first with the window of the clock-to-Q runs, ran from 19:10 to 20:44 UTC on 2026-12-20 in a clean clone from an empty cache, held to six cores with ``taskset`` while the other two ran a CI run of the same code and the before and after comparison of the delay tables above. It took 94 minutes, with no bracket error and no failed delay or capacitance entry, and each cell's results carry its own run identifier (``20261220T1914Z-3053d48`` for ``bistable__dff_1``, ``1918Z``, ``1922Z`` and ``1928Z`` for ``_2`` and the reset cells, ``1957Z`` and ``2029Z`` for the scan cells). The constraint tables of ``bistable__dff_1`` equal those of the committed sample library of the earlier runs at all 648 entries to the last written digit, and the golden points of ``bistable__dffr_1`` and ``bistable__sdff_1`` written from this run equal the committed ones from the runs of ``62a853a`` and ``9be21d3``, so the searches did not move. The clock-to-Q and transition tables of ``bistable__dff_1`` are within 0.074 ps of that sample library. ``bistable offgrid`` then searched every setup and hold table at its three kit grid points and six points between grid points, in every side state, 1,152 searches, and the largest over the states was within 5% or 2 ps of the staging library's lookup at all 720 points, so the gated write left nothing out. ``tests/built`` checked the gate, OpenSTA's check values on two-register paths into every constrained pin of all six cells and the Yosys mapping on the written library, and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 50 of 50 items, logic 24 of 24, arcs 228 of 228). ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken. Its time a run is the mean over searches and delay runs together.
+``make library`` of commit ``f117831``, with ``sa`` and ``sb`` on every device, ran from 23:17 UTC on 2026-12-20 to 01:05 UTC on 2026-12-21 in a clean clone from an empty cache, held to six cores with ``taskset`` while the other two ran CI steps of the same code. It took 108 minutes, with no bracket error and no failed delay or capacitance entry, and each cell's results carry its own run identifier (``20261220T2322Z-f117831`` for ``bistable__dff_1``, ``2326Z``, ``2332Z`` and ``2338Z`` for ``_2`` and the reset cells, ``20261221T0014Z-f117831`` and ``0051Z`` for the scan cells). Every table of every cell differs from the run of ``3053d48`` because of ``sa`` and ``sb``, and the shifts of ``bistable__dff_1`` are given under Layout-dependent stress. The tables of ``bistable__dff_1`` equal those of the CI sample build of commit ``fe6d0f0`` (``20261220T2339Z-fe6d0f0``) to the last bit, at all 844 entries of each corner (the constraint tables under both criteria, clock-to-Q and transitions). ``bistable offgrid`` then searched every setup and hold table at its three kit grid points and six points between grid points, in every side state, 1,152 searches, and the largest over the states was within 5% or 2 ps of the staging library's lookup at all 720 points, so the gated write left nothing out. ``tests/built`` checked the gate, OpenSTA's check values on two-register paths into every constrained pin of all six cells and the Yosys mapping on the written library, and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 50 of 50 items, logic 24 of 24, arcs 228 of 228). The stress rule's check at 1.40 V joined ``make library`` after this run, and was run on its own (see Layout-dependent stress). ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken. Its time a run is the mean over searches and delay runs together.
 
 .. list-table::
    :header-rows: 1
@@ -340,76 +340,76 @@ The product library
      - Worst direct search (ps of allowed, clock / data slew in ns)
    * - ``bistable__dff_1``
      - ``tt_025C_1v80``
-     - 5,242
-     - 10.3 and 5.5
-     - 0.123
-     - +1.22 of 2.18, setup falling data, 1.25 / 0.038
+     - 5,232
+     - 10.4 and 5.5
+     - 0.121
+     - +1.01 of 2.25, setup falling data, 0.825 / 0.038
    * - ``bistable__dff_1``
      - ``tt_025C_1v40``
-     - 5,441
-     - 10.6 and 5.9
-     - 0.132
-     - +1.59 of 5.34, setup falling data, 0.825 / 0.038
-   * - ``bistable__dff_2``
-     - ``tt_025C_1v80``
-     - 5,215
-     - 10.3 and 5.5
-     - 0.109
-     - +1.19 of 2.19, setup falling data, 1.25 / 0.038
-   * - ``bistable__dff_2``
-     - ``tt_025C_1v40``
-     - 5,443
-     - 10.6 and 5.9
-     - 0.118
-     - +1.02 of 3.33, setup rising data, 0.825 / 0.038
-   * - ``bistable__dffr_1``
-     - ``tt_025C_1v80``
-     - 5,266
-     - 10.3 and 5.4
-     - 0.136
-     - +1.17 of 2.00, setup falling data, 1.25 / 0.038
-   * - ``bistable__dffr_1``
-     - ``tt_025C_1v40``
-     - 5,522
-     - 10.6 and 6.0
-     - 0.152
-     - +1.11 of 2.52, setup rising data, 0.825 / 0.038
-   * - ``bistable__dffr_2``
-     - ``tt_025C_1v80``
-     - 5,262
-     - 10.3 and 5.4
-     - 0.143
-     - +1.15 of 2.00, setup falling data, 1.25 / 0.038
-   * - ``bistable__dffr_2``
-     - ``tt_025C_1v40``
-     - 5,537
+     - 5,504
      - 10.6 and 6.1
-     - 0.178
-     - +1.10 of 2.52, setup rising data, 0.825 / 0.038
-   * - ``bistable__sdff_1``
+     - 0.136
+     - +1.05 of 2.78, hold falling data, 0.391 / 0.391
+   * - ``bistable__dff_2``
      - ``tt_025C_1v80``
-     - 34,567
-     - 10.3 and 5.5
-     - 0.137
-     - -1.28 of 2.24, hold falling data, 1.25 / 0.038
-   * - ``bistable__sdff_1``
-     - ``tt_025C_1v40``
-     - 36,109
-     - 10.6 and 6.0
-     - 0.161
-     - +1.24 of 2.00, setup falling data, 1.25 / 0.038
-   * - ``bistable__sdff_2``
-     - ``tt_025C_1v80``
-     - 34,502
-     - 10.3 and 5.4
+     - 5,206
+     - 10.4 and 5.4
      - 0.149
-     - -1.22 of 2.23, hold falling data, 1.25 / 0.038
+     - +1.02 of 2.25, setup falling data, 0.825 / 0.038
+   * - ``bistable__dff_2``
+     - ``tt_025C_1v40``
+     - 5,484
+     - 10.6 and 6.0
+     - 0.143
+     - +1.09 of 2.84, hold falling data, 0.391 / 0.391
+   * - ``bistable__dffr_1``
+     - ``tt_025C_1v80``
+     - 5,201
+     - 10.4 and 5.2
+     - 0.177
+     - +0.94 of 2.00, setup falling data, 0.825 / 0.038
+   * - ``bistable__dffr_1``
+     - ``tt_025C_1v40``
+     - 5,569
+     - 10.6 and 6.1
+     - 0.180
+     - +1.61 of 5.07, setup falling data, 0.825 / 0.038
+   * - ``bistable__dffr_2``
+     - ``tt_025C_1v80``
+     - 5,230
+     - 10.4 and 5.3
+     - 0.165
+     - +0.92 of 2.00, setup falling data, 0.825 / 0.038
+   * - ``bistable__dffr_2``
+     - ``tt_025C_1v40``
+     - 5,554
+     - 10.6 and 6.1
+     - 0.193
+     - +1.60 of 5.09, setup falling data, 0.825 / 0.038
+   * - ``bistable__sdff_1``
+     - ``tt_025C_1v80``
+     - 34,486
+     - 10.3 and 5.4
+     - 0.176
+     - +3.13 of 5.74, hold rising data, 1.25 / 1.25
+   * - ``bistable__sdff_1``
+     - ``tt_025C_1v40``
+     - 36,493
+     - 10.6 and 6.1
+     - 0.192
+     - +1.13 of 2.00, setup falling data, 1.25 / 0.038
+   * - ``bistable__sdff_2``
+     - ``tt_025C_1v80``
+     - 34,404
+     - 10.3 and 5.4
+     - 0.178
+     - +3.06 of 5.74, hold rising data, 1.25 / 1.25
    * - ``bistable__sdff_2``
      - ``tt_025C_1v40``
-     - 36,106
-     - 10.6 and 6.0
-     - 0.170
-     - +2.11 of 3.46, setup rising data, 1.25 / 0.038
+     - 36,501
+     - 10.6 and 6.1
+     - 0.193
+     - +1.14 of 2.00, setup falling data, 1.25 / 0.038
 
 The plain and reset cells have four constraint tables a corner (setup and hold, rising and falling data) of 81 entries, the clock-to-Q arc's four tables and, for the reset cells, the clear arc's two. The scan cells have twelve written constraint tables a corner of 90 entries, each the largest of two measured tables, and the clock-to-Q arc's four. ``doc/results.rst`` holds every table of the two drive 1 cells under both criteria, and ``bistable report`` prints any of them from ``build/results/product``. Three entries of each pushout table give their shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
 
@@ -422,40 +422,40 @@ The plain and reset cells have four constraint tables a corner (setup and hold, 
      - ``bistable__dffr_1``
    * - ``tt_025C_1v80``
      - setup, rising data
-     - 48.2, 60.2, 149.5
-     - 75.8, 73.9, 164.3
+     - 46.4, 58.0, 131.0
+     - 74.0, 72.0, 147.0
    * - ``tt_025C_1v80``
      - setup, falling data
-     - 71.9, 78.3, 210.1
-     - 88.6, 92.9, 235.8
+     - 70.0, 73.4, 145.4
+     - 86.7, 88.1, 170.4
    * - ``tt_025C_1v80``
      - hold, rising data
-     - -28.9, -46.9, -142.0
-     - -30.7, -49.4, -150.9
+     - -28.0, -44.7, -122.8
+     - -29.8, -47.2, -132.1
    * - ``tt_025C_1v80``
      - hold, falling data
-     - -21.6, -34.5, -165.5
-     - -29.0, -42.3, -181.1
+     - -20.9, -31.3, -108.6
+     - -27.3, -38.0, -123.9
    * - ``tt_025C_1v40``
      - setup, rising data
-     - 91.7, 96.1, 257.5
-     - 151.0, 138.3, 282.2
+     - 86.2, 92.0, 235.4
+     - 143.4, 132.4, 262.9
    * - ``tt_025C_1v40``
      - setup, falling data
-     - 156.1, 148.9, 244.1
-     - 184.7, 178.6, 281.3
+     - 151.7, 142.1, 161.2
+     - 180.4, 171.8, 198.6
    * - ``tt_025C_1v40``
      - hold, rising data
-     - -45.2, -62.9, -228.3
-     - -47.1, -65.1, -237.2
+     - -43.3, -59.7, -205.0
+     - -45.4, -62.0, -215.1
    * - ``tt_025C_1v40``
      - hold, falling data
-     - -28.5, -37.8, -151.4
-     - -40.5, -49.0, -173.1
+     - -28.7, -35.8, -82.7
+     - -38.1, -44.1, -103.5
 
-The reset cell needs more setup than ``bistable__dff_1``, because the master's NOR, with its two PMOS devices in series, drives ``master_b`` more slowly than an inverter does. Its clear takes 81.3 ps at a 0.01 ns RESET_B slew and 0.5 fF, 169.8 ps at 0.1224745 ns and 9.4 fF, and 993.3 ps at 1.5 ns and 175 fF at 1.80 V.
+The reset cell needs more setup than ``bistable__dff_1``, because the master's NOR, with its two PMOS devices in series, drives ``master_b`` more slowly than an inverter does. Its clear takes 81.8 ps at a 0.01 ns RESET_B slew and 0.5 fF, 170.9 ps at 0.1224745 ns and 9.4 fF, and 1004.3 ps at 1.5 ns and 175 fF at 1.80 V.
 
-The scan cell needs more setup on D than ``bistable__dff_1`` and holds less, because ``data_b`` is driven through two devices in series and carries four drains. Its clock-to-Q at 0.1224745 ns and 9 fF, the slowest of its four states, is 260.4 ps (rising Q) and 239.8 ps (falling Q) at 1.80 V, within 0.1 ps of ``bistable__dff_1``'s 260.3 ps and 239.8 ps, since the master, slave and output are the same. SCD is within a few ps of D, since its branch of the mux is the same. SCE is another matter. With D = 1 and SCD = 0 a rising SCE must turn a stored 1 into a 0, and with D = 0 and SCD = 1 a stored 0 into a 1, and the two states set different entries of the same table.
+The scan cell needs more setup on D than ``bistable__dff_1`` and holds less, because ``data_b`` is driven through two devices in series and carries four drains. Its clock-to-Q at 0.1224745 ns and 9 fF, the slowest of its four states, is 259.9 ps (rising Q) and 237.7 ps (falling Q) at 1.80 V, within 0.2 ps of ``bistable__dff_1``'s 259.7 ps and 237.5 ps, since the master, slave and output are the same. SCD is within a few ps of D, since its branch of the mux is the same. SCE is another matter. With D = 1 and SCD = 0 a rising SCE must turn a stored 1 into a 0, and with D = 0 and SCD = 1 a stored 0 into a 1, and the two states set different entries of the same table.
 
 .. list-table:: ``bistable__sdff_1`` at ``tt_025C_1v80``, largest over the side states (ps)
    :header-rows: 1
@@ -467,62 +467,62 @@ The scan cell needs more setup on D than ``bistable__dff_1`` and holds less, bec
    * - D
      - setup
      - rising
-     - 77.8, 83.3, 192.4
+     - 76.8, 82.6, 182.6
    * - D
      - setup
      - falling
-     - 129.5, 127.9, 285.3
+     - 126.1, 120.3, 207.0
    * - D
      - hold
      - rising
-     - -56.5, -70.7, -187.7
+     - -56.3, -69.8, -177.4
    * - D
      - hold
      - falling
-     - -71.0, -80.0, -250.0
+     - -69.8, -74.9, -177.2
    * - SCD
      - setup
      - rising
-     - 73.2, 81.6, 192.4
+     - 72.4, 80.9, 182.7
    * - SCD
      - setup
      - falling
-     - 131.7, 129.1, 285.2
+     - 128.5, 121.5, 206.8
    * - SCD
      - hold
      - rising
-     - -52.5, -69.2, -187.7
+     - -52.5, -68.4, -177.5
    * - SCD
      - hold
      - falling
-     - -73.2, -81.0, -249.7
+     - -72.0, -76.0, -177.0
    * - SCE
      - setup
      - rising
-     - 145.1, 138.8, 157.4
+     - 143.6, 137.6, 145.4
    * - SCE
      - setup
      - falling
-     - 115.9, 135.8, 312.8
+     - 111.0, 127.5, 222.6
    * - SCE
      - hold
      - rising
-     - -39.0, -56.5, -113.9
+     - -38.6, -54.8, -120.9
    * - SCE
      - hold
      - falling
-     - -46.5, -54.1, -198.3
+     - -46.3, -52.6, -161.2
 
-Falling data needs more setup than rising data at 57 of the 81 entries at 1.80 V and at 56 at 1.40 V, because the data inverter switches at 0.865 V, below half the supply. With a slow clock and fast data it is the other way round. At 1.80 V rising data needs more from a clock slew of 0.28 ns with data slews up to 0.05 ns, and at a 1.5 ns clock slew with data slews up to 0.65 ns. At 1.40 V it needs more from a clock slew of 0.5 ns with data slews up to 0.12 ns, and at a 1.5 ns clock slew at every data slew.
+Falling data needs more setup than rising data at 54 of the 81 entries at 1.80 V and at 49 at 1.40 V, because the data inverter switches below half the supply. With a slow clock and fast data it is the other way round. At 1.80 V rising data needs more from a clock slew of 0.28 ns with data slews up to 0.05 ns, and at a 1.5 ns clock slew with data slews up to 1.0 ns. At 1.40 V it needs more from a clock slew of 0.5 ns with data slews up to 0.28 ns, and from a 0.65 ns clock slew at every data slew.
 
-Each library carries the limits of the kit's own files. ``default_max_transition`` and every pin's ``max_transition`` are 1.5 ns, the last slew of every axis, so no lookup of a slew extrapolates. Q's ``max_capacitance`` is the largest load at which its rise and fall transitions stay within 1.5 ns at every clock slew, interpolated on the load axis. At 1.80 V that is the last load of each cell's axis (0.162, 0.303, 0.175, 0.322, 0.163 and 0.309 pF for ``bistable__dff_1``, ``_2``, ``bistable__dffr_1``, ``_2``, ``bistable__sdff_1`` and ``_2``), and at 1.40 V it is 0.1145, 0.2288, 0.1145, 0.2287, 0.1145 and 0.2288 pF.
+Each library carries the limits of the kit's own files. ``default_max_transition`` and every pin's ``max_transition`` are 1.5 ns, the last slew of every axis, so no lookup of a slew extrapolates. Q's ``max_capacitance`` is the largest load at which its rise and fall transitions stay within 1.5 ns at every clock slew, interpolated on the load axis. At 1.80 V that is the last load of each cell's axis (0.162, 0.303, 0.175, 0.322, 0.163 and 0.309 pF for ``bistable__dff_1``, ``_2``, ``bistable__dffr_1``, ``_2``, ``bistable__sdff_1`` and ``_2``), and at 1.40 V it is 0.1298, 0.2369, 0.1298, 0.2368, 0.1298 and 0.2369 pF.
 
 The drive 2 cells are faster at heavy loads, as a sense check that would catch swapped netlists. ``tests/test_reset.py``, run on commit ``62a853a``, gave a clock-to-Q at 0.1224745 ns and 175 fF of 1174.8 ps (rising Q) and 775.5 ps (falling Q) for ``bistable__dff_1`` against 714.3 ps and 525.0 ps for ``_2``, and 1191.9 ps and 789.2 ps for ``bistable__dffr_1`` against 732.8 ps and 538.9 ps for ``_2``.
 
 The CI sample
 -------------
 
-CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 63,900, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T1922Z-3053d48``, and ``tests/cases/golden_sdff_1.json`` in the same way from the product run ``20261220T1957Z-3053d48``. Their values equal those the files held from the runs of ``62a853a`` and ``9be21d3``, and each file states the Q load and pushout percentage of its searches, which ``bistable golden`` uses. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell and 48 for the scan cell. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
+CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 71,000, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T2332Z-f117831``, and ``tests/cases/golden_sdff_1.json`` in the same way from the product run ``20261221T0014Z-f117831``. Each file states the Q load and pushout percentage of its searches, which ``bistable golden`` uses. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell and 48 for the scan cell. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
 
 A clean clone's ``.ci/run`` of commit ``b58497b``, held to two cores with ``taskset`` and an empty HOME on an otherwise idle machine (the eight-core machine of this project's sessions), passed in 39.1 minutes, within the 50 minutes that the plan allows on two cores. Its steps took 0.5 minutes to set up, 5.4 for the unit tests, 15.8 for the sample (9.8 to characterise ``bistable__dff_1`` with 10,683 runs, 1.4 for the 306 delay runs of ``bistable__dffr_1``, 3.0 for the 800 of ``bistable__sdff_1``, and 1.6 for the direct searches, the writes and the extraction), 8.6 for the three reference cells (5.7 for the 3,311 runs of ``sdfxtp_1``), 5.7 for the golden points (8 and 48) and the checks on the built libraries, and 3.1 for sign-off, of which the three faults took 2.2. The run of commit ``b0504a6`` on the same machine took 53.4 minutes, with 3.0 and 7.0 minutes for the delay runs of the reset and scan cells and 9.0 for ``sdfxtp_1``. Most of the difference is the window of the clock-to-Q runs described under Testbench, and the rest the heavy loads' runs that no longer repeat.
 
