@@ -465,3 +465,21 @@ def test_the_command_takes_listed_misses_from_the_pending_list(rows, code, last,
     captured = capsys.readouterr()
     output = (captured.err if code else captured.out).strip().splitlines()
     assert output[-1].startswith(last)
+
+
+def test_a_held_out_rule_never_sees_its_own_layout(tmp_path):
+    folder = tmp_path / "extracted"
+    names = sorted(cells.REFERENCE_CELLS)
+    subprocess.run(["signoff", "extract", "signoff/reference.toml", *names, "--to", str(folder),
+                    "--out", str(tmp_path / "log")], cwd=ROOT, check=True, capture_output=True)
+    tables = check.held_out_tables(names, folder)
+    scan = "sky130_fd_sc_hd__sdfxtp_1"
+    others = [(path.read_text(), cells.cell(path.stem).data_inputs(),
+               netlist.read_layout(path.stem, path)["devices"]) for path in sorted(folder.glob("*.spice"))
+              if path.stem != scan]
+    derived = rule.derive(others)
+    assert tables[scan] == {kind: {key: entry["distance"] for key, entry in classes.items()}
+                            for kind, classes in derived.items()}
+    # only the scan cell has NMOS sides between a multi node and a pair node
+    assert "multi.pair" not in tables[scan]["nmos"]
+    assert "multi.pair" in rule.load()["nmos"]

@@ -382,10 +382,24 @@ def stress_rule_check(arguments):
     kit.check_installed()
     names = arguments.cell or sorted(cells.REFERENCE_CELLS)
     characterise.check_corners([arguments.corner])
+    if arguments.held_out and arguments.pending:
+        raise UsageError("--held-out is a study; its misses are not judged against a pending list")
+    tables = stress_check.held_out_tables(names) if arguments.held_out else None
+    unchecked = {}
+    for name in list(names) if arguments.held_out else []:
+        try:
+            stress_rule.values(stress_check.EXTRACTED.joinpath(f"{name}.spice").read_text(), tables[name],
+                               cells.cell(name).data_inputs())
+        except stress_netlist.StressError as error:
+            unchecked[name] = str(error)
+    names = [name for name in names if name not in unchecked]
     compared = stress_check.run(names, Cache(arguments.cache), arguments.workers,
                                 lambda label, total: Progress(total, label, arguments.quiet),
-                                folder=arguments.run_folder, table=stress_rule.load(arguments.rule),
-                                corner=arguments.corner, delays_only=arguments.delays_only)
+                                folder=arguments.run_folder,
+                                table=None if arguments.held_out else stress_rule.load(arguments.rule),
+                                corner=arguments.corner, delays_only=arguments.delays_only, tables=tables)
+    if arguments.held_out:
+        print("each cell against a rule derived from the other reference cells' layouts only")
     lines, failed = stress_check.report(compared, arguments.corner)
     print("\n".join(lines))
     if arguments.output:
@@ -401,8 +415,13 @@ def stress_rule_check(arguments):
             raise stress_check.CheckError(f"{stale[0]} stands on {arguments.pending}, but the rule is within its "
                                           "bound there; remove the row")
         failed = [line for line in failed if line.split()[0] in unlisted]
+    for name, reason in unchecked.items():
+        print(f"{name}: not checked, since the rule without its layout fails: {reason}")
     if failed:
         raise stress_check.CheckError(f"the stress rule misses the layout at {len(failed)} entries, first: {failed[0]}")
+    if unchecked:
+        name, reason = next(iter(unchecked.items()))
+        raise stress_check.CheckError(f"{name} could not be checked: {reason}")
     print("every entry within its bound, or a listed miss" if arguments.pending else "every entry within its bound")
     return 0
 
@@ -530,6 +549,8 @@ def parser():
                                                                         f"{stress_check.CORNER})")
     stress.add_argument("--delays-only", action="store_true", help="check: clock-to-Q and transitions only")
     stress.add_argument("--quiet", action="store_true", help="check: no progress bar")
+    stress.add_argument("--held-out", action="store_true",
+                        help="check: a study, each cell against the rule derived without its own layout")
     stress.add_argument("--pending", help="check: pending list; a cell that misses may stand on it as "
                                           "stress:check:CELL/CORNER, and a row of a cell that passes is an error")
     stress.set_defaults(handler=command_stress)

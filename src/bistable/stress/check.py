@@ -111,14 +111,32 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row[3] - row[2]) / row[4])
 
 
+def held_out_tables(cell_names, folder=EXTRACTED):
+    """For each cell, the rule derived from the other reference cells' layouts only."""
+    samples = {}
+    for name in sorted(cells.REFERENCE_CELLS):
+        source = Path(folder) / f"{name}.spice"
+        if not source.exists():
+            raise CheckError(f"{source} is missing; make extract writes it")
+        samples[name] = (source.read_text(), cells.cell(name).data_inputs(),
+                         netlist.read_layout(name, source)["devices"])
+    tables = {}
+    for name in cell_names:
+        derived = rule.derive([sample for other, sample in samples.items() if other != name])
+        tables[name] = {kind: {key: entry["distance"] for key, entry in classes.items()}
+                        for kind, classes in derived.items()}
+    return tables
+
+
 def run(cell_names, cache, workers=None, progress=None, folder="build/run", table=None, corner=CORNER,
-        delays_only=False):
+        delays_only=False, tables=None):
     """Characterise each cell on both netlists and compare; returns {cell: rows}.
 
-    progress, when given, is called as progress(label, total) before each run and
-    returns the callback of that run, with a close method.
+    tables, when given, holds each cell's own rule table (a study with the cell left out
+    of its rule). progress, when given, is called as progress(label, total) before each
+    run and returns the callback of that run, with a close method.
     """
-    if table is None:
+    if table is None and tables is None:
         table = rule.load()
     compared = {}
     for name in cell_names:
@@ -126,7 +144,10 @@ def run(cell_names, cache, workers=None, progress=None, folder="build/run", tabl
         if spec.library != "reference":
             raise CheckError(f"{name} has no layout; the rule is checked on the kit's reference cells")
         settings = study_settings(spec, delays_only)
-        ruled_spec = dataclasses.replace(spec, netlist=rule_netlist(name, table, spec.data_inputs()))
+        own_table = tables[name] if tables is not None else table
+        folder_of_rule = RULE_FOLDER / "held_out" if tables is not None else RULE_FOLDER
+        ruled_spec = dataclasses.replace(spec, netlist=rule_netlist(name, own_table, spec.data_inputs(),
+                                                                    folder_of_rule))
         found = {}
         for variant, variant_spec in (("layout", spec), ("rule", ruled_spec)):
             bar = None
