@@ -408,8 +408,8 @@ Every device now carries ``sa`` and ``sb``. The kit's reference cells take them 
    * - R51
      - The rule is derived from the three reference cells and checked on the same three, all drive 1. Derived from two and scored on the third, the device error in 1/(s + L/2) rises from 0.79, 0.54 and 0.56 to 0.92, 0.59 and 0.62 per um (RMS). Classes our reset cells use (NMOS ``multi.rail``, ``rail.multi`` and ``pair.end``) have fewer than three kit sides and take their node kind's mean. In the kit's ``dfxtp_2`` the output fingers are drawn at 0.68 and 0.68 and at 1.10 and 0.26 um, where the rule gives our drive 2 output 0.92 and 0.74 um (NMOS).
      - gate that cannot fail
-     - The rule file marks every class that falls back to its node kind, and ``doc/method.rst`` names the ones our cells use. A held-out check and ``dfxtp_2`` and ``dfrtp_2`` in the check are not built, for CI time, and stand on ``signoff/pending``.
-     - ``signoff/pending`` (``review:stress:held_out``).
+     - The rule file marks every class that falls back to its node kind, and ``doc/method.rst`` names the ones our cells use. ``bistable stress check --held-out`` derives each cell's rule from the other two layouts: at 1.80 V ``dfxtp_1`` and ``dfrtp_1`` pass at 0.42 and 0.95 of their bounds, and ``sdfxtp_1`` cannot be checked, since the other two cells have no NMOS node shared by more than two devices. That study is not in CI, for time, and it, ``dfxtp_2`` and ``dfrtp_2`` in the check stand on ``signoff/pending``.
+     - The study's run on commit ``64efcbb``, quoted in ``doc/method.rst``, and ``signoff/pending`` (``review:stress:held_out``).
    * - R52
      - Nothing showed that the check can fail on a wrong rule. At the output NMOS of ``dfxtp_1`` every drawable distance from 0.26 to 6 um moves its current by -2.1% to +5.1%, and at 0.162 pF much of the fall delay is the load, so those entries pass whatever the rule gives that device.
      - gate that cannot fail
