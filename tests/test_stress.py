@@ -397,11 +397,7 @@ def test_committed_rule_is_what_the_kit_layouts_give(tmp_path):
     names = sorted(cells.REFERENCE_CELLS)
     subprocess.run(["signoff", "extract", "signoff/reference.toml", *names, "--to", str(folder),
                     "--out", str(tmp_path / "log")], cwd=ROOT, check=True, capture_output=True)
-    samples = []
-    for name in names:
-        path = folder / f"{name}.spice"
-        samples.append((path.read_text(), cells.cell(name).data_inputs(),
-                        netlist.read_layout(name, path)["devices"]))
+    samples = list(check.layout_samples(folder).values())
     assert rule.render(rule.derive(samples), names) == rule.RULE_FILE.read_text()
 
 

@@ -340,14 +340,7 @@ def stress_annotate(arguments):
 
 def stress_derive(arguments):
     """The rule table from the reference cells' layouts."""
-    samples = []
-    for name in sorted(cells.REFERENCE_CELLS):
-        source = stress_check.EXTRACTED / f"{name}.spice"
-        if not source.exists():
-            raise FileNotFoundError(f"{source} is missing; make extract writes it")
-        samples.append((source.read_text(), cells.cell(name).data_inputs(),
-                        stress_netlist.read_layout(name, source)["devices"]))
-    table = stress_rule.derive(samples)
+    table = stress_rule.derive(list(stress_check.layout_samples().values()))
     output = arguments.output or arguments.rule
     replace_file(output, stress_rule.render(table, sorted(cells.REFERENCE_CELLS)))
     print(f"wrote {output}")

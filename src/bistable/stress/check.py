@@ -111,8 +111,8 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row[3] - row[2]) / row[4])
 
 
-def held_out_tables(cell_names, folder=EXTRACTED):
-    """For each cell, the rule derived from the other reference cells' layouts only."""
+def layout_samples(folder=EXTRACTED):
+    """(extracted netlist, data inputs, layout devices) of each reference cell, what the rule is derived from."""
     samples = {}
     for name in sorted(cells.REFERENCE_CELLS):
         source = Path(folder) / f"{name}.spice"
@@ -120,6 +120,12 @@ def held_out_tables(cell_names, folder=EXTRACTED):
             raise CheckError(f"{source} is missing; make extract writes it")
         samples[name] = (source.read_text(), cells.cell(name).data_inputs(),
                          netlist.read_layout(name, source)["devices"])
+    return samples
+
+
+def held_out_tables(cell_names, folder=EXTRACTED):
+    """For each cell, the rule derived from the other reference cells' layouts only."""
+    samples = layout_samples(folder)
     tables = {}
     for name in cell_names:
         derived = rule.derive([sample for other, sample in samples.items() if other != name])
