@@ -171,7 +171,7 @@ The rule is checked where a layout exists. ``bistable stress check`` characteris
      - -47.7 to +38.2
      - -5.0 to +4.3
 
-Those two tables come from characterising the three variants of ``dfxtp_1`` with the reference flow of the working tree that became commit ``49f4137``, on 2026-12-20 between 22:45 and 23:05 UTC, with the kit netlists' folder set in a scratch copy. The redraws were run in the same way.
+That table comes from characterising three netlists of ``dfxtp_1`` (without ``sa`` and ``sb``, with the layout's values, and with the rule's values of commit ``49f4137``, which are today's) with the reference flow in a scratch copy of the working tree, on 2026-12-20 between 22:46 and 22:58 UTC. The redraws were run in the same way up to 23:03 UTC. The edge class was added after the first of these runs. Without it the rule was up to 11.9 ps off at ``dfxtp_1``'s entries with a 1.5 ns data transition, and with it 5.0 ps.
 
 Corners and grids
 -----------------
