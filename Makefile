@@ -59,8 +59,11 @@ library: setup
 	BISTABLE_PLAN=product $(BIN)/python -m pytest -q tests/built/test_gated.py tests/built/test_built_sta.py \
 	  -k "not sample_cells and not reference_library"
 	signoff run signoff/library.toml
-	# the stress rule against the layout at the reduced supply, which CI leaves to this run
+	# the stress rule against the layout where CI leaves it out: the scan cell's setup and hold,
+	# and every cell at the reduced supply
 	$(MAKE) extract
+	$(BISTABLE) stress check --cell sky130_fd_sc_hd__sdfxtp_1 --cache $(CACHE) $(WORKER_FLAG) \
+	  --output build/stress_check_scan.txt
 	$(BISTABLE) stress check --corner tt_025C_1v40 --cache $(CACHE) $(WORKER_FLAG) --output build/stress_check_1v40.txt \
 	  --pending signoff/pending
 
@@ -111,8 +114,12 @@ reference: setup extract
 	done
 	$(BISTABLE) liberty $(foreach cell,$(REFERENCE_CELLS),--cell $(cell)) --corner tt_025C_1v80
 	$(BISTABLE) report $(foreach cell,$(REFERENCE_CELLS),--cell $(cell)) --corner tt_025C_1v80
-	# the stress rule of our own netlists, against the layout on these cells
-	$(BISTABLE) stress check --cache $(CACHE) $(WORKER_FLAG) --output build/stress_check.txt
+	# the stress rule of our own netlists, against the layout on these cells; the scan cell's setup
+	# and hold take 6.6 minutes on two cores, so CI checks its clock-to-Q and make library the rest
+	$(BISTABLE) stress check --cell sky130_fd_sc_hd__dfxtp_1 --cell sky130_fd_sc_hd__dfrtp_1 --cache $(CACHE) \
+	  $(WORKER_FLAG) --output build/stress_check.txt
+	$(BISTABLE) stress check --cell sky130_fd_sc_hd__sdfxtp_1 --delays-only --cache $(CACHE) $(WORKER_FLAG) \
+	  --output build/stress_check_scan.txt
 
 # golden points of the sample cells without constraint tables, then the checks of the built library
 built: setup

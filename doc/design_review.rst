@@ -379,7 +379,7 @@ Every device now carries ``sa`` and ``sb``. The kit's reference cells take them 
      - Our own cells with no stress and with ``sa = sb = 0.29`` um differ by up to 176 ps in setup, and both pass every check, because every check simulates the same netlist. The kit's ``dfxtp_1`` puts its devices on shared strips (an inner NMOS at 1.32 and 2.86 um), far from the isolated single finger.
      - gate that cannot fail
      - Our netlists carry the values of a rule derived from the kit's layouts by each side's node kind and its device's other side (``cells/stress_rule.toml``). The rule, applied to each reference cell's extracted netlist in place of its layout values, must reproduce the layout run within the bound of ``src/bistable/stress/check.py``, and CI fails when it does not.
-     - ``bistable stress check`` in ``make reference`` (CI, 1.80 V) and in ``make library`` (1.40 V), the single-finger fault in ``signoff/bistable.toml``, and ``tests/test_stress.py``.
+     - ``bistable stress check`` in ``make reference`` (CI at 1.80 V: the clock-to-Q of all three cells, and the setup and hold of ``dfxtp_1`` and ``dfrtp_1``) and in ``make library`` (the setup and hold of ``sdfxtp_1``, and all three at 1.40 V), the single-finger fault in ``signoff/bistable.toml``, and ``tests/test_stress.py``.
    * - R71
      - A device with nf = 2 and ``sa``, ``sb`` but no ``sd`` draws the same current as one with no stress parameters at all (335.86 uA, W = 0.84, Vgs = Vds = 1.8 V), so a drive 2 stage written with fingers would silently lose the stress its drive 1 prior has.
      - wrong result written

@@ -150,7 +150,7 @@ Over the whole 9 by 9 tables setup with falling data moved by -64.7 to -1.9 ps a
 
 Our junction areas and perimeters still assume an isolated contacted diffusion of 0.29 um on each side, so they describe another layout than ``sa`` and ``sb`` do. ``signoff/pending`` holds that.
 
-The rule is checked where a layout exists. ``bistable stress check`` characterises each reference cell twice, on its layout-annotated netlist and on the same netlist with the rule's values instead, at the kit's three constraint slews and at the 0.01, 0.1224745 and 1.5 ns clock slews and smallest, middle and largest loads of its clock-to-Q tables. Clock-to-Q and transitions must agree within 5% or 2 ps. Setup and hold must agree within 10% or 2 ps plus 1% of the entry's clock transition and 1% of its data transition. The rule cannot know which of the kit's drawings a cell would get, and the kit's drawings differ: moving the rail contact of ``dfxtp_1``'s data input stage from 0.26 to 0.525 um (both drawn by the kit, in ``dfxtp_1`` and ``dfrtp_1``) moved its setup and hold by 0.5 to 5.0 ps at a 0.01 ns data transition, 4.7 to 9.2 ps at 0.5 ns and 14.0 to 24.5 ps at 1.5 ns, and moving its clock input stage's rail contact from 0.68 to 0.26 um moved them by 0.2 to 1.2 ps, 5.1 to 6.5 ps and 16.6 to 20.0 ps at those clock transitions. Each slew term is about what one such redraw of the matching input stage does, 0.9 to 1.6% of a 1.5 ns transition. CI runs the check at 1.80 V in ``make reference`` and fails when it misses, and ``make library`` runs it at 1.40 V. In the reference step of a clean clone of commit ``fe6d0f0`` the rule passed at 1.80 V with at most 0.85 of its bound (the rise transition of ``dfrtp_1`` at 175 fF) for delays and 0.62 for setup and hold. At 1.40 V, in ``bistable stress check --corner tt_025C_1v40`` on the same clone, it passed ``dfxtp_1`` (worst 0.47) and ``sdfxtp_1`` (0.95) and missed ``dfrtp_1`` at 9 of its 90 entries: Q's rise at 175 fF by up to 6.4% and at 9.4 fF by 5.9%, against 5%, and hold with falling data at 0.01 ns by 4.5 ps against 4.3 ps. The kit draws that cell's output PMOS at 0.30 and 0.26 um, and the rule gives our output PMOS 0.66 and 0.26 um from the other cells' shared rails. That miss stands on ``signoff/pending``, which ``make library`` passes to the check, so a miss of another cell, or a listed cell that passes, still stops it. The rule is derived from the same three cells it is checked on. ``bistable stress check --held-out`` derives each cell's rule from the other two layouts only, and on commit ``64efcbb`` at 1.80 V it passed ``dfxtp_1`` at 0.42 and ``dfrtp_1`` at 0.95 of their bounds. It cannot check ``sdfxtp_1``, because only that cell has NMOS nodes shared by more than two devices (its scan mux), so the other two give no distance for them. A planted fault that gives every side the isolated single finger's 0.29 um misses at 14 of the 36 clock-to-Q entries of ``dfxtp_1`` at 1.40 V (worst 1.62 of its bound), where the rule passes at 0.22.
+The rule is checked where a layout exists. ``bistable stress check`` characterises each reference cell twice, on its layout-annotated netlist and on the same netlist with the rule's values instead, at the kit's three constraint slews and at the 0.01, 0.1224745 and 1.5 ns clock slews and smallest, middle and largest loads of its clock-to-Q tables. Clock-to-Q and transitions must agree within 5% or 2 ps. Setup and hold must agree within 10% or 2 ps plus 1% of the entry's clock transition and 1% of its data transition. The rule cannot know which of the kit's drawings a cell would get, and the kit's drawings differ: moving the rail contact of ``dfxtp_1``'s data input stage from 0.26 to 0.525 um (both drawn by the kit, in ``dfxtp_1`` and ``dfrtp_1``) moved its setup and hold by 0.5 to 5.0 ps at a 0.01 ns data transition, 4.7 to 9.2 ps at 0.5 ns and 14.0 to 24.5 ps at 1.5 ns, and moving its clock input stage's rail contact from 0.68 to 0.26 um moved them by 0.2 to 1.2 ps, 5.1 to 6.5 ps and 16.6 to 20.0 ps at those clock transitions. Each slew term is about what one such redraw of the matching input stage does, 0.9 to 1.6% of a 1.5 ns transition. CI runs the check at 1.80 V in ``make reference``, on the clock-to-Q of all three cells and on the setup and hold of ``dfxtp_1`` and ``dfrtp_1``, and fails when it misses. ``make library`` adds the setup and hold of ``sdfxtp_1``, which took 6.6 minutes of a two-core CI run, and runs every cell at 1.40 V. In the reference step of a clean clone of commit ``fe6d0f0`` the rule passed at 1.80 V with at most 0.85 of its bound (the rise transition of ``dfrtp_1`` at 175 fF) for delays and 0.62 for setup and hold. At 1.40 V, in ``bistable stress check --corner tt_025C_1v40`` on the same clone, it passed ``dfxtp_1`` (worst 0.47) and ``sdfxtp_1`` (0.95) and missed ``dfrtp_1`` at 9 of its 90 entries: Q's rise at 175 fF by up to 6.4% and at 9.4 fF by 5.9%, against 5%, and hold with falling data at 0.01 ns by 4.5 ps against 4.3 ps. The kit draws that cell's output PMOS at 0.30 and 0.26 um, and the rule gives our output PMOS 0.66 and 0.26 um from the other cells' shared rails. That miss stands on ``signoff/pending``, which ``make library`` passes to the check, so a miss of another cell, or a listed cell that passes, still stops it. The rule is derived from the same three cells it is checked on. ``bistable stress check --held-out`` derives each cell's rule from the other two layouts only, and on commit ``64efcbb`` at 1.80 V it passed ``dfxtp_1`` at 0.42 and ``dfrtp_1`` at 0.95 of their bounds. It cannot check ``sdfxtp_1``, because only that cell has NMOS nodes shared by more than two devices (its scan mux), so the other two give no distance for them. A planted fault that gives every side the isolated single finger's 0.29 um misses at 14 of the 36 clock-to-Q entries of ``dfxtp_1`` at 1.40 V (worst 1.62 of its bound), where the rule passes at 0.22.
 
 .. list-table:: ``dfxtp_1`` at ``tt_025C_1v80``: the layout's stress against none, and the rule against the layout (ps)
    :header-rows: 1
