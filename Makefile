@@ -13,8 +13,8 @@ WORKER_FLAG := $(if $(WORKERS),--workers $(WORKERS),)
 
 CORNERS := tt_025C_1v80 tt_025C_1v40
 CORNER_FLAGS := $(foreach corner,$(CORNERS),--corner $(corner))
-CELLS := bistable__dff_1 bistable__dff_2 bistable__dffr_1 bistable__dffr_2 bistable__sdff_1 bistable__sdff_2
-REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1
+CELLS := bistable__dff_1 bistable__dff_2 bistable__dffr_1 bistable__dffr_2 bistable__sdff_1 bistable__sdff_2 bistable__edff_1 bistable__edff_2
+REFERENCE_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1
 
 # the CI sample is listed in cells/sample.toml
 SAMPLE = $(shell $(BIN)/python -m bistable.plan $(1))
@@ -60,10 +60,10 @@ library: setup
 	  -k "not sample_cells and not reference_library"
 	signoff run signoff/library.toml
 	# the stress rule against the layout where CI leaves it out: the scan cell's setup and hold,
-	# and every cell at the reduced supply
+	# the enable cell's layout, which the rule was not derived from, and every cell at the reduced supply
 	$(MAKE) extract
-	$(BISTABLE) stress check --cell sky130_fd_sc_hd__sdfxtp_1 --cache $(CACHE) $(WORKER_FLAG) \
-	  --output build/stress_check_scan.txt
+	$(BISTABLE) stress check --cell sky130_fd_sc_hd__sdfxtp_1 --cell sky130_fd_sc_hd__edfxtp_1 --cache $(CACHE) \
+	  $(WORKER_FLAG) --output build/stress_check_scan.txt --pending signoff/pending
 	$(BISTABLE) stress check --corner tt_025C_1v40 --cache $(CACHE) $(WORKER_FLAG) --output build/stress_check_1v40.txt \
 	  --pending signoff/pending
 

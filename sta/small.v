@@ -3,9 +3,12 @@ module small (
     input  wire       reset,
     input  wire       reset_n,
     input  wire       enable,
+    input  wire       load,
+    input  wire       data,
     output reg  [3:0] count,
     output wire       wrap,
-    output reg        wrapped
+    output reg        wrapped,
+    output reg        held
 );
 
     always @(posedge clk)
@@ -22,5 +25,12 @@ module small (
             wrapped <= 1'b0;
         else
             wrapped <= wrapped | wrap;
+
+    // loadable register without a reset. Yosys folds the counter's enable into logic
+    // in front of plain registers, because of its synchronous reset, so only this
+    // register maps to an enable cell.
+    always @(posedge clk)
+        if (load)
+            held <= data;
 
 endmodule

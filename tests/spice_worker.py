@@ -173,7 +173,8 @@ def missing_source(bench, header):
 
 
 def side_search(folder, cell_name, pin, side, check, edge, clock_slew, data_slew, load):
-    """Pass-fail and pushout of one entry of `pin` in one side state, at 1.80 V."""
+    """Pass-fail and pushout of one entry of `pin` in one side state, at 1.80 V; a capture that keeps Q has
+    its glitch-rule pass-fail only, and the outcome of every run."""
     bench, header = open_bench(folder, cell_name=cell_name)
     vdd = kit.corner(CORNER).vdd
     capture = Capture(check, edge, clock_slew, data_slew, load, vdd,
@@ -181,7 +182,10 @@ def side_search(folder, cell_name, pin, side, check, edge, clock_slew, data_slew
     search = ConstraintSearch(bench, capture, header, header.degrade_pct)
     search.measure_relaxed()
     pass_fail = search.pass_fail()
-    return {"pass_fail": pass_fail, "pushout": search.pushout(pass_fail), "relaxed": search.relaxed.clock_to_q}
+    pushout = None if capture.keeps_q else search.pushout(pass_fail)
+    outcomes = sorted((outcome.offset, outcome.captured) for outcome in search.outcomes.values())
+    return {"pass_fail": pass_fail, "pushout": pushout, "relaxed": search.relaxed.clock_to_q,
+            "keeps_q": capture.keeps_q, "outcomes": outcomes}
 
 
 def primed_from_nodeset(folder, cell_name, level, cases, nodes):

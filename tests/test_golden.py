@@ -111,6 +111,7 @@ def scan_run(folder, drop=None, stale=None):
             values = [[0.001 * (number + 10 * edge_number) + 0.0001 * (row + column) for column in range(len(axis))]
                       for row in range(len(axis))]
             group[f"{edge}_constraint"] = None if (table.pin, edge) == drop else values
+            group[f"{edge}_constraint_criterion"] = "pushout"
             key = (table.pin, table.timing_type, edge)
             rows.setdefault(key, {"corner": golden.CORNER, "pin": table.pin, "timing_type": table.timing_type,
                                   "edge": edge, "where": "between", "clock_slew": last[0], "data_slew": last[1],

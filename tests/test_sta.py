@@ -12,12 +12,16 @@ FLOPS = Path(__file__).parent / "cases" / "flops_with_and_without_checks.lib"
 SCAN = Path(__file__).parent / "cases" / "scan_flop.lib"
 SCAN_D_ONLY = Path(__file__).parent / "cases" / "scan_flop_checks_on_d_only.lib"
 SCAN_PINS = ("D", "SCD", "SCE")
+ENABLE = Path(__file__).parent / "cases" / "enable_flop.lib"
+ENABLE_PINS = ("D", "DE")
 CHECKS = [(timing_type, kind)
           for timing_type in ("setup_rising", "hold_rising")
           for kind in ("rise_constraint", "fall_constraint")]
 
-# small.v holds four plain registers and one with an asynchronous active-low reset
-REGISTERS = {"bistable__dff_1": 4, "bistable__dffr_1": 1}
+# small.v holds four plain registers, one with an asynchronous active-low reset and
+# one with an enable, which becomes a plain register and a mux without an enable cell
+REGISTERS = {"bistable__dff_1": 5, "bistable__dffr_1": 1}
+ENABLE_REGISTERS = {"bistable__dff_1": 4, "bistable__dffr_1": 1, "bistable__edff_1": 1}
 
 
 # Made-up surfaces; the square terms keep them off a plane so that interpolating
@@ -358,6 +362,98 @@ def test_the_script_checks_the_asked_pin(tmp_path, monkeypatch):
         sta.check_values(SCAN, 0.1, 0.1, cell="bistable__sdff_1", pin="SCD")
 
 
+# enable flip-flop
+
+@pytest.mark.parametrize("pin, capture", [
+    ("D", "(.CLK(clk), .D(stage), .DE(1'b1), .Q(data_out))"),
+    ("DE", "(.CLK(clk), .DE(stage), .D(1'b1), .Q(data_out))"),
+])
+def test_enable_netlist_ties_the_other_input(pin, capture):
+    netlist = sta.two_register_netlist(ENABLE, "bistable__edff_1", pin)
+    assert "    bistable__edff_1 reg1 (.CLK(clk), .D(data_in), .DE(1'b1), .Q(stage));\n" in netlist
+    assert f"    bistable__edff_1 reg2 {capture};\n" in netlist
+    assert "IQ" not in netlist
+
+
+@pytest.mark.parametrize("expression, pin, ties", [
+    ("(D&DE) | (IQ&!DE)", "D", {"DE": "1'b1"}),
+    ("(D&DE) | (IQ&!DE)", "DE", {"D": "1'b1"}),
+    ("(IQ&!DE) | (D&DE)", "DE", {"D": "1'b1"}),
+    ("(D&!DE) | (IQ&DE)", "D", {"DE": "1'b0"}),
+    ("(D&!DE) | (IQ&DE)", "DE", {"D": "1'b0"}),
+])
+def test_ties_of_a_hold_mux_leave_out_the_stored_state(expression, pin, ties):
+    assert sta.deciding_levels(expression, pin) == ties
+
+    # the pin decides for one stored value at least, and D for both
+    levels = {name: int(level == "1'b1") for name, level in ties.items()}
+    following = [stored for stored in (0, 1)
+                 if all(logic.Function(expression)({**levels, pin: level, "IQ": stored}) == level for level in (0, 1))]
+    assert following == ([0, 1] if pin == "D" else [1 - levels["D"]])
+
+
+def test_the_stored_state_is_no_pin():
+    with pytest.raises(sta.ToolError, match="IQ is the ff's own state in '\\(D&DE\\) \\| \\(IQ&!DE\\)'"):
+        sta.deciding_levels("(D&DE) | (IQ&!DE)", "IQ")
+    with pytest.raises(sta.ToolError, match="which does not take IQ"):
+        sta.two_register_netlist(ENABLE, "bistable__edff_1", "IQ")
+    # the ff names its own state, so a next state that reads another name reads a pin
+    assert sta.deciding_levels("(D&DE) | (IQ&!DE)", "DE", stored="STATE") == {"D": "1'b1", "IQ": "1'b0"}
+
+
+def test_enable_points_lie_where_they_are_named():
+    for pin in ENABLE_PINS:
+        for table in case_tables(ENABLE, "bistable__edff_1", pin).values():
+            for axis in (list(table.index_1), list(table.index_2)):
+                named = case_points(axis)
+                assert named["grid point"][0] in axis and named["grid point"][1] in axis
+                assert axis[2] < 0.07 < axis[3] and axis[1] < 0.03 < axis[2]
+                assert all(axis[-2] < slew < axis[-1] for slew in named["last interval"])
+
+
+@pytest.mark.parametrize("point", ["grid point", "off grid", "last interval"])
+@pytest.mark.parametrize("pin", ENABLE_PINS)
+def test_opensta_applies_the_enable_flop_checks(pin, point):
+    tables = case_tables(ENABLE, "bistable__edff_1", pin)
+    assert sorted(tables) == sorted(CHECKS)
+    clock_slew, data_slew = case_points(list(tables["setup_rising", "rise_constraint"].index_1))[point]
+    reported = sta.check_values(ENABLE, clock_slew, data_slew, cell="bistable__edff_1", pin=pin)
+    for (timing_type, kind), table in tables.items():
+        expected = table.lookup(clock_slew, data_slew)
+        assert reported[timing_type][kind] == pytest.approx(expected, abs=TOLERANCE), (timing_type, kind)
+
+
+def test_enable_tables_bend_and_have_four_corners():
+    clock_slew, data_slew = 0.25, 0.16
+    for pin in ENABLE_PINS:
+        for (timing_type, kind), table in case_tables(ENABLE, "bistable__edff_1", pin).items():
+            before = Table(table.index_1[:-1], table.index_2[:-1], table.values[:-1, :-1])
+            assert abs(table.lookup(clock_slew, data_slew) - before.lookup(clock_slew, data_slew)) > 10 * TOLERANCE, \
+                (pin, timing_type, kind)
+            corners = table.values[[0, 0, -1, -1], [0, -1, 0, -1]]
+            assert len(set(corners)) == 4, (pin, timing_type, kind)
+
+
+def test_enable_pins_have_their_own_checks():
+    reported = {pin: sta.check_values(ENABLE, 0.07, 0.03, cell="bistable__edff_1", pin=pin) for pin in ENABLE_PINS}
+    for timing_type, kind in CHECKS:
+        assert abs(reported["D"][timing_type][kind] - reported["DE"][timing_type][kind]) > 10 * TOLERANCE
+
+
+def test_enable_flop_without_checks_raises():
+    with pytest.raises(sta.ToolError, match=r"found no setup_rising check for a rising DE at reg2 \(bistable__edff_2\)"):
+        sta.check_values(ENABLE, 0.07, 0.03, cell="bistable__edff_2", pin="DE")
+
+
+@pytest.mark.parametrize("next_state", ["(D&DE) | (IQ&DE)", "(D&IQ) | (DE&!IQ)", "IQ"])
+def test_enable_flop_reading_iq_otherwise_raises(next_state, tmp_path):
+    path = tmp_path / "other_form.lib"
+    path.write_text(ENABLE.read_text().replace('"(D&DE) | (IQ&!DE)"', f'"{next_state}"', 1))
+    with pytest.raises(sta.ToolError, match="reads IQ other than as a hold mux") as raised:
+        sta.check_values(path, 0.1, 0.1, cell="bistable__edff_1", pin="DE")
+    assert "\n" not in str(raised.value)
+
+
 # Yosys
 
 def test_yosys_maps_registers_to_our_cells():
@@ -376,6 +472,29 @@ def test_yosys_leaves_the_scan_flop_to_scan_insertion(tmp_path):
     assert read_library(path).group("cell", "bistable__sdff_1")
     counts = sta.map_design(path)
     assert {name: count for name, count in counts.items() if name.startswith("bistable__")} == REGISTERS, counts
+
+
+def with_enable_cells(tmp_path):
+    flops, enable = FLOPS.read_text(), ENABLE.read_text()
+    cells = enable[enable.index('    cell ("bistable__edff_1")'):enable.rindex("}")]
+    path = tmp_path / "with_enable.lib"
+    path.write_text(flops[:flops.rindex("}")] + cells + "}\n")
+    return path
+
+
+def test_yosys_maps_the_enable_register_to_the_enable_cell(tmp_path):
+    # drive 2 is also in the library, and dfflibmap takes the smaller cell
+    path = with_enable_cells(tmp_path)
+    assert read_library(path).group("cell", "bistable__edff_2")
+    counts = sta.map_design(path)
+    assert {name: count for name, count in counts.items() if name.startswith("bistable__")} == ENABLE_REGISTERS, \
+        counts
+
+
+def test_yosys_without_the_enable_cell_adds_a_mux():
+    counts = sta.map_design(FLOPS)
+    assert counts.get("sky130_fd_sc_hd__mux2_1") == 1, counts
+    assert "bistable__edff_1" not in counts
 
 
 def test_library_without_reset_flop_fails_to_map(library):

@@ -394,7 +394,7 @@ def test_interpreter_has_klayout():
 
 def test_committed_rule_is_what_the_kit_layouts_give(tmp_path):
     folder = tmp_path / "extracted"
-    names = sorted(cells.REFERENCE_CELLS)
+    names = sorted(cells.STRESS_RULE_CELLS)
     subprocess.run(["signoff", "extract", "signoff/reference.toml", *names, "--to", str(folder),
                     "--out", str(tmp_path / "log")], cwd=ROOT, check=True, capture_output=True)
     samples = list(check.layout_samples(folder).values())
@@ -465,7 +465,7 @@ def test_the_command_takes_listed_misses_from_the_pending_list(rows, code, last,
 
 def test_a_held_out_rule_never_sees_its_own_layout(tmp_path):
     folder = tmp_path / "extracted"
-    names = sorted(cells.REFERENCE_CELLS)
+    names = sorted(cells.STRESS_RULE_CELLS)
     subprocess.run(["signoff", "extract", "signoff/reference.toml", *names, "--to", str(folder),
                     "--out", str(tmp_path / "log")], cwd=ROOT, check=True, capture_output=True)
     tables = check.held_out_tables(names, folder)

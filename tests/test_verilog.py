@@ -12,6 +12,7 @@ CASES = Path(__file__).parent / "cases"
 FLOPS = CASES / "flops_with_and_without_checks.lib"
 SCAN = CASES / "scan_flop.lib"
 SCAN_D_ONLY = CASES / "scan_flop_checks_on_d_only.lib"
+ENABLE = CASES / "enable_flop.lib"
 
 # Entries of the case library at index (3, 3): base + 0.03 + 0.003. Setup is the
 # greater on rise and hold on fall for dff_1, and the other way round for dffr_1.
@@ -29,6 +30,14 @@ SCAN_VALUES = {
     "cell_rise": 0.3396, "cell_fall": 0.2937,
     "setup_rising": {"D": 0.1980, "SCD": 0.2089, "SCE": 0.2737},
     "hold_rising": {"D": -0.0227, "SCD": -0.0476, "SCE": -0.0463},
+}
+
+# Entries of enable_flop.lib at index (3, 3). Fall is the greater for both checks
+# of D, rise for both of DE.
+ENABLE_VALUES = {
+    "cell_rise": 0.3584, "cell_fall": 0.31,
+    "setup_rising": {"D": 0.1729, "DE": 0.2624},
+    "hold_rising": {"D": -0.0195, "DE": -0.0308},
 }
 
 
@@ -346,6 +355,105 @@ def test_input_outside_the_next_state_fails(tmp_path):
     one_line_failure(path, "bistable__sdff_1", "has inputs CLK, D, SCD, SCE, and its ff group uses CLK, D$")
 
 
+# enable flip-flop
+
+@pytest.mark.parametrize("expression, low, high, verilog_text", [
+    ("(D&DE) | (IQ&!DE)", "IQ", "D", "DE ? D : Q"),
+    ("(IQ&!DE) | (D&DE)", "IQ", "D", "DE ? D : Q"),
+    ("(!DE&IQ)|(DE&D)", "IQ", "D", "DE ? D : Q"),
+    ("(D&!DE) | (IQ&DE)", "D", "IQ", "DE ? Q : D"),
+])
+def test_hold_mux_forms(expression, low, high, verilog_text):
+    state = verilog.read_next_state(expression, "here")
+    assert (state.low, state.select, state.high, state.stored) == (low, "DE", high, "IQ")
+    assert state.inputs == ("D", "DE")
+    assert state.data == "D" and state.source == "D"
+    assert state.verilog("Q") == verilog_text
+    assert state.condition("DE") is None
+
+
+def test_a_mux_of_pins_reads_no_stored_state():
+    state = verilog.read_next_state("(D&!SCE) | (SCD&SCE)", "here")
+    assert state.stored is None and state.data == "D" and state.source == state.verilog("Q") == "SCE ? SCD : D"
+
+
+@pytest.mark.parametrize("expression", [
+    "IQ", " IQ ", "!IQ", "D^IQ", "(D&DE) | (IQ&DE)", "(D&IQ) | (SCD&!IQ)", "(IQ&!DE) | (IQ&DE)",
+    "(D&DE) | (!IQ&!DE)", "(D&DE) | (IQ&!DE) | (SCD&SCE)", "(D&DE&IQ) | (IQ&!DE)", "(D&DE) | IQ",
+])
+def test_next_state_reading_iq_otherwise_is_refused(expression):
+    with pytest.raises(verilog.ModelError, match="^here ff next_state is .* reads IQ other than as a hold mux") \
+            as raised:
+        verilog.read_next_state(expression, "here")
+    assert "\n" not in str(raised.value)
+
+
+def test_enable_point_values_are_the_greater_entries():
+    values = verilog.point_values(ENABLE, "bistable__edff_1")
+    assert values.keys() == ENABLE_VALUES.keys()
+    for name, expected in ENABLE_VALUES.items():
+        assert values[name] == pytest.approx(expected, abs=1e-12), name
+
+    cell = read_library(ENABLE).group("cell", "bistable__edff_1")
+    greater = set()
+    for pin in ("D", "DE"):
+        for timing in cell.group("pin", pin).all("timing"):
+            kind = timing.attributes["timing_type"]
+            rise = timing.group("rise_constraint").table().values[verilog.CONSTRAINT_POINT]
+            fall = timing.group("fall_constraint").table().values[verilog.CONSTRAINT_POINT]
+            assert values[kind][pin] == max(rise, fall)
+            greater.add((pin, "rise" if rise > fall else "fall"))
+    assert greater == {("D", "fall"), ("DE", "rise")}
+
+
+def test_enable_flop_model():
+    text = verilog.render(ENABLE, "bistable__edff_1")
+    assert "module bistable__edff_1 (\n" in text
+    assert ("`endif\n"
+            "    input  wire CLK,\n    input  wire D,\n    input  wire DE,\n"
+            "    output reg  Q\n);\n\n    reg notifier;\n\n") in text
+    assert "    always @(posedge CLK)\n        Q <= DE ? D : Q;\n" in text
+    assert ("    specify\n"
+            "        (posedge CLK => (Q +: D)) = (0.3584, 0.3100);\n"
+            "        $setuphold(posedge CLK, D &&& DE, 0.1729, -0.0195, notifier);\n"
+            "        $setuphold(posedge CLK, DE, 0.2624, -0.0308, notifier);\n"
+            "    endspecify\n") in text
+    assert "IQ" not in text
+
+
+def test_enable_flop_without_checks_gets_no_setuphold():
+    text = verilog.render(ENABLE, "bistable__edff_2")
+    assert "    always @(posedge CLK)\n        Q <= DE ? D : Q;\n" in text
+    assert ("    specify\n"
+            "        (posedge CLK => (Q +: D)) = (0.3984, 0.3500);\n"
+            "    endspecify\n") in text
+    assert "$setuphold" not in text and "notifier" not in text
+
+
+# the register takes D on the enable and no mux is left in front of it
+ENABLE_ELABORATED = [
+    "t:$dffe r:CLK_POLARITY=1 %i r:EN_POLARITY=1 %i", "w:CLK %co1:+$dffe[CLK] t:$dffe %i",
+    "w:DE %co1:+$dffe[EN] t:$dffe %i", "w:D %co1:+$dffe[D] t:$dffe %i", "t:$dffe %co1:+$dffe[Q] w:Q %i",
+]
+
+
+@pytest.mark.parametrize("cell", ["bistable__edff_1", "bistable__edff_2"])
+def test_enable_model_elaborates_to_a_register_with_an_enable(cell, tmp_path):
+    model = tmp_path / f"{cell}.v"
+    model.write_text(verilog.render(ENABLE, cell))
+    commands = [f"read_slang {model.name}", "proc", "opt", "select -assert-count 1 t:*"]
+    commands += [f"select -assert-count 1 {selection}" for selection in ENABLE_ELABORATED]
+    sta.run_tool([sta.find_tool("yosys"), "-Q", "-T", "-p", "; ".join(commands)], None, 120, "Yosys", cwd=tmp_path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('next_state : "(D&DE) | (IQ&!DE)";', 'next_state : "(D&DE) | (!IQ&!DE)";', "reads IQ other than as a hold mux"),
+    ('ff ("IQ", "IQN")', 'ff ("STATE", "STATEN")', "ff next_state input is 'IQ', not one of the cell's pins"),
+], ids=["inverted state", "state under another name"])
+def test_an_edited_enable_cell_fails(tmp_path, old, new, message):
+    one_line_failure(edited(tmp_path, old, new, ENABLE), "bistable__edff_1", message)
+
+
 # simulation in Icarus Verilog
 
 ICARUS_NOTE = "warning: Timing checks are not supported."
@@ -408,10 +516,11 @@ endmodule
 
 
 @pytest.mark.parametrize("liberty, cell", [(SAMPLE, "bistable__dff_1"), (FLOPS, "bistable__dff_1"),
-                                           (FLOPS, "bistable__dffr_1"), (SCAN, "bistable__sdff_1")])
+                                           (FLOPS, "bistable__dffr_1"), (SCAN, "bistable__sdff_1"),
+                                           (ENABLE, "bistable__edff_1")])
 def test_a_timing_violation_makes_q_unknown(liberty, cell, tmp_path):
     model = verilog.render(liberty, cell)
-    levels = {"RESET_B": 1, "SCD": 0, "SCE": 0}
+    levels = {"RESET_B": 1, "SCD": 0, "SCE": 0, "DE": 1}
     settings = "".join(f" {pin} = {level};" for pin, level in levels.items() if pin in signal_ports(model))
     bench = "\n".join(bench_head(model, cell)) + "\n" + VIOLATIONS.format(levels=settings)
     assert simulate(tmp_path, model, bench) == ["1", "x", "0", "x", "1"]
@@ -445,3 +554,23 @@ def test_each_check_applies_only_while_its_pin_decides(liberty, cell, checked, t
         for pin, enabled in zip(checked, bits[len(others):]):
             side = {name: level for name, level in levels.items() if name != pin}
             assert enabled == plan.decides(spec, pin, side), (pin, levels)
+
+
+# D differs from Q at both edges with DE low, where Q must keep its value
+HOLDING = """    initial begin
+        CLK = 0; DE = 1; D = 1;
+        #5 CLK = 1; #5 $display("%b", Q); CLK = 0; DE = 0; D = 0;
+        #5 CLK = 1; #5 $display("%b", Q); CLK = 0; DE = 1;
+        #5 CLK = 1; #5 $display("%b", Q); CLK = 0; DE = 0; D = 1;
+        #5 CLK = 1; #5 $display("%b", Q); CLK = 0; DE = 1;
+        #5 CLK = 1; #5 $display("%b", Q);
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("cell", ["bistable__edff_1", "bistable__edff_2"])
+def test_enable_model_holds_q_while_de_is_low(cell, tmp_path):
+    model = verilog.render(ENABLE, cell)
+    bench = "\n".join(bench_head(model, cell)) + "\n" + HOLDING
+    assert simulate(tmp_path, model, bench) == ["1", "1", "0", "0", "1"]

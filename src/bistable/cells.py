@@ -56,11 +56,15 @@ class CellSpec:
 # Areas are estimates in placement sites of the kit's unithd site (0.46 um by
 # 2.72 um), since the cells have no layout: 16 sites for the 24-device flip-flop,
 # one more for a doubled output stage, 4 more for the reset gates and 4 more for
-# the scan mux.
+# the scan or hold mux.
 UNITHD_SITE_AREA = 0.46 * 2.72
 RESET_LEVELS = {"RESET_B": 1}
 SCAN = {"next_state": "(D&!SCE) | (SCD&SCE)", "select_pins": ("SCE",),
         "pin_types": {"D": "data", "SCD": "scan_in", "SCE": "scan_enable"}}
+
+# The hold mux feeds the stored Q back when DE is low, so DE's side states hold D
+# unequal to the stored Q, and the kit declares no nextstate_type for DE.
+ENABLE = {"next_state": "(D&DE) | (IQ&!DE)", "select_pins": ("DE",), "pin_types": {"D": "data"}}
 
 # The two side states of SCE cross between the 0.65 and 1.0 ns clock slews at 1.40 V,
 # and the kink in their largest was looked up 3.3 ps high there, so the scan cells'
@@ -84,6 +88,9 @@ CELLS = {
                              extra_clock_slews=SCAN_CLOCK_SLEWS, **SCAN),
     "bistable__sdff_2": _own("bistable__sdff_2", "sky130_fd_sc_hd__sdfxtp_2", 21, kind="sdff",
                              extra_clock_slews=SCAN_CLOCK_SLEWS, **SCAN),
+    "bistable__edff_1": _own("bistable__edff_1", "sky130_fd_sc_hd__edfxtp_1", 20, kind="edff", **ENABLE),
+    # the kit has no edfxtp_2, so drive 2 takes its grids from dfxtp_2
+    "bistable__edff_2": _own("bistable__edff_2", "sky130_fd_sc_hd__dfxtp_2", 21, kind="edff", **ENABLE),
 }
 
 # A kit cell is checked on the kit's three slews and, for its constraint tables, in
@@ -102,7 +109,13 @@ REFERENCE_CELLS = {
     "sky130_fd_sc_hd__dfrtp_1": _kit("sky130_fd_sc_hd__dfrtp_1", kind="dffr", reset="RESET_B",
                                      held_levels=RESET_LEVELS),
     "sky130_fd_sc_hd__sdfxtp_1": _kit("sky130_fd_sc_hd__sdfxtp_1", kind="sdff", **SCAN),
+    "sky130_fd_sc_hd__edfxtp_1": _kit("sky130_fd_sc_hd__edfxtp_1", kind="edff", **ENABLE),
 }
+
+
+# The stress rule is derived from these layouts. edfxtp_1 came after the rule, so its
+# layout is one the rule never saw, and the rule's check on it is a held-out one.
+STRESS_RULE_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__sdfxtp_1")
 
 
 def cell(name):

@@ -210,6 +210,17 @@ def extrapolate(entries, key, data_slew):
     return value_2 + (value_2 - value_1) / (slew_2 - slew_1) * (data_slew - slew_2)
 
 
+def written_criterion(entry_or_glitch, criterion="pushout"):
+    """The criterion a table's value comes from: the glitch rule's pass-fail for a capture that keeps Q."""
+    glitch = entry_or_glitch.get("glitch", False) if isinstance(entry_or_glitch, dict) else entry_or_glitch
+    return "glitch" if glitch else criterion
+
+
+def written_value(entry):
+    """An entry's value as a library writes it: pushout, or for a capture that keeps Q its glitch-rule pass-fail."""
+    return entry["pass_fail"] if entry.get("glitch") else entry["pushout"]
+
+
 def constraint_row(task, bench, header, settings, vdd, report=None):
     entries = []
     options = plans.capture_options(bench.spec, task.pin, task.side, task.check, task.edge)
@@ -217,19 +228,23 @@ def constraint_row(task, bench, header, settings, vdd, report=None):
         capture = Capture(task.check, task.edge, task.clock_slew, data_slew, settings.constraint_load, vdd,
                           **options)
         search = ConstraintSearch(bench, capture, header, settings.degrade_pct)
+        criterion = written_criterion(capture.keeps_q, "pass_fail")
         entry = {"data_slew": data_slew, "pass_fail": None, "pushout": None, "errors": [], "runs": {}}
+        if capture.keeps_q:
+            entry["glitch"] = True
         try:
             search.measure_relaxed()
             entry["relaxed_clock_to_q"] = search.relaxed.clock_to_q
             entry["pass_fail"] = search.pass_fail(extrapolate(entries, "pass_fail", data_slew))
-            entry["runs"]["pass_fail"] = search.runs
+            entry["runs"][criterion] = search.runs
             search.runs = 0
 
             # pushout starts from pass-fail plus the margin the last entry had
-            last = [previous for previous in entries if previous["pushout"] is not None]
-            margin = last[-1]["pushout"] - last[-1]["pass_fail"] if last else 0.005
-            entry["pushout"] = search.pushout(entry["pass_fail"] + margin)
-            entry["runs"]["pushout"] = search.runs
+            if not capture.keeps_q:
+                last = [previous for previous in entries if previous["pushout"] is not None]
+                margin = last[-1]["pushout"] - last[-1]["pass_fail"] if last else 0.005
+                entry["pushout"] = search.pushout(entry["pass_fail"] + margin)
+                entry["runs"]["pushout"] = search.runs
         except ENTRY_ERRORS as error:
             check_session(bench)
             entry["errors"].append(str(error))
@@ -401,8 +416,8 @@ def assemble(spec, corner_names, header, settings, tasks, outcome, planned, plan
             target["delays"].append(_delay_arc(arc, found, settings, target))
         for (pin, check), sides in plans.written_tables(spec, settings.checks).items():
             for criterion in CRITERIA:
-                groups = [_constraint_group(plans.ConstraintTable(pin, spec.clock, check, side), criterion, settings,
-                                            constraint_entries, name, target) for side in sides]
+                groups = [_constraint_group(spec, plans.ConstraintTable(pin, spec.clock, check, side), criterion,
+                                            settings, constraint_entries, name, target) for side in sides]
                 target["side_tables"] += groups
                 target["constraints" if criterion == "pushout" else "pass_fail"].append(_largest_group(groups))
     return by_corner
@@ -453,28 +468,35 @@ def _delay_arc(arc, states, settings, target):
     return record
 
 
-def _constraint_group(table, criterion, settings, constraint_entries, corner_name, target):
+def _constraint_group(spec, table, criterion, settings, constraint_entries, corner_name, target):
+    """One side state's table under one criterion. An edge whose capture keeps Q takes its glitch-rule
+    pass-fail under either criterion, and its runs and errors are counted once, with pass-fail."""
     group = {"pin": table.pin, "related_pin": table.related_pin, "timing_type": table.timing_type,
              "side": dict(table.side), "criterion": criterion, "index_1": list(settings.clock_slews),
              "index_2": list(settings.data_slews)}
     for edge in EDGES:
+        glitch = plans.keeps_q(spec, table.pin, table.side, table.check, edge)
+        used = written_criterion(glitch, criterion)
+        counted = not glitch or criterion == "pass_fail"
         rows, complete = [], True
         for clock_slew in settings.clock_slews:
             row = []
             found = constraint_entries[(corner_name, table.pin, table.check, table.side, edge, clock_slew)]
             for data_slew, entry in zip(settings.data_slews, found):
-                value = entry[criterion] if entry is not None else None
+                value = entry["pass_fail" if glitch else criterion] if entry is not None else None
                 if value is None:
                     complete = False
-                    target["bracket_errors"].append({
-                        "pin": table.pin, "timing_type": table.timing_type, "side": dict(table.side), "edge": edge,
-                        "criterion": criterion, "clock_slew": clock_slew, "data_slew": data_slew,
-                        "reason": "; ".join(entry["errors"]) if entry is not None else "not measured"})
-                else:
-                    target["runs_per_entry"].setdefault(criterion, []).append(entry["runs"].get(criterion, 0))
+                    if counted:
+                        target["bracket_errors"].append({
+                            "pin": table.pin, "timing_type": table.timing_type, "side": dict(table.side),
+                            "edge": edge, "criterion": used, "clock_slew": clock_slew, "data_slew": data_slew,
+                            "reason": "; ".join(entry["errors"]) if entry is not None else "not measured"})
+                elif counted:
+                    target["runs_per_entry"].setdefault(used, []).append(entry["runs"].get(used, 0))
                 row.append(value)
             rows.append(row)
         group[f"{edge}_constraint"] = rows if complete else None
+        group[f"{edge}_constraint_criterion"] = used
     return group
 
 
@@ -485,6 +507,7 @@ def _largest_group(groups):
     group["side_states"] = [plans.state_label(found["side"].items()) for found in groups]
     for edge in EDGES:
         kind = f"{edge}_constraint"
+        group[f"{kind}_criterion"] = first[f"{kind}_criterion"]
         values, set_by = plans.largest({label: found[kind] for label, found in zip(group["side_states"], groups)})
         group[kind], group[f"{kind}_state"] = values, set_by
     return group

@@ -342,7 +342,7 @@ def stress_derive(arguments):
     """The rule table from the reference cells' layouts."""
     table = stress_rule.derive(list(stress_check.layout_samples().values()))
     output = arguments.output or arguments.rule
-    replace_file(output, stress_rule.render(table, sorted(cells.REFERENCE_CELLS)))
+    replace_file(output, stress_rule.render(table, sorted(cells.STRESS_RULE_CELLS)))
     print(f"wrote {output}")
     return 0
 

@@ -17,6 +17,9 @@ TOLERANCE_PS = 1.0
 RUN_GRID_POINT = (0.1224745, 0.1224745)
 RUN_LAST_INTERVAL = (-1, -1)
 
+# a point's value under the criterion that writes its table
+VALUE_KEYS = {"pushout": "pushout_ns", "glitch": "glitch_ns"}
+
 
 class GoldenError(RuntimeError):
     pass
@@ -43,8 +46,11 @@ def measure(golden, workers=1, folder="build/run/golden"):
             if entry is None or entry["errors"]:
                 raise GoldenError(f"{task.pin} {task.check} {task.edge} at {task.clock_slew}/{data_slew} ns: {reason}")
             found = {"pin": task.pin, "check": task.check, "edge": task.edge, "clock_slew": task.clock_slew,
-                     "data_slew": entry["data_slew"], "pushout_ns": entry["pushout"],
-                     "pass_fail_ns": entry["pass_fail"]}
+                     "data_slew": entry["data_slew"]}
+            if entry.get("glitch"):
+                found["glitch_ns"] = entry["pass_fail"]
+            else:
+                found.update({"pushout_ns": entry["pushout"], "pass_fail_ns": entry["pass_fail"]})
             if "side" in asked:
                 found["side"] = dict(task.side)
             points.append(found)
@@ -101,13 +107,14 @@ def from_run(cell_name, folder="build/results", corner_name=CORNER):
         last = (offgrid.midpoint(clock_axis, RUN_LAST_INTERVAL[0]), offgrid.midpoint(data_axis, RUN_LAST_INTERVAL[1]))
         for edge in EDGES:
             table = group[f"{edge}_constraint"]
+            value_key = VALUE_KEYS[group.get(f"{edge}_constraint_criterion", "pushout")]
             if table is None:
                 raise GoldenError(f"{spec.name} {group['pin']} {group['timing_type']} {edge}_constraint with {label} "
                                   "failed in the product run")
             column, row = _index(clock_axis, RUN_GRID_POINT[0]), _index(data_axis, RUN_GRID_POINT[1])
             points.append({"pin": group["pin"], "side": group["side"], "check": check, "edge": edge,
                            "clock_slew": clock_axis[column], "data_slew": data_axis[row],
-                           "pushout_ns": table[column][row]})
+                           value_key: table[column][row]})
             direct = [found for found in rows if (found["corner"], found["pin"], found["timing_type"], found["edge"],
                                                   round(found["clock_slew"], 9), round(found["data_slew"], 9))
                       == (corner_name, group["pin"], group["timing_type"], edge, round(last[0], 9), round(last[1], 9))]
@@ -123,7 +130,7 @@ def from_run(cell_name, folder="build/results", corner_name=CORNER):
                                   f"judged another table than the product run {result['run_id']} wrote; run "
                                   "bistable offgrid on it again")
             points.append({"pin": group["pin"], "side": group["side"], "check": check, "edge": edge,
-                           "clock_slew": last[0], "data_slew": last[1], "pushout_ns": value})
+                           "clock_slew": last[0], "data_slew": last[1], value_key: value})
     if not points:
         raise GoldenError(f"the product run of {spec.name} holds no constraint table")
     return {"generator": f"bistable golden --write FILE --cell {spec.name} --from-run (product run {result['run_id']})",
@@ -173,7 +180,10 @@ def read(path):
             if point["check"] not in plans.CHECKS or point["edge"] not in EDGES:
                 raise ValueError(f"a point has check {point['check']!r} and edge {point['edge']!r}")
             point_side(spec, point)
-            for key in ("clock_slew", "data_slew", "pushout_ns"):
+            written = [key for key in VALUE_KEYS.values() if key in point]
+            if len(written) != 1:
+                raise ValueError(f"a point has {' and '.join(written) or 'neither pushout_ns nor glitch_ns'}")
+            for key in ("clock_slew", "data_slew", *written):
                 float(point[key])
     except (ValueError, KeyError, TypeError) as error:
         raise GoldenError(f"{path} is garbled: {error}") from error
@@ -212,8 +222,11 @@ def compare(expected, measured, tolerance_ps):
         if other is None:
             misses.append(f"{name(point)} was not measured")
             continue
-        for criterion in ("pushout_ns", "pass_fail_ns"):
+        for criterion in (*VALUE_KEYS.values(), "pass_fail_ns"):
             if criterion not in point:
+                continue
+            if criterion not in other:
+                misses.append(f"{name(point)} has {criterion[:-3]} committed and was measured under another criterion")
                 continue
             moved = (other[criterion] - point[criterion]) * 1000.0
             if abs(moved) > tolerance_ps:

@@ -194,7 +194,8 @@ def measure(cell_name, results, workers=2, folder="build/run/offgrid", checks=No
                                  "where": kinds[(task.corner, task.clock_slew, data_slew)], "edge": task.edge,
                                  "clock_slew": task.clock_slew, "data_slew": data_slew,
                                  "side": plans.state_label(task.side),
-                                 "value": entry["pushout"] if entry is not None else None, "error": error})
+                                 "value": characterise.written_value(entry) if entry is not None else None,
+                                 "error": error})
     return largest_over_states(searches)
 
 

@@ -12,6 +12,7 @@ CHECKS = {"setup": "setup_rising", "hold": "hold_rising"}
 EDGES = ("rise", "fall")
 DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 SAMPLE_FILE = cells.ROOT / "cells" / "sample.toml"
+STORED = "IQ"
 
 
 class PlanError(ValueError):
@@ -60,15 +61,26 @@ def side_pins(spec, pin):
     return [name for name in input_nets(spec) if name not in (spec.clock, pin)]
 
 
+def stores(spec):
+    """Whether the next state reads the stored value, as a hold mux does."""
+    return STORED in logic.Function(spec.next_state).pins
+
+
 def next_q(spec, levels):
     """The value the next clock edge stores, or 0 while the clear holds the cell."""
     if spec.reset and levels[spec.reset] == 0:
         return 0
-    return logic.Function(spec.next_state)(levels)
+    function = logic.Function(spec.next_state)
+    if STORED in function.pins and STORED not in levels:
+        either = {function({**levels, STORED: stored}) for stored in (0, 1)}
+        if len(either) > 1:
+            raise SideStateError(f"with {state_label(levels)}, {spec.name} stores what it held, so IQ must be given")
+        return either.pop()
+    return function(levels)
 
 
 def decides(spec, pin, side):
-    """Whether `pin` changes what the cell stores when the other inputs hold `side`."""
+    """Whether `pin` changes what the cell stores when the other inputs (and IQ, where it counts) hold `side`."""
     levels = dict(side)
     return next_q(spec, {**levels, pin: 0}) != next_q(spec, {**levels, pin: 1})
 
@@ -78,20 +90,35 @@ def sense(spec, pin, side):
     return "positive" if next_q(spec, {**dict(side), pin: 1}) == 1 else "negative"
 
 
+def _without_stored(spec, pin, levels):
+    """The levels without IQ when the capture of `pin` comes out the same for either stored value."""
+    if STORED not in levels:
+        return levels
+    flipped = {**levels, STORED: 1 - levels[STORED]}
+    if all(next_q(spec, {**levels, pin: level}) == next_q(spec, {**flipped, pin: level}) for level in (0, 1)):
+        return {name: level for name, level in levels.items() if name != STORED}
+    return levels
+
+
 def side_states(spec, pin, every=False):
     """Every state of the other inputs in which `pin` decides Q, held pins at their level.
 
-    A kit cell's constraint tables of a data pin take the first such state only, unless
-    `every` is asked for. Its select pin keeps every state, because the kit's own SCE
-    tables lie by the larger of its two states.
+    Where the next state reads the stored value, IQ is part of a state in which it counts
+    (DE of the enable cell decides Q only with D unequal to it). A kit cell's constraint
+    tables of a data pin take the first such state only, unless `every` is asked for. Its
+    select pin keeps every state, because the kit's own SCE tables lie by the larger of
+    its two states.
     """
     free = [name for name in side_pins(spec, pin) if name not in spec.held_levels]
+    free += [STORED] if stores(spec) else []
     states = []
     for number in range(2 ** len(free)):
         levels = {name: (number >> (len(free) - 1 - place)) & 1 for place, name in enumerate(free)}
-        side = tuple(sorted({**levels, **spec.held_levels}.items()))
-        if decides(spec, pin, side):
-            states.append(side)
+        levels = {**levels, **spec.held_levels}
+        if decides(spec, pin, levels):
+            side = tuple(sorted(_without_stored(spec, pin, levels).items()))
+            if side not in states:
+                states.append(side)
     if not states:
         raise SideStateError(f"{pin} of {spec.name} decides Q in no side state")
     if spec.side_states == "first" and not every and pin not in spec.select_pins:
@@ -115,11 +142,12 @@ def check_side_state(spec, pin, side):
     if pin in spec.held_levels:
         raise SideStateError(f"{pin} is held at {spec.held_levels[pin]} in every side state of {spec.name}")
     expected = side_pins(spec, pin)
-    unknown = sorted(set(side) - set(expected))
+    stored = stores(spec) and any(STORED in dict(state) for state in side_states(spec, pin, every=True))
+    unknown = sorted(set(side) - set(expected) - ({STORED} if stored else set()))
     if unknown:
         raise SideStateError(f"{spec.name} has no side pin {unknown[0]}; the side pins of {pin} are "
-                             f"{', '.join(expected) or 'none'}")
-    missing = [name for name in expected if name not in side]
+                             f"{', '.join(expected + ([STORED] if stored else [])) or 'none'}")
+    missing = [name for name in expected + ([STORED] if stored else []) if name not in side]
     if missing:
         raise SideStateError(f"a search of {spec.name} {pin} must set {missing[0]}")
     for name, level in side.items():
@@ -138,32 +166,59 @@ def prime_levels(spec, pin, side, earlier, primed):
     """Input levels at the priming edge, which writes `primed` through the input the state selects.
 
     The state before the capture (`side`, and `pin` at its earlier level) is kept when it
-    already stores `primed`. Otherwise one data input is changed, the constrained pin first,
-    never a select or held pin.
+    already stores `primed`. Otherwise the fewest inputs are changed, a data input before a
+    select pin and the constrained pin first, never a held pin. Q before the priming edge
+    is unknown, so the levels must write `primed` whatever it held: the enable cell is
+    primed through D with DE = 1.
     """
-    levels = {**dict(side), pin: earlier}
-    if next_q(spec, levels) == primed:
-        return tuple(sorted(levels.items()))
-    others = [name for name in side_pins(spec, pin)
-              if name not in spec.select_pins and name not in spec.held_levels]
-    candidates = ([pin] if pin not in spec.select_pins else []) + sorted(others)
-    for name in candidates:
-        changed = {**levels, name: 1 - levels[name]}
-        if next_q(spec, changed) == primed:
-            return tuple(sorted(changed.items()))
-    raise SideStateError(f"no single data input of {spec.name} writes Q = {primed} from {state_label(levels)}")
+    levels = {name: level for name, level in dict(side).items() if name != STORED}
+    levels[pin] = earlier
+    changeable = [name for name in [pin] + sorted(set(side_pins(spec, pin)) - {pin})
+                  if name not in spec.held_levels]
+
+    def writes(candidate):
+        return all(next_q(spec, {**candidate, STORED: stored}) == primed for stored in (0, 1))
+
+    choices = []
+    for number in range(2 ** len(changeable)):
+        changed = [name for place, name in enumerate(changeable) if number >> place & 1]
+        selects = sum(name in spec.select_pins for name in changed)
+        choices.append((len(changed), selects, [changeable.index(name) for name in changed], changed))
+    for _, _, _, changed in sorted(choices):
+        candidate = {**levels, **{name: 1 - levels[name] for name in changed}}
+        if writes(candidate):
+            return tuple(sorted(candidate.items()))
+    raise SideStateError(f"no inputs of {spec.name} write Q = {primed} from {state_label(levels)}")
+
+
+def _expected(direction, check, data_edge):
+    """Q after a capture: what the new level selects for setup, the old one for hold."""
+    final = 1 if data_edge == "rise" else 0
+    level = final if check == "setup" else 1 - final
+    return level if direction == "positive" else 1 - level
 
 
 def capture_options(spec, pin, side, check, data_edge):
-    """Pin, side state, sense and priming levels of one capture of `pin`."""
+    """Pin, side state, sense, priming levels and stored value of one capture of `pin`.
+
+    A state with IQ fixes the Q held before the capture. Without it the capture is primed
+    to the opposite of what it must store, so every capture has a Q edge.
+    """
     side = check_side_state(spec, pin, side)
     direction = sense(spec, pin, side)
-    final = 1 if data_edge == "rise" else 0
-    earlier = 1 - final
-    stored = final if check == "setup" else earlier
-    expected = stored if direction == "positive" else 1 - stored
-    return {"pin": pin, "side": side, "sense": direction,
-            "prime": prime_levels(spec, pin, side, earlier, 1 - expected)}
+    expected = _expected(direction, check, data_edge)
+    stored = dict(side).get(STORED)
+    primed = 1 - expected if stored is None else stored
+    earlier = 0 if data_edge == "rise" else 1
+    return {"pin": pin, "side": tuple((name, value) for name, value in side if name != STORED),
+            "sense": direction, "prime": prime_levels(spec, pin, side, earlier, primed), "stored": stored}
+
+
+def keeps_q(spec, pin, side, check, data_edge):
+    """Whether a capture passes by keeping the stored Q, so it has no Q edge to push out."""
+    side = check_side_state(spec, pin, side)
+    stored = dict(side).get(STORED)
+    return stored is not None and _expected(sense(spec, pin, side), check, data_edge) == stored
 
 
 def constrained_pins(spec):
@@ -233,8 +288,11 @@ def required(spec, checks):
     """Every table a result of these checks must hold, as the writer requires them."""
     records = [arc.record() for arc in delay_arcs(spec)]
     for (pin, check), sides in written_tables(spec, checks).items():
+        criteria = {f"{edge}_constraint": "glitch" if keeps_q(spec, pin, sides[0], check, edge) else "pushout"
+                    for edge in EDGES}
         records.append({"pin": pin, "related_pin": spec.clock, "timing_type": CHECKS[check],
-                        "tables": ["rise_constraint", "fall_constraint"], "side_states": [dict(side) for side in sides]})
+                        "tables": ["rise_constraint", "fall_constraint"], "side_states": [dict(side) for side in sides],
+                        "criteria": criteria})
     return records
 
 

@@ -49,7 +49,7 @@ def render(results):
         for group in result["pass_fail"] + result["constraints"]:
             for edge in ("rise", "fall"):
                 rows = group.get(f"{edge}_constraint")
-                title = f"{group['timing_type']} {group['pin']} {edge} data, {group['criterion']}"
+                title = f"{group['timing_type']} {group['pin']} {edge} data, {criterion_name(group, edge)}"
                 if rows is None:
                     lines.append(f"{title}: left out, see bracket errors")
                     continue
@@ -137,13 +137,13 @@ def worst_offgrid(rows):
 def summary(results, offgrid_rows):
     """One line a cell and corner: tables, entries, runs, runs per entry, time per run and the worst direct search."""
     lines = [f"{'cell':<18} {'corner':<13} {'run':<28} {'tables':>6} {'entries':>7} {'runs':>6} {'pass-fail':>9} "
-             f"{'pushout':>7} {'s/run':>6}  worst direct search (error of allowed, ps)"]
+             f"{'pushout':>7} {'glitch':>6} {'s/run':>6}  worst direct search (error of allowed, ps)"]
     for result in results:
         tables = sum(1 for arc in result["delays"] for kind in ("cell_rise", "cell_fall", "rise_transition",
                                                                 "fall_transition") if arc.get(kind) is not None)
         tables += sum(1 for group in result["constraints"] for edge in ("rise", "fall")
                       if group.get(f"{edge}_constraint") is not None)
-        entries = len(result["runs_per_entry"].get("pushout", []))
+        entries = len(result["runs_per_entry"].get("pushout", [])) + len(result["runs_per_entry"].get("glitch", []))
         means = {criterion: run_counts(counts)[0] for criterion, counts in result["runs_per_entry"].items()}
         runs = result["runs"]
         seconds = f"{runs['seconds'] / runs['simulated']:.3f}" if runs["simulated"] else "-"
@@ -159,7 +159,7 @@ def summary(results, offgrid_rows):
                      + (f"; {failed} failed" if failed else ""))
         lines.append(f"{result['cell']:<18} {result['corner']:<13} {result['run_id']:<28} {tables:>6} {entries:>7} "
                      f"{runs['simulated']:>6} {means.get('pass_fail', 0):>9.1f} {means.get('pushout', 0):>7.1f} "
-                     f"{seconds:>6}  {worst}")
+                     f"{means.get('glitch', 0):>6.1f} {seconds:>6}  {worst}")
     return "\n".join(lines)
 
 
@@ -173,9 +173,15 @@ def _csv_table(title, index_1, index_2, rows, scale=1000.0):
     return lines + [""]
 
 
+def criterion_name(group, edge):
+    """The criterion of one table as a report names it, such as pushout or pass-fail, glitch rule."""
+    criterion = group.get(f"{edge}_constraint_criterion", group["criterion"])
+    return "pass-fail, glitch rule" if criterion == "glitch" else criterion.replace("_", "-")
+
+
 def _caption(group, edge):
     """Pin, check, data edge and criterion of a table, and the side states it takes its entries from."""
-    caption = f"{group['pin']} {group['timing_type']}, {edge} data, {group['criterion'].replace('_', '-')}"
+    caption = f"{group['pin']} {group['timing_type']}, {edge} data, {criterion_name(group, edge)}"
     states = [state for state in group.get("side_states") or [] if "=" in state]
     if len(states) == 1:
         caption += f", side state {states[0]}"

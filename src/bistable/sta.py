@@ -93,7 +93,8 @@ def two_register_netlist(liberty, cell, pin=DATA_PIN):
     """Verilog of two `cell` registers in a row, reg1 launching into input `pin` of reg2.
 
     Every other input of reg2 is tied so that `pin` alone decides the next state,
-    and any clear or preset is held inactive. For bistable__dff_1 and D this is
+    and any clear or preset is held inactive. The ff's own state (IQ of a hold mux)
+    is no pin and is never tied. For bistable__dff_1 and D this is
     sta/two_register.v, the netlist of the timed path.
     """
     try:
@@ -115,7 +116,7 @@ def two_register_netlist(liberty, cell, pin=DATA_PIN):
     if clock != CLOCK_PIN:
         raise ToolError(f"{where} is clocked on {clock!r}; the two-register check needs {CLOCK_PIN}")
     try:
-        state = verilog.read_next_state(ff.attributes.get("next_state"), where)
+        state = verilog.read_next_state(ff.attributes.get("next_state"), where, ff.arguments[0])
     except verilog.ModelError as error:
         raise ToolError(str(error)) from None
     if pin not in state.inputs:
@@ -133,8 +134,8 @@ def two_register_netlist(liberty, cell, pin=DATA_PIN):
                             f"outside the next state")
         held[name] = level
 
-    launch_ties = {**deciding_levels(ff.attributes["next_state"], state.low), **held}
-    capture_ties = {**deciding_levels(ff.attributes["next_state"], pin), **held}
+    launch_ties = {**deciding_levels(ff.attributes["next_state"], state.data, ff.arguments[0]), **held}
+    capture_ties = {**deciding_levels(ff.attributes["next_state"], pin, ff.arguments[0]), **held}
     loose = [name for name, attributes in pins.items()
              if attributes.get("direction") == "input" and name not in (CLOCK_PIN, pin, *capture_ties)]
     if loose:
@@ -149,19 +150,30 @@ def two_register_netlist(liberty, cell, pin=DATA_PIN):
         tied = [f".{name}({ties[name]})" for name in pins if name in ties]
         return ", ".join([f".{CLOCK_PIN}(clk)", f".{driven}({net})", *tied, f".{outputs[0]}({output_net})"])
 
-    return TWO_REGISTER.format(cell=cell, launch=connections(state.low, "data_in", launch_ties, "stage"),
+    return TWO_REGISTER.format(cell=cell, launch=connections(state.data, "data_in", launch_ties, "stage"),
                                capture=connections(pin, "stage", capture_ties, "data_out"))
 
 
-def deciding_levels(next_state, pin):
-    """Ties of the other next-state inputs under which the next state follows `pin`: the first such levels."""
+def deciding_levels(next_state, pin, stored=verilog.STORED):
+    """Ties of the other next-state inputs under which the next state follows `pin`: the first such levels.
+
+    `stored` names the ff's own state. It is left out of the ties, so the levels
+    need to let `pin` decide for one of its values only (DE of "(D&DE) | (IQ&!DE)"
+    follows with D = 1 while IQ = 0).
+    """
+    if pin == stored:
+        raise ToolError(f"{pin} is the ff's own state in {next_state!r}, not a pin to constrain")
     try:
         found = logic.Function(next_state).following(pin)
     except logic.LogicError as error:
         raise ToolError(str(error)) from None
     if not found:
         raise ToolError(f"the next state {next_state!r} follows {pin} under no levels of its other inputs")
-    return {name: "1'b1" if level else "1'b0" for name, level in found[0].items()}
+
+    # sorted pairs of sorted names keep the counting order of following()
+    ties = sorted({tuple(sorted((name, level) for name, level in levels.items() if name != stored))
+                   for levels in found})
+    return {name: "1'b1" if level else "1'b0" for name, level in ties[0]}
 
 
 def pending_table_key(cell, corner, pin, timing_type, kind):

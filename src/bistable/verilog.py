@@ -17,6 +17,7 @@ CONSTRAINT_POINT = (3, 3)
 
 CHECKS = ("setup_rising", "hold_rising")
 CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+STORED = "IQ"
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _LITERAL = re.compile(r"!?[A-Za-z_][A-Za-z0-9_]*")
 
@@ -53,41 +54,74 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class NextState:
-    """An ff next_state that is one pin, or a two-input mux of pins.
+    """An ff next_state that is one pin, or a two-input mux.
 
     `low` sets Q while `select` is 0 and `high` while it is 1; a single pin has
-    neither select nor high.
+    neither select nor high. In a hold mux one of `low` and `high` is `stored`,
+    the ff's own state, which is no pin.
     """
     low: str
     select: str | None = None
     high: str | None = None
+    stored: str | None = None
 
     @property
     def inputs(self):
-        return (self.low,) if self.select is None else (self.low, self.high, self.select)
+        found = (self.low,) if self.select is None else (self.low, self.high, self.select)
+        return tuple(name for name in found if name != self.stored)
 
     @property
-    def verilog(self):
-        return self.low if self.select is None else f"{self.select} ? {self.high} : {self.low}"
+    def data(self):
+        """The data input, which a register in front of this one drives: `low`, or the pin leg of a hold mux."""
+        return self.high if self.low == self.stored else self.low
+
+    @property
+    def source(self):
+        """The data source of the clock-to-Q path. A hold mux moves Q only through its pin leg."""
+        return self.data if self.stored else self.verilog(None)
+
+    def verilog(self, output):
+        """The value stored at the clock edge, reading the ff's own state from `output`."""
+        if self.select is None:
+            return self.low
+        low, high = (output if name == self.stored else name for name in (self.low, self.high))
+        return f"{self.select} ? {high} : {low}"
 
     def condition(self, pin):
-        """The timing check condition under which `pin` decides what is stored, or None for a single pin."""
+        """The timing check condition under which `pin` decides what is stored, or None if it always does."""
         if self.select is None:
+            return None
+
+        # The select of a hold mux decides only while the data input differs from Q,
+        # but the clock edge has already written Q when a hold check on the select
+        # runs. The select is checked in every state instead, as the kit's model of
+        # sky130_fd_sc_hd__edfxtp_1 checks DE.
+        if pin == self.select and self.stored:
             return None
         return {self.low: f"!{self.select}", self.high: self.select,
                 self.select: f"({self.low} != {self.high})"}[pin]
 
 
-def read_next_state(expression, where):
-    """NextState of a next_state such as "D" or "(D&!SCE) | (SCD&SCE)"; any other form is a ModelError."""
+def read_next_state(expression, where, stored=STORED):
+    """NextState of a next_state such as "D", "(D&!SCE) | (SCD&SCE)" or "(D&DE) | (IQ&!DE)".
+
+    `stored` names the ff's own state, which the next state may read only as one leg
+    of a hold mux. Any other form is a ModelError.
+    """
     if expression is None:
         raise ModelError(f"{where} ff group has no next_state")
     text = "".join(expression.split())
+    if stored is not None and stored in _NAME.findall(text):
+        refused = ModelError(f"{where} ff next_state is {expression!r}, which reads {stored} other than as "
+                             f"a hold mux such as \"(D&DE) | ({stored}&!DE)\"")
+    else:
+        refused = ModelError(f"{where} ff next_state is {expression!r}, neither a pin nor a two-input mux "
+                             f"such as \"(D&!SCE) | (SCD&SCE)\"")
     if _NAME.fullmatch(text):
+        if text == stored:
+            raise refused
         return NextState(low=text)
 
-    refused = ModelError(f"{where} ff next_state is {expression!r}, neither a pin nor a two-input mux "
-                         f"such as \"(D&!SCE) | (SCD&SCE)\"")
     terms = []
     for term in text.split("|"):
         if term.startswith("(") and term.endswith(")"):
@@ -105,9 +139,10 @@ def read_next_state(expression, where):
     for low, high in ((0, 1), (1, 0)):
         if len(plain[low]) == len(inverted[low]) == 1 and len(plain[high]) == 2 and not inverted[high]:
             (select,), (low_pin,) = inverted[low], plain[low]
-            if select in plain[high] and low_pin not in plain[high]:
+            if select in plain[high] and low_pin not in plain[high] and select != stored:
                 (high_pin,) = plain[high] - {select}
-                return NextState(low=low_pin, select=select, high=high_pin)
+                held = stored if stored in (low_pin, high_pin) else None
+                return NextState(low=low_pin, select=select, high=high_pin, stored=held)
     raise refused
 
 
@@ -149,10 +184,10 @@ def render(liberty, cell_name):
                   f"        if (!{reset})",
                   f"            {output} <= 1'b0;",
                   "        else",
-                  f"            {output} <= {state.verilog};"]
+                  f"            {output} <= {state.verilog(output)};"]
     else:
         lines += [f"    always @(posedge {clock})",
-                  f"        {output} <= {state.verilog};"]
+                  f"        {output} <= {state.verilog(output)};"]
     lines.append("")
 
     # Q goes unknown on a timing violation. Yosys defines SYNTHESIS, so synthesis sees the
@@ -168,7 +203,7 @@ def render(liberty, cell_name):
 
     # specify
     lines += ["    specify",
-              f"        (posedge {clock} => ({output} +: {state.verilog})) = "
+              f"        (posedge {clock} => ({output} +: {state.source})) = "
               f"({delays['cell_rise']}, {delays['cell_fall']});"]
     if reset:
         lines.append(f"        (negedge {reset} => ({output} +: {reset})) = ({delays['clear']});")
@@ -205,7 +240,8 @@ def _read_cell(liberty, cell_name):
         raise ModelError(f"{where} has a preset ({ff.attributes['preset']!r}); the model knows only a clear")
     pins = {pin.arguments[0]: pin for pin in cell.all("pin") if pin.arguments}
     clock = _pin_name(ff.attributes.get("clocked_on"), pins, where, "clocked_on")
-    state = read_next_state(ff.attributes.get("next_state"), where)
+    state_name = ff.arguments[0] if ff.arguments else None
+    state = read_next_state(ff.attributes.get("next_state"), where, state_name)
     for pin in state.inputs:
         _pin_name(pin, pins, where, "next_state input")
     reset = None
@@ -218,7 +254,6 @@ def _read_cell(liberty, cell_name):
     inputs = [name for name, pin in pins.items() if pin.attributes.get("direction") == "input"]
     if sorted(inputs) != sorted(used):
         raise ModelError(f"{where} has inputs {', '.join(inputs) or 'none'}, and its ff group uses {', '.join(used)}")
-    state_name = ff.arguments[0] if ff.arguments else None
     outputs = [name for name, pin in pins.items()
                if pin.attributes.get("direction") == "output" and pin.attributes.get("function") == state_name]
     if len(outputs) != 1:

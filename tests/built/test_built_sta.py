@@ -16,9 +16,9 @@ TIMING_TYPES = ("setup_rising", "hold_rising")
 KINDS = ("rise_constraint", "fall_constraint")
 TOLERANCE = 1e-4
 
-# small.v holds four plain registers and one with an asynchronous active-low reset
-REGISTERS = {"bistable__dff_1": 4, "bistable__dffr_1": 1}
-REFERENCE_REGISTERS = {"sky130_fd_sc_hd__dfxtp_1": 4, "sky130_fd_sc_hd__dfrtp_1": 1}
+# plain, reset and enable cells of our library and of the kit
+REGISTER_CELLS = ("bistable__dff_1", "bistable__dffr_1", "bistable__edff_1")
+REFERENCE_REGISTER_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__edfxtp_1")
 
 
 def built_library(corner):
@@ -57,7 +57,9 @@ def constraint_tables(path, pending_keys=None):
         ff = cell.all("ff")
         if len(ff) != 1:
             pytest.fail(f"{path.name} {name} holds {len(ff)} ff groups, not one")
-        inputs = verilog.read_next_state(ff[0].attributes.get("next_state"), f"{path.name} {name}").inputs
+        state_name = ff[0].arguments[0] if ff[0].arguments else None
+        inputs = verilog.read_next_state(ff[0].attributes.get("next_state"), f"{path.name} {name}",
+                                         state_name).inputs
         outside = [pin for pin in pins if pin not in inputs]
         if outside:
             pytest.fail(f"{path.name} {name} has setup or hold tables on {', '.join(outside)}, "
@@ -111,13 +113,12 @@ def points(index_1, index_2):
 
 # OpenSTA
 
-@pytest.mark.parametrize("point", ["grid point", "off grid", "last interval"])
-@pytest.mark.parametrize("corner", CORNERS)
-def test_opensta_applies_the_built_checks(corner, point):
-    path = built_library(corner)
-    misses = []
-    for cell, pins in constraint_tables(path).items():
+def opensta_misses(path, point, pending_keys=None):
+    """The (cell, pin) pairs checked at `point` and every check value where OpenSTA and our lookup differ."""
+    checked, misses = [], []
+    for cell, pins in constraint_tables(path, pending_keys).items():
         for pin, tables in pins.items():
+            checked.append((cell, pin))
             reported = {}
             for (timing_type, kind), table in tables.items():
                 clock_slew, data_slew = points(table.index_1, table.index_2)[point]
@@ -127,9 +128,49 @@ def test_opensta_applies_the_built_checks(corner, point):
                 value = reported[clock_slew, data_slew][timing_type][kind]
                 expected = table.lookup(clock_slew, data_slew)
                 if value != pytest.approx(expected, abs=TOLERANCE):
-                    misses.append(f"{corner} {cell} {pin} {timing_type} {kind} at clock {clock_slew} ns, "
+                    misses.append(f"{path.name} {cell} {pin} {timing_type} {kind} at clock {clock_slew} ns, "
                                   f"data {data_slew} ns: OpenSTA {value}, our lookup {expected}")
+    return checked, misses
+
+
+@pytest.mark.parametrize("point", ["grid point", "off grid", "last interval"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_applies_the_built_checks(corner, point):
+    _, misses = opensta_misses(built_library(corner), point)
     assert not misses, "\n".join(misses)
+
+
+@pytest.mark.parametrize("point", ["grid point", "off grid", "last interval"])
+def test_opensta_applies_the_enable_cell_checks(point):
+    checked, misses = opensta_misses(CASES / "enable_flop.lib", point, set())
+    assert checked == [("bistable__edff_1", "D"), ("bistable__edff_1", "DE")]
+    assert not misses, "\n".join(misses)
+
+
+def test_enable_cell_has_d_and_de_checked():
+    # drive 2 has no tables, so it is not among the cells found
+    cells = constraint_tables(CASES / "enable_flop.lib", set())
+    every = {(timing_type, kind) for timing_type in TIMING_TYPES for kind in KINDS}
+    assert list(cells) == ["bistable__edff_1"]
+    assert {pin: set(tables) for pin, tables in cells["bistable__edff_1"].items()} == {"D": every, "DE": every}
+
+
+def without_de_tables(tmp_path):
+    text = (CASES / "enable_flop.lib").read_text()
+    start, end = text.index('pin ("DE")'), text.index('pin ("Q")')
+    block = text[start:end].replace("setup_rising;", "removal_rising;").replace("hold_rising;", "recovery_rising;")
+    path = tmp_path / "enable_without_de_tables.lib"
+    path.write_text(text[:start] + block + text[end:])
+    return path
+
+
+def test_enable_cell_without_de_tables_fails_unless_pending(tmp_path):
+    path = without_de_tables(tmp_path)
+    with pytest.raises(pytest.fail.Exception, match="edff_1 has setup or hold tables on D but none on DE, "
+                                                    "and the pending list does not name 4 of them"):
+        constraint_tables(path, set())
+    keys = left_out("bistable__edff_1", ["DE"])
+    assert sorted(constraint_tables(path, keys)["bistable__edff_1"]) == ["D"]
 
 
 def test_scan_cell_has_every_input_checked():
@@ -168,15 +209,33 @@ def test_a_gated_table_off_the_pending_list_fails():
 
 # Yosys
 
+def mapped_registers(path, plain, reset, enable):
+    """Registers of small.v: four plain, one with an asynchronous reset and one with an enable.
+
+    A library without the enable cell gets a plain register and a mux for the last.
+    """
+    held = {cell.arguments[0] for cell in read_library(path).all("cell") if cell.arguments}
+    if enable in held:
+        return {plain: 4, reset: 1, enable: 1}
+    return {plain: 5, reset: 1}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_maps_with_the_built_library(corner):
-    counts = sta.map_design(built_library(corner))
+    path = built_library(corner)
+    counts = sta.map_design(path)
     registers = {name: count for name, count in counts.items() if name.startswith("bistable__")}
-    assert registers == REGISTERS, counts
+    assert registers == mapped_registers(path, *REGISTER_CELLS), counts
 
 
 def test_yosys_maps_with_the_reference_library():
     path = BUILD_FOLDER / "reference__tt_025C_1v80.lib"
     assert path.exists(), f"{path} is missing: make reference writes it"
     counts = sta.map_design(path)
-    assert {name: counts.get(name) for name in REFERENCE_REGISTERS} == REFERENCE_REGISTERS, counts
+    expected = mapped_registers(path, *REFERENCE_REGISTER_CELLS)
+    assert {name: counts.get(name) for name in expected} == expected, counts
+
+
+def test_enable_cell_is_required_wherever_the_library_holds_it():
+    assert mapped_registers(CASES / "enable_flop.lib", *REGISTER_CELLS)["bistable__edff_1"] == 1
+    assert mapped_registers(CASES / "scan_flop.lib", *REGISTER_CELLS) == {"bistable__dff_1": 5, "bistable__dffr_1": 1}

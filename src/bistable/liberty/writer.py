@@ -11,11 +11,18 @@ import numpy as np
 from bistable import cells, characterise, kit
 from bistable.plan import PLANS, state_label
 from bistable.liberty.tables import Table
+from bistable.measure.constraint import CAPTURE_TOLERANCE
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 WRITTEN_CRITERION = "pushout"
+
+# what each written criterion means, for the comments of a cell and its tables
+CRITERION_NOTES = {
+    "pushout": "clock-to-Q pushout",
+    "glitch": f"pass-fail with the glitch rule (Q within {CAPTURE_TOLERANCE:.0%} of VDD of its old value throughout)",
+}
 CHECKS = {"setup": "setup_rising", "hold": "hold_rising"}
 SCOPE_AXES = ("constraint_slews", "delay_slews", "delay_loads")
 
@@ -342,6 +349,11 @@ def _prepare(cell, corner, partial, gate=None, leave=False):
                                f"and the plan has {states}")
         tables = {}
         for kind in CONSTRAINT_TABLES:
+            criterion = table_criterion(constraint, kind)
+            expected = planned.get("criteria", {}).get(kind, WRITTEN_CRITERION)
+            if criterion != expected:
+                raise LibertyError(f"{check_where} {kind} was filled by {criterion}, and the plan fills it by "
+                                   f"{expected}")
             table = _table(constraint, kind, check_where)
             if table is None:
                 if partial:
@@ -349,7 +361,7 @@ def _prepare(cell, corner, partial, gate=None, leave=False):
                     continue
                 count = _bracket_errors(errors, constraint, kind, where)
                 if not leave:
-                    raise LibertyError(f"{check_where} {kind} ({WRITTEN_CRITERION}) is missing, with {count} bracket "
+                    raise LibertyError(f"{check_where} {kind} ({criterion}) is missing, with {count} bracket "
                                        f"errors listed for it")
                 gated_out.append((f"{constraint['pin']} {timing_type} {kind}",
                                   f"its characterisation failed, with {count} bracket errors"))
@@ -421,13 +433,23 @@ def _same_axis(index, expected, what, axis):
                            f"{[float(value) for value in expected]}")
 
 
+def table_criterion(constraint, kind):
+    """The criterion behind one constraint table: pushout, or the glitch rule's pass-fail for a capture that
+    keeps Q. A group that names none was filled by pushout."""
+    criterion = constraint.get(f"{kind}_criterion", WRITTEN_CRITERION)
+    if criterion not in CRITERION_NOTES:
+        raise LibertyError(f"{constraint.get('pin')} {constraint.get('timing_type')} {kind} names criterion "
+                           f"{criterion!r}, not one of {', '.join(CRITERION_NOTES)}")
+    return criterion
+
+
 def _bracket_errors(errors, constraint, kind, where):
     edge = kind.removesuffix("_constraint")
     count = 0
     for error in errors:
         key = tuple(_require(error, field_name, f"{where} bracket error")
                     for field_name in ("pin", "timing_type", "edge", "criterion"))
-        count += key == (constraint["pin"], constraint["timing_type"], edge, WRITTEN_CRITERION)
+        count += key == (constraint["pin"], constraint["timing_type"], edge, table_criterion(constraint, kind))
     return count
 
 
@@ -532,6 +554,9 @@ def _cell(out, cell, max_transition):
     if cell.checks:
         out.comment(f"setup and hold searched with {_number(cell.scope['constraint_load_pf'])} pF on Q and a "
                     f"{_number(cell.scope['degrade_pct'])}% clock-to-Q pushout")
+        if any(table_criterion(check.record, kind) == "glitch" for check in cell.checks for kind in check.tables):
+            out.comment(f"a capture that keeps Q has no Q edge to push out, so its tables are filled by "
+                        f"{CRITERION_NOTES['glitch']}")
     out.attribute("area", _number(_require(result, "area", where)))
 
     # power pins
@@ -626,6 +651,9 @@ def _constraint_timing(out, check):
         note = state_note(check.record, kind, "the largest")
         if note:
             out.comment(note)
+        criterion = table_criterion(check.record, kind)
+        if criterion != WRITTEN_CRITERION:
+            out.comment(f"{kind}: {CRITERION_NOTES[criterion]}")
         out.table(kind, constraint_template_name(table.shape), table)
     out.close()
 

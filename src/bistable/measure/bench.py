@@ -260,7 +260,8 @@ def measure(vectors, spec, stimulus, header):
 
 
 def measure_capture(vectors, spec, stimulus, header, settings):
-    """Clock-to-Q of the capturing edge and the level Q settles to."""
+    """Clock-to-Q of the capturing edge, the level Q settles to, and Q's furthest swing from its primed level
+    after the ready time."""
     time = vectors["time"] * 1e9
     clock = vectors[f"v({settings.get('related', spec.clock).lower()})"]
     output = vectors[f"v({spec.output.lower()})"]
@@ -273,8 +274,10 @@ def measure_capture(vectors, spec, stimulus, header, settings):
     direction = "rise" if settings["expected"] > vdd / 2 else "fall"
     levels = {pin: float(np.interp(settings["ready"], time, vectors[f"v({pin.lower()})"]))
               for pin, _ in settings.get("levels", ())}
+    after_ready = output[time >= settings["ready"]]
+    excursion = float(np.max(np.abs(after_ready - settings["primed"]))) if len(after_ready) else None
     result = {"q_start": q_start, "q_final": q_final, "clock_time": clock_time,
-              "clock_to_q": None, "transition": None, "ready_levels": levels}
+              "clock_to_q": None, "transition": None, "ready_levels": levels, "q_excursion": excursion}
     if clock_time is None:
         return result
     q_middle = header.output_threshold_pct_rise / 100.0 * vdd

@@ -18,7 +18,8 @@ SEARCH_FLOOR = 2.0
 # runs for each criterion of one entry
 RUN_LIMIT = 30
 
-# settle window in relaxed clock-to-Q, and the capture band in VDD
+# settle window in relaxed clock-to-Q, and the capture band in VDD, which is also
+# how far Q may swing from its old value under the glitch rule
 SETTLE_FACTOR = 3.0
 CAPTURE_TOLERANCE = 0.1
 
@@ -86,10 +87,15 @@ class ConstraintSearch:
         problem = ready_error(result, self.capture.ready_levels(), self.capture.primed, vdd)
         if problem:
             raise PrimingError(f"{self.describe()}: {problem}, at offset {offset} ns")
-        captured = abs(result["q_final"] - self.capture.expected) <= CAPTURE_TOLERANCE * vdd
-        delay = result["clock_to_q"] if captured else None
-        if captured and delay is None:
-            captured = False
+        if self.capture.keeps_q:
+            # glitch rule: Q must stay near its old value from the ready time to the end
+            captured = result["q_excursion"] is not None and result["q_excursion"] <= CAPTURE_TOLERANCE * vdd
+            delay = None
+        else:
+            captured = abs(result["q_final"] - self.capture.expected) <= CAPTURE_TOLERANCE * vdd
+            delay = result["clock_to_q"] if captured else None
+            if captured and delay is None:
+                captured = False
         outcome = Outcome(offset, captured, delay)
         self.outcomes[offset] = outcome
         return outcome
@@ -97,17 +103,22 @@ class ConstraintSearch:
     def describe(self):
         capture = self.capture
         side = "".join(f" {pin}={level}" for pin, level in capture.side)
+        side += f" IQ={capture.stored}" if capture.stored is not None else ""
         return (f"{capture.pin}{side} {capture.check} {capture.data_edge} data, clock slew {capture.clock_slew} ns, "
                 f"data slew {capture.data_slew} ns, {capture.vdd} V")
 
     # relaxed reference
     def measure_relaxed(self):
+        """The run with the ramps 1 ns apart, which must pass. A capture with a Q edge sets the settle
+        window from its clock-to-Q; one that keeps Q has none and keeps the relaxed window."""
         offset = self.capture.relaxed_offset(self.header)
         outcome = self.evaluate(offset)
         if not outcome.captured:
-            raise BracketError(f"{self.describe()}: the relaxed run at {offset:.4f} ns fails to capture")
+            failure = "loses the stored Q" if self.capture.keeps_q else "fails to capture"
+            raise BracketError(f"{self.describe()}: the relaxed run at {offset:.4f} ns {failure}")
         self.relaxed = outcome
-        self.settle = settle_window(outcome.clock_to_q)
+        if not self.capture.keeps_q:
+            self.settle = settle_window(outcome.clock_to_q)
         return outcome
 
     @property
@@ -179,6 +190,8 @@ class ConstraintSearch:
 
     # pushout
     def pushout(self, guess=None):
+        if self.capture.keeps_q:
+            raise ValueError(f"{self.describe()}: the capture keeps Q, so there is no clock-to-Q to push out")
         failing, passing = self._bracket(self.passes_pushout, guess)
 
         # the low end must be a capture over the limit, so the root finder sees a smooth function

@@ -30,7 +30,9 @@ class Capture:
     comes after the clock, both between 50% crossings. `side` holds the other
     inputs' logic levels before the capture, `sense` whether Q follows the pin or
     its inverse there, and `prime` every input's level at the priming edge. Without
-    `prime` the pin itself carries the primed value, as in a D flip-flop.
+    `prime` the pin itself carries the primed value, as in a D flip-flop. `stored`
+    is the Q a hold mux keeps, which the priming writes; without it Q is primed to
+    the opposite of what the capture stores.
     """
 
     check: str
@@ -43,6 +45,7 @@ class Capture:
     pin: str = "D"
     sense: str = "positive"
     prime: tuple | None = None
+    stored: int | None = None
 
     def __post_init__(self):
         if self.check not in ("setup", "hold"):
@@ -53,6 +56,10 @@ class Capture:
             raise ValueError(f"unknown sense {self.sense}")
         if self.prime is None and self.sense != "positive":
             raise ValueError(f"{self.pin} of negative sense cannot carry the primed value itself")
+        if self.stored not in (None, 0, 1) or isinstance(self.stored, bool):
+            raise ValueError(f"stored Q {self.stored!r} is not a logic level")
+        if self.stored is not None and self.prime is None:
+            raise ValueError("a capture that keeps a stored Q needs priming levels that write it")
         if self.prime is not None and set(dict(self.prime)) != {self.pin, *dict(self.side)}:
             raise ValueError(f"priming levels {dict(self.prime)} do not set exactly {self.pin} and the side pins")
 
@@ -72,7 +79,12 @@ class Capture:
 
     @property
     def primed(self):
-        return self.vdd - self.expected
+        return self.vdd - self.expected if self.stored is None else self.stored * self.vdd
+
+    @property
+    def keeps_q(self):
+        """The capture passes by keeping the stored Q, so it has no Q edge."""
+        return self.primed == self.expected
 
     def priming_levels(self):
         """Every input but the clock at the priming edge, in volts."""

@@ -112,9 +112,9 @@ def worst(rows):
 
 
 def layout_samples(folder=EXTRACTED):
-    """(extracted netlist, data inputs, layout devices) of each reference cell, what the rule is derived from."""
+    """(extracted netlist, data inputs, layout devices) of each cell the rule is derived from."""
     samples = {}
-    for name in sorted(cells.REFERENCE_CELLS):
+    for name in sorted(cells.STRESS_RULE_CELLS):
         source = Path(folder) / f"{name}.spice"
         if not source.exists():
             raise CheckError(f"{source} is missing; make extract writes it")
@@ -124,7 +124,8 @@ def layout_samples(folder=EXTRACTED):
 
 
 def held_out_tables(cell_names, folder=EXTRACTED):
-    """For each cell, the rule derived from the other reference cells' layouts only."""
+    """For each cell, the rule derived from the other layouts of the rule's cells only (all of them for a cell
+    outside the rule)."""
     samples = layout_samples(folder)
     tables = {}
     for name in cell_names:

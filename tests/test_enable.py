@@ -1,0 +1,212 @@
+"""The enable flip-flop: DE searches under the glitch rule, priming through the hold mux, and one DE setup entry
+against a plain deck."""
+
+import os
+from concurrent.futures import ProcessPoolExecutor
+from multiprocessing import get_context
+
+import numpy as np
+import pytest
+
+import spice_worker
+from bistable import cells, kit, plan
+from bistable.measure.constraint import CAPTURE_TOLERANCE, ConstraintSearch
+from bistable.measure.layout import Capture
+from test_reset import deck_head, instance, pwl
+from test_scan_runs import plain_clock_to_q
+
+CELL = "bistable__edff_1"
+CORNER = "tt_025C_1v80"
+SLEW = 0.1224745
+RAMP = SLEW / 0.6
+LOAD = 0.005
+NODES = ["master", "master_b", "slave", "slave_b"]
+
+# DE setup with falling DE and hold with rising DE keep the stored Q; the other two
+# cases prime through D and then move DE or D to their own earlier level
+PRIMING_CASES = [
+    ("DE", {"D": 0, "IQ": 1}, "setup", "fall"),
+    ("DE", {"D": 1, "IQ": 0}, "hold", "rise"),
+    ("DE", {"D": 0, "IQ": 1}, "setup", "rise"),
+    ("D", {"DE": 1}, "hold", "rise"),
+]
+GLITCH_CASES = [
+    ("DE", {"D": 0, "IQ": 1}, "setup", "fall"),
+    ("DE", {"D": 1, "IQ": 0}, "hold", "rise"),
+]
+
+# DE rising with D = 0 stores a 0 over a primed 1
+SETUP_SIDE = {"D": 0, "IQ": 1}
+DEGRADE = 0.10
+CAPTURE_EDGE = 4.0
+PRIME_EDGES = [(0.5, 1), (1.5, 0), (CAPTURE_EDGE, 1)]
+SIDE_MOVE = 1.0
+RELAXED_LEAD = 1.5
+OFFSETS_PS = (-3.0, -1.5, 0.0, 1.5, 3.0)
+PLAIN_STEP = 0.002
+STOP = 7.0
+
+
+def plain_deck(setup_ns):
+    """Copies of the cell on one clock, primed to 1 through D with DE = 1, then D low and DE low until DE rises
+    `setup_ns` (plus each offset) before the capturing edge, and a relaxed copy."""
+    spec = cells.cell(CELL)
+    corner = kit.corner(CORNER)
+    vdd = corner.vdd
+    lines = deck_head(f"{CELL} DE setup around {setup_ns * 1000:.2f} ps", corner, [spec])
+    lines += [f"Vclk clk 0 {pwl(PRIME_EDGES, vdd, RAMP)}", f"Vd d 0 {pwl([(SIDE_MOVE, 0)], vdd, RAMP, initial=1)}"]
+    leads = {"relaxed": RELAXED_LEAD}
+    leads.update({f"at_{number}": setup_ns + offset / 1000.0 for number, offset in enumerate(OFFSETS_PS)})
+    for name, lead in leads.items():
+        enable = pwl([(SIDE_MOVE, 0), (CAPTURE_EDGE - lead, 1)], vdd, RAMP, initial=1)
+        lines += [f"Vde_{name} de_{name} 0 {enable}",
+                  instance(f"X{name}", spec, {"CLK": "clk", "D": "d", "DE": f"de_{name}", "Q": f"q_{name}"}),
+                  f"Cload_{name} q_{name} 0 {LOAD}p"]
+    lines.append(".end")
+    analysis = f"tran {PLAIN_STEP}n {STOP}n 0 {PLAIN_STEP}n"
+    return "\n".join(lines) + "\n", analysis, ["time", "v(clk)"] + [f"v(q_{name})" for name in leads]
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("enable")
+    context = get_context("spawn")
+    with ProcessPoolExecutor(max_workers=min(3, os.cpu_count() or 1), mp_context=context,
+                             max_tasks_per_child=1) as pool:
+        search = pool.submit(spice_worker.side_search, str(folder / "search"), CELL, "DE", SETUP_SIDE, "setup",
+                             "rise", SLEW, SLEW, LOAD)
+        glitches = [pool.submit(spice_worker.side_search, str(folder / f"glitch_{number}"), CELL, pin, side, check,
+                                edge, SLEW, SLEW, LOAD)
+                    for number, (pin, side, check, edge) in enumerate(GLITCH_CASES)]
+        primed = {level: pool.submit(spice_worker.primed_from_nodeset, str(folder / f"nodeset_{level}"), CELL,
+                                     level, PRIMING_CASES, NODES) for level in (0, 1)}
+        found = search.result(timeout=300)
+        plain = pool.submit(spice_worker.device_job, str(folder / "plain"), *plain_deck(found["pushout"]))
+        yield {"search": found, "glitches": [job.result(timeout=300) for job in glitches],
+               "primed": {level: job.result(timeout=300) for level, job in primed.items()},
+               "plain": plain.result(timeout=300)}
+
+
+# side states and criteria
+def test_de_decides_only_with_d_unequal_to_the_stored_q():
+    spec = cells.cell(CELL)
+    assert plan.side_states(spec, "DE") == [(("D", 0), ("IQ", 1)), (("D", 1), ("IQ", 0))]
+    assert plan.side_states(spec, "D") == [(("DE", 1),)]
+    for side in ({"D": 1, "IQ": 1}, {"D": 0, "IQ": 0}):
+        with pytest.raises(plan.SideStateError, match="decides nothing"):
+            plan.check_side_state(spec, "DE", side)
+    with pytest.raises(plan.SideStateError, match="must set IQ"):
+        plan.check_side_state(spec, "DE", {"D": 0})
+    with pytest.raises(plan.SideStateError, match="no side pin IQ"):
+        plan.check_side_state(spec, "D", {"DE": 1, "IQ": 0})
+
+
+def test_only_de_falling_for_setup_and_rising_for_hold_keep_q():
+    spec = cells.cell(CELL)
+    kept = {(pin, check, edge) for pin in ("D", "DE") for side in plan.side_states(spec, pin)
+            for check in ("setup", "hold") for edge in ("rise", "fall") if plan.keeps_q(spec, pin, side, check, edge)}
+    assert kept == {("DE", "setup", "fall"), ("DE", "hold", "rise")}
+    criteria = {record["pin"] + " " + record["timing_type"]: record["criteria"]
+                for record in plan.required(spec, ("setup", "hold")) if "criteria" in record}
+    assert criteria["DE setup_rising"] == {"rise_constraint": "pushout", "fall_constraint": "glitch"}
+    assert criteria["DE hold_rising"] == {"rise_constraint": "glitch", "fall_constraint": "pushout"}
+    assert criteria["D setup_rising"] == criteria["D hold_rising"] == {"rise_constraint": "pushout",
+                                                                       "fall_constraint": "pushout"}
+
+
+def test_priming_writes_q_through_d_with_de_high():
+    spec = cells.cell(CELL)
+    for pin, side, check, edge in PRIMING_CASES:
+        options = plan.capture_options(spec, pin, side, check, edge)
+        prime = dict(options["prime"])
+        assert prime["DE"] == 1, (pin, side, check, edge)
+        capture = Capture(check, edge, SLEW, SLEW, LOAD, 1.8, **options)
+        assert prime["D"] * 1.8 == capture.primed
+
+
+# the glitch rule on made-up runs
+class FixedBench:
+    """Answers every run with Q primed and the inputs at their ready levels, and Q's swing as given."""
+
+    def __init__(self, capture, excursion):
+        self.capture = capture
+        self.excursion = excursion
+
+    def run(self, stimulus):
+        return {"q_start": self.capture.primed, "q_final": self.capture.primed, "clock_time": 2.0,
+                "clock_to_q": None, "transition": None, "ready_levels": self.capture.ready_levels(),
+                "q_excursion": self.excursion}
+
+
+def glitch_capture():
+    spec = cells.cell(CELL)
+    return Capture("setup", "fall", SLEW, SLEW, LOAD, 1.8,
+                   **plan.capture_options(spec, "DE", {"D": 0, "IQ": 1}, "setup", "fall"))
+
+
+@pytest.mark.parametrize("excursion, kept", [(CAPTURE_TOLERANCE * 1.8 * 0.999, True),
+                                             (CAPTURE_TOLERANCE * 1.8 * 1.001, False),
+                                             (None, False)])
+def test_a_glitch_just_past_a_tenth_of_vdd_fails_the_rule(excursion, kept):
+    capture = glitch_capture()
+    assert capture.keeps_q
+    header = kit.read_header(kit.HEADER_LIBERTY, cells.cell(CELL).counterpart)
+    search = ConstraintSearch(FixedBench(capture, excursion), capture, header, 10.0)
+    assert search.evaluate(0.3).captured is kept
+
+
+def test_a_capture_that_keeps_q_has_no_pushout():
+    capture = glitch_capture()
+    header = kit.read_header(kit.HEADER_LIBERTY, cells.cell(CELL).counterpart)
+    search = ConstraintSearch(FixedBench(capture, 0.0), capture, header, 10.0)
+    search.measure_relaxed()
+    with pytest.raises(ValueError, match="no clock-to-Q to push out"):
+        search.pushout()
+
+
+# simulated
+@pytest.mark.parametrize("number", range(len(GLITCH_CASES)))
+def test_de_searches_that_keep_q_bracket_under_the_glitch_rule(runs, number):
+    found = runs["glitches"][number]
+    assert found["keeps_q"] and found["pushout"] is None
+    failing = [offset for offset, kept in found["outcomes"] if not kept]
+    passing = [offset for offset, kept in found["outcomes"] if kept]
+    assert failing and passing
+    assert max(failing) < found["pass_fail"] <= min(passing)
+    assert min(passing) - max(failing) <= 0.00025
+
+
+@pytest.mark.parametrize("number", range(len(PRIMING_CASES)))
+def test_priming_reaches_one_state_from_either_nodeset(runs, number):
+    vdd = kit.corner(CORNER).vdd
+    low, high = (runs["primed"][level][number] for level in (0, 1))
+    assert abs(low["levels"]["start"] - high["levels"]["start"]) > 0.8 * vdd
+    for name, value in low["levels"].items():
+        if name != "start":
+            assert value == pytest.approx(high["levels"][name], abs=0.01 * vdd), name
+    for found in (low, high):
+        assert found["result"]["q_start"] == pytest.approx(found["primed"], abs=0.01 * vdd)
+        assert set(found["result"]["ready_levels"]) == {"CLK", "D", "DE"}
+
+    # a DE search starts with D unequal to the stored Q
+    pin, side, _, _ = PRIMING_CASES[number]
+    if pin == "DE":
+        assert abs(low["result"]["ready_levels"]["D"] - low["primed"]) > 0.99 * vdd
+
+
+def test_de_setup_agrees_with_a_plain_deck(runs):
+    """The plain deck's pushout point, interpolated between copies 1.5 ps apart, within 1 ps of the search."""
+    setup = runs["search"]["pushout"]
+    vectors = runs["plain"]
+    relaxed = plain_clock_to_q(vectors, "relaxed")
+    assert relaxed == pytest.approx(runs["search"]["relaxed"], abs=0.002)
+
+    leads = np.array([setup + offset / 1000.0 for offset in OFFSETS_PS])
+    excess = np.array([plain_clock_to_q(vectors, f"at_{number}") for number in range(len(OFFSETS_PS))])
+    excess -= (1 + DEGRADE) * relaxed
+    assert np.all(np.diff(excess) < 0)
+    assert excess[0] > 0 > excess[-1]
+    plain_setup = float(np.interp(0.0, excess[::-1], leads[::-1]))
+    print(f"DE setup: search {setup * 1000:.2f} ps, plain deck {plain_setup * 1000:.2f} ps; relaxed clock-to-Q "
+          f"{runs['search']['relaxed'] * 1000:.2f} ps and {relaxed * 1000:.2f} ps")
+    assert plain_setup == pytest.approx(setup, abs=0.001)
