@@ -49,7 +49,7 @@ First review
      - Scan-mux D searched with SCE = 1, or enable D with DE = 0: Q never depends on D and the entry is refused.
      - high
      - Only side states in which the constrained pin decides Q are measured, and a select pin is measured with its two choices unequal.
-     - The scan-mux and enable cells are not built yet (``brief:cells:bistable__sdff_1``, ``brief:cells:bistable__edff_1``). The state-selection test comes with them.
+     - ``tests/test_side_states.py`` for the scan cell and ``tests/test_enable.py`` for the enable cell (DE only with D unequal to the stored Q, D only with DE = 1, and both refused states), and the bracketing searches of D, SCD, SCE and DE in ``make library``.
    * - R8
      - Four faults, each rebuilding the whole sample, overrun the CI slot.
      - high
@@ -99,7 +99,7 @@ The engine now sets each run with ``alter`` on the sources and the load instead 
      - Enable flip-flop, DE arcs: the priming edge sees DE = 0, so Q keeps whatever the DC solution gave, or DE = 1 and Q = D, so every offset stores the same value and the search cannot bracket.
      - high
      - Each side state gets a priming vector that writes the required Q through the mux (DE = 1, D = required Q), after which all inputs move to their pre-capture values. The run checks both Q and D ≠ Q at the ready time.
-     - The enable flip-flop is not built yet (``brief:cells:bistable__edff_1`` carries the rule). A DE setup-falling entry that brackets, and a priming run with ``.nodeset`` both ways, come with it.
+     - ``tests/test_enable.py``: four runs primed from a testbench pushed towards a stored 0 and towards a stored 1 reach the same state, with D unequal to Q at the ready time in the DE runs, and the DE setup-falling and hold-rising entries bracket.
    * - R15
      - With all five kinds of cell in the CI sample (80 tables, 28 points each, about 18 runs an entry), the sample takes about 27 minutes on 2 cores, and CI would exceed 60 minutes.
      - high
@@ -194,7 +194,7 @@ The plan was revised once ``bistable__dff_1`` was built. The revision took in th
      - Enable flip-flop, setup with DE falling and hold with DE rising: the correct result keeps the old Q while D differs from it, so there is no Q edge and no clock-to-Q to push out, and every entry raises a bracket error.
      - high
      - Both tables are filled by pass-fail with the glitch rule (Q stays within 10% of VDD of its old value), and the report and the Liberty comment name the criterion.
-     - The enable flip-flop is not built yet (``brief:cells:bistable__edff_1``). A DE setup-falling search that brackets, and the cell's tables in ``make library``, come with it.
+     - ``tests/test_enable.py`` (the DE setup-falling and hold-rising searches bracket, a Q swing just past a tenth of VDD fails the rule and one just inside passes, and a capture that keeps Q has no pushout), the writer's refusal of a table filled by another criterion than the plan's, and the enable cells' tables in ``make library``.
 
 Review of the job control and results rules
 -------------------------------------------
@@ -420,3 +420,23 @@ Every device now carries ``sa`` and ``sb``. The kit's reference cells take them 
      - minor
      - A slice with no diffusion counts with s = 0 in BSIM4's weighted mean, and L is the gate's length along its channel.
      - ``tests/test_stress.py``, a drawn gate of that shape (0.0997 um by BSIM4's formula).
+
+The enable flip-flop
+--------------------
+
+The enable cells were built on the plan's side states, priming and glitch rule (R7, R14 and R27 above). The case below came up in building them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R54
+     - The stress rule was derived from the layouts of ``dfxtp_1``, ``dfrtp_1`` and ``sdfxtp_1`` and checked on the same three (R51). On the layout of the kit's ``edfxtp_1``, which the rule never saw, it misses at 3 of 108 entries at 1.80 V, all D with falling data: hold at 0.5 / 0.01 ns gives -100.4 ps against the layout's -85.5 ps with a bound of 8.5 ps (1.75 of it), setup there 181.2 against 163.8 ps (bound 16.4 ps), and hold at 1.5 / 1.5 ns -558.2 against -504.1 ps (bound 50.4 ps). Derived from all four layouts, the rule still misses the first entry (-98.2 ps, 1.48 of its bound). Our enable cells carry the rule's values.
+     - wrong result written
+     - None yet. The rule keeps its three cells, so that ``edfxtp_1`` stays a check on a layout the rule was not derived from, and the miss stands on ``signoff/pending`` by name with these figures. Delays and transitions of ``edfxtp_1`` pass (worst 0.36 of the bound).
+     - ``bistable stress check`` of ``edfxtp_1`` in ``make library`` (with ``--pending``, so the check fails once the rule passes and the row still stands), quoted in ``doc/method.rst``.

@@ -12,7 +12,9 @@ The cells
 
 ``bistable__sdff_1`` is ``bistable__dff_1`` with a scan mux in place of its data inverter. Two tri-state inverters drive ``data_b``, one from D while SCE is low and one from SCD while SCE is high, and an inverter makes ``sce_b``. In each branch the select devices sit next to ``data_b`` and the data devices next to the rails. The master, slave and output are those of ``bistable__dff_1``, so Liberty's ``next_state`` is ``(D&!SCE) | (SCD&SCE)``. ``tests/test_scan.py`` drives all eight levels of D, SCD and SCE through a rising edge in an order where Q changes every time, and checks the stored value. The mux's stacks are wider than the inverter they replace (0.84 um NMOS, 1.4 um PMOS), so that each drives ``data_b`` with at least the inverter's current, but ``data_b`` now carries four drains and D reaches it later, which shows in the setup times of the product run below.
 
-The drive 2 cells ``bistable__dff_2``, ``bistable__dffr_2`` and ``bistable__sdff_2`` double the output inverter only, as two devices of each type in parallel.
+``bistable__edff_1`` uses the same mux as a hold mux. The tri-state inverter of the scan cell's SCD branch takes D and is enabled while DE is high, and the other branch takes ``slave_fb`` and is enabled while DE is low. ``slave_fb`` is the output of the slave's feedback inverter, which has Q's level and is driven in both clock phases, so with DE low the master samples the stored value and the next edge stores it again. Liberty's ``next_state`` is ``(D&DE) | (IQ&!DE)``, as for the kit's ``edfxtp_1``, which feeds its mux from the same kind of node. ``tests/test_enable.py`` clocks all eight levels of D, DE and the stored Q through both enable cells and checks Q before and after each edge.
+
+The drive 2 cells ``bistable__dff_2``, ``bistable__dffr_2``, ``bistable__sdff_2`` and ``bistable__edff_2`` double the output inverter only, as two devices of each type in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -20,12 +22,12 @@ The drive 2 cells ``bistable__dff_2``, ``bistable__dffr_2`` and ``bistable__sdff
    * - Devices
      - W (um)
      - Role
-   * - ``Xclock_inv``, ``Xclock_buf``, ``Xdata_inv``, ``Xreset_inv``, ``Xscan_enable_inv``
+   * - ``Xclock_inv``, ``Xclock_buf``, ``Xdata_inv``, ``Xreset_inv``, ``Xscan_enable_inv``, ``Xenable_inv``
      - 0.42 n, 0.65 p
-     - clock, data, reset and scan enable input inverters (``Xdata_inv`` not in the scan cells)
-   * - ``Xscan_mux_d``, ``Xscan_mux_scd``
+     - clock, data, reset, scan enable and enable input inverters (``Xdata_inv`` not in the scan and enable cells)
+   * - ``Xscan_mux_d``, ``Xscan_mux_scd``, ``Xhold_mux_d``, ``Xhold_mux_q``
      - 0.84 n, 1.4 p, two in series on each side
-     - the scan mux's tri-state inverters
+     - the scan and hold muxes' tri-state inverters
    * - ``Xmaster_gate``, ``Xmaster_hold``, ``Xslave_gate``, ``Xslave_hold``
      - 0.42 n, 0.42 p
      - transmission gates
@@ -45,7 +47,7 @@ The drive 2 cells ``bistable__dff_2``, ``bistable__dffr_2`` and ``bistable__sdff
      - 0.65 n, 1.0 p (twice each at drive 2)
      - output inverter
 
-Every device is ``sky130_fd_pr__nfet_01v8`` or ``pfet_01v8`` at L = 0.15 um, with diffusion areas and perimeters for a single finger with 0.29 um of contacted diffusion on each side, and ``sa`` and ``sb`` from the stress rule below. In the scan mux the node between two stacked devices is an uncontacted 0.21 um strip instead, half of it to each device. The widths are 0.42, 0.65, 0.84, 1.0 and 1.4 um, and ``tests/test_cell.py`` shows a nonzero substrate current at each of them, which the ageing flow will need. The netlists have no layout, so each Liberty area is our estimate in unithd sites: 16 for ``bistable__dff_1`` (24 devices), 17 for ``_2``, 20 and 21 for the reset cells (30 and 32 devices), and 20 and 21 for the scan cells (32 and 34 devices).
+Every device is ``sky130_fd_pr__nfet_01v8`` or ``pfet_01v8`` at L = 0.15 um, with diffusion areas and perimeters for a single finger with 0.29 um of contacted diffusion on each side, and ``sa`` and ``sb`` from the stress rule below. In the scan mux the node between two stacked devices is an uncontacted 0.21 um strip instead, half of it to each device. The widths are 0.42, 0.65, 0.84, 1.0 and 1.4 um, and ``tests/test_cell.py`` shows a nonzero substrate current at each of them, which the ageing flow will need. The netlists have no layout, so each Liberty area is our estimate in unithd sites: 16 for ``bistable__dff_1`` (24 devices), 17 for ``_2``, 20 and 21 for the reset cells (30 and 32 devices), and 20 and 21 for the scan and enable cells (32 and 34 devices). The kit's ``edfxtp_1`` takes 24 sites.
 
 Layout-dependent stress
 -----------------------
@@ -246,8 +248,12 @@ Criteria
      - Q ends within 10% of VDD of the value that must be stored
    * - pushout
      - it passes pass-fail, and clock-to-Q is at most 1.1 times the relaxed clock-to-Q
+   * - pass-fail, glitch rule
+     - Q stays within 10% of VDD of its stored value from the ready time to the end of the run
 
 The relaxed clock-to-Q is measured at the same slews and load with the data ramp ending 1 ns before the clock ramp starts (for hold, starting 1 ns after it ends). The pushout criterion fills the Liberty tables, and the pass-fail values go into the report (``bistable report``).
+
+Two captures of the enable cell pass by keeping the stored Q, with D unequal to it: DE falling before the edge (setup) and DE rising after it (hold). A passing run then has no Q edge, so there is no clock-to-Q to push out, and a failing one stores D. These two tables (``fall_constraint`` of DE's ``setup_rising`` and ``rise_constraint`` of its ``hold_rising``) are filled by a pass-fail search under the glitch rule, which also fails a run whose Q dips by more than a tenth of VDD and recovers. The Liberty comment of each such table and ``bistable report`` name the criterion, and the result records it for every table, so the writer refuses a table filled by another criterion than the plan's. Since a passing run has no clock-to-Q, these searches keep the relaxed settle window of 2.5 ns after the last ramp for every run.
 
 Searches
 --------
@@ -284,10 +290,20 @@ The side state of a search is the level of every input other than the clock and 
      - SCE
      - D = 0 and SCD = 1, or D = 1 and SCD = 0
      - D equal to SCD
+   * - ``bistable__edff_1``, ``_2``
+     - D
+     - DE = 1
+     - DE = 0
+   * - ``bistable__edff_1``, ``_2``
+     - DE
+     - D = 0 with a stored 1, or D = 1 with a stored 0
+     - D equal to the stored Q
 
-The scan cell therefore has 24 constraint tables a corner: three pins, setup and hold, rising and falling, each in two states. Every state is measured in ``make library``, and each entry of the written table is the largest over the states. The Liberty file says in a comment before each table how many entries each state set, and ``bistable report`` prints, beside each table, the number of the state that set each entry. A state whose table failed fails the written table, because its entries could have been the largest. ``bistable offgrid`` searches every state at each point between grid points and compares the largest with the library.
+The scan cell therefore has 24 constraint tables a corner: three pins, setup and hold, rising and falling, each in two states. The enable cell has 12, since D has one state. Every state is measured in ``make library``, and each entry of the written table is the largest over the states. The Liberty file says in a comment before each table how many entries each state set, and ``bistable report`` prints, beside each table, the number of the state that set each entry. A state whose table failed fails the written table, because its entries could have been the largest. ``bistable offgrid`` searches every state at each point between grid points and compares the largest with the library.
 
 SCE is searched like a data pin, but Q follows it or its inverse. With D = 0 and SCD = 1 a rising SCE stores 1, and with D = 1 and SCD = 0 it stores 0, so the expected and primed values of Q come from ``next_state``, not from the edge of the pin. A run writes the primed Q through the cell's own mux. The priming clock edge sees the state before the capture when that state already stores the primed value. Otherwise one data input is changed for the priming edge, the constrained pin first and never a select or held pin, so the priming goes through whichever input SCE selects. Every input then moves to its level before the capture at 0.35 ns, while CLK is high and the master is closed. At the ready time the run checks Q and every input, each within 1% of VDD of its planned level. For a hold search of SCE rising with D = 1 and SCD = 0, for example, D is 0 at the priming edge and stores a 0, D returns to 1, and the run expects Q to stay at 1 while SCE rises after the clock.
+
+A next state that reads the stored value (IQ) makes it part of a side state wherever the constrained pin's effect depends on it, which is DE's case. The stored value then sets the primed Q, instead of the opposite of what the capture stores. Q before the priming edge is unknown, so the priming levels must write the primed value whatever was stored: the fewest inputs are changed, a data input before a select pin, and the enable cell is primed through D with DE = 1. For a DE search with D = 0 and a stored 1, D is 1 and DE is 1 at the priming edge, and then D falls to 0 and DE moves to its level before the capture, so the ready-time check sees D unequal to Q.
 
 ``tests/test_scan_runs.py`` primes four such runs from a testbench whose operating point is pushed towards a stored 0 and, in a second session, towards a stored 1 (``.nodeset`` on ``master``, ``master_b``, ``slave`` and ``slave_b``). The two start from opposite values of Q and reach the same primed state within 1% of VDD on Q and all four latch nodes. The same test compares one SCE setup entry with a plain ngspice deck written without our bench, at 0.1224745 ns slews, 5 fF and 1.80 V, with D = 1 and SCD = 0. Six copies of the cell share one clock, one with a relaxed SCE and five with SCE 3, 1.5 and 0 ps either side of our pushout value, and the deck's own pushout point is interpolated between them. In that test run on commit ``b0504a6`` the search gave 138.85 ps and the plain deck 138.78 ps, with relaxed clock-to-Q of 224.56 ps and 224.15 ps. The test requires 1 ps.
 
@@ -575,9 +591,11 @@ The sign-off command compares setup and hold only roughly (the cell must work at
 Reference cells
 ---------------
 
-The kit's ``sky130_fd_sc_hd__dfxtp_1``, ``sky130_fd_sc_hd__dfrtp_1`` and ``sky130_fd_sc_hd__sdfxtp_1`` are characterised by the same code on the netlists that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances, and with ``sa`` and ``sb`` from the kit's layout (see Layout-dependent stress). Their constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and their clock-to-Q and the clear arc of ``dfrtp_1`` on the full seven by seven grids. Clock-to-Q of ``sdfxtp_1`` is the slowest of its four states, as for our scan cell.
+The kit's ``sky130_fd_sc_hd__dfxtp_1``, ``sky130_fd_sc_hd__dfrtp_1``, ``sky130_fd_sc_hd__sdfxtp_1`` and ``sky130_fd_sc_hd__edfxtp_1`` are characterised by the same code on the netlists that ``signoff extract signoff/reference.toml`` writes from the kit's layout, with capacitances, and with ``sa`` and ``sb`` from the kit's layout (see Layout-dependent stress). Their constraints are measured on the kit's own three slews (0.01, 0.5 and 1.5 ns), where the comparison is made, and their clock-to-Q and the clear arc of ``dfrtp_1`` on the full seven by seven grids. Clock-to-Q of ``sdfxtp_1`` is the slowest of its four states, as for our scan cell.
 
 The constraint tables of ``sdfxtp_1`` take one side state for D (SCD = 0, SCE = 0) and one for SCD (D = 0, SCE = 1), and both states for SCE, with the larger written. The kit's tables carry no ``when``, so they must hold in every state, and its SCE tables lie by the larger state. At clock and data slews of 0.01 ns and 1.80 V our searches of the kit's extracted ``sdfxtp_1`` gave an SCE setup (rising) of 274.9 ps with D = 1 and SCD = 0 and 139.7 ps with D = 0 and SCD = 1, against the kit's 259.6 ps, and an SCE hold of -80.8 ps with D = 0 and SCD = 1 and -157.7 ps with the other state, against the kit's -81.0 ps (the side tables of the reference run below, in ``build/results/product/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.json``). For D and SCD the other data input moves any entry of our own ``bistable__sdff_1`` by at most 0.4 ps in the product run above, while SCE's two states differ by up to 91 to 191 ps in each of its eight tables, so one state stands for both there.
+
+``edfxtp_1`` is measured like our enable cell: D with DE = 1, and DE in both of its states (D = 0 with a stored 1, D = 1 with a stored 0), with the larger written. Its DE setup with falling DE and hold with rising DE are filled by the glitch rule, as ours are. The kit does not say how it measured those two tables.
 
 In the reference step of a clean clone of commit ``fe6d0f0`` (runs ``20261220T2348Z-fe6d0f0``, ``2350Z`` and ``2358Z``) and its ``signoff run signoff/reference.toml``, which ended with SIGNOFF PASS, the median errors against the kit's tables were as follows.
 

@@ -9,13 +9,15 @@ import numpy as np
 import pytest
 
 import spice_worker
-from bistable import cells, kit, plan
+from bistable import cells, characterise, kit, plan
 from bistable.measure.constraint import CAPTURE_TOLERANCE, ConstraintSearch
 from bistable.measure.layout import Capture
-from test_reset import deck_head, instance, pwl
+from test_reset import JOB_SECONDS, MARGIN, RESET_LOAD, deck_head, instance, output_net, pwl, short, transient
+from test_scan import WINDOW, case_sources
 from test_scan_runs import plain_clock_to_q
 
 CELL = "bistable__edff_1"
+ENABLE_CELLS = ["bistable__edff_1", "bistable__edff_2"]
 CORNER = "tt_025C_1v80"
 SLEW = 0.1224745
 RAMP = SLEW / 0.6
@@ -65,6 +67,60 @@ def plain_deck(setup_ns):
     lines.append(".end")
     analysis = f"tran {PLAIN_STEP}n {STOP}n 0 {PLAIN_STEP}n"
     return "\n".join(lines) + "\n", analysis, ["time", "v(clk)"] + [f"v(q_{name})" for name in leads]
+
+
+# (D, DE) before each rising edge, after a preload of 1: every level of D, DE and the
+# stored Q once
+PRELOAD = (1, 1)
+FUNCTION_CASES = [(0, 0), (1, 0), (1, 1), (0, 1), (1, 0), (0, 0), (0, 1), (1, 1)]
+
+
+def stored_values():
+    """Q before and after each case's edge."""
+    values, stored = [], 1
+    for data, enable in FUNCTION_CASES:
+        after = data if enable else stored
+        values.append((stored, after))
+        stored = after
+    return values
+
+
+def function_deck():
+    """Every case in one transient on both cells."""
+    corner = kit.corner(CORNER)
+    specs = [cells.cell(name) for name in ENABLE_CELLS]
+    lines = deck_head(f"hold mux at {corner.vdd:.2f} V", corner, specs)
+    lines += case_sources(("D", "DE"), [PRELOAD] + FUNCTION_CASES, corner.vdd)
+    for spec in specs:
+        nets = {"CLK": "clk", "D": "d", "DE": "de", "Q": output_net(spec.name)}
+        lines += [instance(f"X{short(spec.name)}", spec, nets),
+                  f"Cload_{short(spec.name)} {output_net(spec.name)} 0 {RESET_LOAD}p"]
+    lines.append(".end")
+    stop = (len(FUNCTION_CASES) + 1) * WINDOW
+    return "\n".join(lines) + "\n", transient(stop), ["time"] + [f"v({output_net(name)})" for name in ENABLE_CELLS]
+
+
+@pytest.fixture(scope="module")
+def function_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hold_mux")
+    with ProcessPoolExecutor(max_workers=1, mp_context=get_context("spawn"), max_tasks_per_child=1) as pool:
+        yield pool.submit(spice_worker.device_job, str(folder), *function_deck()).result(timeout=JOB_SECONDS)
+
+
+@pytest.mark.parametrize("number", range(len(FUNCTION_CASES)),
+                         ids=[f"d{data}_de{enable}" for data, enable in FUNCTION_CASES])
+@pytest.mark.parametrize("cell", ENABLE_CELLS, ids=[short(cell) for cell in ENABLE_CELLS])
+def test_hold_mux_keeps_q_while_de_is_low(function_run, cell, number):
+    vdd = kit.corner(CORNER).vdd
+    time = function_run["time"] * 1e9
+    start = (number + 1) * WINDOW
+    output = function_run[f"v({output_net(cell)})"]
+    before, after = stored_values()[number]
+    measured = {"before": float(np.interp(start + 1.9, time, output)),
+                "after": float(np.interp(start + 3.9, time, output))}
+    wrong = {probe: round(value, 3) for probe, value in measured.items()
+             if abs(value - {"before": before, "after": after}[probe] * vdd) > MARGIN * vdd}
+    assert wrong == {}
 
 
 @pytest.fixture(scope="module")
@@ -210,3 +266,34 @@ def test_de_setup_agrees_with_a_plain_deck(runs):
     print(f"DE setup: search {setup * 1000:.2f} ps, plain deck {plain_setup * 1000:.2f} ps; relaxed clock-to-Q "
           f"{runs['search']['relaxed'] * 1000:.2f} ps and {relaxed * 1000:.2f} ps")
     assert plain_setup == pytest.approx(setup, abs=0.001)
+
+
+# the written value of a table that keeps Q
+def test_a_table_that_keeps_q_is_written_from_its_pass_fail_values():
+    spec = cells.cell(CELL)
+    settings = characterise.Settings(clock_slews=(0.01, 0.5), data_slews=(0.01, 0.5))
+    side = (("D", 0), ("IQ", 1))
+    table = plan.ConstraintTable("DE", "CLK", "setup", side)
+    entries = {}
+    for edge in ("rise", "fall"):
+        glitch = edge == "fall"
+        for row, clock_slew in enumerate(settings.clock_slews):
+            entries[("tt_025C_1v80", "DE", "setup", side, edge, clock_slew)] = [
+                {"data_slew": data_slew, "pass_fail": 0.1 + row + column, "errors": [],
+                 "pushout": None if glitch else 0.2 + row + column, "glitch": glitch,
+                 "runs": {"glitch": 9} if glitch else {"pass_fail": 7, "pushout": 5}}
+                for column, data_slew in enumerate(settings.data_slews)]
+    target = {"bracket_errors": [], "runs_per_entry": {}}
+    written = characterise._constraint_group(spec, table, "pushout", settings, entries, "tt_025C_1v80", target)
+    reported = characterise._constraint_group(spec, table, "pass_fail", settings, entries, "tt_025C_1v80", target)
+
+    assert written["fall_constraint"] == reported["fall_constraint"] == [[0.1, 1.1], [1.1, 2.1]]
+    assert written["rise_constraint"] == [[0.2, 1.2], [1.2, 2.2]]
+    assert written["fall_constraint_criterion"] == reported["fall_constraint_criterion"] == "glitch"
+    assert (written["rise_constraint_criterion"], reported["rise_constraint_criterion"]) == ("pushout", "pass_fail")
+
+    # each entry's runs are counted once, under its own criterion
+    assert target["runs_per_entry"] == {"pushout": [5] * 4, "pass_fail": [7] * 4, "glitch": [9] * 4}
+    assert target["bracket_errors"] == []
+    assert characterise.written_value(entries[("tt_025C_1v80", "DE", "setup", side, "fall", 0.01)][0]) == 0.1
+    assert characterise.written_value(entries[("tt_025C_1v80", "DE", "setup", side, "rise", 0.01)][0]) == 0.2

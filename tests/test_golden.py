@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -98,8 +99,8 @@ def test_the_setup_golden_file_does_not_cover_the_reset_cell():
 
 
 # golden points of a scan cell from a product run
-def scan_run(folder, drop=None, stale=None):
-    spec = cells.cell("bistable__sdff_1")
+def scan_run(folder, drop=None, stale=None, cell_name="bistable__sdff_1"):
+    spec = cells.cell(cell_name)
     settings = characterise.default_settings(characterise.header_for(spec), spec=spec)
     axis = list(settings.clock_slews)
     last = (offgrid.midpoint(axis, -1), offgrid.midpoint(axis, -1))
@@ -111,7 +112,8 @@ def scan_run(folder, drop=None, stale=None):
             values = [[0.001 * (number + 10 * edge_number) + 0.0001 * (row + column) for column in range(len(axis))]
                       for row in range(len(axis))]
             group[f"{edge}_constraint"] = None if (table.pin, edge) == drop else values
-            group[f"{edge}_constraint_criterion"] = "pushout"
+            glitch = plan.keeps_q(spec, table.pin, table.side, table.check, edge)
+            group[f"{edge}_constraint_criterion"] = "glitch" if glitch else "pushout"
             key = (table.pin, table.timing_type, edge)
             rows.setdefault(key, {"corner": golden.CORNER, "pin": table.pin, "timing_type": table.timing_type,
                                   "edge": edge, "where": "between", "clock_slew": last[0], "data_slew": last[1],
@@ -159,6 +161,47 @@ def test_golden_points_of_every_side_state_from_a_product_run(tmp_path):
     found["points"] = [point for point in found["points"] if point is not between]
     with pytest.raises(golden.GoldenError, match="no last interval point of SCE setup_rising with D=1 SCD=0"):
         golden.check_coverage(found, spec.name)
+
+
+def test_golden_points_of_tables_that_keep_q_carry_their_glitch_value(tmp_path):
+    spec = scan_run(tmp_path, cell_name="bistable__edff_1")
+    found = golden.from_run(spec.name, tmp_path)
+    assert len(found["points"]) == 24
+    golden.check_coverage(found, spec.name)
+    kept = {(point["pin"], point["check"], point["edge"]) for point in found["points"] if "glitch_ns" in point}
+    assert kept == {("DE", "setup", "fall"), ("DE", "hold", "rise")}
+    assert all(("glitch_ns" in point) != ("pushout_ns" in point) for point in found["points"])
+
+
+def glitch_point(value):
+    return {"pin": "DE", "side": {"D": 0, "IQ": 1}, "check": "setup", "edge": "fall", "clock_slew": 0.01,
+            "data_slew": 0.01, "glitch_ns": value}
+
+
+def test_a_glitch_value_is_held_to_the_tolerance():
+    assert golden.compare([glitch_point(0.0500)], [glitch_point(0.0509)], 1.0) == []
+    misses = golden.compare([glitch_point(0.0500)], [glitch_point(0.0511)], 1.0)
+    assert len(misses) == 1 and "glitch: 50.00 ps committed, 51.10 ps now" in misses[0]
+
+
+def test_a_value_measured_under_another_criterion_is_a_miss():
+    measured = {**glitch_point(0.05)}
+    measured["pushout_ns"] = measured.pop("glitch_ns")
+    misses = golden.compare([glitch_point(0.05)], [measured], 1.0)
+    assert misses == ["DE with D=0 IQ=1 setup fall at 0.01/0.01 ns has glitch committed and was measured under "
+                      "another criterion"]
+
+
+@pytest.mark.parametrize("keys", [("pushout_ns", "glitch_ns"), ()])
+def test_a_point_with_both_or_neither_value_is_garbled(tmp_path, keys):
+    found = json.loads(Path("tests/cases/golden_setup.json").read_text())
+    point = found["points"][0]
+    value = point.pop("pushout_ns")
+    point.update({key: value for key in keys})
+    path = tmp_path / "golden.json"
+    path.write_text(json.dumps(found))
+    with pytest.raises(golden.GoldenError, match="garbled"):
+        golden.read(path)
 
 
 def test_a_failed_side_table_stops_the_golden_file(tmp_path):

@@ -177,7 +177,13 @@ def test_summary_line_of_a_cell():
                                   "data_slew": 1.25, "timing_type": "hold_rising", "edge": "rise",
                                   "where": "between"}]}
     line = report.summary([result], rows).splitlines()[1].split()
-    assert line[:10] == ["bistable__dffr_1", "tt_025C_1v80", "test", "7", "2", "40", "11.0", "5.5", "0.150", "+1.20"]
+    assert line[:11] == ["bistable__dffr_1", "tt_025C_1v80", "test", "7", "2", "40", "11.0", "5.5", "0.0", "0.150",
+                         "+1.20"]
+
+    # entries filled by the glitch rule count as entries, with their own runs
+    result["runs_per_entry"]["glitch"] = [8, 9, 10]
+    line = report.summary([result], rows).splitlines()[1].split()
+    assert line[4] == "5" and line[8] == "9.0"
 
 
 def test_summary_counts_failed_direct_searches():
@@ -320,3 +326,10 @@ def test_rst_caption_of_a_cell_without_side_pins():
     result = result_with_counts([10], [5])
     result["constraints"] = [scan_group("D", ["no side pins"])]
     assert ".. csv-table:: D setup_rising, rise data, pushout" in report.render_rst([result]).splitlines()
+
+
+def test_a_table_names_its_own_criterion():
+    group = {"criterion": "pushout", "fall_constraint_criterion": "glitch"}
+    assert report.criterion_name(group, "fall") == "pass-fail, glitch rule"
+    assert report.criterion_name(group, "rise") == "pushout"
+    assert report.criterion_name({"criterion": "pass_fail"}, "rise") == "pass-fail"

@@ -34,21 +34,26 @@ def scan_schedule(index):
     return start, {"before": start + 1.9, "after": start + 3.9}
 
 
-def scan_deck():
-    """Every case in one transient on both cells, inputs settling 1.5 ns before each rising edge."""
-    corner = kit.corner(CORNER)
-    clock, inputs = [], {"D": [], "SCD": [], "SCE": []}
-    for index, case in enumerate([PRELOAD] + SCAN_CASES, start=-1):
+def case_sources(pins, cases, vdd):
+    """Clock and input sources of one case a window, the first a preload, inputs settling 1.5 ns before each
+    rising edge."""
+    clock, inputs = [], {pin: [] for pin in pins}
+    for index, case in enumerate(cases, start=-1):
         start, _ = scan_schedule(index)
         clock += [(start + 2.0, 1), (start + 3.0, 0)]
-        for pin, level in zip(inputs, case):
+        for pin, level in zip(pins, case):
             inputs[pin].append((start + 0.5, level))
+    return ([f"Vclk clk 0 {pwl(clock, vdd, RESET_EDGE)}"]
+            + [f"V{pin.lower()} {pin.lower()} 0 {pwl(changes, vdd, RESET_EDGE)}" for pin, changes in inputs.items()])
 
+
+def scan_deck():
+    """Every case in one transient on both cells."""
+    corner = kit.corner(CORNER)
+    inputs = ("D", "SCD", "SCE")
     specs = [cells.cell(name) for name in SCAN_CELLS]
     lines = deck_head(f"scan mux at {corner.vdd:.2f} V", corner, specs)
-    lines.append(f"Vclk clk 0 {pwl(clock, corner.vdd, RESET_EDGE)}")
-    lines += [f"V{pin.lower()} {pin.lower()} 0 {pwl(changes, corner.vdd, RESET_EDGE)}"
-              for pin, changes in inputs.items()]
+    lines += case_sources(inputs, [PRELOAD] + SCAN_CASES, corner.vdd)
     for spec in specs:
         nets = {pin: pin.lower() for pin in inputs} | {"CLK": "clk", "Q": output_net(spec.name)}
         lines += [instance(f"X{short(spec.name)}", spec, nets),

@@ -142,14 +142,24 @@ def ramp_wave(edges, start_level, stop):
     return np.array(points)
 
 
-def test_clock_to_q_uses_capture_edge():
+def measured(clock, data, output):
+    """What the bench reads from the three waves of a setup capture of bistable__dff_1 at 50 fF, and the
+    capture's measurement settings."""
     spec = cells.cell("bistable__dff_1")
     header = kit.read_header(kit.HEADER_LIBERTY, spec.counterpart)
     capture = Capture("setup", "rise", 0.1224745, 0.1224745, 0.05, VDD)
     stimulus = capture_stimulus(capture, 0.2, header, 1.5)
     settings = dict(stimulus.measure)
-    ready = settings["ready"]
 
+    # one time axis for every vector, in seconds as ngspice gives it
+    time = np.union1d(np.union1d(clock[:, 0], data[:, 0]), output[:, 0])
+    vectors = {"time": time * 1e-9}
+    for name, wave in (("v(clk)", clock), ("v(d)", data), ("v(q)", output)):
+        vectors[name] = np.interp(time, wave[:, 0], wave[:, 1])
+    return bench.measure_capture(vectors, spec, stimulus, header, settings), settings
+
+
+def test_clock_to_q_uses_capture_edge():
     # Priming edge at 0.1 ns, falling clock at 0.7 ns, capture edge at 3.5 ns and a
     # second fall at 4.6 ns, 50% points. Q falls 0.25 ns after priming and rises
     # 0.3 ns after the capture edge.
@@ -157,15 +167,8 @@ def test_clock_to_q_uses_capture_edge():
     clock = ramp_wave([(0.09, 0.11, VDD), (0.69, 0.71, 0.0), (3.4, 3.6, VDD), (4.5, 4.7, 0.0)], 0.0, stop)
     data = ramp_wave([(3.2, 3.4, VDD)], 0.0, stop)
     output = ramp_wave([(0.3, 0.4, 0.0), (3.7, 3.9, VDD)], VDD, stop)
-    assert 0.1 < ready < 3.5
-
-    # one time axis for every vector, in seconds as ngspice gives it
-    time = np.union1d(np.union1d(clock[:, 0], data[:, 0]), output[:, 0])
-    vectors = {"time": time * 1e-9}
-    for name, wave in (("v(clk)", clock), ("v(d)", data), ("v(q)", output)):
-        vectors[name] = np.interp(time, wave[:, 0], wave[:, 1])
-
-    result = bench.measure_capture(vectors, spec, stimulus, header, settings)
+    result, settings = measured(clock, data, output)
+    assert 0.1 < settings["ready"] < 3.5
     assert result["clock_time"] == pytest.approx(3.5, abs=1e-4)
     assert result["clock_to_q"] == pytest.approx(0.3, abs=1e-4)
     assert result["q_start"] == pytest.approx(0.0, abs=1e-9)
@@ -173,3 +176,15 @@ def test_clock_to_q_uses_capture_edge():
 
     # 20% to 80% of a 0.2 ns ramp
     assert result["transition"] == pytest.approx(0.12, abs=1e-4)
+
+
+def test_q_excursion_counts_from_the_ready_time():
+    # the priming edge swings Q by VDD before the ready time, a 0.3 V glitch comes after it
+    stop = 5.0
+    clock = ramp_wave([(0.09, 0.11, VDD), (0.69, 0.71, 0.0)], 0.0, stop)
+    data = ramp_wave([], 0.0, stop)
+    output = ramp_wave([(0.3, 0.4, 0.0), (3.0, 3.1, 0.3), (3.2, 3.3, 0.0)], VDD, stop)
+    result, settings = measured(clock, data, output)
+    assert settings["primed"] == 0.0 and 0.4 < settings["ready"] < 3.0
+    assert result["q_excursion"] == pytest.approx(0.3, abs=1e-9)
+    assert result["clock_to_q"] is None

@@ -926,3 +926,45 @@ def test_template_check_fails_without_tables_or_with_a_name_it_cannot_read(tmp_p
     path.write_text(path.read_text().replace("delay_7x7", "delay_seven"))
     assert template_mismatches(read_library(path)) == ["delay_seven has no shape in its name",
                                                        "no table to check the templates against"]
+
+
+# tables filled by the glitch rule
+def glitch_result(header, corner_name, group_criterion="glitch", planned="glitch"):
+    """The complete result with its falling-data hold table filled, and planned, by the given criteria."""
+    result = complete_result(header, corner_name)
+    result["constraints"][1]["fall_constraint_criterion"] = group_criterion
+    for record in result["required"]:
+        if record.get("timing_type") == "hold_rising":
+            record["criteria"] = {"rise_constraint": "pushout", "fall_constraint": planned}
+    return result
+
+
+def test_a_glitch_rule_table_is_written_with_its_criterion(tmp_path, header):
+    path = tmp_path / "lib.lib"
+    write_library(path, header, "tt_025C_1v80", [glitch_result(header, "tt_025C_1v80")])
+    text = path.read_text()
+    assert "tables are filled by pass-fail with the glitch rule (Q within 10% of VDD of its old value" in text
+    hold = text[text.index("hold_rising"):]
+    assert re.search(r"/\* fall_constraint: pass-fail with the glitch rule [^*]*\*/\s*fall_constraint", hold)
+    assert "rise_constraint: pass-fail" not in text
+
+
+@pytest.mark.parametrize("group_criterion, planned, message", [
+    ("glitch", "pushout", "was filled by glitch, and the plan fills it by pushout"),
+    ("pushout", "glitch", "was filled by pushout, and the plan fills it by glitch"),
+    ("glitchy", "glitch", "names criterion 'glitchy'"),
+])
+def test_a_table_filled_by_another_criterion_than_the_plans_is_refused(tmp_path, header, group_criterion, planned,
+                                                                       message):
+    found = refusal(tmp_path, header, glitch_result(header, "tt_025C_1v80", group_criterion, planned))
+    assert message in found
+
+
+def test_bracket_errors_are_counted_under_the_tables_own_criterion(tmp_path, header):
+    result = glitch_result(header, "tt_025C_1v80")
+    result["constraints"][1]["fall_constraint"] = None
+    result["bracket_errors"] = [
+        {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "glitch"},
+        {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "pushout"},
+    ]
+    assert "fall_constraint (glitch) is missing, with 1 bracket errors" in refusal(tmp_path, header, result)

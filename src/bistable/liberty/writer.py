@@ -349,7 +349,7 @@ def _prepare(cell, corner, partial, gate=None, leave=False):
                                f"and the plan has {states}")
         tables = {}
         for kind in CONSTRAINT_TABLES:
-            criterion = table_criterion(constraint, kind)
+            criterion = table_criterion(constraint, kind, where)
             expected = planned.get("criteria", {}).get(kind, WRITTEN_CRITERION)
             if criterion != expected:
                 raise LibertyError(f"{check_where} {kind} was filled by {criterion}, and the plan fills it by "
@@ -433,13 +433,13 @@ def _same_axis(index, expected, what, axis):
                            f"{[float(value) for value in expected]}")
 
 
-def table_criterion(constraint, kind):
+def table_criterion(constraint, kind, where="the result"):
     """The criterion behind one constraint table: pushout, or the glitch rule's pass-fail for a capture that
     keeps Q. A group that names none was filled by pushout."""
     criterion = constraint.get(f"{kind}_criterion", WRITTEN_CRITERION)
     if criterion not in CRITERION_NOTES:
-        raise LibertyError(f"{constraint.get('pin')} {constraint.get('timing_type')} {kind} names criterion "
-                           f"{criterion!r}, not one of {', '.join(CRITERION_NOTES)}")
+        raise LibertyError(f"{where}, {constraint.get('pin')} {constraint.get('timing_type')} {kind} names "
+                           f"criterion {criterion!r}, not one of {', '.join(CRITERION_NOTES)}")
     return criterion
 
 
@@ -449,7 +449,7 @@ def _bracket_errors(errors, constraint, kind, where):
     for error in errors:
         key = tuple(_require(error, field_name, f"{where} bracket error")
                     for field_name in ("pin", "timing_type", "edge", "criterion"))
-        count += key == (constraint["pin"], constraint["timing_type"], edge, table_criterion(constraint, kind))
+        count += key == (constraint["pin"], constraint["timing_type"], edge, table_criterion(constraint, kind, where))
     return count
 
 
