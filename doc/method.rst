@@ -253,7 +253,7 @@ Criteria
 
 The relaxed clock-to-Q is measured at the same slews and load with the data ramp ending 1 ns before the clock ramp starts (for hold, starting 1 ns after it ends). The pushout criterion fills the Liberty tables, and the pass-fail values go into the report (``bistable report``).
 
-Two captures of the enable cell pass by keeping the stored Q, with D unequal to it: DE falling before the edge (setup) and DE rising after it (hold). A passing run then has no Q edge, so there is no clock-to-Q to push out, and a failing one stores D. These two tables (``fall_constraint`` of DE's ``setup_rising`` and ``rise_constraint`` of its ``hold_rising``) are filled by a pass-fail search under the glitch rule, which also fails a run whose Q dips by more than a tenth of VDD and recovers. The Liberty comment of each such table and ``bistable report`` name the criterion, and the result records it for every table, so the writer refuses a table filled by another criterion than the plan's. Since a passing run has no clock-to-Q, these searches keep the relaxed settle window of 2.5 ns after the last ramp for every run.
+Two captures of the enable cell pass by keeping the stored Q, with D unequal to it: DE falling before the edge (setup) and DE rising after it (hold). A passing run then has no Q edge, so there is no clock-to-Q to push out, and a failing one stores D. These two tables (``fall_constraint`` of DE's ``setup_rising`` and ``rise_constraint`` of its ``hold_rising``) are filled by a pass-fail search under the glitch rule, which also fails a run whose Q dips by more than a tenth of VDD and recovers. The Liberty comment of each such table and ``bistable report`` name the criterion, and the result records it for every table, so the writer refuses a table filled by another criterion than the plan's. Since a passing run has no clock-to-Q, these searches keep the relaxed run's settle window for every run: 2.5 ns after the last ramp plus the load's priming wait, 2.65 ns at 1.80 V and 2.75 ns at 1.40 V with 5 fF.
 
 Searches
 --------

@@ -379,6 +379,18 @@ def test_check_refuses_a_missing_or_unequal_table():
     fewer["delays"] = []
     with pytest.raises(check.CheckError, match="1 delay groups from the layout, 0 from the rule"):
         check.compare(layout, fewer)
+    failed = result(DELAYS, SETUPS)
+    failed["constraints"][0]["rise_constraint"] = None
+    with pytest.raises(check.CheckError, match="D setup_rising pushout rise_constraint failed in the rule run"):
+        check.compare(layout, failed)
+
+
+def test_a_glitch_rule_table_is_named_by_its_criterion():
+    layout, ruled = result(DELAYS, SETUPS), result(DELAYS, SETUPS)
+    for found in (layout, ruled):
+        found["constraints"][0]["rise_constraint_criterion"] = "glitch"
+    labels = {row[0] for row in check.compare(layout, ruled)}
+    assert "D setup_rising glitch rise_constraint" in labels
 
 
 def test_check_refuses_a_cell_without_layout():

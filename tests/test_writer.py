@@ -929,42 +929,78 @@ def test_template_check_fails_without_tables_or_with_a_name_it_cannot_read(tmp_p
 
 
 # tables filled by the glitch rule
-def glitch_result(header, corner_name, group_criterion="glitch", planned="glitch"):
-    """The complete result with its falling-data hold table filled, and planned, by the given criteria."""
+def enable_result(header, corner_name):
+    """A complete bistable__edff_1 result: DE's setup with falling DE and hold with rising DE keep Q."""
     result = complete_result(header, corner_name)
-    result["constraints"][1]["fall_constraint_criterion"] = group_criterion
-    for record in result["required"]:
-        if record.get("timing_type") == "hold_rising":
-            record["criteria"] = {"rise_constraint": "pushout", "fall_constraint": planned}
+    spec = cells.cell("bistable__edff_1")
+    result.update(cell=spec.name, ff={"clocked_on": "CLK", "next_state": spec.next_state},
+                  required=plan.required(spec, ("setup", "hold")))
+    result["pins"] = {"CLK": result["pins"]["CLK"], "D": result["pins"]["D"],
+                      "DE": {"direction": "input", "capacitance": {"rise": 0.0033, "fall": 0.0032}},
+                      "Q": result["pins"]["Q"]}
+    setup, hold = result["constraints"][:2]
+    groups = []
+    for pin in ("D", "DE"):
+        states = [plan.state_label(side) for side in plan.side_states(spec, pin)]
+        for template in (setup, hold):
+            group = {**copy.deepcopy(template), "pin": pin, "side_states": states}
+            check = "setup" if template is setup else "hold"
+            for edge in ("rise", "fall"):
+                glitch = plan.keeps_q(spec, pin, plan.side_states(spec, pin)[0], check, edge)
+                group[f"{edge}_constraint_criterion"] = "glitch" if glitch else "pushout"
+            groups.append(group)
+    result["constraints"] = groups
     return result
+
+
+def enable_group(result, pin, timing_type):
+    return next(group for group in result["constraints"] if (group["pin"], group["timing_type"]) == (pin, timing_type))
 
 
 def test_a_glitch_rule_table_is_written_with_its_criterion(tmp_path, header):
     path = tmp_path / "lib.lib"
-    write_library(path, header, "tt_025C_1v80", [glitch_result(header, "tt_025C_1v80")])
+    write_library(path, header, "tt_025C_1v80", [enable_result(header, "tt_025C_1v80")])
     text = path.read_text()
     assert "tables are filled by pass-fail with the glitch rule (Q within 10% of VDD of its old value" in text
-    hold = text[text.index("hold_rising"):]
-    assert re.search(r"/\* fall_constraint: pass-fail with the glitch rule [^*]*\*/\s*fall_constraint", hold)
-    assert "rise_constraint: pass-fail" not in text
+    # the two notes sit in pin DE, before its setup fall and its hold rise table
+    de = text[text.index('pin ("DE")'):text.index('pin ("Q")')]
+    assert re.findall(r"/\* (\w+_constraint): pass-fail with the glitch rule", de) == ["fall_constraint",
+                                                                                    "rise_constraint"]
+    assert text.count("pass-fail with the glitch rule (Q within") == 3
 
 
-@pytest.mark.parametrize("group_criterion, planned, message", [
-    ("glitch", "pushout", "was filled by glitch, and the plan fills it by pushout"),
-    ("pushout", "glitch", "was filled by pushout, and the plan fills it by glitch"),
-    ("glitchy", "glitch", "names criterion 'glitchy'"),
+@pytest.mark.parametrize("pin, timing_type, kind, written, message", [
+    ("DE", "setup_rising", "fall_constraint", "pushout", "was filled by pushout, and the plan fills it by glitch"),
+    ("DE", "hold_rising", "fall_constraint", "glitch", "was filled by glitch, and the plan fills it by pushout"),
+    ("D", "hold_rising", "rise_constraint", "glitch", "was filled by glitch, and the plan fills it by pushout"),
+    ("DE", "setup_rising", "fall_constraint", "glitchy", "names criterion 'glitchy'"),
 ])
-def test_a_table_filled_by_another_criterion_than_the_plans_is_refused(tmp_path, header, group_criterion, planned,
-                                                                       message):
-    found = refusal(tmp_path, header, glitch_result(header, "tt_025C_1v80", group_criterion, planned))
-    assert message in found
+def test_a_table_filled_by_another_criterion_than_the_plans_is_refused(tmp_path, header, pin, timing_type, kind,
+                                                                       written, message):
+    result = enable_result(header, "tt_025C_1v80")
+    enable_group(result, pin, timing_type)[f"{kind}_criterion"] = written
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
+
+
+def test_a_result_that_names_no_criterion_is_refused_for_a_table_that_keeps_q(tmp_path, header):
+    # the expected criterion comes from the plan, not from what the result says of itself
+    result = enable_result(header, "tt_025C_1v80")
+    for record in result["required"]:
+        record.pop("criteria", None)
+    for group in result["constraints"]:
+        for kind in CONSTRAINT_TABLES:
+            group.pop(f"{kind}_criterion")
+    with pytest.raises(LibertyError, match="was filled by pushout, and the plan fills it by glitch"):
+        write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])
 
 
 def test_bracket_errors_are_counted_under_the_tables_own_criterion(tmp_path, header):
-    result = glitch_result(header, "tt_025C_1v80")
-    result["constraints"][1]["fall_constraint"] = None
+    result = enable_result(header, "tt_025C_1v80")
+    enable_group(result, "DE", "setup_rising")["fall_constraint"] = None
     result["bracket_errors"] = [
-        {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "glitch"},
-        {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "criterion": "pushout"},
+        {"pin": "DE", "timing_type": "setup_rising", "edge": "fall", "criterion": "glitch"},
+        {"pin": "DE", "timing_type": "setup_rising", "edge": "fall", "criterion": "pushout"},
     ]
-    assert "fall_constraint (glitch) is missing, with 1 bracket errors" in refusal(tmp_path, header, result)
+    with pytest.raises(LibertyError, match=re.escape("fall_constraint (glitch) is missing, with 1 bracket errors")):
+        write_library(tmp_path / "lib.lib", header, "tt_025C_1v80", [result])

@@ -47,7 +47,7 @@ def render(results):
 
         # setup and hold
         for group in result["pass_fail"] + result["constraints"]:
-            for edge in ("rise", "fall"):
+            for edge in _own_edges(group):
                 rows = group.get(f"{edge}_constraint")
                 title = f"{group['timing_type']} {group['pin']} {edge} data, {criterion_name(group, edge)}"
                 if rows is None:
@@ -173,6 +173,13 @@ def _csv_table(title, index_1, index_2, rows, scale=1000.0):
     return lines + [""]
 
 
+def _own_edges(group):
+    """The edges a group's own criterion filled; a glitch-rule table is the same in both groups, and the written
+    group prints it."""
+    return [edge for edge in ("rise", "fall")
+            if group["criterion"] != "pass_fail" or group.get(f"{edge}_constraint_criterion") != "glitch"]
+
+
 def criterion_name(group, edge):
     """The criterion of one table as a report names it, such as pushout or pass-fail, glitch rule."""
     criterion = group.get(f"{edge}_constraint_criterion", group["criterion"])
@@ -210,7 +217,7 @@ def render_rst(results, medians=None, source=None, drift=None):
         if result["bracket_errors"]:
             lines += [f"{len(result['bracket_errors'])} entries failed to bracket and are left out.", ""]
         for group in result["constraints"] + result["pass_fail"]:
-            for edge in ("rise", "fall"):
+            for edge in _own_edges(group):
                 rows = group.get(f"{edge}_constraint")
                 caption = _caption(group, edge)
                 if rows is None:

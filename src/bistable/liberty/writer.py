@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bistable import cells, characterise, kit
+from bistable import plan as plans
 from bistable.plan import PLANS, state_label
 from bistable.liberty.tables import Table
 from bistable.measure.constraint import CAPTURE_TOLERANCE
@@ -350,7 +351,7 @@ def _prepare(cell, corner, partial, gate=None, leave=False):
         tables = {}
         for kind in CONSTRAINT_TABLES:
             criterion = table_criterion(constraint, kind, where)
-            expected = planned.get("criteria", {}).get(kind, WRITTEN_CRITERION)
+            expected = _planned_criterion(name, constraint["pin"], timing_type, kind, where)
             if criterion != expected:
                 raise LibertyError(f"{check_where} {kind} was filled by {criterion}, and the plan fills it by "
                                    f"{expected}")
@@ -441,6 +442,18 @@ def table_criterion(constraint, kind, where="the result"):
         raise LibertyError(f"{where}, {constraint.get('pin')} {constraint.get('timing_type')} {kind} names "
                            f"criterion {criterion!r}, not one of {', '.join(CRITERION_NOTES)}")
     return criterion
+
+
+def _planned_criterion(name, pin, timing_type, kind, where):
+    """The criterion the cell's plan fills a table by, from the cell's own next state and never from the result."""
+    try:
+        spec = cells.cell(name)
+        check = next(check for check, written in CHECKS.items() if written == timing_type)
+        side = plans.side_states(spec, pin)[0]
+        glitch = plans.keeps_q(spec, pin, side, check, kind.removesuffix("_constraint"))
+    except (cells.CellError, plans.PlanError, StopIteration) as error:
+        raise LibertyError(f"{where}, {pin} {timing_type} has no criterion in the plan: {error}") from None
+    return "glitch" if glitch else WRITTEN_CRITERION
 
 
 def _bracket_errors(errors, constraint, kind, where):

@@ -80,8 +80,6 @@ def compare(layout, ruled):
             raise CheckError(f"{layout['cell']}: {len(first)} {kind} groups from the layout, {len(second)} from the rule")
         for one, other in zip(first, second):
             label = f"{one['pin']} {one['timing_type']}"
-            if kind == "constraint":
-                label += f" {one['criterion']}"
             for name in ("pin", "related_pin", "timing_type", "index_1", "index_2"):
                 if one.get(name) != other.get(name):
                     raise CheckError(f"{layout['cell']} {label}: {name} differs between the two runs")
@@ -90,17 +88,24 @@ def compare(layout, ruled):
                     continue
                 if key not in one or key not in other:
                     raise CheckError(f"{layout['cell']} {label}: {key} is in one run only")
+                if kind == "constraint":
+                    key_label = f"{one.get(key + '_criterion', one['criterion'])} {key}"
+                else:
+                    key_label = key
+                if one[key] is None or other[key] is None:
+                    raise CheckError(f"{layout['cell']} {label} {key_label} failed in the "
+                                     f"{'layout' if one[key] is None else 'rule'} run")
                 for row, (values, others) in enumerate(zip(one[key], other[key])):
                     for column, (value, second_value) in enumerate(zip(values, others)):
                         if value is None or second_value is None:
-                            raise CheckError(f"{layout['cell']} {label} {key}[{row}][{column}] has no value")
+                            raise CheckError(f"{layout['cell']} {label} {key_label}[{row}][{column}] has no value")
                         layout_ps, rule_ps = value * 1000, second_value * 1000
                         if not (math.isfinite(layout_ps) and math.isfinite(rule_ps)):
-                            raise CheckError(f"{layout['cell']} {label} {key}[{row}][{column}] is not finite")
+                            raise CheckError(f"{layout['cell']} {label} {key_label}[{row}][{column}] is not finite")
                         slews = (one["index_1"][row] * 1000, one["index_2"][column] * 1000)
                         entry = (f"{one['index_1'][row]:g}", f"{one['index_2'][column]:g}")
                         bound = bound_ps(kind, layout_ps, *slews) if kind == "constraint" else bound_ps(kind, layout_ps)
-                        rows.append((f"{label} {key}", entry, layout_ps, rule_ps, bound))
+                        rows.append((f"{label} {key_label}", entry, layout_ps, rule_ps, bound))
     if not rows:
         raise CheckError(f"{layout['cell']}: the two runs hold no table to compare")
     return rows
