@@ -307,7 +307,9 @@ A next state that reads the stored value (IQ) makes it part of a side state wher
 
 ``tests/test_scan_runs.py`` primes four such runs from a testbench whose operating point is pushed towards a stored 0 and, in a second session, towards a stored 1 (``.nodeset`` on ``master``, ``master_b``, ``slave`` and ``slave_b``). The two start from opposite values of Q and reach the same primed state within 1% of VDD on Q and all four latch nodes. The same test compares one SCE setup entry with a plain ngspice deck written without our bench, at 0.1224745 ns slews, 5 fF and 1.80 V, with D = 1 and SCD = 0. Six copies of the cell share one clock, one with a relaxed SCE and five with SCE 3, 1.5 and 0 ps either side of our pushout value, and the deck's own pushout point is interpolated between them. In that test run on commit ``b0504a6`` the search gave 138.85 ps and the plain deck 138.78 ps, with relaxed clock-to-Q of 224.56 ps and 224.15 ps. The test requires 1 ps.
 
-Clock-to-Q is measured in every state that passes data through D or SCD (four for the scan cell), and each entry is the slowest of them, with that state's transition. A reset cell's clock-to-Q is measured with RESET_B = 1.
+``tests/test_enable.py`` does the same for the enable cell. Four runs (DE setup with falling and with rising DE, DE hold with rising DE, and D hold) reach the same primed state from either ``.nodeset``, and in the three DE runs D is on the other rail from Q at the ready time. The DE setup-falling and hold-rising searches at 0.1224745 ns slews bracket under the glitch rule, with every failing run earlier than every passing one and 0.25 ps between the last two. A plain deck with DE rising, D = 0 and a stored 1 puts its pushout point within 1 ps of our search: in that test run on commit ``eb9ff41`` the search gave 138.03 ps and the deck 137.94 ps, with relaxed clock-to-Q of 221.12 ps and 220.58 ps.
+
+Clock-to-Q is measured in every state that passes data through D or SCD (four for the scan cell, one for the enable cell, D with DE = 1), and each entry is the slowest of them, with that state's transition. A reset cell's clock-to-Q is measured with RESET_B = 1.
 
 The clear arc (``timing_type : clear``, ``timing_sense : positive_unate``) is measured like clock-to-Q, over RESET_B slew and Q load on the counterpart's axes. A priming clock edge stores 1 with D = 1, CLK then stays low, and RESET_B falls from the ready time with the table's slew. The delay runs from the 50% crossing of RESET_B to that of Q, and the fall transition between Q's 80% and 20% points. CLK low is the slower state where the delay is long. In ``tests/test_clear.py`` run on commit ``62a853a`` the clear took 643.4 ps with CLK low and 590.8 ps with CLK high at a 1.5 ns slew and 66 fF, and 144.4 ps against 145.1 ps at 0.1224745 ns and 3.5 fF, where CLK high is slower by less than the 2 ps that the sign-off command allows. D makes no difference, since the reset path runs through the slave's NAND. The same test compares one clear entry with a plain ngspice deck written without our bench (0.1224745 ns, 9.35 fF, 1.80 V): both give 169.81 ps and a fall transition of 55.69 ps.
 
@@ -538,7 +540,7 @@ The drive 2 cells are faster at heavy loads, as a sense check that would catch s
 The CI sample
 -------------
 
-CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1`` and ``bistable__sdff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 71,000, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T2332Z-f117831``, and ``tests/cases/golden_sdff_1.json`` in the same way from the product run ``20261221T0014Z-f117831``. Each file states the Q load and pushout percentage of its searches, which ``bistable golden`` uses. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell and 48 for the scan cell. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
+CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1``, ``bistable__sdff_1`` and ``bistable__edff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 71,000, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T2332Z-f117831``, ``tests/cases/golden_sdff_1.json`` in the same way from the product run ``20261221T0014Z-f117831``, and ``tests/cases/golden_edff_1.json`` from the product-plan run ``20261221T0523Z-2e67c39`` of ``bistable__edff_1`` and its direct searches. Each file states the Q load and pushout percentage of its searches, which ``bistable golden`` uses. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell, 48 for the scan cell and 24 for the enable cell. The enable cell's 8 points of DE setup with falling DE and DE hold with rising DE hold the glitch rule's pass-fail value, and the other files and points the pushout value. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
 
 A clean clone's ``.ci/run`` of commit ``164b0be``, held to two cores with ``taskset`` and an empty HOME on an otherwise idle machine (the eight-core machine of this project's sessions), passed in 54.1 minutes, within the 60 minutes CI may take but over the 50 minutes the plan allows on two cores. Its steps took 0.7 minutes to set up, 7.7 for the unit tests, 19.9 for the sample, 13.8 for the three reference cells and the stress rule's check, 7.1 for the golden points (8 and 48) and the checks on the built libraries, and 4.9 for sign-off, of which the four faults took 3.9. The run of commit ``0f108b3`` before it, which also checked the setup and hold of ``sdfxtp_1`` against the rule in CI, took 62.8 minutes, 6.6 of them for those searches. The run of commit ``b58497b``, before ``sa`` and ``sb``, took 39.1 minutes. The machine ran slower in these runs: right after the run of ``0f108b3`` the delay runs of ``bistable__dffr_1`` of commit ``b58497b`` took 0.485 and 0.601 s a run, against 0.410 and 0.483 s in that commit's own run.
 
