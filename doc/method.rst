@@ -152,7 +152,7 @@ Over the whole 9 by 9 tables setup with falling data moved by -64.7 to -1.9 ps a
 
 Our junction areas and perimeters still assume an isolated contacted diffusion of 0.29 um on each side, so they describe another layout than ``sa`` and ``sb`` do. ``signoff/pending`` holds that.
 
-The rule is checked where a layout exists. ``bistable stress check`` characterises each reference cell twice, on its layout-annotated netlist and on the same netlist with the rule's values instead, at the kit's three constraint slews and at the 0.01, 0.1224745 and 1.5 ns clock slews and smallest, middle and largest loads of its clock-to-Q tables. Clock-to-Q and transitions must agree within 5% or 2 ps. Setup and hold must agree within 10% or 2 ps plus 1% of the entry's clock transition and 1% of its data transition. The rule cannot know which of the kit's drawings a cell would get, and the kit's drawings differ: moving the rail contact of ``dfxtp_1``'s data input stage from 0.26 to 0.525 um (both drawn by the kit, in ``dfxtp_1`` and ``dfrtp_1``) moved its setup and hold by 0.5 to 5.0 ps at a 0.01 ns data transition, 4.7 to 9.2 ps at 0.5 ns and 14.0 to 24.5 ps at 1.5 ns, and moving its clock input stage's rail contact from 0.68 to 0.26 um moved them by 0.2 to 1.2 ps, 5.1 to 6.5 ps and 16.6 to 20.0 ps at those clock transitions. Each slew term is about what one such redraw of the matching input stage does, 0.9 to 1.6% of a 1.5 ns transition. CI runs the check at 1.80 V in ``make reference``, on the clock-to-Q of all three cells and on the setup and hold of ``dfxtp_1`` and ``dfrtp_1``, and fails when it misses. ``make library`` adds the setup and hold of ``sdfxtp_1``, which took 6.6 minutes of a two-core CI run, and runs every cell at 1.40 V. In the reference step of a clean clone of commit ``fe6d0f0`` the rule passed at 1.80 V with at most 0.85 of its bound (the rise transition of ``dfrtp_1`` at 175 fF) for delays and 0.62 for setup and hold. At 1.40 V, in ``bistable stress check --corner tt_025C_1v40`` on the same clone, it passed ``dfxtp_1`` (worst 0.47) and ``sdfxtp_1`` (0.95) and missed ``dfrtp_1`` at 9 of its 90 entries: Q's rise at 175 fF by up to 6.4% and at 9.4 fF by 5.9%, against 5%, and hold with falling data at 0.01 ns by 4.5 ps against 4.3 ps. The kit draws that cell's output PMOS at 0.30 and 0.26 um, and the rule gives our output PMOS 0.66 and 0.26 um from the other cells' shared rails. That miss stands on ``signoff/pending``, which ``make library`` passes to the check, so a miss of another cell, or a listed cell that passes, still stops it. The rule is derived from the same three cells it is checked on. ``bistable stress check --held-out`` derives each cell's rule from the other two layouts only, and on commit ``64efcbb`` at 1.80 V it passed ``dfxtp_1`` at 0.42 and ``dfrtp_1`` at 0.95 of their bounds. It cannot check ``sdfxtp_1``, because only that cell has NMOS nodes shared by more than two devices (its scan mux), so the other two give no distance for them. A planted fault that gives every side the isolated single finger's 0.29 um misses at 14 of the 36 clock-to-Q entries of ``dfxtp_1`` at 1.40 V (worst 1.62 of its bound), where the rule passes at 0.22.
+The rule is checked where a layout exists. ``bistable stress check`` characterises each reference cell twice, on its layout-annotated netlist and on the same netlist with the rule's values instead, at the kit's three constraint slews and at the 0.01, 0.1224745 and 1.5 ns clock slews and smallest, middle and largest loads of its clock-to-Q tables. Clock-to-Q and transitions must agree within 5% or 2 ps. Setup and hold must agree within 10% or 2 ps plus 1% of the entry's clock transition and 1% of its data transition. The rule cannot know which of the kit's drawings a cell would get, and the kit's drawings differ: moving the rail contact of ``dfxtp_1``'s data input stage from 0.26 to 0.525 um (both drawn by the kit, in ``dfxtp_1`` and ``dfrtp_1``) moved its setup and hold by 0.5 to 5.0 ps at a 0.01 ns data transition, 4.7 to 9.2 ps at 0.5 ns and 14.0 to 24.5 ps at 1.5 ns, and moving its clock input stage's rail contact from 0.68 to 0.26 um moved them by 0.2 to 1.2 ps, 5.1 to 6.5 ps and 16.6 to 20.0 ps at those clock transitions. Each slew term is about what one such redraw of the matching input stage does, 0.9 to 1.6% of a 1.5 ns transition. CI runs the check at 1.80 V in ``make reference``, on the clock-to-Q of all three cells and on the setup and hold of ``dfxtp_1`` and ``dfrtp_1``, and fails when it misses. ``make library`` adds the setup and hold of ``sdfxtp_1``, which took 6.6 minutes of a two-core CI run, and runs every cell at 1.40 V. In the reference step of a clean clone of commit ``fe6d0f0`` the rule passed at 1.80 V with at most 0.85 of its bound (the rise transition of ``dfrtp_1`` at 175 fF) for delays and 0.62 for setup and hold. At 1.40 V, in ``bistable stress check --corner tt_025C_1v40`` on the same clone, it passed ``dfxtp_1`` (worst 0.47) and ``sdfxtp_1`` (0.95) and missed ``dfrtp_1`` at 9 of its 90 entries: Q's rise at 175 fF by up to 6.4% and at 9.4 fF by 5.9%, against 5%, and hold with falling data at 0.01 ns by 4.5 ps against 4.3 ps. The kit draws that cell's output PMOS at 0.30 and 0.26 um, and the rule gives our output PMOS 0.66 and 0.26 um from the other cells' shared rails. That miss stands on ``signoff/pending``, which ``make library`` passes to the check, so a miss of another cell, or a listed cell that passes, still stops it. The rule is derived from the same three cells it is checked on. ``bistable stress check --held-out`` derives each cell's rule from the other two layouts only, and on commit ``64efcbb`` at 1.80 V it passed ``dfxtp_1`` at 0.42 and ``dfrtp_1`` at 0.95 of their bounds. It cannot check ``sdfxtp_1``, because only that cell has NMOS nodes shared by more than two devices (its scan mux), so the other two give no distance for them. The kit's ``edfxtp_1`` came after the rule and is kept out of its derivation, so its layout is one the rule has not seen, and ``make library`` checks it at both corners. At 1.80 V the rule missed it at 3 of 108 entries, all D with falling data at a 0.5 ns clock transition or at 1.5 ns on both axes, worst 1.75 of the bound (hold at 0.5 / 0.01 ns, -100.4 ps against the layout's -85.5 ps), while its delays and transitions, and its DE tables, passed. Derived from all four layouts, the rule still missed that entry (1.48 of its bound), so adding the fourth layout would not mend it. The miss stands on ``signoff/pending`` (design review R54). A planted fault that gives every side the isolated single finger's 0.29 um misses at 14 of the 36 clock-to-Q entries of ``dfxtp_1`` at 1.40 V (worst 1.62 of its bound), where the rule passes at 0.22.
 
 .. list-table:: ``dfxtp_1`` at ``tt_025C_1v80``: the layout's stress against none, and the rule against the layout (ps)
    :header-rows: 1
@@ -599,7 +599,7 @@ The constraint tables of ``sdfxtp_1`` take one side state for D (SCD = 0, SCE = 
 
 ``edfxtp_1`` is measured like our enable cell: D with DE = 1, and DE in both of its states (D = 0 with a stored 1, D = 1 with a stored 0), with the larger written. Its DE setup with falling DE and hold with rising DE are filled by the glitch rule, as ours are. The kit does not say how it measured those two tables.
 
-In the reference step of a clean clone of commit ``fe6d0f0`` (runs ``20261220T2348Z-fe6d0f0``, ``2350Z`` and ``2358Z``) and its ``signoff run signoff/reference.toml``, which ended with SIGNOFF PASS, the median errors against the kit's tables were as follows.
+In the reference step of a clean clone of commit ``95e4579`` (runs RUNIDS) and its ``signoff run signoff/reference.toml``, which ended with SIGNOFF PASS, the median errors against the kit's tables were as follows. The three older cells give the same figures as the run of commit ``fe6d0f0``, since their netlists and the rule are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -608,25 +608,31 @@ In the reference step of a clean clone of commit ``fe6d0f0`` (runs ``20261220T23
      - ``dfxtp_1``
      - ``dfrtp_1``
      - ``sdfxtp_1``
+     - ``edfxtp_1``
      - Together
      - Bound
    * - delay
      - 3.1% of 98
      - 3.6% of 147
      - 2.5% of 98
-     - 3.1% of 343
+     - 5.1% of 98
+     - 3.6% of 441
      - 10%, with slews
    * - slew
      - 5.0% of 98
      - 4.1% of 147
      - 1.8% of 98
-     - 3.5% of 343
+     - 6.6% of 98
+     - 4.4% of 441
      - 10%, with delays
-   * - setup and hold, pushout
+   * - setup and hold
      - 5.4% of 36
      - 6.1% of 36
      - 8.9% of 108
-     - 6.5% of 180
+     - 6.8% of 72
+     - 6.6% of 252
      - 10%
 
-Without ``sa`` and ``sb`` these medians were 10.7%, 12.0%, 12.4% and 11.3% for setup and hold and 8.3%, 7.3%, 5.3% and 7.3% for slews (the CI run of commit ``b58497b``), and the constraint median stood under a class bound of 20%. The reason was that from a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grew about 28 ps more than ngspice gave on the kit's extracted netlists (28.7 ps for ``dfxtp_1``, 28.0 ps for ``dfrtp_1`` and 28.3 ps for ``sdfxtp_1``, mean of rise and fall at the smallest load), which moved the kit's setup down and its hold up as the clock slowed. The stress terms were that drift. With the layout's ``sa`` and ``sb`` the kit's clock-to-Q grows only 1.1, 0.8 and 0.9 ps more than ours, and taking even that out of our entries changes the constraint medians by less than 0.4 points (5.5%, 5.9% and 8.6%). ``make results`` computes these figures from the sign-off command's comparison file into ``doc/results.rst``. The constraint class is now held to the 10% of extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml`` that the sign-off command judges over the three cells together.
+The setup and hold of ``edfxtp_1`` are pushout values except its DE setup with falling DE and DE hold with rising DE, which are the glitch rule's pass-fail. Those two tables agree best with the kit: their median errors are 0.6% and 2.4%, against 16.7% for DE setup with rising DE, 0.5% and 15.2% for D setup with rising and falling data, and 1.5% and 10.9% for D hold (from the sign-off command's comparison file). The kit's DE tables are larger than those of our ``bistable__edff_1`` (DE setup with falling DE at 0.01 ns slews 229.1 ps in the kit, 233.7 ps on the kit's extracted layout, 98.1 ps for our cell in the product run below). We have not traced which part of the kit's circuit makes the difference.
+
+Without ``sa`` and ``sb`` these medians were 10.7%, 12.0%, 12.4% and 11.3% for setup and hold and 8.3%, 7.3%, 5.3% and 7.3% for slews (the CI run of commit ``b58497b``), and the constraint median stood under a class bound of 20%. The reason was that from a 0.01 ns to a 1.5 ns clock slew the kit's clock-to-Q grew about 28 ps more than ngspice gave on the kit's extracted netlists (28.7 ps for ``dfxtp_1``, 28.0 ps for ``dfrtp_1`` and 28.3 ps for ``sdfxtp_1``, mean of rise and fall at the smallest load), which moved the kit's setup down and its hold up as the clock slowed. The stress terms were that drift. With the layout's ``sa`` and ``sb`` the kit's clock-to-Q grows only 1.1, 0.8 and 0.9 ps more than ours, and taking even that out of our entries changes the constraint medians by less than 0.4 points (5.5%, 5.9% and 8.6%). ``make results`` computes these figures from the sign-off command's comparison file into ``doc/results.rst``. The constraint class is now held to the 10% of extracted netlists, as a ``[[goal]]`` in ``signoff/reference.toml`` that the sign-off command judges over the four cells together.

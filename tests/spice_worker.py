@@ -225,3 +225,38 @@ def device_job(folder, deck_text, analysis, vectors):
     deck.write_text(deck_text)
     session.source(deck)
     return session.transient(analysis, vectors)
+
+
+def enable_hold_with_data_first(folder, cell_name, clock_slew, data_slew, side_d, load=0.005):
+    """DE hold with rising DE at 1.80 V, searched on runs that prime Q through D with DE = 1, set D to its side
+    level while DE is still 1 and CLK is low, and only then take DE low, as the sign-off command's deck does."""
+    bench, header = open_bench(folder, cell_name=cell_name)
+    vdd = kit.corner(CORNER).vdd
+    clock_ramp, data_ramp = layout.full_ramp(clock_slew, header), layout.full_ramp(data_slew, header)
+    fast = layout.full_ramp(layout.FAST_SLEW, header)
+    stored, clock_middle = 1 - side_d, 10.9
+
+    def kept(offset):
+        clock = ((0.0, 0.0), (1.96, 0.0), (1.96 + fast, vdd), (3.96, vdd), (3.96 + fast, 0.0),
+                 (clock_middle - clock_ramp / 2, 0.0), (clock_middle + clock_ramp / 2, vdd), (14.0, vdd))
+        data = ((0.0, stored * vdd), (5.96, stored * vdd), (5.96 + fast, side_d * vdd), (14.0, side_d * vdd))
+        enable = ((0.0, vdd), (7.96, vdd), (7.96 + fast, 0.0), (clock_middle + offset - data_ramp / 2, 0.0),
+                  (clock_middle + offset + data_ramp / 2, vdd), (14.0, vdd))
+        stimulus = layout.Stimulus(
+            vdd=vdd, load=load, waves=(("CLK", clock), ("D", data), ("DE", enable)),
+            stop=clock_middle + clock_ramp / 2 + 2.65,
+            measure=(("kind", "capture"), ("clock_edge", "rise"), ("expected", stored * vdd),
+                     ("primed", stored * vdd), ("ready", 9.0),
+                     ("levels", (("CLK", 0.0), ("D", side_d * vdd), ("DE", 0.0)))))
+        return bench.run(stimulus)["q_excursion"] <= 0.1 * vdd
+
+    failing, passing = -0.4, 0.3
+    if kept(failing) or not kept(passing):
+        raise AssertionError("the D-first DE hold runs do not bracket between -0.4 and 0.3 ns")
+    while passing - failing > 0.00025:
+        middle = (failing + passing) / 2
+        if kept(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing

@@ -4,12 +4,13 @@ against a plain deck."""
 import os
 from concurrent.futures import ProcessPoolExecutor
 from multiprocessing import get_context
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import spice_worker
-from bistable import cells, characterise, kit, plan
+from bistable import cells, characterise, kit, pending, plan
 from bistable.measure.constraint import CAPTURE_TOLERANCE, ConstraintSearch
 from bistable.measure.layout import Capture
 from test_reset import JOB_SECONDS, MARGIN, RESET_LOAD, deck_head, instance, output_net, pwl, short, transient
@@ -17,6 +18,7 @@ from test_scan import WINDOW, case_sources
 from test_scan_runs import plain_clock_to_q
 
 CELL = "bistable__edff_1"
+ROOT = Path(__file__).resolve().parents[1]
 ENABLE_CELLS = ["bistable__edff_1", "bistable__edff_2"]
 CORNER = "tt_025C_1v80"
 SLEW = 0.1224745
@@ -136,9 +138,12 @@ def runs(tmp_path_factory):
                     for number, (pin, side, check, edge) in enumerate(GLITCH_CASES)]
         primed = {level: pool.submit(spice_worker.primed_from_nodeset, str(folder / f"nodeset_{level}"), CELL,
                                      level, PRIMING_CASES, NODES) for level in (0, 1)}
+        data_first = pool.submit(spice_worker.enable_hold_with_data_first, str(folder / "data_first"), CELL, SLEW,
+                                 SLEW, 1, LOAD)
         found = search.result(timeout=300)
         plain = pool.submit(spice_worker.device_job, str(folder / "plain"), *plain_deck(found["pushout"]))
         yield {"search": found, "glitches": [job.result(timeout=300) for job in glitches],
+               "data_first": data_first.result(timeout=300),
                "primed": {level: job.result(timeout=300) for level, job in primed.items()},
                "plain": plain.result(timeout=300)}
 
@@ -297,3 +302,21 @@ def test_a_table_that_keeps_q_is_written_from_its_pass_fail_values():
     assert target["bracket_errors"] == []
     assert characterise.written_value(entries[("tt_025C_1v80", "DE", "setup", side, "fall", 0.01)][0]) == 0.1
     assert characterise.written_value(entries[("tt_025C_1v80", "DE", "setup", side, "rise", 0.01)][0]) == 0.2
+
+
+# A listed miss stays in: it passes as an expected failure while its row stands on
+# signoff/pending, and fails once it is met with the row still there.
+PRIMING_ORDER_MISS = "brief:library:bistable__edff_1/tt_025C_1v80/DE/hold_rising/rise_constraint"
+
+
+def test_de_hold_does_not_depend_on_the_order_of_priming(runs):
+    """Our DE hold with rising DE (D = 1, a stored 0) against runs that set D while DE is still 1, within 1 ps."""
+    ours = runs["glitches"][1]["pass_fail"]
+    data_first = runs["data_first"]
+    error = abs(ours - data_first)
+    print(f"DE hold rising: {ours * 1000:.2f} ps primed together, {data_first * 1000:.2f} ps with D set first")
+    rows = dict(pending.read(ROOT / "signoff" / "pending"))
+    if error > 0.001:
+        assert PRIMING_ORDER_MISS in rows, f"{error * 1e3:.2f} ps misses and {PRIMING_ORDER_MISS} is not listed"
+        pytest.xfail(f"listed miss {PRIMING_ORDER_MISS}: {error * 1e3:.2f} ps against 1 ps")
+    assert PRIMING_ORDER_MISS not in rows, f"{PRIMING_ORDER_MISS} is met ({error * 1e3:.2f} ps), so its row must go"

@@ -111,3 +111,30 @@ def test_a_failed_constraint_table_leaves_out_the_table_only(results, tmp_path, 
     data = read_library(output).group("cell", "bistable__dff_1").group("pin", "D")
     kinds = {timing.attributes["timing_type"]: [group.kind for group in timing.groups] for timing in data.all("timing")}
     assert kinds == {"setup_rising": ["fall_constraint"], "hold_rising": ["rise_constraint"]}
+
+
+def test_a_table_that_stands_on_the_pending_list_is_withheld(results, tmp_path, capsys):
+    # the rising-data setup table passed its direct searches, but its row on the list keeps it out
+    pending = tmp_path / "pending"
+    pending.write_text("library:liberty:bistable__dffr_1/tt_025C_1v80/present  clear arc failed\n"
+                       "brief:library:bistable__dff_1/tt_025C_1v80/D/hold_rising/fall_constraint  4 ps off\n"
+                       "brief:library:bistable__dff_1/tt_025C_1v80/D/setup_rising/rise_constraint  7.5 ps short\n")
+    code, output = liberty(results, tmp_path, "--pending", str(pending))
+    printed = capsys.readouterr().out
+    assert code == 0
+    assert "bistable__dff_1 D setup_rising rise_constraint: it stands on" in printed and "7.5 ps short" in printed
+    setup = [group for group in read_library(output).group("cell", "bistable__dff_1").group("pin", "D").all("timing")
+             if group.attributes["timing_type"] == "setup_rising"]
+    assert [kind for kind in ("rise_constraint", "fall_constraint") if setup[0].all(kind)] == ["fall_constraint"]
+
+
+def test_a_table_withheld_by_a_row_of_another_corner_is_written(results, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("library:liberty:bistable__dffr_1/tt_025C_1v80/present  clear arc failed\n"
+                       "brief:library:bistable__dff_1/tt_025C_1v80/D/hold_rising/fall_constraint  4 ps off\n"
+                       "brief:library:bistable__dff_1/tt_025C_1v40/D/setup_rising/rise_constraint  7.5 ps short\n")
+    code, output = liberty(results, tmp_path, "--pending", str(pending))
+    assert code == 0
+    setup = [group for group in read_library(output).group("cell", "bistable__dff_1").group("pin", "D").all("timing")
+             if group.attributes["timing_type"] == "setup_rising"]
+    assert setup[0].all("rise_constraint")

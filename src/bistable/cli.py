@@ -166,6 +166,8 @@ def command_liberty(arguments):
                     raise
                 print(f"no direct searches of {result['cell']}: {error}")
         gate = offgrid.Gate(rows, corner.name)
+        if arguments.pending:
+            gate = withheld(gate, dict(pending.read(arguments.pending)), corner.name, arguments.pending)
     left = [] if arguments.leave_out else None
     text = render_library(header, corner, results, library_name=name, partial=arguments.partial, gate=gate,
                           left=left, note=note)
@@ -187,6 +189,17 @@ def command_liberty(arguments):
     replace_file(path, text)
     print(f"wrote {path}")
     return 0
+
+
+def withheld(gate, listed, corner_name, source):
+    """The gate, which also leaves out a table that stands on the pending list by name, since its figure is
+    not met although its direct searches passed."""
+    def judge(cell_name, pin, timing_type, kind, table):
+        reason = listed.get(sta.pending_table_key(cell_name, corner_name, pin, timing_type, kind))
+        if reason is not None:
+            return f"it stands on {source}: {reason}"
+        return gate(cell_name, pin, timing_type, kind, table)
+    return judge
 
 
 def pending_key(item):
