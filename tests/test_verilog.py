@@ -574,3 +574,45 @@ def test_enable_model_holds_q_while_de_is_low(cell, tmp_path):
     model = verilog.render(ENABLE, cell)
     bench = "\n".join(bench_head(model, cell)) + "\n" + HOLDING
     assert simulate(tmp_path, model, bench) == ["1", "1", "0", "0", "1"]
+
+
+def without_lines(path, first, last, tmp_path):
+    """A copy of a case file with lines first to last (1-based, inclusive) removed."""
+    lines = Path(path).read_text().splitlines(keepends=True)
+    copy = tmp_path / Path(path).name
+    copy.write_text("".join(lines[:first - 1] + lines[last:]))
+    return copy
+
+
+def test_a_check_with_a_withheld_table_is_not_written(tmp_path):
+    # DE's hold with rising DE withheld from the library: DE keeps its setup alone
+    library = without_lines(ENABLE, 168, 176, tmp_path)
+    text = verilog.render(library, "bistable__edff_1", {("DE", "hold_rising", "rise_constraint")})
+    assert "        $setuphold(posedge CLK, D &&& DE, 0.1729, -0.0195, notifier);\n" in text
+    assert "        $setup(DE, posedge CLK, 0.2624, notifier);\n" in text
+    assert "$setuphold(posedge CLK, DE," not in text and "$hold(" not in text
+
+
+@pytest.mark.parametrize("withheld", [set(), {("DE", "hold_rising", "fall_constraint")},
+                                      {("D", "hold_rising", "rise_constraint")}])
+def test_a_missing_table_that_is_not_withheld_fails(tmp_path, withheld):
+    library = without_lines(ENABLE, 168, 176, tmp_path)
+    with pytest.raises(verilog.ModelError, match="DE hold_rising holds 0 rise_constraint tables"):
+        verilog.render(library, "bistable__edff_1", withheld)
+
+
+def test_the_command_withholds_only_the_tables_its_corner_lists(tmp_path, monkeypatch):
+    from bistable import cli
+
+    library = tmp_path / "bistable__tt_025C_1v80.lib"
+    library.write_text(without_lines(ENABLE, 168, 176, tmp_path).read_text())
+    pending = tmp_path / "pending"
+    pending.write_text("brief:library:bistable__edff_1/tt_025C_1v40/DE/hold_rising/rise_constraint  other corner\n")
+    (tmp_path / "verilog").mkdir()
+    monkeypatch.chdir(tmp_path)
+    arguments = ["verilog", "--cell", "bistable__edff_1", "--liberty", str(library), "--pending", str(pending)]
+    assert cli.main(arguments) == 1
+    pending.write_text(pending.read_text()
+                       + "brief:library:bistable__edff_1/tt_025C_1v80/DE/hold_rising/rise_constraint  too early\n")
+    assert cli.main(arguments) == 0
+    assert "$setup(DE, posedge CLK, 0.2624, notifier);" in (tmp_path / "verilog" / "bistable__edff_1.v").read_text()

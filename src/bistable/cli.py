@@ -285,12 +285,22 @@ def command_offgrid(arguments):
 
 
 def command_verilog(arguments):
+    corner = kit.corner(Path(arguments.liberty).stem.rpartition("__")[2])
+    listed = dict(pending.read(arguments.pending)) if arguments.pending else {}
     for name in arguments.cell:
         cells.cell(name)
+        withheld = {(pin, timing_type, kind) for pin, timing_type, kind in withheld_tables(listed, name, corner.name)}
         path = Path("verilog") / f"{name}.v"
-        path.write_text(verilog.render(arguments.liberty, name))
+        replace_file(path, verilog.render(arguments.liberty, name, withheld))
         print(f"wrote {path}")
     return 0
+
+
+def withheld_tables(listed, cell_name, corner_name):
+    """(pin, timing type, kind) of every table of a cell and corner that stands on the pending list by name."""
+    prefix = sta.pending_table_key(cell_name, corner_name, "", "", "").removesuffix("//")
+    return [tuple(key.removeprefix(prefix).split("/")) for key in listed if key.startswith(prefix)
+            and len(key.removeprefix(prefix).split("/")) == 3]
 
 
 def command_report(arguments):
@@ -564,7 +574,9 @@ def parser():
     model = commands.add_parser("verilog", help="write functional Verilog with specify values from a library")
     model.add_argument("--cell", action="append", required=True, help="cell to write, repeatable")
     model.add_argument("--liberty", default="liberty/bistable__tt_025C_1v80.lib",
-                       help="library the specify values come from")
+                       help="library the specify values come from, named LIBRARY__CORNER.lib")
+    model.add_argument("--pending", help="pending list; a check whose table stands on it by name and is absent "
+                                         "from the library is not written")
     model.set_defaults(handler=command_verilog)
     return top
 

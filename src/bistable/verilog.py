@@ -164,8 +164,10 @@ def point_values(liberty, cell_name):
     return _read_cell(liberty, cell_name)["values"]
 
 
-def render(liberty, cell_name):
-    cell = _read_cell(liberty, cell_name)
+def render(liberty, cell_name, withheld=frozenset()):
+    """The model of one cell. `withheld` names the (pin, timing type, kind) tables left out of the library on
+    purpose; a check that lacks one of them is not written, and any other missing table is an error."""
+    cell = _read_cell(liberty, cell_name, withheld)
     clock, state, output, reset = cell["clock"], cell["state"], cell["output"], cell["reset"]
     values = cell["values"]
     delays = {name: f"{value:.4f}" for name, value in values.items() if name not in CHECKS}
@@ -216,7 +218,12 @@ def render(liberty, cell_name):
             data = f"{pin} &&& {conditions[0]}"
         elif conditions:
             data = f"{pin} &&& ({' && '.join(conditions)})"
-        lines.append(f"        $setuphold(posedge {clock}, {data}, {setup:.4f}, {hold:.4f}, notifier);")
+        if setup is not None and hold is not None:
+            lines.append(f"        $setuphold(posedge {clock}, {data}, {setup:.4f}, {hold:.4f}, notifier);")
+        elif setup is not None:
+            lines.append(f"        $setup({data}, posedge {clock}, {setup:.4f}, notifier);")
+        elif hold is not None:
+            lines.append(f"        $hold(posedge {clock}, {data}, {hold:.4f}, notifier);")
 
     header = HEADER.format(source=Path(liberty).as_posix(), guard=f"{cell_name.upper()}_V", cell=cell_name)
     return header + "\n".join(lines) + "\n" + FOOTER
@@ -224,7 +231,7 @@ def render(liberty, cell_name):
 
 # reading the library
 
-def _read_cell(liberty, cell_name):
+def _read_cell(liberty, cell_name, withheld=frozenset()):
     where = f"{liberty}, cell {cell_name}"
     if not Path(liberty).is_file():
         raise ModelError(f"Liberty file {liberty} does not exist")
@@ -286,7 +293,12 @@ def _read_cell(liberty, cell_name):
             for timing_type, found in checks[pin].items():
                 if len(found) != 1:
                     raise ModelError(f"{where} holds {len(found)} {timing_type} groups on {pin}, not one")
+                # a check with a table withheld from the library is not written at all
                 check_where = f"{where}, {pin} {timing_type}"
+                absent = [kind for kind in CONSTRAINT_KINDS if not found[0].all(kind)]
+                if absent and all((pin, timing_type, kind) in withheld for kind in absent):
+                    values[timing_type][pin] = None
+                    continue
                 rise, fall = [_entry(found[0], kind, CONSTRAINT_POINT, check_where) for kind in CONSTRAINT_KINDS]
                 values[timing_type][pin] = greater_constraint(rise, fall)
     return {"clock": clock, "state": state, "inputs": inputs, "output": output, "reset": reset, "values": values}
