@@ -152,7 +152,7 @@ Over the whole 9 by 9 tables setup with falling data moved by -64.7 to -1.9 ps a
 
 Our junction areas and perimeters still assume an isolated contacted diffusion of 0.29 um on each side, so they describe another layout than ``sa`` and ``sb`` do. ``signoff/pending`` holds that.
 
-The rule is checked where a layout exists. ``bistable stress check`` characterises each reference cell twice, on its layout-annotated netlist and on the same netlist with the rule's values instead, at the kit's three constraint slews and at the 0.01, 0.1224745 and 1.5 ns clock slews and smallest, middle and largest loads of its clock-to-Q tables. Clock-to-Q and transitions must agree within 5% or 2 ps. Setup and hold must agree within 10% or 2 ps plus 1% of the entry's clock transition and 1% of its data transition. The rule cannot know which of the kit's drawings a cell would get, and the kit's drawings differ: moving the rail contact of ``dfxtp_1``'s data input stage from 0.26 to 0.525 um (both drawn by the kit, in ``dfxtp_1`` and ``dfrtp_1``) moved its setup and hold by 0.5 to 5.0 ps at a 0.01 ns data transition, 4.7 to 9.2 ps at 0.5 ns and 14.0 to 24.5 ps at 1.5 ns, and moving its clock input stage's rail contact from 0.68 to 0.26 um moved them by 0.2 to 1.2 ps, 5.1 to 6.5 ps and 16.6 to 20.0 ps at those clock transitions. Each slew term is about what one such redraw of the matching input stage does, 0.9 to 1.6% of a 1.5 ns transition. CI runs the check at 1.80 V in ``make reference``, on the clock-to-Q of all three cells and on the setup and hold of ``dfxtp_1`` and ``dfrtp_1``, and fails when it misses. ``make library`` adds the setup and hold of ``sdfxtp_1``, which took 6.6 minutes of a two-core CI run, and runs every cell at 1.40 V. In the reference step of a clean clone of commit ``fe6d0f0`` the rule passed at 1.80 V with at most 0.85 of its bound (the rise transition of ``dfrtp_1`` at 175 fF) for delays and 0.62 for setup and hold. At 1.40 V, in ``bistable stress check --corner tt_025C_1v40`` on the same clone, it passed ``dfxtp_1`` (worst 0.47) and ``sdfxtp_1`` (0.95) and missed ``dfrtp_1`` at 9 of its 90 entries: Q's rise at 175 fF by up to 6.4% and at 9.4 fF by 5.9%, against 5%, and hold with falling data at 0.01 ns by 4.5 ps against 4.3 ps. The kit draws that cell's output PMOS at 0.30 and 0.26 um, and the rule gives our output PMOS 0.66 and 0.26 um from the other cells' shared rails. That miss stands on ``signoff/pending``, which ``make library`` passes to the check, so a miss of another cell, or a listed cell that passes, still stops it. The rule is derived from the same three cells it is checked on. ``bistable stress check --held-out`` derives each cell's rule from the other two layouts only, and on commit ``64efcbb`` at 1.80 V it passed ``dfxtp_1`` at 0.42 and ``dfrtp_1`` at 0.95 of their bounds. It cannot check ``sdfxtp_1``, because only that cell has NMOS nodes shared by more than two devices (its scan mux), so the other two give no distance for them. The kit's ``edfxtp_1`` came after the rule and is kept out of its derivation, so its layout is one the rule has not seen, and ``make library`` checks it at both corners. At 1.80 V the rule missed it at 3 of 108 entries, all D with falling data at a 0.5 ns clock transition or at 1.5 ns on both axes, worst 1.75 of the bound (hold at 0.5 / 0.01 ns, -100.4 ps against the layout's -85.5 ps), while its delays and transitions, and its DE tables, passed. Derived from all four layouts, the rule still missed that entry (1.48 of its bound), so adding the fourth layout would not mend it. The miss stands on ``signoff/pending`` (design review R54). A planted fault that gives every side the isolated single finger's 0.29 um misses at 14 of the 36 clock-to-Q entries of ``dfxtp_1`` at 1.40 V (worst 1.62 of its bound), where the rule passes at 0.22.
+The rule is checked where a layout exists. ``bistable stress check`` characterises each reference cell twice, on its layout-annotated netlist and on the same netlist with the rule's values instead, at the kit's three constraint slews and at the 0.01, 0.1224745 and 1.5 ns clock slews and smallest, middle and largest loads of its clock-to-Q tables. Clock-to-Q and transitions must agree within 5% or 2 ps. Setup and hold must agree within 10% or 2 ps plus 1% of the entry's clock transition and 1% of its data transition. The rule cannot know which of the kit's drawings a cell would get, and the kit's drawings differ: moving the rail contact of ``dfxtp_1``'s data input stage from 0.26 to 0.525 um (both drawn by the kit, in ``dfxtp_1`` and ``dfrtp_1``) moved its setup and hold by 0.5 to 5.0 ps at a 0.01 ns data transition, 4.7 to 9.2 ps at 0.5 ns and 14.0 to 24.5 ps at 1.5 ns, and moving its clock input stage's rail contact from 0.68 to 0.26 um moved them by 0.2 to 1.2 ps, 5.1 to 6.5 ps and 16.6 to 20.0 ps at those clock transitions. Each slew term is about what one such redraw of the matching input stage does, 0.9 to 1.6% of a 1.5 ns transition. CI runs the check at 1.80 V in ``make reference``, on the clock-to-Q of all three cells and on the setup and hold of ``dfxtp_1`` and ``dfrtp_1``, and fails when it misses. ``make library`` adds the setup and hold of ``sdfxtp_1``, which took 6.6 minutes of a two-core CI run, the whole of ``edfxtp_1``, and the three rule cells at 1.40 V. In the reference step of a clean clone of commit ``fe6d0f0`` the rule passed at 1.80 V with at most 0.85 of its bound (the rise transition of ``dfrtp_1`` at 175 fF) for delays and 0.62 for setup and hold. At 1.40 V, in ``bistable stress check --corner tt_025C_1v40`` on the same clone, it passed ``dfxtp_1`` (worst 0.47) and ``sdfxtp_1`` (0.95) and missed ``dfrtp_1`` at 9 of its 90 entries: Q's rise at 175 fF by up to 6.4% and at 9.4 fF by 5.9%, against 5%, and hold with falling data at 0.01 ns by 4.5 ps against 4.3 ps. The kit draws that cell's output PMOS at 0.30 and 0.26 um, and the rule gives our output PMOS 0.66 and 0.26 um from the other cells' shared rails. That miss stands on ``signoff/pending``, which ``make library`` passes to the check, so a miss of another cell, or a listed cell that passes, still stops it. The rule is derived from the same three cells it is checked on. ``bistable stress check --held-out`` derives each cell's rule from the other two layouts only, and on commit ``64efcbb`` at 1.80 V it passed ``dfxtp_1`` at 0.42 and ``dfrtp_1`` at 0.95 of their bounds. It cannot check ``sdfxtp_1``, because only that cell has NMOS nodes shared by more than two devices (its scan mux), so the other two give no distance for them. The kit's ``edfxtp_1`` came after the rule and is kept out of its derivation, so its layout is one the rule has not seen, and ``make library`` checks it at 1.80 V. At 1.40 V its layout run cannot be primed (design review R56), so it stays out of that check. At 1.80 V the rule missed it at 3 of 108 entries, all D with falling data at a 0.5 ns clock transition or at 1.5 ns on both axes, worst 1.75 of the bound (hold at 0.5 / 0.01 ns, -100.4 ps against the layout's -85.5 ps), while its delays and transitions, and its DE tables, passed. Derived from all four layouts, the rule still missed that entry (1.48 of its bound), so adding the fourth layout would not mend it. The miss stands on ``signoff/pending`` (design review R54). A planted fault that gives every side the isolated single finger's 0.29 um misses at 14 of the 36 clock-to-Q entries of ``dfxtp_1`` at 1.40 V (worst 1.62 of its bound), where the rule passes at 0.22.
 
 .. list-table:: ``dfxtp_1`` at ``tt_025C_1v80``: the layout's stress against none, and the rule against the layout (ps)
    :header-rows: 1
@@ -345,7 +345,7 @@ Before anything is simulated, the command checks every cell and corner name, the
 The product library
 -------------------
 
-``make library`` of commit ``f117831``, with ``sa`` and ``sb`` on every device, ran from 23:17 UTC on 2026-12-20 to 01:05 UTC on 2026-12-21 in a clean clone from an empty cache, held to six cores with ``taskset`` while the other two ran CI steps of the same code. It took 108 minutes, with no bracket error and no failed delay or capacitance entry, and each cell's results carry its own run identifier (``20261220T2322Z-f117831`` for ``bistable__dff_1``, ``2326Z``, ``2332Z`` and ``2338Z`` for ``_2`` and the reset cells, ``20261221T0014Z-f117831`` and ``0051Z`` for the scan cells). Every table of every cell differs from the run of ``3053d48`` because of ``sa`` and ``sb``, and the shifts of ``bistable__dff_1`` are given under Layout-dependent stress. The tables of ``bistable__dff_1`` equal those of the CI sample build of commit ``fe6d0f0`` (``20261220T2339Z-fe6d0f0``) to the last bit, at all 844 entries of each corner (the constraint tables under both criteria, clock-to-Q and transitions). ``bistable offgrid`` then searched every setup and hold table at its three kit grid points and six points between grid points, in every side state, 1,152 searches, and the largest over the states was within 5% or 2 ps of the staging library's lookup at all 720 points, so the gated write left nothing out. ``tests/built`` checked the gate, OpenSTA's check values on two-register paths into every constrained pin of all six cells and the Yosys mapping on the written library, and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 50 of 50 items, logic 24 of 24, arcs 228 of 228). The stress rule's check at 1.40 V joined ``make library`` after this run, and was run on its own (see Layout-dependent stress). ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken. Its time a run is the mean over searches and delay runs together.
+``make library`` of commit ``2e67c39``, the first with the enable cells, ran from 04:20 UTC on 2026-12-21 in a clean clone from an empty cache, on six workers. A second process of the same commit ran ``bistable characterise --plan product`` of ``bistable__edff_1`` on two more cores from 04:31 to 05:24 into the same cache (run ``20261221T0523Z-2e67c39``), so ``make library`` took all 28,253 runs of that cell from the cache (its run ``20261221T0606Z-2e67c39``). From 06:27 the six workers were held to six cores with ``taskset``, while CI ran on the other two. The characterisation and the direct searches took 142 minutes, with no bracket error and no failed delay or capacitance entry. The tables of the six older cells are those of the run of ``f117831`` at every entry, since neither their netlists nor the rule changed, and the new measurement code only adds the glitch rule. ``bistable offgrid`` searched every setup and hold table at its three kit grid points and six points between grid points, in every side state, and the largest over the states was within 5% or 2 ps of the staging library's lookup at every point: 72 points a corner for each plain and reset cell, 216 for each scan cell and 144 for each enable cell. ``tests/built`` passed, and the first ``signoff run signoff/library.toml`` failed three items of its arcs check, all DE hold with rising DE of the enable cells, which design review R55 explains. Those four tables are now withheld from the product library and listed on ``signoff/pending``. The library was then written again from the same results at commit ``2c99e6c`` with ``--pending``, ``tests/built`` passed on it (20 tests), and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 64 of 64 items, logic 32 of 32, arcs 300 of 300), noting the two withheld arcs. It passed again, with the same counts, at commit ``e8068f9``, whose Verilog model of ``bistable__edff_2`` leaves out DE's hold check. The stress rule's checks of ``make library`` ran in the same clone at commits ``2c99e6c`` and ``e8068f9`` (see Layout-dependent stress). ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken. Its time a run is the mean over searches and delay runs together.
 
 .. list-table::
    :header-rows: 1
@@ -353,83 +353,107 @@ The product library
    * - Cell
      - Corner
      - Runs
-     - Runs an entry, pass-fail and pushout
+     - Runs an entry, pass-fail, pushout and glitch rule
      - Time a run (s)
      - Worst direct search (ps of allowed, clock / data slew in ns)
    * - ``bistable__dff_1``
      - ``tt_025C_1v80``
      - 5,232
      - 10.4 and 5.5
-     - 0.121
-     - +1.01 of 2.25, setup falling data, 0.825 / 0.038
+     - 0.106
+     - +1.01 of 2.25, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dff_1``
      - ``tt_025C_1v40``
      - 5,504
      - 10.6 and 6.1
-     - 0.136
-     - +1.05 of 2.78, hold falling data, 0.391 / 0.391
+     - 0.142
+     - +1.05 of 2.78, hold falling data, 0.3912 / 0.3912
    * - ``bistable__dff_2``
      - ``tt_025C_1v80``
      - 5,206
      - 10.4 and 5.4
-     - 0.149
-     - +1.02 of 2.25, setup falling data, 0.825 / 0.038
+     - 0.138
+     - +1.02 of 2.25, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dff_2``
      - ``tt_025C_1v40``
      - 5,484
      - 10.6 and 6.0
-     - 0.143
-     - +1.09 of 2.84, hold falling data, 0.391 / 0.391
+     - 0.146
+     - +1.09 of 2.84, hold falling data, 0.3912 / 0.3912
    * - ``bistable__dffr_1``
      - ``tt_025C_1v80``
      - 5,201
      - 10.4 and 5.2
-     - 0.177
-     - +0.94 of 2.00, setup falling data, 0.825 / 0.038
+     - 0.164
+     - +0.94 of 2.00, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dffr_1``
      - ``tt_025C_1v40``
      - 5,569
      - 10.6 and 6.1
-     - 0.180
-     - +1.61 of 5.07, setup falling data, 0.825 / 0.038
+     - 0.213
+     - +1.61 of 5.07, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dffr_2``
      - ``tt_025C_1v80``
      - 5,230
      - 10.4 and 5.3
-     - 0.165
-     - +0.92 of 2.00, setup falling data, 0.825 / 0.038
+     - 0.192
+     - +0.92 of 2.00, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dffr_2``
      - ``tt_025C_1v40``
      - 5,554
      - 10.6 and 6.1
-     - 0.193
-     - +1.60 of 5.09, setup falling data, 0.825 / 0.038
+     - 0.202
+     - +1.60 of 5.09, setup falling data, 0.8254 / 0.03809
    * - ``bistable__sdff_1``
      - ``tt_025C_1v80``
      - 34,486
      - 10.3 and 5.4
-     - 0.176
+     - 0.202
      - +3.13 of 5.74, hold rising data, 1.25 / 1.25
    * - ``bistable__sdff_1``
      - ``tt_025C_1v40``
      - 36,493
      - 10.6 and 6.1
-     - 0.192
-     - +1.13 of 2.00, setup falling data, 1.25 / 0.038
+     - 0.225
+     - +1.13 of 2.00, setup falling data, 1.25 / 0.03809
    * - ``bistable__sdff_2``
      - ``tt_025C_1v80``
      - 34,404
      - 10.3 and 5.4
-     - 0.178
+     - 0.221
      - +3.06 of 5.74, hold rising data, 1.25 / 1.25
    * - ``bistable__sdff_2``
      - ``tt_025C_1v40``
      - 36,501
      - 10.6 and 6.1
-     - 0.193
-     - +1.14 of 2.00, setup falling data, 1.25 / 0.038
+     - 0.199
+     - +1.14 of 2.00, setup falling data, 1.25 / 0.03809
+   * - ``bistable__edff_1``
+     - ``tt_025C_1v80``
+     - 0 (from the cache)
+     - 10.4, 5.5 and 10.4
+     - -
+     - +1.16 of 2.00, hold rising data, 1.25 / 0.03809
+   * - ``bistable__edff_1``
+     - ``tt_025C_1v40``
+     - 0 (from the cache)
+     - 10.6, 6.3 and 10.6
+     - -
+     - +1.75 of 2.00, setup rising data, 0.8254 / 0.03809
+   * - ``bistable__edff_2``
+     - ``tt_025C_1v80``
+     - 13,131
+     - 10.4, 5.5 and 10.4
+     - 0.211
+     - +1.16 of 2.00, hold rising data, 1.25 / 0.03809
+   * - ``bistable__edff_2``
+     - ``tt_025C_1v40``
+     - 14,461
+     - 10.6, 6.2 and 10.6
+     - 0.198
+     - +1.76 of 2.00, setup rising data, 0.8254 / 0.03809
 
-The plain and reset cells have four constraint tables a corner (setup and hold, rising and falling data) of 81 entries, the clock-to-Q arc's four tables and, for the reset cells, the clear arc's two. The scan cells have twelve written constraint tables a corner of 90 entries, each the largest of two measured tables, and the clock-to-Q arc's four. ``doc/results.rst`` holds every table of the two drive 1 cells under both criteria, and ``bistable report`` prints any of them from ``build/results/product``. Three entries of each pushout table give their shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
+The plain and reset cells have four constraint tables a corner (setup and hold, rising and falling data) of 81 entries, the clock-to-Q arc's four tables and, for the reset cells, the clear arc's two. The scan cells have twelve written constraint tables a corner of 90 entries, each the largest of two measured tables, and the clock-to-Q arc's four. The enable cells have eight written constraint tables a corner of 81 entries, those of DE each the largest of two measured tables, of which the product library withholds DE's hold with rising DE, and the clock-to-Q arc's four. ``doc/results.rst`` holds every table of the two drive 1 cells under both criteria, and ``bistable report`` prints any of them from ``build/results/product``. Three entries of each pushout table give their shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
 
 .. list-table::
    :header-rows: 1
@@ -531,9 +555,60 @@ The scan cell needs more setup on D than ``bistable__dff_1`` and holds less, bec
      - falling
      - -46.3, -52.6, -161.2
 
+The enable cell's D tables are within 0.32 ps of the scan cell's SCD tables at 1.80 V and 0.94 ps at 1.40 V, at the clock slews they share, since the hold mux is the scan mux with D in SCD's branch. Its clock-to-Q at 0.1224745 ns and 9 fF is 260.3 ps (rising Q) and 237.5 ps (falling Q). Its DE tables take the larger of the states D = 0 with a stored 1 and D = 1 with a stored 0. The state with D = 1 sets most of the hold with rising DE (73 of 81 entries at 1.80 V) and the state with D = 0 most of the setup with falling DE (73 of 81).
+
+.. list-table:: ``bistable__edff_1``, largest over the side states (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns)
+   :header-rows: 1
+
+   * - Corner
+     - Table
+     - Edge of DE
+     - Criterion
+     - Entries
+   * - ``tt_025C_1v80``
+     - setup
+     - rising
+     - pushout
+     - 145.2, 138.0, 145.4
+   * - ``tt_025C_1v80``
+     - setup
+     - falling
+     - glitch rule
+     - 98.1, 120.7, 221.4
+   * - ``tt_025C_1v80``
+     - hold
+     - rising
+     - glitch rule (withheld, R55)
+     - -52.3, -66.4, -137.8
+   * - ``tt_025C_1v80``
+     - hold
+     - falling
+     - pushout
+     - -50.2, -56.9, -171.0
+   * - ``tt_025C_1v40``
+     - setup
+     - rising
+     - pushout
+     - 282.9, 273.8, 260.8
+   * - ``tt_025C_1v40``
+     - setup
+     - falling
+     - glitch rule
+     - 167.7, 183.3, 301.2
+   * - ``tt_025C_1v40``
+     - hold
+     - rising
+     - glitch rule (withheld, R55)
+     - -95.5, -105.0, -246.8
+   * - ``tt_025C_1v40``
+     - hold
+     - falling
+     - pushout
+     - -77.8, -74.9, -169.5
+
 Falling data needs more setup than rising data at 54 of the 81 entries at 1.80 V and at 49 at 1.40 V, because the data inverter switches below half the supply. With a slow clock and fast data it is the other way round. At 1.80 V rising data needs more from a clock slew of 0.28 ns with data slews up to 0.05 ns, and at a 1.5 ns clock slew with data slews up to 1.0 ns. At 1.40 V it needs more from a clock slew of 0.5 ns with data slews up to 0.28 ns, and from a 0.65 ns clock slew at every data slew.
 
-Each library carries the limits of the kit's own files. ``default_max_transition`` and every pin's ``max_transition`` are 1.5 ns, the last slew of every axis, so no lookup of a slew extrapolates. Q's ``max_capacitance`` is the largest load at which its rise and fall transitions stay within 1.5 ns at every clock slew, interpolated on the load axis. At 1.80 V that is the last load of each cell's axis (0.162, 0.303, 0.175, 0.322, 0.163 and 0.309 pF for ``bistable__dff_1``, ``_2``, ``bistable__dffr_1``, ``_2``, ``bistable__sdff_1`` and ``_2``), and at 1.40 V it is 0.1298, 0.2369, 0.1298, 0.2368, 0.1298 and 0.2369 pF.
+Each library carries the limits of the kit's own files. ``default_max_transition`` and every pin's ``max_transition`` are 1.5 ns, the last slew of every axis, so no lookup of a slew extrapolates. Q's ``max_capacitance`` is the largest load at which its rise and fall transitions stay within 1.5 ns at every clock slew, interpolated on the load axis. At 1.80 V that is the last load of each cell's axis (0.162, 0.303, 0.175, 0.322, 0.163, 0.309, 0.171 and 0.303 pF for ``bistable__dff_1``, ``_2``, ``bistable__dffr_1``, ``_2``, ``bistable__sdff_1``, ``_2``, ``bistable__edff_1`` and ``_2``), and at 1.40 V it is 0.1298, 0.2369, 0.1298, 0.2368, 0.1298, 0.2369, 0.1298 and 0.2369 pF.
 
 The drive 2 cells are faster at heavy loads, as a sense check that would catch swapped netlists. ``tests/test_reset.py``, run on commit ``62a853a``, gave a clock-to-Q at 0.1224745 ns and 175 fF of 1174.8 ps (rising Q) and 775.5 ps (falling Q) for ``bistable__dff_1`` against 714.3 ps and 525.0 ps for ``_2``, and 1191.9 ps and 789.2 ps for ``bistable__dffr_1`` against 732.8 ps and 538.9 ps for ``_2``.
 
@@ -558,7 +633,7 @@ The libraries agree with ngspice where we checked them. The first four rows are 
    * - ``tests/built/test_timed_path.py``, two-register minimum period of ``bistable__dff_1``
      - OpenSTA within 10% of ngspice at both corners and clock slews of 0.1224745 and 0.5 ns
    * - ``tests/built/test_built_sta.py``
-     - OpenSTA's setup and hold check values equal our lookup of the file, at a grid point, off the grid in both axes and in the last interval, for every cell with constraint tables and each of its constrained pins (``bistable__dff_1`` in CI, all six cells in ``make library``, with D, SCD and SCE of the scan cells each tied so that it decides the stored value). Yosys maps the plain register of ``sta/small.v`` to ``bistable__dff_1`` and its register with an active-low asynchronous reset to ``bistable__dffr_1``, and infers no scan cell, which scan insertion places
+     - OpenSTA's setup and hold check values equal our lookup of the file, at a grid point, off the grid in both axes and in the last interval, for every cell with constraint tables and each of its constrained pins (``bistable__dff_1`` in CI, all eight cells in ``make library``, with D, SCD and SCE of the scan cells and D and DE of the enable cells each tied so that it decides the stored value, and a table withheld on ``signoff/pending`` excused by its row). Yosys maps the plain register of ``sta/small.v`` to ``bistable__dff_1``, its register with an active-low asynchronous reset to ``bistable__dffr_1`` and its register with a load enable to ``bistable__edff_1``, and infers no scan cell, which scan insertion places
    * - ``tests/test_engine.py``, a plain ngspice deck without our bench
      - at 0.1224745 ns slews, 50 fF and 1.80 V, for setup and hold with rising and falling data, the flip-flop keeps the right value 1 ps on the safe side of our pass-fail value and loses it 1 ps on the other, and its clock-to-Q is under 1.1 times the deck's own relaxed clock-to-Q 1 ps on the safe side of our pushout value and over it (or fails) 1 ps on the other (table below)
 
