@@ -104,7 +104,7 @@ The engine now sets each run with ``alter`` on the sources and the load instead 
      - With all five kinds of cell in the CI sample (80 tables, 28 points each, about 18 runs an entry), the sample takes about 27 minutes on 2 cores, and CI would exceed 60 minutes.
      - high
      - The CI sample holds only built cells, so the budget is checked again as each kind lands. The options are pass-fail at the kit's 3 by 3 points only, and guesses from the nearest measured entry in either axis or from the surrogate.
-     - The CI log gives the time of each step. The sample today is ``bistable__dff_1`` and ``dfxtp_1``.
+     - The CI log gives the time of each step, and ``doc/method.rst`` quotes them for each kind as it lands. The sample today holds ``bistable__dff_1`` with all its tables, and ``bistable__dffr_1``, ``bistable__sdff_1`` and ``bistable__edff_1`` with delay tables and golden points. The two-core run of commit ``95e4579`` took 57.9 minutes, over the plan's 50, which stands on ``signoff/pending``.
    * - R16
      - Latch setup at a 1.5 ns GATE slew: the priming pulse leaves GATE low from 0.65 ns, and nothing raises it again before the measured falling ramp, so there is no transparent phase and no relaxed D to Q delay.
      - low
