@@ -15,16 +15,12 @@ from bistable.measure.constraint import CAPTURE_TOLERANCE, ConstraintSearch
 from bistable.measure.layout import Capture
 from test_reset import JOB_SECONDS, MARGIN, RESET_LOAD, deck_head, instance, output_net, pwl, short, transient
 from test_scan import WINDOW, case_sources
-from test_scan_runs import plain_clock_to_q
+from test_scan_runs import (CAPTURE_EDGE, CORNER, LOAD, NODES, OFFSETS_PS, PLAIN_STEP, PRIME_EDGES, RAMP, RELAXED_LEAD,
+                            SLEW, STOP, plain_setup)
 
 CELL = "bistable__edff_1"
 ROOT = Path(__file__).resolve().parents[1]
 ENABLE_CELLS = ["bistable__edff_1", "bistable__edff_2"]
-CORNER = "tt_025C_1v80"
-SLEW = 0.1224745
-RAMP = SLEW / 0.6
-LOAD = 0.005
-NODES = ["master", "master_b", "slave", "slave_b"]
 
 # DE setup with falling DE and hold with rising DE keep the stored Q; the other two
 # cases prime through D and then move DE or D to their own earlier level
@@ -39,16 +35,9 @@ GLITCH_CASES = [
     ("DE", {"D": 1, "IQ": 0}, "hold", "rise"),
 ]
 
-# DE rising with D = 0 stores a 0 over a primed 1
+# DE rising with D = 0 stores a 0 over a primed 1, on the scan cell's plain-deck timing
 SETUP_SIDE = {"D": 0, "IQ": 1}
-DEGRADE = 0.10
-CAPTURE_EDGE = 4.0
-PRIME_EDGES = [(0.5, 1), (1.5, 0), (CAPTURE_EDGE, 1)]
 SIDE_MOVE = 1.0
-RELAXED_LEAD = 1.5
-OFFSETS_PS = (-3.0, -1.5, 0.0, 1.5, 3.0)
-PLAIN_STEP = 0.002
-STOP = 7.0
 
 
 def plain_deck(setup_ns):
@@ -258,19 +247,10 @@ def test_priming_reaches_one_state_from_either_nodeset(runs, number):
 def test_de_setup_agrees_with_a_plain_deck(runs):
     """The plain deck's pushout point, interpolated between copies 1.5 ps apart, within 1 ps of the search."""
     setup = runs["search"]["pushout"]
-    vectors = runs["plain"]
-    relaxed = plain_clock_to_q(vectors, "relaxed")
-    assert relaxed == pytest.approx(runs["search"]["relaxed"], abs=0.002)
-
-    leads = np.array([setup + offset / 1000.0 for offset in OFFSETS_PS])
-    excess = np.array([plain_clock_to_q(vectors, f"at_{number}") for number in range(len(OFFSETS_PS))])
-    excess -= (1 + DEGRADE) * relaxed
-    assert np.all(np.diff(excess) < 0)
-    assert excess[0] > 0 > excess[-1]
-    plain_setup = float(np.interp(0.0, excess[::-1], leads[::-1]))
-    print(f"DE setup: search {setup * 1000:.2f} ps, plain deck {plain_setup * 1000:.2f} ps; relaxed clock-to-Q "
+    found, relaxed = plain_setup(runs["plain"], setup, runs["search"]["relaxed"])
+    print(f"DE setup: search {setup * 1000:.2f} ps, plain deck {found * 1000:.2f} ps; relaxed clock-to-Q "
           f"{runs['search']['relaxed'] * 1000:.2f} ps and {relaxed * 1000:.2f} ps")
-    assert plain_setup == pytest.approx(setup, abs=0.001)
+    assert found == pytest.approx(setup, abs=0.001)
 
 
 # the written value of a table that keeps Q

@@ -101,21 +101,26 @@ def test_priming_reaches_one_state_from_either_nodeset(runs, number):
         assert set(found["result"]["ready_levels"]) == {"CLK", "D", "SCD", "SCE"}
 
 
-def test_sce_setup_agrees_with_a_plain_deck(runs):
-    """The plain deck's pushout point, interpolated between copies 1.5 ps apart, within 1 ps of the search."""
-    setup = runs["search"]["pushout"]
-    vectors = runs["plain"]
+def plain_setup(vectors, setup, search_relaxed):
+    """The plain deck's pushout point, interpolated between its copies around `setup`, and its relaxed clock-to-Q,
+    which must agree with the search's within 2 ps."""
     relaxed = plain_clock_to_q(vectors, "relaxed")
-    assert relaxed == pytest.approx(runs["search"]["relaxed"], abs=0.002)
+    assert relaxed == pytest.approx(search_relaxed, abs=0.002)
 
     leads = np.array([setup + offset / 1000.0 for offset in OFFSETS_PS])
     excess = np.array([plain_clock_to_q(vectors, f"at_{number}") for number in range(len(OFFSETS_PS))])
     excess -= (1 + DEGRADE) * relaxed
 
-    # clock-to-Q falls as SCE leads by more, so the limit is crossed once among the copies
+    # clock-to-Q falls as the pin leads by more, so the limit is crossed once among the copies
     assert np.all(np.diff(excess) < 0)
     assert excess[0] > 0 > excess[-1]
-    plain_setup = float(np.interp(0.0, excess[::-1], leads[::-1]))
-    print(f"SCE setup: search {setup * 1000:.2f} ps, plain deck {plain_setup * 1000:.2f} ps; relaxed clock-to-Q "
+    return float(np.interp(0.0, excess[::-1], leads[::-1])), relaxed
+
+
+def test_sce_setup_agrees_with_a_plain_deck(runs):
+    """The plain deck's pushout point, interpolated between copies 1.5 ps apart, within 1 ps of the search."""
+    setup = runs["search"]["pushout"]
+    found, relaxed = plain_setup(runs["plain"], setup, runs["search"]["relaxed"])
+    print(f"SCE setup: search {setup * 1000:.2f} ps, plain deck {found * 1000:.2f} ps; relaxed clock-to-Q "
           f"{runs['search']['relaxed'] * 1000:.2f} ps and {relaxed * 1000:.2f} ps")
-    assert plain_setup == pytest.approx(setup, abs=0.001)
+    assert found == pytest.approx(setup, abs=0.001)

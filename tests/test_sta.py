@@ -261,38 +261,44 @@ def test_unknown_tables_are_refused(tables):
 
 # scan flip-flop
 
-def test_scan_points_lie_where_they_are_named():
-    for pin in SCAN_PINS:
-        for table in case_tables(SCAN, "bistable__sdff_1", pin).values():
-            for axis in (list(table.index_1), list(table.index_2)):
-                named = case_points(axis)
-                assert named["grid point"][0] in axis and named["grid point"][1] in axis
-                assert axis[2] < 0.07 < axis[3] and axis[1] < 0.03 < axis[2]
-                assert all(axis[-2] < slew < axis[-1] for slew in named["last interval"])
+def mux_cases():
+    """(library, cell, pin) of every constrained pin of the scan and enable case cells."""
+    return [(SCAN, "bistable__sdff_1", pin) for pin in SCAN_PINS] + [(ENABLE, "bistable__edff_1", pin)
+                                                                      for pin in ENABLE_PINS]
+
+
+@pytest.mark.parametrize("library, cell, pin", mux_cases())
+def test_mux_points_lie_where_they_are_named(library, cell, pin):
+    for table in case_tables(library, cell, pin).values():
+        for axis in (list(table.index_1), list(table.index_2)):
+            named = case_points(axis)
+            assert named["grid point"][0] in axis and named["grid point"][1] in axis
+            assert axis[2] < 0.07 < axis[3] and axis[1] < 0.03 < axis[2]
+            assert all(axis[-2] < slew < axis[-1] for slew in named["last interval"])
 
 
 @pytest.mark.parametrize("point", ["grid point", "off grid", "last interval"])
-@pytest.mark.parametrize("pin", SCAN_PINS)
-def test_opensta_applies_the_scan_flop_checks(pin, point):
-    tables = case_tables(SCAN, "bistable__sdff_1", pin)
+@pytest.mark.parametrize("library, cell, pin", mux_cases())
+def test_opensta_applies_the_mux_flop_checks(library, cell, pin, point):
+    tables = case_tables(library, cell, pin)
     assert sorted(tables) == sorted(CHECKS)
     clock_slew, data_slew = case_points(list(tables["setup_rising", "rise_constraint"].index_1))[point]
-    reported = sta.check_values(SCAN, clock_slew, data_slew, cell="bistable__sdff_1", pin=pin)
+    reported = sta.check_values(library, clock_slew, data_slew, cell=cell, pin=pin)
     for (timing_type, kind), table in tables.items():
         expected = table.lookup(clock_slew, data_slew)
         assert reported[timing_type][kind] == pytest.approx(expected, abs=TOLERANCE), (timing_type, kind)
 
 
-def test_scan_tables_bend_in_the_last_interval():
+@pytest.mark.parametrize("library, cell, pin", mux_cases())
+def test_mux_tables_bend_in_the_last_interval_and_have_four_corners(library, cell, pin):
     # our lookup would miss an interpolation across the wrong interval
     clock_slew, data_slew = 0.25, 0.16
-    for pin in SCAN_PINS:
-        for (timing_type, kind), table in case_tables(SCAN, "bistable__sdff_1", pin).items():
-            before = Table(table.index_1[:-1], table.index_2[:-1], table.values[:-1, :-1])
-            assert abs(table.lookup(clock_slew, data_slew) - before.lookup(clock_slew, data_slew)) > 10 * TOLERANCE, \
-                (pin, timing_type, kind)
-            corners = table.values[[0, 0, -1, -1], [0, -1, 0, -1]]
-            assert len(set(corners)) == 4, (pin, timing_type, kind)
+    for (timing_type, kind), table in case_tables(library, cell, pin).items():
+        before = Table(table.index_1[:-1], table.index_2[:-1], table.values[:-1, :-1])
+        assert abs(table.lookup(clock_slew, data_slew) - before.lookup(clock_slew, data_slew)) > 10 * TOLERANCE, \
+            (timing_type, kind)
+        corners = table.values[[0, 0, -1, -1], [0, -1, 0, -1]]
+        assert len(set(corners)) == 4, (timing_type, kind)
 
 
 def test_scan_pins_have_their_own_checks():
@@ -399,39 +405,6 @@ def test_the_stored_state_is_no_pin():
         sta.two_register_netlist(ENABLE, "bistable__edff_1", "IQ")
     # the ff names its own state, so a next state that reads another name reads a pin
     assert sta.deciding_levels("(D&DE) | (IQ&!DE)", "DE", stored="STATE") == {"D": "1'b1", "IQ": "1'b0"}
-
-
-def test_enable_points_lie_where_they_are_named():
-    for pin in ENABLE_PINS:
-        for table in case_tables(ENABLE, "bistable__edff_1", pin).values():
-            for axis in (list(table.index_1), list(table.index_2)):
-                named = case_points(axis)
-                assert named["grid point"][0] in axis and named["grid point"][1] in axis
-                assert axis[2] < 0.07 < axis[3] and axis[1] < 0.03 < axis[2]
-                assert all(axis[-2] < slew < axis[-1] for slew in named["last interval"])
-
-
-@pytest.mark.parametrize("point", ["grid point", "off grid", "last interval"])
-@pytest.mark.parametrize("pin", ENABLE_PINS)
-def test_opensta_applies_the_enable_flop_checks(pin, point):
-    tables = case_tables(ENABLE, "bistable__edff_1", pin)
-    assert sorted(tables) == sorted(CHECKS)
-    clock_slew, data_slew = case_points(list(tables["setup_rising", "rise_constraint"].index_1))[point]
-    reported = sta.check_values(ENABLE, clock_slew, data_slew, cell="bistable__edff_1", pin=pin)
-    for (timing_type, kind), table in tables.items():
-        expected = table.lookup(clock_slew, data_slew)
-        assert reported[timing_type][kind] == pytest.approx(expected, abs=TOLERANCE), (timing_type, kind)
-
-
-def test_enable_tables_bend_and_have_four_corners():
-    clock_slew, data_slew = 0.25, 0.16
-    for pin in ENABLE_PINS:
-        for (timing_type, kind), table in case_tables(ENABLE, "bistable__edff_1", pin).items():
-            before = Table(table.index_1[:-1], table.index_2[:-1], table.values[:-1, :-1])
-            assert abs(table.lookup(clock_slew, data_slew) - before.lookup(clock_slew, data_slew)) > 10 * TOLERANCE, \
-                (pin, timing_type, kind)
-            corners = table.values[[0, 0, -1, -1], [0, -1, 0, -1]]
-            assert len(set(corners)) == 4, (pin, timing_type, kind)
 
 
 def test_enable_pins_have_their_own_checks():

@@ -260,22 +260,27 @@ def test_setup_without_hold_fails(tmp_path):
 
 # scan flip-flop
 
+def greater_edges(library, cell_name, pins, values):
+    """(pin, edge) of the greater table at the point of each check, with each point value the greater entry."""
+    cell = read_library(library).group("cell", cell_name)
+    greater = set()
+    for pin in pins:
+        for timing in cell.group("pin", pin).all("timing"):
+            kind = timing.attributes["timing_type"]
+            rise = timing.group("rise_constraint").table().values[verilog.CONSTRAINT_POINT]
+            fall = timing.group("fall_constraint").table().values[verilog.CONSTRAINT_POINT]
+            assert values[kind][pin] == max(rise, fall)
+            greater.add((pin, "rise" if rise > fall else "fall"))
+    return greater
+
+
 def test_scan_point_values_are_the_greater_entries():
     values = verilog.point_values(SCAN, "bistable__sdff_1")
     assert values.keys() == SCAN_VALUES.keys()
     for name, expected in SCAN_VALUES.items():
         assert values[name] == pytest.approx(expected, abs=1e-12), name
 
-    cell = read_library(SCAN).group("cell", "bistable__sdff_1")
-    greater = set()
-    for pin in ("D", "SCD", "SCE"):
-        for timing in cell.group("pin", pin).all("timing"):
-            kind = timing.attributes["timing_type"]
-            rise = timing.group("rise_constraint").table().values[verilog.CONSTRAINT_POINT]
-            fall = timing.group("fall_constraint").table().values[verilog.CONSTRAINT_POINT]
-            assert values[kind][pin] == max(rise, fall)
-            greater.add("rise" if rise > fall else "fall")
-    assert greater == {"rise", "fall"}
+    assert {edge for _, edge in greater_edges(SCAN, "bistable__sdff_1", ("D", "SCD", "SCE"), values)} == {"rise", "fall"}
 
 
 def test_scan_flop_model():
@@ -394,16 +399,7 @@ def test_enable_point_values_are_the_greater_entries():
     for name, expected in ENABLE_VALUES.items():
         assert values[name] == pytest.approx(expected, abs=1e-12), name
 
-    cell = read_library(ENABLE).group("cell", "bistable__edff_1")
-    greater = set()
-    for pin in ("D", "DE"):
-        for timing in cell.group("pin", pin).all("timing"):
-            kind = timing.attributes["timing_type"]
-            rise = timing.group("rise_constraint").table().values[verilog.CONSTRAINT_POINT]
-            fall = timing.group("fall_constraint").table().values[verilog.CONSTRAINT_POINT]
-            assert values[kind][pin] == max(rise, fall)
-            greater.add((pin, "rise" if rise > fall else "fall"))
-    assert greater == {("D", "fall"), ("DE", "rise")}
+    assert greater_edges(ENABLE, "bistable__edff_1", ("D", "DE"), values) == {("D", "fall"), ("DE", "rise")}
 
 
 def test_enable_flop_model():
