@@ -619,7 +619,7 @@ CI cannot afford the product library on two cores, so it builds a fixed sample, 
 
 A clean clone's ``.ci/run`` of commit ``95e4579``, with the enable cell in the sample and ``edfxtp_1`` in the reference run, held to two cores with ``taskset`` and an empty HOME while the other six cores ran the product library, took 57.9 minutes: 0.8 to set up, 8.8 for the unit tests, 18.2 for the sample, 16.8 for the four reference cells and the stress rule's check, 9.3 for the golden points (8, 48 and 24) and the checks on the built libraries, and 4.2 for sign-off. Its sign-off stopped at one fault whose patch no longer applied to ``characterise.py``, which is mended, and that fault's narrow build takes about a minute, so a passing run takes about 59 minutes, within the 60 minutes CI may take and over the plan's 50 (``signoff/pending``). The enable cell's delay tables, its golden points and ``edfxtp_1`` account for the growth over the run of commit ``164b0be``. That run, on an otherwise idle machine, passed in 54.1 minutes, within the 60 minutes CI may take but over the 50 minutes the plan allows on two cores. Its steps took 0.7 minutes to set up, 7.7 for the unit tests, 19.9 for the sample, 13.8 for the three reference cells and the stress rule's check, 7.1 for the golden points (8 and 48) and the checks on the built libraries, and 4.9 for sign-off, of which the four faults took 3.9. The run of commit ``0f108b3`` before it, which also checked the setup and hold of ``sdfxtp_1`` against the rule in CI, took 62.8 minutes, 6.6 of them for those searches. The run of commit ``b58497b``, before ``sa`` and ``sb``, took 39.1 minutes. The machine ran slower in these runs: right after the run of ``0f108b3`` the delay runs of ``bistable__dffr_1`` of commit ``b58497b`` took 0.485 and 0.601 s a run, against 0.410 and 0.483 s in that commit's own run.
 
-The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit ``164b0be`` and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
+The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit ``00ecdfe`` (29.3 minutes on all eight cores, every step passed) and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
 
 .. list-table::
    :header-rows: 1
@@ -674,7 +674,7 @@ The constraint tables of ``sdfxtp_1`` take one side state for D (SCD = 0, SCE = 
 
 ``edfxtp_1`` is measured like our enable cell: D with DE = 1, and DE in both of its states (D = 0 with a stored 1, D = 1 with a stored 0), with the larger written. Its DE setup with falling DE and hold with rising DE are filled by the glitch rule, as ours are. The kit does not say how it measured those two tables.
 
-In the reference step of a clean clone of commit ``95e4579`` (runs RUNIDS) and its ``signoff run signoff/reference.toml``, which ended with SIGNOFF PASS, the median errors against the kit's tables were as follows. The three older cells give the same figures as the run of commit ``fe6d0f0``, since their netlists and the rule are unchanged.
+In the reference step of a clean clone of commit ``00ecdfe`` (runs ``20261221T0748Z-00ecdfe``, ``0749Z``, ``0751Z`` and ``0752Z``) and its ``signoff run signoff/reference.toml``, which ended with SIGNOFF PASS, the median errors against the kit's tables were as follows. The three older cells give the same figures as the run of commit ``fe6d0f0``, since their netlists and the rule are unchanged.
 
 .. list-table::
    :header-rows: 1
