@@ -1,7 +1,10 @@
 """Simulation jobs that tests run in spawned processes, one ngspice session each."""
 
+import os
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
+from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +20,12 @@ CELL = "bistable__dff_1"
 CORNER = "tt_025C_1v80"
 LOAD = 0.05
 SLEW = 0.1224745
+
+
+def job_pool(workers=3):
+    """A pool of spawned processes, one ngspice session each, for a test module's runs."""
+    return ProcessPoolExecutor(max_workers=min(workers, os.cpu_count() or 1), mp_context=get_context("spawn"),
+                               max_tasks_per_child=1)
 
 
 def open_bench(folder, corner_name=CORNER, cell_name=CELL):

@@ -1,9 +1,6 @@
 """The enable flip-flop: DE searches under the glitch rule, priming through the hold mux, and one DE setup entry
 against a plain deck."""
 
-import os
-from concurrent.futures import ProcessPoolExecutor
-from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +13,7 @@ from bistable.measure.layout import Capture
 from test_reset import JOB_SECONDS, MARGIN, RESET_LOAD, deck_head, instance, output_net, pwl, short, transient
 from test_scan import WINDOW, case_sources
 from test_scan_runs import (CAPTURE_EDGE, CORNER, LOAD, NODES, OFFSETS_PS, PLAIN_STEP, PRIME_EDGES, RAMP, RELAXED_LEAD,
-                            SLEW, STOP, plain_setup)
+                            SLEW, STOP, check_primed, plain_setup)
 
 CELL = "bistable__edff_1"
 ROOT = Path(__file__).resolve().parents[1]
@@ -94,7 +91,7 @@ def function_deck():
 @pytest.fixture(scope="module")
 def function_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hold_mux")
-    with ProcessPoolExecutor(max_workers=1, mp_context=get_context("spawn"), max_tasks_per_child=1) as pool:
+    with spice_worker.job_pool(1) as pool:
         yield pool.submit(spice_worker.device_job, str(folder), *function_deck()).result(timeout=JOB_SECONDS)
 
 
@@ -117,9 +114,7 @@ def test_hold_mux_keeps_q_while_de_is_low(function_run, cell, number):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("enable")
-    context = get_context("spawn")
-    with ProcessPoolExecutor(max_workers=min(3, os.cpu_count() or 1), mp_context=context,
-                             max_tasks_per_child=1) as pool:
+    with spice_worker.job_pool() as pool:
         search = pool.submit(spice_worker.side_search, str(folder / "search"), CELL, "DE", SETUP_SIDE, "setup",
                              "rise", SLEW, SLEW, LOAD)
         glitches = [pool.submit(spice_worker.side_search, str(folder / f"glitch_{number}"), CELL, pin, side, check,
@@ -230,13 +225,7 @@ def test_de_searches_that_keep_q_bracket_under_the_glitch_rule(runs, number):
 def test_priming_reaches_one_state_from_either_nodeset(runs, number):
     vdd = kit.corner(CORNER).vdd
     low, high = (runs["primed"][level][number] for level in (0, 1))
-    assert abs(low["levels"]["start"] - high["levels"]["start"]) > 0.8 * vdd
-    for name, value in low["levels"].items():
-        if name != "start":
-            assert value == pytest.approx(high["levels"][name], abs=0.01 * vdd), name
-    for found in (low, high):
-        assert found["result"]["q_start"] == pytest.approx(found["primed"], abs=0.01 * vdd)
-        assert set(found["result"]["ready_levels"]) == {"CLK", "D", "DE"}
+    check_primed(low, high, ("CLK", "D", "DE"), vdd)
 
     # a DE search starts with D unequal to the stored Q
     pin, side, _, _ = PRIMING_CASES[number]

@@ -1,9 +1,5 @@
 """Priming of the scan flip-flop from either stored state, and one SCE setup entry against a plain deck."""
 
-import os
-from concurrent.futures import ProcessPoolExecutor
-from multiprocessing import get_context
-
 import numpy as np
 import pytest
 
@@ -70,9 +66,7 @@ def plain_clock_to_q(vectors, name):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("scan")
-    context = get_context("spawn")
-    with ProcessPoolExecutor(max_workers=min(3, os.cpu_count() or 1), mp_context=context,
-                             max_tasks_per_child=1) as pool:
+    with spice_worker.job_pool() as pool:
         search = pool.submit(spice_worker.side_search, str(folder / "search"), CELL, "SCE", SETUP_SIDE, "setup",
                              "rise", SLEW, SLEW, LOAD)
         primed = {level: pool.submit(spice_worker.primed_from_nodeset, str(folder / f"nodeset_{level}"), CELL,
@@ -83,22 +77,22 @@ def runs(tmp_path_factory):
                "plain": plain.result(timeout=300)}
 
 
-@pytest.mark.parametrize("number", range(len(PRIMING_CASES)))
-def test_priming_reaches_one_state_from_either_nodeset(runs, number):
-    vdd = kit.corner(CORNER).vdd
-    low, high = (runs["primed"][level][number] for level in (0, 1))
-
-    # the two decks start from opposite stored values
+def check_primed(low, high, inputs, vdd):
+    """Two runs primed from opposite stored values reach the same state, and the bench's own check passes in both."""
     assert abs(low["levels"]["start"] - high["levels"]["start"]) > 0.8 * vdd
-
-    # and hold the same primed state, with the bench's own check passing in both
     for name, value in low["levels"].items():
         if name != "start":
             assert value == pytest.approx(high["levels"][name], abs=0.01 * vdd), name
     assert low["levels"]["v(q)"] == pytest.approx(low["primed"], abs=0.01 * vdd)
     for found in (low, high):
         assert found["result"]["q_start"] == pytest.approx(found["primed"], abs=0.01 * vdd)
-        assert set(found["result"]["ready_levels"]) == {"CLK", "D", "SCD", "SCE"}
+        assert set(found["result"]["ready_levels"]) == set(inputs)
+
+
+@pytest.mark.parametrize("number", range(len(PRIMING_CASES)))
+def test_priming_reaches_one_state_from_either_nodeset(runs, number):
+    low, high = (runs["primed"][level][number] for level in (0, 1))
+    check_primed(low, high, ("CLK", "D", "SCD", "SCE"), kit.corner(CORNER).vdd)
 
 
 def plain_setup(vectors, setup, search_relaxed):

@@ -169,11 +169,7 @@ def deciding_levels(next_state, pin, stored=verilog.STORED):
         raise ToolError(str(error)) from None
     if not found:
         raise ToolError(f"the next state {next_state!r} follows {pin} under no levels of its other inputs")
-
-    # sorted pairs of sorted names keep the counting order of following()
-    ties = sorted({tuple(sorted((name, level) for name, level in levels.items() if name != stored))
-                   for levels in found})
-    return {name: "1'b1" if level else "1'b0" for name, level in ties[0]}
+    return {name: "1'b1" if level else "1'b0" for name, level in found[0].items() if name != stored}
 
 
 def pending_table_key(cell, corner, pin, timing_type, kind):
