@@ -20,7 +20,7 @@ CORNER = "tt_025C_1v80"
 ROOT = Path(__file__).resolve().parents[1]
 
 # setup on two slews of each axis and one delay point, each axis ending where the full one does,
-# so the written file has the usual max_transition: 14 entries
+# so the written file has the usual max_transition: 18 entries, eight of them capacitance runs
 SMALL = ["--check", "setup", "--grid", "2", "8", "--delay-grid", "6"]
 
 
@@ -226,7 +226,7 @@ def test_ctrl_c_stops_with_one_line(small_run):
     assert small_run["interrupted"].returncode == 130
     assert "Traceback" not in small_run["stderr"]
     last = small_run["stderr"].replace("\r", "\n").strip().splitlines()[-1]
-    assert re.match(r"bistable: interrupted after \d+ of 14 entries; their runs are in ", last), last
+    assert re.match(r"bistable: interrupted after \d+ of 18 entries; their runs are in ", last), last
 
 
 def test_ctrl_c_leaves_no_worker(small_run):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from bistable import cells, kit, plan as plans
 from bistable.measure.bench import Bench, StimulusError, circuit_text, input_nets
-from bistable.measure.clock_to_q import DelayError, clear_to_q, clock_to_q, pin_capacitance
+from bistable.measure.clock_to_q import CapacitanceError, DelayError, clear_to_q, clock_to_q, pin_capacitance
 from bistable.measure.constraint import (BracketError, ConstraintSearch, PrimingError,
                                          SearchLimitError)
 from bistable.measure.layout import Capture
@@ -28,7 +28,8 @@ CAPACITANCE_SLEW = 0.1224745
 EXTRA_SLEWS = (1.0,)
 
 # errors that fail one entry and leave the rest of the run going
-ENTRY_ERRORS = (BracketError, SearchLimitError, PrimingError, DelayError, StimulusError, SpiceError)
+ENTRY_ERRORS = (BracketError, SearchLimitError, PrimingError, DelayError, CapacitanceError, StimulusError,
+                SpiceError)
 
 
 class ResultsError(RuntimeError):
@@ -93,6 +94,7 @@ class Task:
     side: tuple = ()
     arc: str = ""
     edges: tuple = EDGES
+    stored: tuple = ()
 
     def labels(self):
         """The entries the task measures, each reported as it finishes."""
@@ -100,7 +102,7 @@ class Task:
             return list(self.data_slews)
         if self.kind == "delay":
             return [(edge, load) for edge in self.edges for load in self.loads]
-        return list(EDGES)
+        return list(self.stored)
 
 
 def usable_cores():
@@ -175,13 +177,11 @@ class Worker:
                                          options["side"], options["pin"], options["prime"])
                 report((edge, load), entry, bool(entry["errors"]))
         elif task.kind == "capacitance":
-            # every other input rests low, and a held pin at its level
-            levels = spec.held_levels
-            others = {pin: levels.get(pin, 0) * vdd for pin in input_nets(spec) if pin != task.pin}
-            for edge in EDGES:
-                entry = self.attempt(pin_capacitance, self.bench, self.header, task.pin, others, vdd,
-                                     CAPACITANCE_SLEW, edge)
-                report(edge, entry, bool(entry["errors"]))
+            for edge, stored in task.labels():
+                rest, states = plans.capacitance_states(spec, task.pin, edge)
+                entry = self.attempt(pin_capacitance, self.bench, self.header, task.pin, edge, stored,
+                                     dict(states)[stored], rest, vdd, CAPACITANCE_SLEW)
+                report((edge, stored), entry, bool(entry["errors"]))
         else:
             raise ValueError(f"unknown task {task.kind}")
 
@@ -272,7 +272,8 @@ def plan(corners, settings, spec):
                     delays.append(Task("delay", corner, clock_slew=slew, loads=tuple(settings.delay_loads),
                                        pin=pin, side=side, arc=arc.timing_type, edges=arc.edges))
         for pin in input_nets(spec):
-            capacitances.append(Task("capacitance", corner, pin=pin))
+            stored = tuple((edge, value) for edge in EDGES for value, _ in plans.capacitance_states(spec, pin, edge)[1])
+            capacitances.append(Task("capacitance", corner, pin=pin, stored=stored))
     return constraints + delays + capacitances
 
 
@@ -395,13 +396,7 @@ def assemble(spec, corner_names, header, settings, tasks, outcome, planned, plan
         target = by_corner[task.corner]
         found = entries.get(number, {})
         if task.kind == "capacitance":
-            for edge in EDGES:
-                entry = found.get(edge)
-                if entry is None or entry["errors"]:
-                    target["errors"].append({"measurement": "capacitance", "pin": task.pin, "edge": edge,
-                                             "reason": "; ".join(entry["errors"]) if entry else "not measured"})
-                else:
-                    target["pins"][task.pin]["capacitance"][edge] = entry["value"]
+            _capacitance(task, found, target)
         elif task.kind == "delay":
             delays.setdefault((task.corner, task.arc, task.pin, task.side), {})[task.clock_slew] = found
         else:
@@ -421,6 +416,34 @@ def assemble(spec, corner_names, header, settings, tasks, outcome, planned, plan
                 target["side_tables"] += groups
                 target["constraints" if criterion == "pushout" else "pass_fail"].append(_largest_group(groups))
     return by_corner
+
+
+def _capacitance(task, found, target):
+    """Each edge's capacitance is the larger over the stored values the task measured, the load a driver
+    of the pin can meet. A failed stored value fails the edge, since it could be the larger."""
+    pin = target["pins"][task.pin]
+    for edge in EDGES:
+        values = {}
+        for label in task.labels():
+            if label[0] != edge:
+                continue
+            entry = found.get(label)
+            if entry is None or entry["errors"]:
+                target["errors"].append({"measurement": "capacitance", "pin": task.pin, "edge": edge,
+                                         "stored": label[1],
+                                         "reason": "; ".join(entry["errors"]) if entry else "not measured"})
+                values = None
+            elif values is not None:
+                values[label[1]] = entry["value"]
+        if values:
+            stored = larger_stored(values)
+            pin["capacitance"][edge] = values[stored]
+            pin.setdefault("capacitance_stored", {})[edge] = stored
+
+
+def larger_stored(values):
+    """The stored value whose capacitance is the larger, the lower one on a tie."""
+    return max(sorted(values), key=lambda stored: values[stored])
 
 
 def _state_name(pin, side):

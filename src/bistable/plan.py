@@ -191,6 +191,22 @@ def prime_levels(spec, pin, side, earlier, primed):
     raise SideStateError(f"no inputs of {spec.name} write Q = {primed} from {state_label(levels)}")
 
 
+def capacitance_states(spec, pin, edge):
+    """The rest levels of the inputs while `pin` is measured, and each stored Q the cell can hold there with
+    the levels of the priming edge that write it.
+
+    Every other input rests low and a held pin at its level, CLK too unless it is measured.
+    A measured pin whose earlier level clears the cell (RESET_B rising) leaves a stored 0 only.
+    """
+    rest = {name: spec.held_levels.get(name, 0) for name in input_nets(spec) if name != spec.clock}
+    earlier = 0 if edge == "rise" else 1
+    cleared = pin == spec.reset and earlier == 0
+    side = {name: level for name, level in rest.items() if name != spec.data}
+    states = [(stored, dict(prime_levels(spec, spec.data, side, rest[spec.data], stored)))
+              for stored in ((0,) if cleared else (0, 1))]
+    return rest, states
+
+
 def _expected(direction, check, data_edge):
     """Q after a capture: what the new level selects for setup, the old one for hold."""
     final = 1 if data_edge == "rise" else 0

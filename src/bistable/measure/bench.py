@@ -255,7 +255,7 @@ def measure(vectors, spec, stimulus, header):
     if kind == "capture":
         return measure_capture(vectors, spec, stimulus, header, settings)
     if kind == "charge":
-        return measure_charge(vectors, stimulus, settings)
+        return measure_charge(vectors, spec, settings)
     raise StimulusError(f"unknown measurement {kind}")
 
 
@@ -272,12 +272,11 @@ def measure_capture(vectors, spec, stimulus, header, settings):
     q_start = float(np.interp(settings["ready"], time, output))
     q_final = float(output[-1])
     direction = "rise" if settings["expected"] > vdd / 2 else "fall"
-    levels = {pin: float(np.interp(settings["ready"], time, vectors[f"v({pin.lower()})"]))
-              for pin, _ in settings.get("levels", ())}
     after_ready = output[time >= settings["ready"]]
     excursion = float(np.max(np.abs(after_ready - settings["primed"]))) if len(after_ready) else None
     result = {"q_start": q_start, "q_final": q_final, "clock_time": clock_time,
-              "clock_to_q": None, "transition": None, "ready_levels": levels, "q_excursion": excursion}
+              "clock_to_q": None, "transition": None, "ready_levels": ready_levels(vectors, time, settings),
+              "q_excursion": excursion}
     if clock_time is None:
         return result
     q_middle = header.output_threshold_pct_rise / 100.0 * vdd
@@ -295,8 +294,17 @@ def capture_edge(time, clock, middle, edge, ready):
     return waveform.first_crossing(time, clock, middle, edge, after=ready)
 
 
-def measure_charge(vectors, stimulus, settings):
+def ready_levels(vectors, time, settings):
+    """Every input the stimulus names, at its ready time."""
+    return {pin: float(np.interp(settings["ready"], time, vectors[f"v({pin.lower()})"]))
+            for pin, _ in settings.get("levels", ())}
+
+
+def measure_charge(vectors, spec, settings):
+    """The charge drawn from one source, and Q and the inputs at the ready time."""
     time = vectors["time"] * 1e9
     current = vectors[f"v{settings['current'].lower()}#branch"]
     charge = waveform.integrate(time, current, settings["start"], settings["stop"]) * 1e-9
-    return {"charge": charge}
+    output = vectors[f"v({spec.output.lower()})"]
+    return {"charge": charge, "q_start": float(np.interp(settings["ready"], time, output)),
+            "ready_levels": ready_levels(vectors, time, settings)}

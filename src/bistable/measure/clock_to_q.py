@@ -2,9 +2,8 @@
 
 from dataclasses import replace
 
-from bistable.measure.bench import Stimulus, full_ramp
-from bistable.measure.layout import (NOMINAL_VDD, PRIME_WAIT_PER_PF, Capture, capture_stimulus, clear_stimulus,
-                                     ready_error)
+from bistable.measure.layout import (NOMINAL_VDD, PRIME_WAIT_PER_PF, Capture, capacitance_stimulus, capture_stimulus,
+                                     clear_stimulus, ready_error)
 
 DATA_SLEW = 0.01
 SETTLE = 0.5
@@ -29,6 +28,10 @@ WINDOW_PER_PF = 10.0
 
 
 class DelayError(RuntimeError):
+    pass
+
+
+class CapacitanceError(RuntimeError):
     pass
 
 
@@ -78,17 +81,13 @@ def paced(stimulus, related):
     return replace(stimulus, fine=fine_window(start, end - start, stimulus.load, stimulus.vdd))
 
 
-def pin_capacitance(bench, header, pin, others, vdd, slew, direction):
-    """Charge drawn from the pin's source over one edge, divided by the swing, in pF."""
-    ramp = full_ramp(slew, header)
-    start = 0.5
-    stop = start + ramp + 0.5
-    low, high = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
-    waves = [(pin, ((0.0, low), (start, low), (start + ramp, high)))]
-    for name, level in others.items():
-        waves.append((name, ((0.0, level), (stop, level))))
-    stimulus = Stimulus(
-        vdd=vdd, load=0.0005, waves=tuple(sorted(waves)), stop=stop,
-        measure=(("kind", "charge"), ("current", pin), ("start", start - 0.05), ("stop", stop)))
-    charge = bench.run(stimulus)["charge"]
-    return abs(charge) / vdd * 1e12
+def pin_capacitance(bench, header, pin, direction, stored, prime, rest, vdd, slew):
+    """Charge drawn from the pin's source over one edge with Q stored at `stored`, divided by the swing, in pF."""
+    stimulus = capacitance_stimulus(pin, direction, stored, prime, rest, slew, vdd, header, bench.spec.clock)
+    result = bench.run(stimulus)
+    settings = dict(stimulus.measure)
+    problem = ready_error(result, dict(settings["levels"]), settings["primed"], vdd)
+    if problem:
+        raise CapacitanceError(f"the {direction} capacitance run of {pin} with a stored {stored} was not primed: "
+                               f"{problem}")
+    return abs(result["charge"]) / vdd * 1e12

@@ -18,8 +18,15 @@ PRIME_WAIT_PER_PF = 30.0
 NOMINAL_VDD = 1.8
 PRIMED_TOLERANCE = 0.01
 
+# Q of a capacitance run carries a small load, since only the input's charge is read
+CAPACITANCE_LOAD = 0.0005
+
 # Relaxed runs keep the two ramps 1 ns apart, so they never overlap.
 RELAXED_GAP = 1.0
+
+# capacitance runs, in ns after the ready time
+CAPACITANCE_LEAD = 0.05
+CAPACITANCE_TAIL = 0.5
 
 
 @dataclass(frozen=True)
@@ -193,3 +200,35 @@ def clear_stimulus(reset, slew, load, vdd, header, settle, step=MAX_STEP_NS):
                ("primed", vdd), ("ready", ready), ("levels", (("CLK", 0.0), ("D", vdd), (reset, vdd))))
     return Stimulus(vdd=vdd, load=load, waves=(("CLK", clock), ("D", data), (reset, falling)),
                     stop=ready + ramp + settle, measure=measure, step=step)
+
+
+def capacitance_stimulus(pin, direction, stored, prime, rest, slew, vdd, header, clock="CLK"):
+    """Q set to `stored` by a priming clock edge, the other inputs moved to `rest` while CLK is high, then one
+    ramp on `pin`, whose charge is integrated from the ready time.
+
+    `prime` and `rest` hold every input but the clock, as logic levels. A falling CLK is
+    measured from the high phase of the priming edge, so that it captures nothing before.
+    """
+    ramp = full_ramp(slew, header)
+    fast = full_ramp(FAST_SLEW, header)
+    earlier = 0.0 if direction == "rise" else vdd
+    start = READY + CAPACITANCE_LEAD
+    stop = start + ramp + CAPACITANCE_TAIL
+    measured = ((start, earlier), (start + ramp, vdd - earlier))
+
+    # priming edge, then CLK low unless its own fall is measured
+    clock_wave = ((0.0, 0.0), (PRIME_RISE, 0.0), (PRIME_RISE + fast, vdd))
+    if pin != clock or direction == "rise":
+        clock_wave += ((PRIME_FALL, vdd), (PRIME_FALL + fast, 0.0))
+    levels = {clock: earlier if pin == clock else 0.0}
+    waves = [(clock, clock_wave + measured if pin == clock else clock_wave)]
+
+    # every other input from its priming level to its rest level, the measured pin to its earlier level
+    for name, level in sorted(prime.items()):
+        settled = earlier if name == pin else rest[name] * vdd
+        wave = ((0.0, level * vdd), (DATA_PRIME, level * vdd), (DATA_PRIME + fast, settled))
+        waves.append((name, wave + measured if name == pin else wave))
+        levels[name] = settled
+    measure = (("kind", "charge"), ("current", pin), ("start", READY), ("stop", stop), ("ready", READY),
+               ("primed", stored * vdd), ("levels", tuple(sorted(levels.items()))))
+    return Stimulus(vdd=vdd, load=CAPACITANCE_LOAD, waves=tuple(waves), stop=stop, measure=measure)
