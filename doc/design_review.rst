@@ -443,7 +443,7 @@ The enable cells were built on the plan's side states, priming and glitch rule (
    * - R55
      - DE hold with rising DE (D = 1, a stored 0) at a 0.5 ns clock and a 0.2823 ns DE transition, 1.80 V: the table gives -70.53 ps, and ``signoff run signoff/library.toml`` saw the cell store D at -65.34 ps. Our priming moves D and DE to their levels together while CLK is high, which leaves the floating node between the two PMOS of the hold mux's D stack at VDD. The sign-off command's deck sets D while DE is still 1, which leaves that node low, and when DE rises the node's charge helps pull ``data_b`` down. With that order our own bench finds -62.94 ps there, -61.96 ps against the table's -66.41 ps at 0.1224745 ns, -112.99 ps against -120.31 ps for drive 2 at a 0.01 ns clock, and -111.77 ps against -125.68 ps at 1.40 V (1.0 and 0.6507 ns), in searches of the same bench and cache code on commit ``95e4579``.
      - wrong result written
-     - The four DE hold-rising tables (``rise_constraint``, both cells and corners) are left out of the product library and stand on ``signoff/pending`` with these figures: ``bistable liberty --pending`` now withholds any table whose row stands on the list, even when its direct searches passed. The cure is to prime a select pin's search with the data inputs set while their branch is selected and the select moved last, so the switched-off stack holds the charge that the data it last passed leaves. That changes the stimulus of every cell with a select pin and needs the scan and enable cells characterised again, which stands on ``signoff/pending`` (``review:priming:select_history``) with the scan cells' SCE tables, which were not checked in the other order. DE setup with rising DE should come out lower, not higher, in that order, since the node then helps the capture.
+     - The four DE hold-rising tables (``rise_constraint``, both cells and corners) are left out of the product library and stand on ``signoff/pending`` with these figures: ``bistable liberty --pending`` now withholds any table whose row stands on the list, even when its direct searches passed. The cure is to prime a select pin's search with the data inputs set while their branch is selected and the select moved last, so the switched-off stack holds the charge that the data it last passed leaves. That changes the stimulus of every cell with a select pin and needs the scan and enable cells characterised again, which stands on ``signoff/pending`` (``review:priming:select_history``) with the scan cells' SCE tables, whose hold with falling SCE fails in the other order. DE setup with rising DE should come out lower, not higher, in that order, since the node then helps the capture.
      - ``tests/test_enable.py``, which searches the hold both ways at 0.1224745 ns and stands as a listed miss (4.45 ps against 1 ps), ``tests/test_left_out.py`` (a listed table withheld, one listed at another corner written), and ``signoff run signoff/library.toml`` on the product library without those tables.
    * - R56
      - The kit's ``edfxtp_1`` at 1.40 V, the rule's check on its layout: the testbench's DC point stores 1, CLK rises 0.05 ns after the start, and in that time D = 0 does not get through the master, so the priming edge stores nothing clean. Q falls only after CLK falls at 0.65 ns and stands at 0.306 V at the ready time of a setup search (5 fF), and at 0.020 V in the clock-to-Q runs at 9.25 fF. The ready-time check refuses these runs, so no value is written from them, but the check cannot run. Our own cells and the other kit cells primed cleanly at both corners in ``make library``.

@@ -260,7 +260,7 @@ Searches
 
 Each table entry is one search object, and its runs serve both criteria. It first runs the relaxed point, then bisects for pass-fail to 0.25 ps, then finds the pushout point with a TOMS 748 root finder on clock-to-Q minus its limit to 0.1 ps. Both ends of the pushout bracket are captures, one over and one under the limit, because a failed capture has no clock-to-Q. A bracket starts 10 ps either side of a guess, which is the neighbouring entry of the same row, and widens by doubling. Each criterion may use at most 30 runs. A search that cannot bracket, or runs out of runs, is listed as a bracket error with its reason, and ``bistable liberty`` refuses to write a library that lacks its table. Only a narrow fault build, which measures part of the grid on purpose, writes with ``--partial``, and its file names every table it leaves out.
 
-The Q load of every setup and hold search is 5 fF. We chose it on the kit's nine constraint points of ``dfxtp_1`` at ``tt_025C_1v80``, characterised on the kit's extracted layout at 1.7, 5, 15 and 50 fF in four runs made between 20:26 and 20:38 UTC on 2026-12-19, before the first commit and with a shorter priming wait than today's. The median error against the kit's tables was 10.8%, 10.7%, 11.1% and 11.6%, so the choice hardly matters there, and 5 fF (about three D inputs) also keeps the priming wait short. The load and the pushout percentage are recorded in each result's scope, every Liberty cell with setup and hold tables names them in a comment, and ``bistable offgrid`` and ``bistable golden`` search at the load and percentage of the result or golden file they check. The load moves setup by a few ps, within what the gate between grid points allows, so a table searched at another load would pass that gate. A run at another load is therefore partial.
+The Q load of every setup and hold search is 5 fF. We chose it on the kit's nine constraint points of ``dfxtp_1`` at ``tt_025C_1v80``, characterised on the kit's extracted layout at 1.7, 5, 15 and 50 fF in four runs made between 20:26 and 20:38 UTC on 2026-12-19, before the first commit and with a shorter priming wait than today's. The median error against the kit's tables was 10.8%, 10.7%, 11.1% and 11.6%, so the choice hardly matters there, and 5 fF (about three D inputs) also keeps the priming wait short. The load and the pushout percentage are recorded in each result's scope, every Liberty cell with setup and hold tables names them in a comment, and ``bistable offgrid`` and ``bistable golden`` search at the load and percentage of the result or golden file they check. The load moves setup and hold, and at 50 fF by more than the gate between grid points allows, so the tables hold at 5 fF and a run at another load is partial.
 
 Side states and the clear arc
 -----------------------------
@@ -552,7 +552,7 @@ The scan cell needs more setup on D than ``bistable__dff_1`` and holds less, bec
      - -38.6, -54.8, -120.9
    * - SCE
      - hold
-     - falling
+     - falling (too early with SCE raised last, see ``review:priming:select_history``)
      - -46.3, -52.6, -161.2
 
 The enable cell's D tables are within 0.32 ps of the scan cell's SCD tables at 1.80 V and 0.94 ps at 1.40 V, at the clock slews they share, since the hold mux is the scan mux with D in SCD's branch. Its clock-to-Q at 0.1224745 ns and 9 fF is 260.3 ps (rising Q) and 237.5 ps (falling Q). Its DE tables take the larger of the states D = 0 with a stored 1 and D = 1 with a stored 0. The state with D = 1 sets most of the hold with rising DE (73 of 81 entries at 1.80 V) and the state with D = 0 most of the setup with falling DE (73 of 81).
