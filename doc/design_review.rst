@@ -450,3 +450,8 @@ The enable cells were built on the plan's side states, priming and glitch rule (
      - check that cannot run
      - None yet. ``make library`` leaves ``edfxtp_1`` out of its 1.40 V check, and the item stands on ``signoff/pending``. The cure is a longer CLK-low phase before the priming edge (or a second priming edge), which changes the stimulus of every cell and needs every cell characterised again.
      - ``signoff/pending`` (``stress:check:sky130_fd_sc_hd__edfxtp_1/tt_025C_1v40``), and the ready-time check, which refused those runs.
+   * - R73
+     - ``bistable__edff_1`` DE at 1.80 V was written as 2.435 fF against 3.52 fF with a stored 0, because capacitance runs set no stored Q.
+     - wrong result written
+     - Each run primes a stored 0 or 1, and the larger is written.
+     - ``tests/test_capacitance.py``

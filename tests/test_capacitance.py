@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 import spice_worker
-from bistable import cells, kit, pending
+from bistable import cells, characterise, kit, plan
 from bistable.liberty import read_library
+from bistable.measure import layout
 from bistable.measure.bench import input_nets
+from bistable.measure.clock_to_q import CapacitanceError, pin_capacitance
 from test_reset import JOB_SECONDS, deck_head, instance, pwl
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,10 +31,6 @@ RAMP = 0.1224745 / 0.6
 LOAD = 0.005
 STEP = 0.002
 EDGES = ("rise", "fall")
-
-# A listed miss stays in: it passes as an expected failure while its row stands on
-# signoff/pending, and fails once it is met with the row still there.
-LISTED_MISSES = {("bistable__edff_1", "tt_025C_1v80", "DE"): "brief:library:bistable__edff_1/tt_025C_1v80/DE/capacitance"}
 
 
 def rest_level(spec, pin):
@@ -142,10 +140,119 @@ def test_written_capacitance_is_the_larger_stored_state(runs, cell, corner_name,
               + ", ".join(f"{stored} {value * 1e3:.3f} fF" for stored, value in sorted(found.items())))
         if error > BOUND:
             misses.append(f"{edge} {error:.1%}")
-    listed = LISTED_MISSES.get((cell, corner_name, pin))
-    rows = dict(pending.read(ROOT / "signoff" / "pending"))
-    if misses and listed:
-        assert listed in rows, f"{', '.join(misses)} miss and {listed} is not on signoff/pending"
-        pytest.xfail(f"listed miss {listed}: {', '.join(misses)} against 5%")
     assert not misses, f"written capacitance misses the larger stored state by {', '.join(misses)}"
-    assert listed is None or listed not in rows, f"{listed} is met, so its row must go"
+
+
+# stored states and priming
+@pytest.mark.parametrize("cell, pin, edge, rest, states", [
+    ("bistable__dff_1", "D", "rise", {"D": 0}, [(0, {"D": 0}), (1, {"D": 1})]),
+    ("bistable__dffr_1", "RESET_B", "rise", {"D": 0, "RESET_B": 1}, [(0, {"D": 0, "RESET_B": 1})]),
+    ("bistable__dffr_1", "RESET_B", "fall", {"D": 0, "RESET_B": 1},
+     [(0, {"D": 0, "RESET_B": 1}), (1, {"D": 1, "RESET_B": 1})]),
+    ("bistable__sdff_1", "SCE", "fall", {"D": 0, "SCD": 0, "SCE": 0},
+     [(0, {"D": 0, "SCD": 0, "SCE": 0}), (1, {"D": 1, "SCD": 0, "SCE": 0})]),
+    ("bistable__edff_1", "DE", "rise", {"D": 0, "DE": 0}, [(0, {"D": 0, "DE": 1}), (1, {"D": 1, "DE": 1})]),
+    ("bistable__edff_1", "CLK", "fall", {"D": 0, "DE": 0}, [(0, {"D": 0, "DE": 1}), (1, {"D": 1, "DE": 1})]),
+])
+def test_each_stored_value_is_written_whatever_q_held(cell, pin, edge, rest, states):
+    spec = cells.cell(cell)
+    found_rest, found_states = plan.capacitance_states(spec, pin, edge)
+    assert (found_rest, found_states) == (rest, states)
+    for stored, prime in found_states:
+        assert {plan.next_q(spec, {**prime, plan.STORED: held}) for held in (0, 1)} == {stored}
+
+
+@pytest.mark.parametrize("values, stored", [({0: 3.52, 1: 2.40}, 0), ({0: 2.40, 1: 3.52}, 1), ({0: 2.4, 1: 2.4}, 0),
+                                            ({0: 2.9}, 0)])
+def test_the_larger_stored_value_is_taken_in_either_order(values, stored):
+    assert characterise.larger_stored(values) == stored
+
+
+def capacitance_task(spec):
+    stored = tuple((edge, value) for edge in EDGES for value, _ in plan.capacitance_states(spec, "DE", edge)[1])
+    return characterise.Task("capacitance", CORNERS[0], pin="DE", stored=stored)
+
+
+def test_the_written_edge_is_the_larger_and_names_its_stored_value():
+    spec = cells.cell("bistable__edff_1")
+    found = {("rise", 0): {"value": 0.00352, "errors": []}, ("rise", 1): {"value": 0.00240, "errors": []},
+             ("fall", 0): {"value": 0.00247, "errors": []}, ("fall", 1): {"value": 0.00352, "errors": []}}
+    target = {"pins": {"DE": {"capacitance": {}}}, "errors": []}
+    characterise._capacitance(capacitance_task(spec), found, target)
+    assert target["pins"]["DE"] == {"capacitance": {"rise": 0.00352, "fall": 0.00352},
+                                    "capacitance_stored": {"rise": 0, "fall": 1}}
+    assert target["errors"] == []
+
+
+@pytest.mark.parametrize("failed", [("rise", 0), ("rise", 1)])
+def test_a_failed_or_missing_stored_value_fails_its_edge(failed):
+    spec = cells.cell("bistable__edff_1")
+    found = {(edge, stored): {"value": 0.003, "errors": []} for edge in EDGES for stored in (0, 1)}
+    found[failed] = {"value": None, "errors": ["not primed"]}
+    target = {"pins": {"DE": {"capacitance": {}}}, "errors": []}
+    characterise._capacitance(capacitance_task(spec), found, target)
+    assert target["pins"]["DE"]["capacitance"] == {"fall": 0.003}
+    assert [(error["edge"], error["stored"], error["reason"]) for error in target["errors"]] == [
+        ("rise", failed[1], "not primed")]
+
+    del found[failed]
+    target = {"pins": {"DE": {"capacitance": {}}}, "errors": []}
+    characterise._capacitance(capacitance_task(spec), found, target)
+    assert "rise" not in target["pins"]["DE"]["capacitance"]
+    assert target["errors"][0]["reason"] == "not measured"
+
+
+def test_the_stimulus_holds_every_input_at_its_level_through_the_ready_time():
+    spec = cells.cell("bistable__edff_1")
+    header = kit.read_header(kit.HEADER_LIBERTY, spec.counterpart)
+    vdd = kit.corner(CORNERS[0]).vdd
+    for pin, edge in [("CLK", "rise"), ("CLK", "fall"), ("DE", "rise"), ("D", "fall")]:
+        rest, states = plan.capacitance_states(spec, pin, edge)
+        stimulus = layout.capacitance_stimulus(pin, edge, 1, states[1][1], rest, 0.1224745, vdd, header)
+        settings = dict(stimulus.measure)
+        levels = dict(settings["levels"])
+        earlier = 0.0 if edge == "rise" else vdd
+        assert levels == {**{name: level * vdd for name, level in rest.items()}, "CLK": 0.0, pin: earlier}
+        for name, points in stimulus.waves:
+            times = [time for time, _ in points]
+            assert all(later > before for before, later in zip(times, times[1:]))
+            assert np.interp(settings["ready"], times, [level for _, level in points]) == levels[name]
+            assert name == pin or all(level == levels[name] for time, level in points if time >= settings["ready"])
+        assert dict(stimulus.waves)[pin][-1][1] == vdd - earlier
+        assert settings["start"] == settings["ready"] < dict(stimulus.waves)[pin][-2][0]
+        assert settings["primed"] == vdd
+
+
+class ChargeBench:
+    """Answers a capacitance run with the levels it was asked for, Q off by `q_error` and `pin_error` on DE."""
+
+    def __init__(self, q_error=0.0, pin_error=0.0, levels=True):
+        self.spec = cells.cell("bistable__edff_1")
+        self.errors = (q_error, pin_error, levels)
+
+    def run(self, stimulus):
+        q_error, pin_error, levels = self.errors
+        settings = dict(stimulus.measure)
+        found = {name: level + (pin_error if name == "DE" else 0.0) for name, level in settings["levels"]}
+        result = {"charge": -3.52e-15 * stimulus.vdd, "q_start": settings["primed"] + q_error}
+        if levels:
+            result["ready_levels"] = found
+        return result
+
+
+@pytest.mark.parametrize("q_error, pin_error, levels, passes", [
+    (0.0, 0.0, True, True),
+    (0.0099 * 1.8, 0.0, True, True), (0.0101 * 1.8, 0.0, True, False), (-0.0101 * 1.8, 0.0, True, False),
+    (0.0, 0.0099 * 1.8, True, True), (0.0, 0.0101 * 1.8, True, False),
+    (0.0, 0.0, False, False),
+])
+def test_a_run_not_in_its_stored_state_fails(q_error, pin_error, levels, passes):
+    spec = cells.cell("bistable__edff_1")
+    header = kit.read_header(kit.HEADER_LIBERTY, spec.counterpart)
+    rest, states = plan.capacitance_states(spec, "DE", "rise")
+    arguments = (ChargeBench(q_error, pin_error, levels), header, "DE", "rise", 1, states[1][1], rest, 1.8, 0.1224745)
+    if passes:
+        assert pin_capacitance(*arguments) == pytest.approx(0.00352, rel=1e-9)
+    else:
+        with pytest.raises(CapacitanceError, match="with a stored 1 was not primed"):
+            pin_capacitance(*arguments)

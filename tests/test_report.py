@@ -221,7 +221,8 @@ def reset_cell_result():
          "fall_transition": [[0.031, 0.032], [0.033, 0.034]]},
     ]
     result["pins"] = {"CLK": {"direction": "input", "clock": True, "capacitance": {"rise": 0.0018, "fall": 0.0017}},
-                      "D": {"direction": "input", "capacitance": {"rise": 0.0016, "fall": 0.0015}},
+                      "D": {"direction": "input", "capacitance": {"rise": 0.0016, "fall": 0.0015},
+                            "capacitance_stored": {"rise": 1, "fall": 0}},
                       "RESET_B": {"direction": "input", "capacitance": {"rise": 0.0021}},
                       "Q": {"direction": "output", "function": "IQ"}}
     result["errors"] = [{"measurement": "capacitance", "pin": "RESET_B", "edge": "fall", "reason": "no crossing"}]
@@ -246,7 +247,7 @@ def test_every_table_kind_appears_with_its_units():
         assert [float(value) for value in row] == [0.01, first, first + 1.0]
     assert "clear RESET_B to Q cell_rise" not in text
     assert "CLK capacitance: rise 1.80 fF, fall 1.70 fF" in text
-    assert "D capacitance: rise 1.60 fF, fall 1.50 fF" in text
+    assert "D capacitance: rise 1.60 fF (stored Q 1), fall 1.50 fF (stored Q 0)" in text
     assert "RESET_B capacitance: rise 2.10 fF, fall failed" in text
     assert "Q capacitance" not in text
     assert "failed entry: " in text and "no crossing" in text

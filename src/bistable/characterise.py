@@ -272,7 +272,8 @@ def plan(corners, settings, spec):
                     delays.append(Task("delay", corner, clock_slew=slew, loads=tuple(settings.delay_loads),
                                        pin=pin, side=side, arc=arc.timing_type, edges=arc.edges))
         for pin in input_nets(spec):
-            stored = tuple((edge, value) for edge in EDGES for value, _ in plans.capacitance_states(spec, pin, edge)[1])
+            stored = tuple((edge, value) for edge in EDGES
+                           for value, _ in plans.capacitance_states(spec, pin, edge)[1])
             capacitances.append(Task("capacitance", corner, pin=pin, stored=stored))
     return constraints + delays + capacitances
 

@@ -75,8 +75,9 @@ def render(results):
             if record.get("direction") != "input":
                 continue
             found = record.get("capacitance") or {}
-            values = [f"{edge} {found[edge] * 1000:.2f} fF" if found.get(edge) is not None else f"{edge} failed"
-                      for edge in ("rise", "fall")]
+            stored = record.get("capacitance_stored") or {}
+            values = [f"{edge} {found[edge] * 1000:.2f} fF" + (f" (stored Q {stored[edge]})" if edge in stored else "")
+                      if found.get(edge) is not None else f"{edge} failed" for edge in ("rise", "fall")]
             lines.append(f"{pin} capacitance: {', '.join(values)}")
 
         # runs and failures
