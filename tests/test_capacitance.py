@@ -29,7 +29,7 @@ STOP = 10.5
 FAST = 0.02
 RAMP = 0.1224745 / 0.6
 LOAD = 0.005
-STEP = 0.002
+STEP = 0.005
 EDGES = ("rise", "fall")
 
 
