@@ -316,7 +316,7 @@ The clear arc (``timing_type : clear``, ``timing_sense : positive_unate``) is me
 Runs, the cache and results
 ---------------------------
 
-A characterisation is cut into tasks, which come from the table plan of the cell's kind (``src/bistable/plan.py``). A constraint task is one row of a table (one corner, constrained pin, side state, check, data edge and clock slew), searched along its data slews in order, because each search starts from a guess taken from the entries before it. A delay task is one input slew of one arc in one side state with every load and the arc's Q edges (both for clock-to-Q, the falling one for the clear arc), and a capacitance task is one input pin with both edges. Each capacitance run first stores a 0 or a 1 with a priming clock edge, then rests the other inputs low (RESET_B high) and takes the charge of one ramp on the pin, and the library writes for each edge the larger of the two stored values, which is the load a driver of the pin can meet (RESET_B rising starts in reset, so it has a stored 0 only). The parent process hands each worker one task at a time, longest first, and the worker sends back every table entry as soon as it is finished, together with the runs it simulated for it. Those runs reach the cache at once. A worker that dies is replaced, and its task is handed out once more with the runs of its finished entries, which then come back from those runs without a simulation, so the values equal those of an unbroken run. A task whose worker dies a second time fails, and its unfinished entries are listed with the reason. Ctrl-C stops the workers and keeps what the cache holds, so the same command run again simulates only what is missing. The progress bar counts table entries against their total.
+A characterisation is cut into tasks, which come from the table plan of the cell's kind (``src/bistable/plan.py``). A constraint task is one row of a table (one corner, constrained pin, side state, check, data edge and clock slew), searched along its data slews in order, because each search starts from a guess taken from the entries before it. A delay task is one input slew of one arc in one side state with every load and the arc's Q edges (both for clock-to-Q, the falling one for the clear arc), and a capacitance task is one input pin with both edges. Each capacitance run first stores a 0 or a 1 with a priming clock edge, then rests the other inputs low (RESET_B high) and takes the charge of one ramp on the pin, and the library writes for each edge the larger of the two stored values, which is the load a driver of the pin can meet (RESET_B rising starts in reset, so it has a stored 0 only). States in which a data pin's branch is selected or a select pin moves the mux output draw up to 19% more charge and are not covered (``review:capacitance:selected_states``). The parent process hands each worker one task at a time, longest first, and the worker sends back every table entry as soon as it is finished, together with the runs it simulated for it. Those runs reach the cache at once. A worker that dies is replaced, and its task is handed out once more with the runs of its finished entries, which then come back from those runs without a simulation, so the values equal those of an unbroken run. A task whose worker dies a second time fails, and its unfinished entries are listed with the reason. Ctrl-C stops the workers and keeps what the cache holds, so the same command run again simulates only what is missing. The progress bar counts table entries against their total.
 
 The cache key of a run is a SHA-256 hash over everything the scalar result depends on.
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import spice_worker
-from bistable import cells, characterise, kit, plan
+from bistable import cells, characterise, kit, pending, plan
 from bistable.liberty import read_library
 from bistable.measure import layout
 from bistable.measure.bench import input_nets
@@ -45,17 +45,29 @@ def priming_level(spec, pin, stored):
     return {"DE": 1, "SCE": 0, "RESET_B": 1}.get(pin, 0)
 
 
+# States outside the method's, in which a data pin's branch is selected or a select
+# pin moves the mux output: the other inputs' levels that differ from rest
+SELECTED_STATES = {
+    "bistable__sdff_1": {"SCD": [{"SCE": 1}], "SCE": [{"D": 1}, {"SCD": 1}]},
+    "bistable__edff_1": {"D": [{"DE": 1}], "DE": [{"D": 1}]},
+}
+
+
 def copies(spec):
-    """(pin, edge, stored) of every copy; RESET_B rising starts in reset, which leaves only a stored 0."""
-    return [(pin, edge, stored) for pin in input_nets(spec) for edge in EDGES for stored in (0, 1)
+    """(pin, edge, stored, state) of every copy, state () being the method's; RESET_B rising starts in reset,
+    which leaves only a stored 0."""
+    states = {pin: [()] + [tuple(sorted(state.items())) for state in selected]
+              for pin, selected in SELECTED_STATES.get(spec.name, {}).items()}
+    return [(pin, edge, stored, state) for pin in input_nets(spec) for state in states.get(pin, [()])
+            for edge in EDGES for stored in (0, 1)
             if not (pin == spec.reset and edge == "rise" and stored == 1)]
 
 
-def copy_name(pin, edge, stored):
-    return f"{pin.lower()}_{edge}_{stored}"
+def copy_name(pin, edge, stored, state):
+    return "_".join([pin.lower(), edge, str(stored)] + [f"{name.lower()}{level}" for name, level in state])
 
 
-def source_changes(spec, measured, edge, stored, pin):
+def source_changes(spec, measured, edge, stored, state, pin):
     """(time, level) changes and the level at time zero of one input of one copy."""
     start = 0 if edge == "rise" else 1
     if pin == spec.clock:
@@ -65,7 +77,7 @@ def source_changes(spec, measured, edge, stored, pin):
         if pin == measured:
             changes.append((MEASURED, 1 - start))
         return changes, 0
-    level = start if pin == measured else rest_level(spec, pin)
+    level = start if pin == measured else dict(state).get(pin, rest_level(spec, pin))
     changes = [(REST, level)]
     if pin == measured:
         changes.append((MEASURED, 1 - start))
@@ -77,11 +89,11 @@ def capacitance_deck(cell_name, corner_name):
     corner = kit.corner(corner_name)
     lines = deck_head(f"{cell_name} input capacitance at {corner.vdd:.2f} V", corner, [spec])
     names = ["time"]
-    for measured, edge, stored in copies(spec):
-        name = copy_name(measured, edge, stored)
+    for measured, edge, stored, state in copies(spec):
+        name = copy_name(measured, edge, stored, state)
         nets = {pin: f"{pin.lower()}_{name}" for pin in input_nets(spec)}
         for pin, net in nets.items():
-            changes, initial = source_changes(spec, measured, edge, stored, pin)
+            changes, initial = source_changes(spec, measured, edge, stored, state, pin)
             ramp = RAMP if pin == measured else FAST
             lines.append(f"V{net} {net} 0 {pwl(changes, corner.vdd, ramp, initial=initial)}")
         lines += [instance(f"X{name}", spec, {**nets, spec.output: f"q_{name}"}), f"C{name} q_{name} 0 {LOAD}p"]
@@ -100,15 +112,15 @@ def runs(tmp_path_factory):
         yield {key: job.result(timeout=JOB_SECONDS) for key, job in jobs.items()}
 
 
-def direct(vectors, spec, corner_name, pin, edge):
+def direct(vectors, spec, corner_name, pin, edge, state=()):
     """Charge over swing of each stored Q, in pF; the stored Q is checked at the start of the window."""
     vdd = kit.corner(corner_name).vdd
     time = vectors["time"] * 1e9
     found = {}
-    for measured, copy_edge, stored in copies(spec):
-        if (measured, copy_edge) != (pin, edge):
+    for measured, copy_edge, stored, copy_state in copies(spec):
+        if (measured, copy_edge, copy_state) != (pin, edge, state):
             continue
-        name = copy_name(measured, copy_edge, stored)
+        name = copy_name(measured, copy_edge, stored, state)
         output = float(np.interp(WINDOW[0], time, vectors[f"v(q_{name})"]))
         assert abs(output - stored * vdd) < 0.01 * vdd, f"{name}: Q at {output:.3f} V, not stored {stored}"
         inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
@@ -141,6 +153,51 @@ def test_written_capacitance_is_the_larger_stored_state(runs, cell, corner_name,
         if error > BOUND:
             misses.append(f"{edge} {error:.1%}")
     assert not misses, f"written capacitance misses the larger stored state by {', '.join(misses)}"
+
+
+SELECTED_CASES = [(cell, corner, pin) for cell, pins in SELECTED_STATES.items() for corner in CORNERS for pin in pins]
+
+# A listed miss stays in: it passes as an expected failure while its row stands on
+# signoff/pending, fails when it grows past the row's figure, and fails once it is met
+# with the row still there.
+SELECTED_MISS = "review:capacitance:selected_states"
+SELECTED_MISS_FIGURE = 0.191
+
+
+def selected_misses(runs, cell, corner_name, pin):
+    """Each edge and selected state whose written capacitance is more than 5% under its largest stored value."""
+    spec = cells.cell(cell)
+    values = written(corner_name, cell, pin)
+    misses = []
+    for edge in EDGES:
+        for state in SELECTED_STATES[cell][pin]:
+            found = direct(runs[(cell, corner_name)], spec, corner_name, pin, edge, tuple(sorted(state.items())))
+            under = 1 - values[edge] / max(found.values())
+            print(f"{cell} {corner_name} {pin} {edge} with {state}: written {values[edge] * 1e3:.3f} fF, stored "
+                  + ", ".join(f"{stored} {value * 1e3:.3f} fF" for stored, value in sorted(found.items())))
+            assert round(under, 3) <= SELECTED_MISS_FIGURE, \
+                f"{edge} with {state}: {under:.1%} under, past the {SELECTED_MISS_FIGURE:.1%} that {SELECTED_MISS} states"
+            if under > BOUND:
+                misses.append(f"{edge} with {state} {under:.1%} under")
+    return misses
+
+
+@pytest.mark.parametrize("cell, corner_name, pin", SELECTED_CASES,
+                         ids=[f"{cell}-{corner}-{pin}" for cell, corner, pin in SELECTED_CASES])
+def test_written_capacitance_covers_the_selected_states(runs, cell, corner_name, pin):
+    """Each edge's written capacitance no more than 5% under the largest in the states in which the pin's branch
+    is selected or the pin moves the mux output."""
+    misses = selected_misses(runs, cell, corner_name, pin)
+    if misses:
+        assert SELECTED_MISS in dict(pending.read(ROOT / "signoff" / "pending")), \
+            f"{', '.join(misses)} miss and {SELECTED_MISS} is not on signoff/pending"
+        pytest.xfail(f"listed miss {SELECTED_MISS}: {', '.join(misses)} against 5%")
+
+
+def test_the_selected_states_row_goes_once_every_case_is_met(runs):
+    met = not any(selected_misses(runs, *case) for case in SELECTED_CASES)
+    assert not (met and SELECTED_MISS in dict(pending.read(ROOT / "signoff" / "pending"))), \
+        f"every selected state is met, so {SELECTED_MISS} must go"
 
 
 # stored states and priming
