@@ -345,7 +345,7 @@ Before anything is simulated, the command checks every cell and corner name, the
 The product library
 -------------------
 
-``make library`` of commit ``2e67c39``, the first with the enable cells, ran from 04:20 UTC on 2026-12-21 in a clean clone from an empty cache, on six workers. A second process of the same commit ran ``bistable characterise --plan product`` of ``bistable__edff_1`` on two more cores from 04:31 to 05:24 into the same cache (run ``20261221T0523Z-2e67c39``), so ``make library`` took all 28,253 runs of that cell from the cache (its run ``20261221T0606Z-2e67c39``). From 06:27 the six workers were held to six cores with ``taskset``, while CI ran on the other two. The characterisation and the direct searches took 142 minutes, with no bracket error and no failed delay or capacitance entry. The tables of the six older cells are those of the run of ``f117831`` at every entry, since neither their netlists nor the rule changed, and the new measurement code only adds the glitch rule. ``bistable offgrid`` searched every setup and hold table at its three kit grid points and six points between grid points, in every side state, and the largest over the states was within 5% or 2 ps of the staging library's lookup at every point: 72 points a corner for each plain and reset cell, 216 for each scan cell and 144 for each enable cell. ``tests/built`` passed, and the first ``signoff run signoff/library.toml`` failed three items of its arcs check, all DE hold with rising DE of the enable cells, which design review R55 explains. Those four tables are now withheld from the product library and listed on ``signoff/pending``. The library was then written again from the same results at commit ``2c99e6c`` with ``--pending``, ``tests/built`` passed on it (20 tests), and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 64 of 64 items, logic 32 of 32, arcs 300 of 300), noting the two withheld arcs. It passed again, with the same counts, at commit ``e8068f9``, whose Verilog model of ``bistable__edff_2`` leaves out DE's hold check. The stress rule's checks of ``make library`` ran in the same clone at commits ``2c99e6c`` and ``e8068f9`` (see Layout-dependent stress). ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken. Its time a run is the mean over searches and delay runs together.
+``make library`` of commit ``1d42574`` ran from 18:10 UTC on 2026-12-21 in a clean clone from an empty cache, on six workers, while a two-core CI run and our own tests used the other cores. The characterisation and the direct searches took 133 minutes, with no bracket error and no failed delay or capacitance entry. ``bistable offgrid`` searched every setup and hold table at its three kit grid points and six points between grid points, in every side state, and the largest over the states was within 5% or 2 ps of the staging library's lookup at every point: 72 points a corner for each plain and reset cell, 216 for each scan cell and 144 for each enable cell. The four DE hold-rising tables of the enable cells are withheld, because they stand on ``signoff/pending`` (design review R55). ``tests/built`` passed (20 tests), and ``signoff run signoff/library.toml`` ended with SIGNOFF PASS (liberty 64 of 64 items, logic 32 of 32, arcs 300 of 300), noting the two withheld arcs. The stress rule's checks of the same ``make library`` found the entries past their bounds that ``signoff/pending`` lists (see Layout-dependent stress). ``bistable report --plan product --summary`` gives one line a cell and corner, from which this table is taken. Its time a run is the mean over every run of the corner.
 
 .. list-table::
    :header-rows: 1
@@ -358,99 +358,99 @@ The product library
      - Worst direct search (ps of allowed, clock / data slew in ns)
    * - ``bistable__dff_1``
      - ``tt_025C_1v80``
-     - 5,232
+     - 5,236
      - 10.4 and 5.5
-     - 0.106
+     - 0.105
      - +1.01 of 2.25, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dff_1``
      - ``tt_025C_1v40``
-     - 5,504
+     - 5,508
      - 10.6 and 6.1
-     - 0.142
+     - 0.109
      - +1.05 of 2.78, hold falling data, 0.3912 / 0.3912
    * - ``bistable__dff_2``
      - ``tt_025C_1v80``
-     - 5,206
+     - 5,210
      - 10.4 and 5.4
-     - 0.138
+     - 0.106
      - +1.02 of 2.25, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dff_2``
      - ``tt_025C_1v40``
-     - 5,484
+     - 5,488
      - 10.6 and 6.0
-     - 0.146
+     - 0.118
      - +1.09 of 2.84, hold falling data, 0.3912 / 0.3912
    * - ``bistable__dffr_1``
      - ``tt_025C_1v80``
-     - 5,201
+     - 5,206
      - 10.4 and 5.2
-     - 0.164
+     - 0.125
      - +0.94 of 2.00, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dffr_1``
      - ``tt_025C_1v40``
-     - 5,569
+     - 5,574
      - 10.6 and 6.1
-     - 0.213
+     - 0.140
      - +1.61 of 5.07, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dffr_2``
      - ``tt_025C_1v80``
-     - 5,230
+     - 5,235
      - 10.4 and 5.3
-     - 0.192
+     - 0.133
      - +0.92 of 2.00, setup falling data, 0.8254 / 0.03809
    * - ``bistable__dffr_2``
      - ``tt_025C_1v40``
-     - 5,554
+     - 5,559
      - 10.6 and 6.1
-     - 0.202
+     - 0.163
      - +1.60 of 5.09, setup falling data, 0.8254 / 0.03809
    * - ``bistable__sdff_1``
      - ``tt_025C_1v80``
-     - 34,486
+     - 34,494
      - 10.3 and 5.4
-     - 0.202
+     - 0.170
      - +3.13 of 5.74, hold rising data, 1.25 / 1.25
    * - ``bistable__sdff_1``
      - ``tt_025C_1v40``
-     - 36,493
+     - 36,501
      - 10.6 and 6.1
-     - 0.225
+     - 0.187
      - +1.13 of 2.00, setup falling data, 1.25 / 0.03809
    * - ``bistable__sdff_2``
      - ``tt_025C_1v80``
-     - 34,404
+     - 34,412
      - 10.3 and 5.4
-     - 0.221
+     - 0.147
      - +3.06 of 5.74, hold rising data, 1.25 / 1.25
    * - ``bistable__sdff_2``
      - ``tt_025C_1v40``
-     - 36,501
+     - 36,509
      - 10.6 and 6.1
-     - 0.199
+     - 0.189
      - +1.14 of 2.00, setup falling data, 1.25 / 0.03809
    * - ``bistable__edff_1``
      - ``tt_025C_1v80``
-     - 0 (from the cache)
+     - 13,762
      - 10.4, 5.5 and 10.4
-     - -
+     - 0.208
      - +1.16 of 2.00, hold rising data, 1.25 / 0.03809
    * - ``bistable__edff_1``
      - ``tt_025C_1v40``
-     - 0 (from the cache)
+     - 14,503
      - 10.6, 6.3 and 10.6
-     - -
+     - 0.188
      - +1.75 of 2.00, setup rising data, 0.8254 / 0.03809
    * - ``bistable__edff_2``
      - ``tt_025C_1v80``
-     - 13,131
+     - 13,749
      - 10.4, 5.5 and 10.4
-     - 0.211
+     - 0.187
      - +1.16 of 2.00, hold rising data, 1.25 / 0.03809
    * - ``bistable__edff_2``
      - ``tt_025C_1v40``
-     - 14,461
+     - 14,467
      - 10.6, 6.2 and 10.6
-     - 0.198
+     - 0.189
      - +1.76 of 2.00, setup rising data, 0.8254 / 0.03809
 
 The plain and reset cells have four constraint tables a corner (setup and hold, rising and falling data) of 81 entries, the clock-to-Q arc's four tables and, for the reset cells, the clear arc's two. The scan cells have twelve written constraint tables a corner of 90 entries, each the largest of two measured tables, and the clock-to-Q arc's four. The enable cells have eight written constraint tables a corner of 81 entries, those of DE each the largest of two measured tables, of which the product library withholds DE's hold with rising DE, and the clock-to-Q arc's four. ``doc/results.rst`` holds every table of the two drive 1 cells under both criteria, and ``bistable report`` prints any of them from ``build/results/product``. Three entries of each pushout table give their shape (ps, at clock and data slews of 0.01, 0.1224745 and 1.5 ns).
