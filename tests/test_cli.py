@@ -7,6 +7,7 @@ import signal
 import sqlite3
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -192,17 +193,36 @@ def interrupt_after(command, entries, environment):
     return process, (seen + error).decode(errors="replace")
 
 
+# The parent's multiprocessing resource tracker shares the group and holds the output
+# pipes the test waits on. It closes them as it exits, a moment before it is gone from
+# /proc, so the group is looked at again a number of times before anything counts as left.
+MEMBER_POLLS = 20
+POLL_PAUSE = 0.05
+
+
 def running_members(group):
-    """Processes of the group that still run; an exited one that nobody has reaped yet does not count."""
+    """Processes of the group that still run, with their command lines; an exited one that nobody has reaped yet
+    does not count."""
     found = []
     for stat in Path("/proc").glob("[0-9]*/stat"):
         try:
             fields = stat.read_text().rsplit(")", 1)[1].split()
+            command = (stat.parent / "cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace")
         except OSError:
             continue
         state, process_group = fields[0], int(fields[2])
         if process_group == group and state not in ("Z", "X"):
-            found.append(int(stat.parent.name))
+            found.append(f"{stat.parent.name} {command.strip()[:200]}")
+    return found
+
+
+def members_after_exit(group):
+    """Members still running after the group has had MEMBER_POLLS looks to finish exiting."""
+    for _ in range(MEMBER_POLLS):
+        found = running_members(group)
+        if not found:
+            return found
+        time.sleep(POLL_PAUSE)
     return found
 
 
@@ -214,7 +234,7 @@ def small_run(tmp_path_factory):
                "--cell", CELL, "--corner", CORNER, *SMALL, "--workers", "2", "--cache", str(cache),
                "--run-folder", str(folder / "run")]
     process, stderr = interrupt_after(command, 3, {**os.environ, "OMP_NUM_THREADS": "1"})
-    left = running_members(process.pid)
+    left = members_after_exit(process.pid)
     kept = rows(cache)
     rerun = subprocess.run([*command, "--quiet"], capture_output=True, text=True, timeout=900,
                            env={**os.environ, "OMP_NUM_THREADS": "1"})
