@@ -617,7 +617,7 @@ The CI sample
 
 CI cannot afford the product library on two cores, so it builds a fixed sample, listed in ``cells/sample.toml``. It holds ``bistable__dff_1`` with all its tables on the full grids at both corners, gated by ``bistable offgrid`` as in the product, and ``bistable__dffr_1``, ``bistable__sdff_1`` and ``bistable__edff_1`` at both corners with their delay tables (clock-to-Q in every state, and the clear arc) but no setup or hold tables. The reset cell's constraint tables took about 10,800 runs in the product run and the scan cell's about 71,000, against some 14 minutes for the 10,700 of ``bistable__dff_1`` in CI, which the budget of 50 minutes on two cores cannot carry beside the other steps. Their constraints are checked by golden points instead. ``tests/cases/golden_dffr_1.json`` was written by ``bistable golden --write FILE --cell bistable__dffr_1 --from-run`` from the product run ``20261220T2332Z-f117831``, ``tests/cases/golden_sdff_1.json`` in the same way from the product run ``20261221T0014Z-f117831``, and ``tests/cases/golden_edff_1.json`` from the product-plan run ``20261221T0523Z-2e67c39`` of ``bistable__edff_1`` and its direct searches. Each file states the Q load and pushout percentage of its searches, which ``bistable golden`` uses. For each table and side state they hold the entry at 0.1224745 ns on both axes and the direct search at 1.25 ns on both axes (the last interval), at 1.80 V, 8 points for the reset cell, 48 for the scan cell and 24 for the enable cell. The enable cell's 8 points of DE setup with falling DE and DE hold with rising DE hold the glitch rule's pass-fail value, and the other files and points the pushout value. ``make built`` searches these points again from an empty cache and requires each within 1 ps of the committed value. The test in ``tests/built/test_gated.py`` requires every constraint table in the written library to have passed its direct searches, and the cells held to golden points to carry none in the sample.
 
-A clean clone's ``.ci/run`` of commit ``95e4579``, with the enable cell in the sample and ``edfxtp_1`` in the reference run, held to two cores with ``taskset`` and an empty HOME while the other six cores ran the product library, took 57.9 minutes: 0.8 to set up, 8.8 for the unit tests, 18.2 for the sample, 16.8 for the four reference cells and the stress rule's check, 9.3 for the golden points (8, 48 and 24) and the checks on the built libraries, and 4.2 for sign-off. Its sign-off stopped at one fault whose patch no longer applied to ``characterise.py``, which is mended, and that fault's narrow build takes about a minute, so a passing run takes about 59 minutes, within the 60 minutes CI may take and over the plan's 50 (``signoff/pending``). The enable cell's delay tables, its golden points and ``edfxtp_1`` account for the growth over the run of commit ``164b0be``. That run, on an otherwise idle machine, passed in 54.1 minutes, within the 60 minutes CI may take but over the 50 minutes the plan allows on two cores. Its steps took 0.7 minutes to set up, 7.7 for the unit tests, 19.9 for the sample, 13.8 for the three reference cells and the stress rule's check, 7.1 for the golden points (8 and 48) and the checks on the built libraries, and 4.9 for sign-off, of which the four faults took 3.9. The run of commit ``0f108b3`` before it, which also checked the setup and hold of ``sdfxtp_1`` against the rule in CI, took 62.8 minutes, 6.6 of them for those searches. The run of commit ``b58497b``, before ``sa`` and ``sb``, took 39.1 minutes. The machine ran slower in these runs: right after the run of ``0f108b3`` the delay runs of ``bistable__dffr_1`` of commit ``b58497b`` took 0.485 and 0.601 s a run, against 0.410 and 0.483 s in that commit's own run.
+A clean clone's ``.ci/run`` of commit ``8ccb945``, held to two cores with ``taskset`` on an otherwise idle machine with an empty HOME, passed in 52.0 minutes: 0.4 to set up, 8.4 for the unit tests, 16.8 for the sample, 16.0 for the four reference cells and the stress rule's check, 6.1 for the golden points and the checks on the built libraries, and 4.2 for sign-off, within the 60 minutes CI may take and over the plan's 50 (``signoff/pending``). A clean clone's ``.ci/run`` of commit ``95e4579``, with the enable cell in the sample and ``edfxtp_1`` in the reference run, held to two cores with ``taskset`` and an empty HOME while the other six cores ran the product library, took 57.9 minutes: 0.8 to set up, 8.8 for the unit tests, 18.2 for the sample, 16.8 for the four reference cells and the stress rule's check, 9.3 for the golden points (8, 48 and 24) and the checks on the built libraries, and 4.2 for sign-off. Its sign-off stopped at one fault whose patch no longer applied to ``characterise.py``, which is mended, and that fault's narrow build takes about a minute, so a passing run takes about 59 minutes, within the 60 minutes CI may take and over the plan's 50 (``signoff/pending``). The enable cell's delay tables, its golden points and ``edfxtp_1`` account for the growth over the run of commit ``164b0be``. That run, on an otherwise idle machine, passed in 54.1 minutes, within the 60 minutes CI may take but over the 50 minutes the plan allows on two cores. Its steps took 0.7 minutes to set up, 7.7 for the unit tests, 19.9 for the sample, 13.8 for the three reference cells and the stress rule's check, 7.1 for the golden points (8 and 48) and the checks on the built libraries, and 4.9 for sign-off, of which the four faults took 3.9. The run of commit ``0f108b3`` before it, which also checked the setup and hold of ``sdfxtp_1`` against the rule in CI, took 62.8 minutes, 6.6 of them for those searches. The run of commit ``b58497b``, before ``sa`` and ``sb``, took 39.1 minutes. The machine ran slower in these runs: right after the run of ``0f108b3`` the delay runs of ``bistable__dffr_1`` of commit ``b58497b`` took 0.485 and 0.601 s a run, against 0.410 and 0.483 s in that commit's own run.
 
 The libraries agree with ngspice where we checked them. The first four rows are from the clean clone's ``.ci/run`` of commit ``00ecdfe`` (29.3 minutes on all eight cores, every step passed) and the product run above, and the last from ``tests/test_engine.py`` run on commit ``5e618e6``.
 
