@@ -225,17 +225,12 @@ def test_the_larger_stored_value_is_taken_in_either_order(values, stored):
     assert characterise.larger_stored(values) == stored
 
 
-def capacitance_task(spec):
-    stored = tuple((edge, value) for edge in EDGES for value, _ in plan.capacitance_states(spec, "DE", edge)[1])
-    return characterise.Task("capacitance", CORNERS[0], pin="DE", stored=stored)
-
-
 def test_the_written_edge_is_the_larger_and_names_its_stored_value():
     spec = cells.cell("bistable__edff_1")
     found = {("rise", 0): {"value": 0.00352, "errors": []}, ("rise", 1): {"value": 0.00240, "errors": []},
              ("fall", 0): {"value": 0.00247, "errors": []}, ("fall", 1): {"value": 0.00352, "errors": []}}
     target = {"pins": {"DE": {"capacitance": {}}}, "errors": []}
-    characterise._capacitance(capacitance_task(spec), found, target)
+    characterise._capacitance(characterise.capacitance_task(spec, CORNERS[0], "DE"), found, target)
     assert target["pins"]["DE"] == {"capacitance": {"rise": 0.00352, "fall": 0.00352},
                                     "capacitance_stored": {"rise": 0, "fall": 1}}
     assert target["errors"] == []
@@ -247,14 +242,14 @@ def test_a_failed_or_missing_stored_value_fails_its_edge(failed):
     found = {(edge, stored): {"value": 0.003, "errors": []} for edge in EDGES for stored in (0, 1)}
     found[failed] = {"value": None, "errors": ["not primed"]}
     target = {"pins": {"DE": {"capacitance": {}}}, "errors": []}
-    characterise._capacitance(capacitance_task(spec), found, target)
+    characterise._capacitance(characterise.capacitance_task(spec, CORNERS[0], "DE"), found, target)
     assert target["pins"]["DE"]["capacitance"] == {"fall": 0.003}
     assert [(error["edge"], error["stored"], error["reason"]) for error in target["errors"]] == [
         ("rise", failed[1], "not primed")]
 
     del found[failed]
     target = {"pins": {"DE": {"capacitance": {}}}, "errors": []}
-    characterise._capacitance(capacitance_task(spec), found, target)
+    characterise._capacitance(characterise.capacitance_task(spec, CORNERS[0], "DE"), found, target)
     assert "rise" not in target["pins"]["DE"]["capacitance"]
     assert target["errors"][0]["reason"] == "not measured"
 

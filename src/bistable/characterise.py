@@ -271,11 +271,14 @@ def plan(corners, settings, spec):
                 for slew in settings.delay_slews:
                     delays.append(Task("delay", corner, clock_slew=slew, loads=tuple(settings.delay_loads),
                                        pin=pin, side=side, arc=arc.timing_type, edges=arc.edges))
-        for pin in input_nets(spec):
-            stored = tuple((edge, value) for edge in EDGES
-                           for value, _ in plans.capacitance_states(spec, pin, edge)[1])
-            capacitances.append(Task("capacitance", corner, pin=pin, stored=stored))
+        capacitances += [capacitance_task(spec, corner, pin) for pin in input_nets(spec)]
     return constraints + delays + capacitances
+
+
+def capacitance_task(spec, corner, pin):
+    """Both edges of one pin, each with every stored Q the cell can hold while the pin rests at its earlier level."""
+    stored = tuple((edge, value) for edge in EDGES for value, _ in plans.capacitance_states(spec, pin, edge)[1])
+    return Task("capacitance", corner, pin=pin, stored=stored)
 
 
 def check_corners(corner_names):
